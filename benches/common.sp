@@ -1,0 +1,40 @@
+* BENCH PARTS
+
+* 50 ohm port and 1:2 transformer, centre tap at VSS
+* Each winding has Q = 20 at f_q. A secondary half has L1 of its own but carries half of a
+* 4 L1 winding, so it gets omega 2 L1 / 20.
+.subckt bench_port SOURCE PORT RFP RFN VSS l1=20n k=0.98 f_q=1e9
+RSOURCE SOURCE PORT 50
+LPRIMARY PORT primary {l1}
+RPRIMARY primary VSS {2*3.14159265*f_q*l1/20}
+LUPPER RFP upper {l1}
+RUPPER upper VSS {2*3.14159265*f_q*2*l1/20}
+LLOWER lower RFN {l1}
+RLOWER VSS lower {2*3.14159265*f_q*2*l1/20}
+KUPPER LPRIMARY LUPPER {k}
+KLOWER LPRIMARY LLOWER {k}
+KHALVES LUPPER LLOWER {k}
+.ends bench_port
+
+* complementary clock at 2 f_lo through 100 ohm
+* duty is the CLKP high time at half swing, as a share of the clock period.
+.subckt bench_clock CLKP CLKN VSS vhigh=1.2 f_clock=2e9 duty=0.5 edge=40p delay=50p
+VTRUE true VSS pulse(0 {vhigh} {delay} {edge} {edge} {duty/f_clock-edge} {1/f_clock})
+RTRUE true CLKP 100
+VCOMPLEMENT complement VSS pulse({vhigh} 0 {delay} {edge} {edge} {duty/f_clock-edge} {1/f_clock})
+RCOMPLEMENT complement CLKN 100
+.ends bench_clock
+
+* static pin through 1 kohm
+.subckt bench_pin PIN VSS level=0
+VLEVEL level VSS {level}
+RLEVEL level PIN 1k
+.ends bench_pin
+
+* next-stage load on each baseband node
+.subckt bench_load BBIP BBIN BBQP BBQN VSS
+CIP BBIP VSS 0.3p
+CIN BBIN VSS 0.3p
+CQP BBQP VSS 0.3p
+CQN BBQN VSS 0.3p
+.ends bench_load

@@ -1,0 +1,55 @@
+helder-mixer LO phases at the switch gates and supply power
+.include circuits/helder_mixer.sp
+.include benches/common.sp
+
+* CONDITIONS
+.param f_lo=1.2e9 high_range=1 clk_duty=0.5
+.param t_start=6n lo_periods=10
+.param t_stop={t_start+lo_periods/f_lo+0.5/f_lo}
+.csparam f_lo={f_lo}
+.csparam t_start={t_start}
+.csparam lo_periods={lo_periods}
+.csparam vdd={vdd}
+
+* MACRO
+XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+VDD vdd 0 {vdd}
+XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo} duty={clk_duty}
+XRANGE hr 0 bench_pin level={high_range*vdd}
+XENABLE en 0 bench_pin level={vdd}
+XLOAD bbip bbin bbqp bbqn 0 bench_load
+
+* PORT WITH NO SIGNAL
+VRF source 0 0
+XPORT source port rfp rfn 0 bench_port f_q={f_lo}
+
+* DIVIDER STATE
+.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+
+.options method=gear reltol=1e-4
+.tran 2p {t_stop} {t_start-0.25/f_lo}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270) i(vdd) v(xdut.xdivider.i) v(xdut.xdivider.ib) v(xdut.xdivider.q) v(xdut.xdivider.qb)
+run
+let g0 = v(xdut.g0)
+let g90 = v(xdut.g90)
+let g180 = v(xdut.g180)
+let g270 = v(xdut.g270)
+let ivdd = i(vdd)
+let lo_i = v(xdut.xdivider.i)
+let lo_ib = v(xdut.xdivider.ib)
+let lo_q = v(xdut.xdivider.q)
+let lo_qb = v(xdut.xdivider.qb)
+wrdata lo.txt g0 g90 g180 g270 ivdd lo_i lo_ib lo_q lo_qb
+rusage time
+
+echo "f_lo = $&f_lo" > params.txt
+echo "t_start = $&t_start" >> params.txt
+echo "lo_periods = $&lo_periods" >> params.txt
+echo "vdd = $&vdd" >> params.txt
+.endc
+.end

@@ -1,0 +1,60 @@
+helder-mixer S11 at f_lo, two tone phases
+.include circuits/helder_mixer.sp
+.include benches/common.sp
+
+* CONDITIONS
+.param f_lo=1e9 high_range=1
+.param pav_dbm=-40 tone_phase=0
+.param va={sqrt(100*1e-3*10**(pav_dbm/10))}
+.param t_start=40n lo_periods=20
+.param t_stop={t_start+lo_periods/f_lo+1/f_lo}
+.csparam f_lo={f_lo}
+.csparam t_start={t_start}
+.csparam lo_periods={lo_periods}
+.csparam vdd={vdd}
+
+* MACRO
+XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+VDD vdd 0 {vdd}
+XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo}
+XRANGE hr 0 bench_pin level={high_range*vdd}
+XENABLE en 0 bench_pin level={vdd}
+XLOAD bbip bbin bbqp bbqn 0 bench_load
+
+* PORT
+* The tone sits exactly on the LO, so Z_in depends on its phase against the LO.
+VRF source 0 sin(0 {2*va} {f_lo} 0 0 {tone_phase})
+XPORT source port rfp rfn 0 bench_port f_q={f_lo}
+
+* DIVIDER STATE
+.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+
+.options method=gear reltol=1e-4
+.tran 10p {t_stop} {t_start-1/f_lo}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(source) v(port) v(xdut.g0)
+
+set phase = 0
+foreach file phase0.txt phase90.txt
+  alterparam tone_phase=$phase
+  reset
+  run
+  let source = v(source)
+  let port = v(port)
+  let g0 = v(xdut.g0)
+  wrdata $file source port g0
+  rusage time
+  set phase = 90
+end
+
+echo "f_lo = $&f_lo" > params.txt
+echo "r_port = 50" >> params.txt
+echo "t_start = $&t_start" >> params.txt
+echo "lo_periods = $&lo_periods" >> params.txt
+echo "vdd = $&vdd" >> params.txt
+.endc
+.end

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who saw only the
+specification and the plan. Each finding below was shown with a concrete
+failing case. A second reading of the plan against the specification added
+the findings numbered S1 to S4. The last column names the test or run in this
+project that covers each finding. Rows of the specification are named as in
+its sign-off table, and rows that this project adds are listed in
+``signoff/helder_mixer.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single-ended latch gives its complement one inverter later (20 to
+       35 ps). At 1.2 GHz PH180 then reads 25.9 % and two gaps are -8 ps.
+     - serious
+     - Both storage nodes of each latch are written at once through clocked
+       pass gates, with a weak cross-coupled keeper. I, IB, Q and QB have
+       identical buffers.
+     - lo_duty_* and lo_gap_* rows with their mismatch rows. The lo bench
+       prints skew_i_ps and skew_q_ps.
+   * - 2
+     - With L1 = 15 nH and k = 0.95 the magnetising reactance alone takes S11
+       to -5.4 dB at 0.6 GHz.
+     - serious
+     - The bench transformer has L1 of 20 to 25 nH, k of about 0.98 and
+       Q = 20 at f_lo. About 1 pF per side at the RF nodes tunes out part of
+       the magnetising reactance.
+     - s11_600, s11_1000 and s11_1200 at every corner.
+   * - 3
+     - A bench that starts from a supply ramp measures while VCM is still
+       charging through about 10 kohm and 67 pF. The leak into the IF bin
+       makes the stacking ratio read anywhere from 0.45 to 1.9.
+     - serious
+     - Every bench starts from the DC operating point with an ``.ic`` on one
+       storage node of each latch. The measurement rejects a window whose
+       baseline moves by more than 5 % of the tone, and the ratio is taken
+       differentially.
+     - ``tests/test_measure.py`` (drifting baseline must fail). The
+       conversion bench prints drift_pct.
+   * - 4
+     - The readout switch against R_T and the droop between refreshes cap
+       the stacking ratio near 1.35 to 1.6, not the 1.85 assumed.
+     - serious
+     - Readout switches of about 30 um, CP of about 8 pF, CR of 3 to 4 pF
+       and R_T of about 1.3 kohm, with both limits in the budget.
+     - stacking_ratio at every corner. The conversion bench prints
+       ratio_lower and the ratio at 0.6 GHz.
+   * - 5
+     - The corners missed the worst case for gain, which is slow switches
+       with low-resistance passives.
+     - serious
+     - slow_hot is ss, 1.08 V, 85 C with res and cap at bcs.
+     - Every row at the locked corners.
+   * - 6
+     - With the transformer, the ratio and the switch divider counted, the
+       gain at the worst corner falls to 5.9 to 7.4 dB.
+     - serious
+     - The budget was rebuilt, and the conversion bench prints each loss
+       term (port_db, rf_db, cap_db, ratio).
+     - gain_low, gain_high and function at every corner.
+   * - 7
+     - S11 read at f_lo + 10 MHz looks up to 1 dB better than at f_lo.
+     - moderate
+     - A separate s11 bench with the tone exactly at f_lo, at two tone
+       phases, over whole LO periods.
+     - s11 rows.
+   * - 8
+     - The edge targets broke the 4.5 mW budget at 3 fF/um of gate.
+     - moderate
+     - Gate capacitance from the model, last stage at a fanout of 2 to 2.5.
+     - power_high and power_low. The lo bench prints edge_rise_ps and
+       edge_fall_ps.
+   * - 9
+     - A readout slip refits the model from the slipped circuit, so
+       model_agreement cannot catch it.
+     - moderate
+     - The slip is a planted fault aimed at function_typical. The model's own
+       check against 7 dB comes with the model.
+     - The ``readout_slip`` fault. The model fault is still open.
+   * - 10
+     - The divider has about 190 of 208 ps at slow_hot, so a 3 GHz clock is
+       out of reach.
+     - moderate
+     - Buffered latch outputs and an aim of 2.8 GHz at slow_hot, printed and
+       not held.
+     - Not run yet. It is on the pending list.
+   * - S1
+     - The divider loop can be crossed so that Q leads I. The phases then
+       fire as PH90, PH0, PH270, PH180, and every amplitude row still
+       passes, but BBQ lags BBI above the LO and the wanted and image
+       channels are exchanged.
+     - serious
+     - The conversion bench prints iq_error_deg, the distance from BBQ
+       leading BBI by 90 degrees above the LO and lagging it below. The lo
+       bench counts phases that do not rise a quarter period after the one
+       before.
+     - The quadrature_low and quadrature_high rows and the lo_order_high and
+       lo_order_low rows. Tests with I and Q exchanged and with Q negated.
+   * - S2
+     - At 0.6 GHz the magnetising susceptance is not fully tuned out, so the
+       passband centre can sit a few MHz above the LO. A gain taken only at
+       f_lo + 10 MHz then hides the lower side.
+     - serious
+     - The conversion bench runs both sidebands. gain_db is the smaller of
+       the two, and sideband_db (upper minus lower) is held within 0.5 dB.
+     - gain_low and gain_high, and the centring_low and centring_high rows.
+   * - S3
+     - PH0 and PH180 last one half of the clock and PH90 and PH270 the
+       other, so the clock duty sets the phase duty directly. A 45 % clock
+       at 2.4 GHz gives 21.2 and 26.2 %.
+     - serious
+     - The permitted CLKP duty is stated in the README's pin table. The lo
+       rows are also run at both ends of that range.
+     - The lo_duty_*_clock and lo_gap_*_clock rows.
+   * - S4
+     - One duty figure for four phases can pass a two-sided limit unless its
+       worst case is defined.
+     - moderate
+     - duty_pct is the high time furthest from 23.5 %.
+     - Tests with one short phase and with one long phase, each in both
+       orders.

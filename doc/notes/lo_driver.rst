@@ -1,0 +1,76 @@
+LO driver
+=========
+
+Each LO phase has its own driver, made of two equal tapered segments that join
+at OUT. Segment A is a chain of four inverters and is always on. Segment B
+starts with a NAND2 on HIGH_RANGE, and its output pair has separate gate
+drives. Its pMOS gate comes from a NAND2 with HIGH_RANGE and its nMOS gate from
+a NOR2 with the complement. With HIGH_RANGE low the inner nodes of segment B
+are static and its output pair is off. It then adds about 18 fF of junction
+to OUT and draws leakage only (below 10 nA at every corner).
+
+IN presents 7.1 fF in the high range and 5.4 fF in the low range (charge per
+edge over the supply, typical). The testbench drives IN from a 1 um / 3 um
+inverter in place of the divider's NOR2 and loads OUT with 0.25 pF. Figures
+below come from that testbench unless a section says otherwise.
+
+Slow edges at fanout 2.5
+------------------------
+
+The first sizing had an output pair of 8 um nMOS and 16 um pMOS per segment.
+With 0.25 pF its edges were 70 ps at typical and 105 ps at slow_hot in the high
+range, against limits of 60 ps and 90 ps. At 1.08 V in the ss corner that pair
+cannot slew the load in time. We raised it to 10 um and 24 um per segment. Its
+measured input charge is 47 fF per segment, which is a fanout of 2.6 against
+0.25 pF (1.9 if 2.1 fF/um of gate is assumed). The high range now gives 55 ps
+at typical and 84 ps at slow_hot.
+
+Rise minus fall above the window
+--------------------------------
+
+With a2 at 1.2 um / 3.4 um the fall delay from IN to OUT exceeded the rise
+delay by 13 to 17 ps at typical and slow_hot. OUT then stayed high for up to
+25.9 % of the period with IN at 23.6 %. Stage delays showed a2 falling 10 ps
+slower than it rose. We widened the a2 nMOS to bring the a2 ratio near 2.
+
+Rise minus fall drifting with the corner
+----------------------------------------
+
+With a2 at 1.6 um / 3.2 um and a 22 um output pMOS, rise minus fall was 0 ps at
+typical in the high range but reached 13 ps (high range) and 18 ps (low range)
+at slow_hot. OUT was then high for 22.0 % of the period with IN at 23.65 %. The
+longest stages of the rise path (a2 and the output pair) pull up through pMOS,
+which loses more drive than nMOS at ss and 1.08 V. We moved to a2 at
+1.55 um / 3.3 um and a 24 um output pMOS. Rise minus fall now stays between
+-4 ps and +9 ps over the four corners and both ranges. It moves by about 3 ps
+at slow_hot for every 50 nm of a2 nMOS, so the a2 pair must not be resized on
+its own.
+
+Low-range edges at the slow corners
+-----------------------------------
+
+In the low range one segment drives the 0.25 pF alone. Its edges are 130 ps at
+slow_cold and 139 ps at slow_hot, against the 120 ps limit, while typical gives
+91 ps and fast_cold 63 ps. A trial with 14 um / 32 um per segment gave 112 ps
+at slow_hot, but because the segments are equal it raised the driver's own
+power at typical and 1.2 GHz to about 0.7 mW. Four such drivers, with the
+budgets of the other blocks, exceed the specification's 4.5 mW. This is not
+fixed. With the switch core's own gate line in place of 0.25 pF (100 um of
+sg13_lv nMOS gate with source and drain at 0.24 V, plus 20 fF of wire) the
+low-range edges are 83 ps at slow_cold and 90 ps at slow_hot.
+
+Own power above budget
+----------------------
+
+At typical and 1.2 GHz in the high range the driver draws 0.98 mW with
+0.25 pF. Of that, 0.43 mW is the CV²f of the load and 0.55 mW is the driver's
+own, against about 0.3 mW budgeted. In the low range at 0.9 GHz its own share
+is 0.22 mW against about 0.15 mW. Split supplies showed about 0.18 mW in the
+segment A predrivers, 0.21 mW in the segment B predrivers and 0.13 mW of output
+junction and crossover current. Most of it is gate charge that the edge limits
+set, and it was not reduced further.
+
+The 0.25 pF load overstates the gate line. The switch core's 100 um of gate
+takes 138 fC per rising edge at typical (115 fF effective, against 0.21 pF
+assumed). With that gate line and 20 fF of wire one driver draws 0.79 mW in
+total at 1.2 GHz and 0.39 mW at 0.9 GHz.
