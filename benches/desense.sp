@@ -7,14 +7,14 @@ helder-mixer desensitization by a CW blocker
 .param f_if=10e6 f_offset=80e6 pav_dbm=-40 blocker_on=0
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param vb={sqrt(100*1e-3*10**(blocker_dbm/10))}
-.param t_start=50n if_periods=1
+.param t_start=30n if_periods=1
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
 .csparam f_lo={f_lo}
 .csparam f_if={f_if}
 .csparam va={va}
 .csparam t_start={t_start}
 .csparam if_periods={if_periods}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * MACRO
 XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
@@ -61,6 +61,6 @@ echo "f_if = $&f_if" >> params.txt
 echo "va = $&va" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "if_periods = $&if_periods" >> params.txt
-echo "vdd = $&vdd" >> params.txt
+echo "vdd = $&supply" >> params.txt
 .endc
 .end

@@ -9,7 +9,7 @@ helder-mixer LO phases at the switch gates and supply power
 .csparam f_lo={f_lo}
 .csparam t_start={t_start}
 .csparam lo_periods={lo_periods}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * MACRO
 XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
@@ -50,6 +50,6 @@ rusage time
 echo "f_lo = $&f_lo" > params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "lo_periods = $&lo_periods" >> params.txt
-echo "vdd = $&vdd" >> params.txt
+echo "vdd = $&supply" >> params.txt
 .endc
 .end

@@ -11,7 +11,7 @@ helder-mixer S11 at f_lo, two tone phases
 .csparam f_lo={f_lo}
 .csparam t_start={t_start}
 .csparam lo_periods={lo_periods}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * MACRO
 XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
@@ -55,6 +55,6 @@ echo "f_lo = $&f_lo" > params.txt
 echo "r_port = 50" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "lo_periods = $&lo_periods" >> params.txt
-echo "vdd = $&vdd" >> params.txt
+echo "vdd = $&supply" >> params.txt
 .endc
 .end

@@ -1,8 +1,8 @@
 .subckt lo_divider VDD VSS CLKP CLKN PH0 PH90 PH180 PH270
 
 * CLOCK INPUT
-XCLKP CLKP CKB VDD VSS lo_divider_inv wn=1u wp=2u $ fanout about 3 into the pass-gate clocks
-XCLKN CLKN CK VDD VSS lo_divider_inv wn=1u wp=2u $ same as XCLKP so CK and CKB cross together
+XCLKP CLKP CKB VDD VSS lo_divider_inv wn=1.5u wp=3u $ 1/2 um let mismatch shift CK against CKB by a few ps
+XCLKN CLKN CK VDD VSS lo_divider_inv wn=1.5u wp=3u $ same as XCLKP so CK and CKB cross together
 
 * DIVIDE-BY-TWO LOOP
 * Latch I is open while CK is high and takes Q-bar, latch Q is open while CK is low and takes I,
@@ -12,18 +12,17 @@ XLATCH_Q IL ILB CKB CK QL QLB VDD VSS lo_divider_latch
 
 * OUTPUT BUFFERS
 * Inverting, so each phase sees two inverters after the storage node on both rails.
-XBUF_I ILB I VDD VSS lo_divider_inv wn=1.2u wp=2.4u $ drives two NOR inputs
-XBUF_IB IL IB VDD VSS lo_divider_inv wn=1.2u wp=2.4u
-XBUF_Q QLB Q VDD VSS lo_divider_inv wn=1.2u wp=2.4u
-XBUF_QB QL QB VDD VSS lo_divider_inv wn=1.2u wp=2.4u
+XBUF_I ILB I VDD VSS lo_divider_inv wn=1.6u wp=3.2u $ drives two AND inputs of 4.4 um
+XBUF_IB IL IB VDD VSS lo_divider_inv wn=1.6u wp=3.2u
+XBUF_Q QLB Q VDD VSS lo_divider_inv wn=1.6u wp=3.2u
+XBUF_QB QL QB VDD VSS lo_divider_inv wn=1.6u wp=3.2u
 
 * PHASE GATES
-* The input that falls last goes to pin A, at the top of the pMOS stack, in every gate.
-* PH90 and PH270 therefore list their inputs in reverse order.
-XNOR_PH0 IB Q PH0 VDD VSS lo_divider_nor2
-XNOR_PH90 QB IB PH90 VDD VSS lo_divider_nor2
-XNOR_PH180 I QB PH180 VDD VSS lo_divider_nor2
-XNOR_PH270 Q I PH270 VDD VSS lo_divider_nor2
+* Pin A takes the input that rises to start the phase and pin B the one that falls to end it.
+XAND_PH0 I QB PH0 VDD VSS lo_divider_and2
+XAND_PH90 Q I PH90 VDD VSS lo_divider_and2
+XAND_PH180 IB Q PH180 VDD VSS lo_divider_and2
+XAND_PH270 QB IB PH270 VDD VSS lo_divider_and2
 
 .ends lo_divider
 
@@ -54,17 +53,21 @@ XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 .ends lo_divider_inv
 
-.subckt lo_divider_nor2 A B Y VDD VSS
+.subckt lo_divider_and2 A B Y VDD VSS
 
-* NOR
-XNA YB A VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ light load, only the first output inverter
-XNB YB B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPA MID A VDD VDD sg13_lv_pmos w=2u l=0.13u $ sets the rise-minus-fall delay, about 2 ps at fast_cold
-XPB YB B MID VDD sg13_lv_pmos w=2u l=0.13u
+* NAND
+* B sits at the top of the stack. When B falls it cuts off MID, so YB rises without
+* charging it, and when A rises MID has to discharge first. Both widen the gap a little.
+XNB YB B MID VSS sg13_lv_nmos w=2.2u l=0.13u $ 2u or more keeps YB sharp at slow_cold
+XNA MID A VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+XPA YB A VDD VDD sg13_lv_pmos w=2.2u l=0.13u
+XPB YB B VDD VDD sg13_lv_pmos w=2.2u l=0.13u $ as wide as the stack nMOS, or the slow-corner gap grows
 
-* OUTPUT STAGE
-* Two inverters keep the 25 fF load off the pMOS stack, whose delay spreads widely over the corners.
-XOUT1 YB Z VDD VSS lo_divider_inv wn=0.6u wp=1.2u
-XOUT2 Z Y VDD VSS lo_divider_inv wn=1.7u wp=3u $ nMOS a little strong to move the gap up at the fast corner
+* OUTPUT INVERTER
+* The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
+* spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
+XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 8 fF of wire and one lo_driver input
+XP PULLUP YB VDD VDD sg13_lv_pmos w=3.2u l=0.13u
+XR PULLUP Y VSS rhigh w=1.6u l=0.5u b=0 $ about 0.5 kohm against 15 fF on Y
 
-.ends lo_divider_nor2
+.ends lo_divider_and2

@@ -5,8 +5,8 @@ XMRN range_bar HIGH_RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static pin
 XMRP range_bar HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static pin
 
 * SEGMENT A
-XMA1N a1 IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ small, IN is a NOR2 output
-XMA1P a1 IN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ p/n 2
+XMA1N a1 IN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 $ 0.6u let mismatch move the gap by up to 4 ps
+XMA1P a1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ p/n 2
 * The a2 ratio trims rise minus fall. Each 50 nm of a2 nMOS adds about 3 ps at slow_hot and 1 ps at fast_cold.
 XMA2N a2 a1 VSS VSS sg13_lv_nmos w=1.55u l=0.13u ng=1 $ fanout 2.7
 XMA2P a2 a1 VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=2 $ p/n 2.1
@@ -16,9 +16,9 @@ XMA4N OUT a3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ half the 0.25 pF gate lin
 XMA4P OUT a3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12 $ p/n 2.4, equal OUT edges
 
 * SEGMENT B ENABLE GATE
-XMB1NA b1 IN b1_stack VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ stacked, twice a1
-XMB1NB b1_stack HIGH_RANGE VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ stacked, twice a1
-XMB1PA b1 IN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ as a1
+XMB1NA b1 IN b1_stack VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 $ stacked, twice a1
+XMB1NB b1_stack HIGH_RANGE VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 $ stacked, twice a1
+XMB1PA b1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ as a1
 XMB1PB b1 HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static hold
 XMB2N b2 b1 VSS VSS sg13_lv_nmos w=1.55u l=0.13u ng=1 $ as a2
 XMB2P b2 b1 VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=2 $ as a2

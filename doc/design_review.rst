@@ -83,8 +83,12 @@ its sign-off table, and rows that this project adds are listed in
      - A readout slip refits the model from the slipped circuit, so
        model_agreement cannot catch it.
      - moderate
-     - The slip is a planted fault aimed at function_typical. The model's own
-       check against 7 dB comes with the model.
+     - The slip (readout switches on the adjacent phase) is a planted fault.
+       It costs only 1.9 dB at typical (10.4 to 8.5 dB at 1.0 GHz, conversion
+       bench on the schematic), so function_typical does not see it, and the
+       fault is aimed at stacking_ratio, where the ratio falls from 1.94 to
+       1.30. The model's own check comes with the model and must be aimed at
+       the fitted ratio for the same reason.
      - The ``readout_slip`` fault. The model fault is still open.
    * - 10
      - The divider has about 190 of 208 ps at slow_hot, so a 3 GHz clock is

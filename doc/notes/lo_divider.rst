@@ -10,21 +10,40 @@ CK is high and takes Q-bar, and latch Q is open while CK is low and takes I, so
 (I, Q) steps through (1,0), (1,1), (0,1) and (0,0). Each latch writes both
 storage nodes (S and SB) at once through its own pass gates, and a weak
 cross-coupled keeper holds them while the latch is closed. Every storage node
-sees exactly two inverters before a NOR input (the latch output driver and an
+sees exactly two inverters before a phase-gate input (the latch output driver and an
 inverting buffer), so the true and complement paths cross the same number of
 rising and falling edges.
 
-Each phase gate is a NOR2 that drives a two-inverter output stage, so the
-pMOS stack only sees a light load. The input that falls last goes to the upper
-pMOS of the stack in every gate, which is why PH90 and PH270 list their inputs
-in reverse order.
+Each phase gate is a NAND2 of the two true signals followed by one inverter,
+so PH0 = AND(I, QB), PH90 = AND(I, Q), PH180 = AND(IB, Q) and PH270 =
+AND(IB, QB). These are the NOR equations of the first cut rewritten. Pin A of
+a gate takes the input whose rise starts the phase and pin B the input whose
+fall ends it, which is why PH90 and PH270 list their inputs in reverse order.
+Every edge of a phase now passes through one pull-up and one pull-down, and no
+pMOS stack is left in the path.
+
+The gap between phases is set by two things:
+
+- B sits at the top of the nMOS stack. When B falls it cuts off the middle
+  node, and when A rises the middle node must discharge first.
+- An rhigh of about 0.5 kohm (1.6 um by 0.5 um) is placed in series with the
+  pMOS of the output inverter, so only the rising edge of the phase is slowed.
+
+The resistor is there for its corner behaviour. Its wcs corner goes with
+slow_cold and its bcs corner with slow_hot and fast_cold, which cancels most of
+the split that the transistors alone leave between the two slow corners. The
+phases at the divider output overlap by 8 to 11 ps at the slow corners, and
+lo_driver's own rise-minus-fall delay turns that into a gap at the switch
+gates. The two blocks are therefore balanced as a pair and must be resized
+together.
 
 Results
 -------
 
-We measured the block with the clock fed through 100 ohm with 40 ps edges, and
-with 25 fF on each phase unless noted. Figures are taken at half supply over
-the last 14 of 20 LO periods.
+Figures come from the macro's lo testbench (switch gates G0 to G270 at half
+supply, 10 LO periods after 6 ns, clock through 100 ohm with 40 ps edges). The
+limits are the specification's: high time 22 to 25 %, gap above 0 ps, power at
+typical at most 4.5 mW (high range) and 3 mW (low range).
 
 .. list-table::
    :header-rows: 1
@@ -34,55 +53,67 @@ the last 14 of 20 LO periods.
      - slow_cold
      - slow_hot
      - fast_cold
-   * - High time at 1.2 GHz (%)
-     - 24.52
-     - 22.53
-     - 22.36
-     - 24.71
-   * - Gap at 1.2 GHz (ps)
-     - 4.0
-     - 20.6
-     - 22.0
+   * - High time, 1.2 GHz, high range (%)
+     - 23.89
+     - 23.13
+     - 24.02
+     - 24.10
+   * - Gap, 1.2 GHz, high range (ps)
+     - 9.2
+     - 15.5
+     - 8.2
+     - 7.5
+   * - High time, 0.9 GHz, low range (%)
+     - 24.11
+     - 23.25
+     - 24.19
+     - 24.38
+   * - Gap, 0.9 GHz, low range (ps)
+     - 9.9
+     - 19.4
+     - 8.9
+     - 6.8
+   * - High time, 1.2 GHz, clock duty 49 and 51 % (%)
+     - 23.37 to 24.41
+     - 22.15 to 24.09
+     - 23.21 to 24.83
+     - 23.60 to 24.61
+   * - Gap, 1.2 GHz, clock duty 49 and 51 % (ps)
+     - 9.1
+     - 10.0
+     - 3.7
+     - 7.4
+   * - I/IB and Q/QB skew, 1.2 GHz (ps)
+     - 2.8
      - 2.4
-   * - High time at 0.9 GHz (%)
-     - 24.66
-     - 24.09
-     - 23.91
-     - 24.78
-   * - Gap at 0.9 GHz (ps)
-     - 3.8
-     - 10.1
-     - 12.2
-     - 2.5
-   * - I/IB and Q/QB skew (ps)
-     - 5.4
-     - 4.2
-     - 6.6
-     - 2.9
-   * - High time range, clock duty 49 % and 51 % (%)
-     - 24.01 to 25.03
-     - 21.99 to 23.04
-     - 21.86 to 22.84
-     - 24.21 to 25.21
-   * - Power at 1.2 GHz (mW)
-     - 0.79
-     - 0.61
-     - 0.61
-     - 0.99
-   * - With lo_driver, high time at OUT (%)
-     - 24.59
-     - 21.44
-     - 21.20
-     - 24.57
-   * - With lo_driver, gap at OUT (ps)
-     - 3.4
-     - 29.7
-     - 31.7
-     - 3.6
+     - 4.5
+     - 0.5
+   * - Gate edges, 1.2 GHz high range, worst (ps)
+     - 44.3
+     - 56.6
+     - 62.2
+     - 32.3
+   * - Gate edges, 0.9 GHz low range, worst (ps)
+     - 66.4
+     - 87.8
+     - 95.4
+     - 47.1
+   * - Macro power, 1.2 GHz high range (mW)
+     - 4.00
+     - 2.96
+     - 3.01
+     - 5.16
+   * - Macro power, 0.9 GHz low range (mW)
+     - 2.22
+     - 1.72
+     - 1.73
+     - 2.82
 
-The lo_driver rows load each OUT with 0.25 pF and hold HIGH_RANGE at VDD. At
-slow_hot the divider toggles cleanly up to a 2.6 GHz clock and loses states at
-2.7 GHz. A 20 LO period transient at 1.2 GHz takes about 21 s of CPU time.
+The clock duty rows also hold at 0.9 GHz (high time 22.73 to 24.89 %, gap at
+least 6.8 ps). The 10-sample mismatch run at typical and
+1.2 GHz gives high times of 22.66 to 24.91 % and a smallest gap of 0.9 ps, and
+at 0.9 GHz 23.05 to 24.89 % and 1.7 ps. A 1.2 GHz run of the testbench takes about
+35 s of CPU time.
 
 Complement skew of 19 ps
 ------------------------
@@ -138,18 +169,75 @@ A keeper pMOS of 1.5 um, tried in order to cancel the skew, stalled the write
 at slow_cold. One phase pulse went missing and the skew rose to 17 ps. The
 keeper pMOS stays at 0.9 um.
 
+Gap of 40 ps through lo_driver
+------------------------------
+
+With the NOR2 phase gates and lo_driver in place, the gap at the switch gates
+was 2.4 ps at fast_cold and 38 to 40 ps at the slow corners at 1.2 GHz, so the
+high time fell to 20.2 %. Half of the spread came from the series-pMOS pull-up
+of the NOR2 and half from the driver, whose first stage switches late on the
+slow rising edge of the NOR output stage at ss and 1.08 V. The NOR2 was
+replaced by a NAND2 and one inverter.
+
+Phases overlapping with the first AND gate
+------------------------------------------
+
+The first NAND2 sizing (1.2 um throughout, inverter 1.2/2.4 um, the rising
+input at the top of the stack) overlapped the phases by 8 to 13 ps at every
+corner. The stack pulled down faster than the single pMOS pulled up, because
+the middle node was already discharged. B was moved to the top of the stack.
+
+Lost phases with a weak stack
+-----------------------------
+
+Narrowing the stack nMOS to 0.6 to 0.8 um, to delay the rising edge, gave a
+gap of 91 ps at slow_cold and phases that no longer toggled at slow_hot. At ss
+and 1.08 V the narrow stack could not pull YB down within the pulse. The stack
+stays at 2.2 um, and the gap is set by the resistor instead.
+
+Gap set by device ratios
+------------------------
+
+Every sizing knob that moved the gap moved it 3 to 3.5 times as much at the
+slow corners as at fast_cold (wider NAND pMOS, 1.6 to 2.4 um: +11 ps at
+fast_cold, +39 ps at slow_hot). The transistors alone also left slow_cold 8 to
+14 ps below slow_hot. We placed an rhigh in the output inverter's pull-up,
+whose resistance is highest at slow_cold, and widened the NAND to 2.2 um, which
+lowers the slow-corner gap with little change at typical.
+
+Resistor too large
+------------------
+
+An rhigh 1 um wide (about 0.8 kohm) gave a gap of 50 ps at slow_cold. The slow
+rising edge on PH reaches the switching threshold of the driver's first stage
+late at -40 C, which adds to the resistor's own delay. The resistor is now
+1.6 um wide.
+
+Random gap under mismatch
+-------------------------
+
+With the clock inverters at 1/2 um and the driver's first stage at 0.6/1.2 um
+the 10-sample typical run gave high times of 22.67 to 25.15 % and a gap down
+to -0.6 ps at 1.2 GHz. Mismatch in the latches, the clock inverters and
+buffers, the phase gates and the driver's first stage each gave about 2 ps of
+gap spread. The clock inverters are now 1.5/3 um, the driver's first stage
+0.9/1.8 um, and the nominal gap at typical is 9.2 ps.
+
+Larger keeper at the slow corners
+---------------------------------
+
+A keeper of 0.5/1.5 um at 0.7 um length, tried in order to reduce its
+mismatch, lost the state sequence at the slow corners at 1.2 GHz (high times
+of 42 to 54 %). The longer keeper loads S and SB and resists the write. The
+keeper stays at 0.3/0.9 um with 0.4 um length.
+
 Open issues
 -----------
 
-These targets are not met by the current sizes:
-
-- The complement skew is up to 6.6 ps (slow_hot) against 3 ps. A stronger
-  keeper pMOS (1.1 um) brings it to 4.6 ps at typical but raises the slow_hot
-  gap to 24 ps, because the skew now offsets part of the slow-corner NOR delay.
-- The divider toggles up to 2.6 GHz at slow_hot, not 2.8 GHz.
-- With lo_driver in place the high time at OUT is 21.2 % at slow_hot and
-  21.4 % at slow_cold, below the specification's 22 %. The driver adds about
-  20 ps of rise-minus-fall delay at the slow corners and 2 ps at fast_cold, so
-  the combined spread over the corners exceeds the 25 ps window at 1.2 GHz.
-- Power at typical and 1.2 GHz is 0.79 mW with 25 fF per phase, against about
-  0.68 mW budgeted for the divider, buffers and phase gates.
+- The complement skew reaches 4.5 ps at slow_hot against a goal of 3 ps.
+- The highest clock at which the divider toggles at slow_hot was not measured
+  again after the clock inverters and buffers were widened (2.6 GHz before).
+- slow_hot with a clock duty of 49 % leaves the smallest gap, 3.7 ps.
+- The mismatch rows hold with little margin. The gap of one phase pair spreads
+  with a sigma of about 3.5 ps at typical, against 3 ps budgeted, and the worst
+  of the 10 samples keeps 0.9 ps of gap.

@@ -74,3 +74,24 @@ The 0.25 pF load overstates the gate line. The switch core's 100 um of gate
 takes 138 fC per rising edge at typical (115 fF effective, against 0.21 pF
 assumed). With that gate line and 20 fF of wire one driver draws 0.79 mW in
 total at 1.2 GHz and 0.39 mW at 0.9 GHz.
+
+Rise minus fall against the divider
+-----------------------------------
+
+In the macro the driver's rise-minus-fall delay was 24 to 26 ps at the slow
+corners and under 1 ps at fast_cold, far above the 9 ps seen on the driver's
+own testbench. The NOR2 output stage of the first divider (p/n 1.76) gave a
+slow rising edge at ss and 1.08 V, and the first stage switched late on it. The
+divider now has AND phase gates whose phases overlap by 8 to 11 ps at the slow
+corners, which offsets the driver's delay difference. The two blocks are
+balanced as a pair, so a resize of either must be checked with the macro's lo
+testbench.
+
+First stage mismatch
+--------------------
+
+With a 0.6/1.2 um first stage, mismatch in the driver alone moved the gap by up
+to 4 ps in the 10-sample typical run at 1.2 GHz. The first stage is now
+0.9/1.8 um, and the enable NAND of segment B is 1.8 um throughout to keep its
+input equal. The IN capacitance given above was measured with the old first
+stage and is now higher.
