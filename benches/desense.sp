@@ -7,10 +7,13 @@ helder-mixer desensitization by a CW blocker
 .param f_if=10e6 f_offset=80e6 pav_dbm=-40 blocker_on=0
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param vb={sqrt(100*1e-3*10**(blocker_dbm/10))}
-.param t_start=30n if_periods=1
-.param t_stop={t_start+if_periods/f_if+2/f_lo}
+* The measurement averages over 25 ns (whole periods of the LO and of the blocker's offset),
+* so the record reaches 13 ns beyond the window on both sides.
+.param t_start=50n if_periods=1 t_margin=13n
+.param t_stop={t_start+if_periods/f_if+t_margin}
 .csparam f_lo={f_lo}
 .csparam f_if={f_if}
+.csparam f_offset={f_offset}
 .csparam va={va}
 .csparam t_start={t_start}
 .csparam if_periods={if_periods}
@@ -33,7 +36,7 @@ XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
 .options method=gear reltol=1e-4
-.tran 10p {t_stop} {t_start-2/f_lo}
+.tran 10p {t_stop} {t_start-t_margin}
 
 .control
 set num_threads=1
@@ -58,6 +61,7 @@ end
 
 echo "f_lo = $&f_lo" > params.txt
 echo "f_if = $&f_if" >> params.txt
+echo "f_offset = $&f_offset" >> params.txt
 echo "va = $&va" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "if_periods = $&if_periods" >> params.txt

@@ -95,8 +95,11 @@ its sign-off table, and rows that this project adds are listed in
        out of reach.
      - moderate
      - Buffered latch outputs and an aim of 2.8 GHz at slow_hot, printed and
-       not held.
-     - Not run yet. It is on the pending list.
+       not held. The recorded sweep (schematic) shows the divider toggling
+       with a 2.7 GHz clock, while at 2.8 GHz the switch gates lose pulses,
+       short of the
+       aim.
+     - ``make divider-speed``, recorded in ``records/divider_speed.txt``.
    * - S1
      - The divider loop can be crossed so that Q leads I. The phases then
        fire as PH90, PH0, PH270, PH180, and every amplitude row still

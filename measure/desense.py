@@ -1,10 +1,22 @@
 """Drop of the wanted tone under a blocker, from two runs of one deck."""
 
+import math
+
 import numpy as np
 
 from .phases import require_toggling
 from .tone import fit_tone, require_steady
 from .waveform import db
+
+
+def smoothing_length(params):
+    """A length holding whole periods of both the LO and the blocker's offset.
+
+    The downconverted blocker is far larger than the wanted tone, and averaging
+    over this length removes it with the LO ripple before the drift is judged.
+    """
+    common = math.gcd(round(params["f_lo"]), round(params["f_offset"]))
+    return 1.0 / common
 
 
 def wanted(waveform, params):
@@ -13,8 +25,8 @@ def wanted(waveform, params):
     stop = start + params["if_periods"] / f_if
     require_toggling(waveform, params, start, stop)
     values = waveform["bbip"] - waveform["bbin"]
-    return require_steady(fit_tone(waveform.time, values, f_if, start, stop, smoothing=1 / params["f_lo"]),
-                          "BBIP - BBIN")
+    tone = fit_tone(waveform.time, values, f_if, start, stop, smoothing=smoothing_length(params))
+    return require_steady(tone, "BBIP - BBIN")
 
 
 def peak_swing(waveform, params, nodes=("ap0", "an0")):

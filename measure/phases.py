@@ -34,7 +34,7 @@ def pulses(time, values, level, period, name):
     if min(rises.size, falls.size) < max(expected, 1):
         raise MeasurementError(
             f"{name} has {rises.size} rising and {falls.size} falling edges in "
-            f"{(time[-1] - time[0]) / period:.1f} LO periods; the divider does not toggle")
+            f"{(time[-1] - time[0]) / period:.1f} LO periods; the divider does not toggle or the phase loses pulses")
     return rises, falls
 
 

@@ -20,7 +20,7 @@ T_START = 20e-9
 STEP = 5e-12
 
 
-def grid(stop=T_START + 100e-9 + 2e-9):
+def grid(stop=T_START + 100e-9 + 15e-9):
     return np.arange(0.0, stop, STEP)
 
 
@@ -130,7 +130,7 @@ def conversion_run(sign, gain_i=2.5, gain_q=2.5, q_shift=90.0, swap=False, negat
     return Waveform(time, columns, "synthetic")
 
 
-PARAMS = {"f_lo": F_LO, "f_if": F_IF, "va": VA, "t_start": T_START, "if_periods": 1, "lo_periods": 20,
+PARAMS = {"f_lo": F_LO, "f_if": F_IF, "f_offset": 80e6, "va": VA, "t_start": T_START, "if_periods": 1, "lo_periods": 20,
           "r_port": 50.0, "vdd": 1.2}
 
 
@@ -221,6 +221,25 @@ def test_desense_of_a_known_drop():
     blocked = conversion_run(+1, gain_i=2.5 * 0.9)
     figures = desense.measure(clean, blocked, PARAMS)
     assert figures["desense_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+
+
+def test_desense_ignores_a_settling_blocker():
+    clean = conversion_run(+1)
+    blocked = conversion_run(+1, gain_i=2.5 * 0.9)
+    time = blocked.time
+    envelope = 1 + 0.03 * (time - T_START) / 100e-9  # blocker residue still growing by 3 %
+    blocked.columns["bbip"] = blocked.columns["bbip"] + 0.5 * 10 * VA * envelope * np.cos(2 * math.pi * 80e6 * time)
+    blocked.columns["bbin"] = blocked.columns["bbin"] - 0.5 * 10 * VA * envelope * np.cos(2 * math.pi * 80e6 * time)
+    figures = desense.measure(clean, blocked, PARAMS)
+    assert figures["desense_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.02)
+
+
+def test_desense_drift_still_fails():
+    clean = conversion_run(+1)
+    blocked = conversion_run(+1)
+    blocked.columns["bbip"] = blocked.columns["bbip"] + 0.3 * 2.5 * VA * (blocked.time - T_START) / 100e-9
+    with pytest.raises(MeasurementError, match="drifts"):
+        desense.measure(clean, blocked, PARAMS)
 
 
 # LO PHASES

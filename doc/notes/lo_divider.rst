@@ -40,7 +40,8 @@ together.
 Results
 -------
 
-Figures come from the macro's lo testbench (switch gates G0 to G270 at half
+Figures come from the macro's lo testbench on the schematic (``signoff sim
+signoff/helder_mixer.toml lo`` at each corner, switch gates G0 to G270 at half
 supply, 10 LO periods after 6 ns, clock through 100 ohm with 40 ps edges). The
 limits are the specification's: high time 22 to 25 %, gap above 0 ps, power at
 typical at most 4.5 mW (high range) and 3 mW (low range).

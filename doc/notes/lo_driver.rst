@@ -9,10 +9,13 @@ a NOR2 with the complement. With HIGH_RANGE low the inner nodes of segment B
 are static and its output pair is off. It then adds about 18 fF of junction
 to OUT and draws leakage only (below 10 nA at every corner).
 
-IN presents 7.1 fF in the high range and 5.4 fF in the low range (charge per
-edge over the supply, typical). The testbench drives IN from a 1 um / 3 um
-inverter in place of the divider's NOR2 and loads OUT with 0.25 pF. Figures
-below come from that testbench unless a section says otherwise.
+With the first-cut input stage, IN presented 7.1 fF in the high range and
+5.4 fF in the low range (charge per edge over the supply, typical). The first
+stage has since been widened, so IN is now heavier. The block figures below
+come from a test deck run on the schematic during design, which is not kept in
+the project. It drove IN from a 1 um / 3 um inverter in place of the divider's
+phase gate and loaded OUT with 0.25 pF. The macro's own figures, from the
+committed benches, are in the README.
 
 Slow edges at fanout 2.5
 ------------------------

@@ -82,8 +82,9 @@ omega 2 L1 / 20). 20 nH gives the best gain at 1.2 GHz, and 25 nH improves S11 a
 Results
 -------
 
-Schematic with the estimates above, LO from pulse sources through 30 ohm (50 ps edges, 10 ps
-gaps), 0.3 pF on each BB node, tone at -40 dBm available. Gain is BBIP minus BBIN at 10 MHz over
+These block figures come from test decks run on the schematic during design, which are not kept
+in the project. The macro's own figures, from the committed benches, are in the README. The decks
+drove the LO from pulse sources through 30 ohm (50 ps edges, 10 ps gaps) and put 0.3 pF on each BB node, with the tone at -40 dBm available. Gain is BBIP minus BBIN at 10 MHz over
 the available voltage. The ratio is taken at 1.2 GHz on the upper tone. S11 has the tone exactly at
 f_lo.
 
@@ -129,8 +130,8 @@ The gain at 1.2 GHz depends on the bottom-plate estimate. With R_T at 1.48 kohm,
 Simulation time
 ---------------
 
-The conversion transient runs 150 ns (50 ns of settling and one 100 ns IF period) with a maximum
-step of 10 ps. On the core and bias alone it takes 9 s of CPU at typical and 1.2 GHz. A 20 ps
+A 150 ns conversion transient with a maximum step of 10 ps takes 9 s of CPU at typical and
+1.2 GHz on the core and bias alone, so the LO path sets the simulation time of the macro. A 20 ps
 maximum step changes the gain by 0.01 dB.
 
 Not yet run

@@ -21,7 +21,52 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
 
 ## Results
 
-RESULTS_TABLE
+Every figure below was measured on the schematic (blocks as transistors, with the estimated parasitics and wire loads) by the full sign-off run `signoff run signoff/helder_mixer.toml`, which ends SIGNOFF OPEN. No layout has been drawn or extracted yet, so rows that the specification holds on the extracted core are met on the schematic only. Limits are the specification's, except for the rows marked as the project's own.
+
+| Row | Limit | typical | Worst corner | Bench |
+|---|---|---|---|---|
+| gain_low, 0.6 GHz, low range | at least 7 dB | 11.40 dB | 10.02 dB (slow_hot) | conversion |
+| gain_high, 1.2 GHz, high range | at least 7 dB | 9.64 dB | 8.41 dB (slow_hot) | conversion |
+| stacking_ratio, 1.2 GHz | at least 1.6 | 1.937 | 1.837 (slow_hot) | conversion |
+| s11_600 | at most -7 dB | -12.35 dB | -7.80 dB (slow_cold) | s11 |
+| s11_1000 | at most -7 dB | -13.95 dB | -8.85 dB (slow_cold) | s11 |
+| s11_1200 | at most -7 dB | -13.13 dB | -8.81 dB (slow_cold) | s11 |
+| function_typical, smaller of I and Q, 1.0 GHz | at least 7 dB | 10.50 dB | | conversion |
+| function, every corner | at least 7 dB | 10.50 dB | 9.21 dB (slow_hot) | conversion |
+| desensitization, -15 dBm blocker | at most 1 dB | -0.01 dB | 0.04 dB (slow_cold) | desense |
+| desensitization_strong, -5 dBm (stretch) | at most 1 dB | 0.09 dB | 0.50 dB (slow_cold) | desense |
+| lo_duty_high, 1.2 GHz | 22 to 25 % | 23.89 % | 24.11 % (fast_cold), 23.13 % (slow_cold) | lo |
+| lo_gap_high, 1.2 GHz | at least 0 ps | 9.2 ps | 7.5 ps (fast_cold) | lo |
+| lo_duty_low, 0.9 GHz | 22 to 25 % | 24.11 % | 24.39 % (fast_cold), 23.25 % (slow_cold) | lo |
+| lo_gap_low, 0.9 GHz | at least 0 ps | 9.9 ps | 6.8 ps (fast_cold) | lo |
+| lo_duty_high_mismatch, 10 samples | 22 to 25 % | 22.66 to 24.91 % | | lo |
+| lo_gap_high_mismatch, 10 samples | at least 0 ps | 0.9 ps (worst sample) | | lo |
+| lo_duty_low_mismatch, 10 samples | 22 to 25 % | 24.01 to 24.89 % | | lo |
+| lo_gap_low_mismatch, 10 samples | at least 0 ps | 1.7 ps (worst sample) | | lo |
+| power_high, 1.2 GHz | at most 4.5 mW | 4.00 mW | | lo |
+| power_low, 0.9 GHz | at most 3 mW | 2.22 mW | | lo |
+| noise_figure, estimate (stretch) | at most 7 dB | 5.99 dB | 7.48 dB (slow_hot), missed | noise |
+| model_agreement | at most 1 dB | no model yet | | |
+| quadrature_low and quadrature_high (own) | at most 10 degrees from BBQ leading BBI by 90 | 0.04 degrees | 0.21 degrees (slow_cold) | conversion |
+| centring_low, 0.6 GHz (own) | -0.5 to 0.5 dB | 0.82 dB | 1.14 dB (slow_cold), missed | conversion |
+| centring_high, 1.2 GHz (own) | -0.5 to 0.5 dB | -0.62 dB | -0.83 dB (slow_cold), missed | conversion |
+| lo_order_high and lo_order_low (own) | no phase out of order | 0 | 0 | lo |
+| lo duty and gap with the clock duty at 49.5 and 50.5 % (own) | 22 to 25 %, at least 0 ps | 24.15 %, 9.1 ps | 22.65 % (slow_cold), 5.9 ps (slow_hot) | lo |
+
+The loss terms that the conversion bench prints at 1.2 GHz, referred to the available voltage of the source:
+
+| Term | typical | slow_hot |
+|---|---|---|
+| port voltage (port_db) | 0.02 dB | 0.20 dB |
+| differential RF voltage (rf_db) | 4.48 dB | 4.65 dB |
+| path-capacitor amplitude (cap_db) | 3.89 dB | 3.13 dB |
+| stacking ratio | 1.937 | 1.837 |
+| baseband I, upper sideband | 9.64 dB | 8.41 dB |
+| baseband I, lower sideband | 10.26 dB | 8.87 dB |
+
+The differential RF voltage sits 1.4 to 1.5 dB below the ideal 6 dB step-up of the transformer, and the path-capacitor amplitude sits 0.6 dB (typical) to 1.5 dB (slow_hot) below the differential RF voltage. The stacking ratio then adds 5.3 to 5.7 dB.
+
+The open items are listed in `signoff/pending`. The main ones are the drawn and extracted switch core, the model, the datasheet, the runs at the crossings, and the centring of the passband, which a fixed RF-node capacitance cannot give at both ends of the octave.
 
 ## Pins
 
@@ -64,7 +109,7 @@ Every bench is a plain ngspice deck in `benches/` that simulates the whole macro
 | lo | no RF, clock only | duty_pct (the phase furthest from 23.5 %), gap_ps, order_errors, edge times, skews, power_mw |
 | noise | LTI equivalent with harmonic shunt resistance, element values probed from the blocks at the same corner | nf_db, an estimate from .noise |
 
-Gain is referred to the available voltage of the 50 ohm source, which is half its open-circuit voltage. A measurement window covers whole IF periods (one 100 ns period after 30 ns of settling) or whole LO periods, and a window whose baseline moves by more than 5 % of the tone is rejected.
+Gain is referred to the available voltage of the 50 ohm source, which is half its open-circuit voltage. A measurement window covers whole IF periods (one 100 ns period, after 30 ns of settling in the conversion bench and 50 ns in the desense bench) or whole LO periods, and a window whose baseline moves by more than 5 % of the tone is rejected.
 
 ## References
 
