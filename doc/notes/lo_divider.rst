@@ -232,12 +232,13 @@ mismatch, lost the state sequence at the slow corners at 1.2 GHz (high times
 of 42 to 54 %). The longer keeper loads S and SB and resists the write. The
 keeper stays at 0.3/0.9 um with 0.4 um length.
 
-Open issues
+Open items
 -----------
 
 - The complement skew reaches 4.5 ps at slow_hot against a goal of 3 ps.
-- The highest clock at which the divider toggles at slow_hot was not measured
-  again after the clock inverters and buffers were widened (2.6 GHz before).
+- At slow_hot the macro's phases still come in order with a 2.7 GHz clock, and
+  at 2.8 GHz the switch gates lose pulses (``make divider-speed``, recorded in
+  ``records/divider_speed.txt``), short of the 2.8 GHz aim.
 - slow_hot with a clock duty of 49 % leaves the smallest gap, 3.7 ps.
 - The mismatch rows hold with little margin. The gap of one phase pair spreads
   with a sigma of about 3.5 ps at typical, against 3 ps budgeted, and the worst
