@@ -288,6 +288,35 @@ def test_gap_takes_the_worst_pair(highs):
     assert figures["gap_ps"] == pytest.approx(-10.0, abs=0.5)
 
 
+@pytest.mark.parametrize("slow_phase", [0, 3])
+def test_edges_take_the_slowest_phase(slow_phase):
+    run = lo_run()
+    time = run.time
+    # an 80 ps trapezoid has 64 ps from 10 to 90 %
+    run.columns[phases.PHASES[slow_phase]] = lo_wave(time, slow_phase, 23.5, edge=80e-12)
+    figures = phases.measure(run, LO_PARAMS)
+    assert figures["edge_rise_ps"] == pytest.approx(64.0, abs=1.5)
+    assert figures["edge_fall_ps"] == pytest.approx(64.0, abs=1.5)
+
+
+@pytest.mark.parametrize("shift, other", [(4e-12, -2e-12), (-2e-12, 4e-12)])
+def test_skew_takes_the_worse_edge(shift, other):
+    run = lo_run()
+    time = run.time
+    period = 1 / F_LO
+    near_rise = ((time + period / 4) % period) < period / 2
+    true = 1.2 * np.clip(np.sin(2 * math.pi * F_LO * time) * 20 + 0.5, 0, 1)
+    # the complement crosses shift late at the rising edges of true and other late at the falling ones
+    delayed = np.where(near_rise, time - shift, time - other)
+    complement = 1.2 - 1.2 * np.clip(np.sin(2 * math.pi * F_LO * delayed) * 20 + 0.5, 0, 1)
+    for name in ("lo_i", "lo_q"):
+        run.columns[name] = true
+    for name in ("lo_ib", "lo_qb"):
+        run.columns[name] = complement
+    figures = phases.measure(run, LO_PARAMS)
+    assert figures["skew_i_ps"] == pytest.approx(-4.0, abs=0.3)
+
+
 def test_reversed_phase_order_is_counted():
     figures = phases.measure(lo_run(order=(1, 0, 3, 2)), LO_PARAMS)
     assert figures["order_errors"] > 0

@@ -111,6 +111,20 @@ Every bench is a plain ngspice deck in `benches/` that simulates the whole macro
 
 Gain is referred to the available voltage of the 50 ohm source, which is half its open-circuit voltage. A measurement window covers whole IF periods (one 100 ns period, after 30 ns of settling in the conversion bench and 50 ns in the desense bench) or whole LO periods, and a window whose baseline moves by more than 5 % of the tone is rejected.
 
+## Simulation time
+
+The full sign-off on 8 cores took 2077 s of wall time for `.ci/run`, of which the spec check took 1627 s and the two planted faults 442 s. The CPU times below are ngspice's analysis times in that run, with all 8 cores busy.
+
+| Bench | Decks | CPU in all | One deck at typical |
+|---|---|---|---|
+| conversion | 12 | 72 min | 6.6 min at 1.0 GHz (two sideband runs of 3.2 and 3.4 min) |
+| s11 | 12 | 36 min | 3.6 min at 1.0 GHz (two tone phases) |
+| desense | 8 | 61 min | 7.8 min at -15 dBm (runs without and with the blocker) |
+| lo | 44 | 25 min | 0.6 min at 1.2 GHz |
+| noise | 4 | under 1 s each | |
+
+A conversion run is a little over the 3 CPU-minute aim under full load. Most of it is the LO path, whose several hundred transistors switch at up to 2.4 GHz, while the core and bias alone take about 9 s for the same transient.
+
 ## References
 
 - V. K. Purushothaman, E. A. M. Klumperink, B. Trullas Clavera, B. Nauta, "A Fully Passive RF Front End With 13-dB Gain Exploiting Implicit Capacitive Stacking in a Bottom-Plate N-Path Filter/Mixer", IEEE Journal of Solid-State Circuits, vol. 55, no. 5, 2020.
