@@ -123,7 +123,7 @@ The full sign-off on 8 cores took 2077 s of wall time for `.ci/run`, of which th
 | lo | 44 | 25 min | 0.6 min at 1.2 GHz |
 | noise | 4 | under 1 s each | |
 
-A conversion run is a little over the 3 CPU-minute aim under full load. Most of it is the LO path, whose several hundred transistors switch at up to 2.4 GHz, while the core and bias alone take about 9 s for the same transient.
+A conversion run is a little over the 3 CPU-minute aim under full load. Most of it is the LO path, about 160 transistors switching at up to 2.4 GHz, while the core and bias alone take about 9 s for the same transient.
 
 ## References
 
