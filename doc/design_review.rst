@@ -120,6 +120,10 @@ its sign-off table, and rows that this project adds are listed in
      - The conversion bench runs both sidebands. gain_db is the smaller of
        the two, and sideband_db (upper minus lower) is held within 0.5 dB.
      - gain_low and gain_high, and the centring_low and centring_high rows.
+       Both centring rows miss (1.14 dB at 0.6 GHz and -0.83 dB at 1.2 GHz,
+       slow_cold, schematic) and stand on the pending list. A tuning
+       capacitance switched with the range would centre both ends, and that
+       change to the architecture waits for its own review.
    * - S3
      - PH0 and PH180 last one half of the clock and PH90 and PH270 the
        other, so the clock duty sets the phase duty directly. A 45 % clock
