@@ -58,3 +58,18 @@ readout switches on the adjacent phase, the conversion bench at typical and
 limit, because the complex sum of two path voltages keeps most of the gain.
 The stacking ratio falls from 1.94 to 1.30, so the fault is aimed at
 stacking_ratio instead.
+
+Kit checks
+----------
+
+- The noise bench probes R_T from a DC current into bb_bias. In the full
+  sign-off run it read 1775 ohm at typical, 2570 ohm at slow_cold, 1172 ohm at
+  slow_hot and 1560 ohm at fast_cold, which is 1.45, 0.66 and 0.88 times
+  typical. The rhigh corner and its temperature coefficient both act, close to
+  the factors of 1.45, 0.65 and 0.87 expected from the corner spread and
+  -2300 ppm/K.
+- The kit's MOS subcircuit fills in junction areas when none are given. A
+  device listing during the divider design showed as = ad = 0.306 um^2 for a
+  0.9 um device, so the schematics carry their drain and source junctions.
+- The LTI equivalent of the noise bench uses plain resistors, so the noise
+  estimate does not rely on rhigh's own noise model.
