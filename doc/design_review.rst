@@ -4,8 +4,10 @@ Design review
 The architecture was reviewed before circuit work by reviewers who saw only the
 specification and the architecture. Each finding below was shown with a concrete
 failing case. A second reading of the architecture against the specification added
-the findings numbered S1 to S4. The last column names the test or run in this
-project that covers each finding. Rows of the specification are named as in
+the findings numbered S1 to S4. The figures in the failing cases are the
+reviewers' hand calculations, and the figures in the fix column name their
+run. The last column names the test or run in this project that covers each
+finding. Rows of the specification are named as in
 its sign-off table, and rows that this project adds are listed in
 ``signoff/helder_mixer.toml``.
 

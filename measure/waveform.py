@@ -52,25 +52,6 @@ class Waveform:
             raise MeasurementError(f"{self.source}: no column {name} (have {', '.join(sorted(self.columns))})")
         return self.columns[key]
 
-    @property
-    def start(self):
-        return float(self.time[0])
-
-    @property
-    def stop(self):
-        return float(self.time[-1])
-
-    def window(self, start, stop):
-        """Samples from start to stop, which must lie inside the record."""
-        span = stop - start
-        slack = 1e-6 * span
-        if start < self.start - slack or stop > self.stop + slack:
-            raise MeasurementError(
-                f"{self.source}: window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is outside the record "
-                f"({self.start * 1e9:.3f} to {self.stop * 1e9:.3f} ns); the waveform is truncated")
-        keep = (self.time >= start - slack) & (self.time <= stop + slack)
-        return keep
-
 
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames set."""

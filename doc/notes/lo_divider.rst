@@ -116,6 +116,11 @@ least 6.8 ps). The 10-sample mismatch run at typical and
 at 0.9 GHz 23.05 to 24.89 % and 1.7 ps. A 1.2 GHz run of the testbench takes about
 35 s of CPU time.
 
+The failures below were all seen on the schematic. The first four came from
+block test decks run during design, which are not kept, and the later ones from
+the macro's lo testbench and block decks run beside it while the LO path was
+rebalanced.
+
 Complement skew of 19 ps
 ------------------------
 

@@ -81,7 +81,7 @@ total at 1.2 GHz and 0.39 mW at 0.9 GHz.
 Rise minus fall against the divider
 -----------------------------------
 
-In the macro the driver's rise-minus-fall delay was 24 to 26 ps at the slow
+In the macro's lo testbench (schematic) the driver's rise-minus-fall delay was 24 to 26 ps at the slow
 corners and under 1 ps at fast_cold, far above the 9 ps seen on the driver's
 own testbench. The NOR2 output stage of the first divider (p/n 1.76) gave a
 slow rising edge at ss and 1.08 V, and the first stage switched late on it. The
@@ -94,7 +94,8 @@ First stage mismatch
 --------------------
 
 With a 0.6/1.2 um first stage, mismatch in the driver alone moved the gap by up
-to 4 ps in the 10-sample typical run at 1.2 GHz. The first stage is now
+to 4 ps in the 10-sample typical run of the macro's lo testbench at 1.2 GHz
+(schematic). The first stage is now
 0.9/1.8 um, and the enable NAND of segment B is 1.8 um throughout to keep its
 input equal. The IN capacitance given above was measured with the old first
 stage and is now higher.

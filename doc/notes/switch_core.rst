@@ -171,3 +171,13 @@ slow_hot and 1.2 GHz was 7.0 dB, with no margin. Each bottom-plate parasitic app
 through the path capacitor and adds to the capacitive load. L1 was set to 20 nH and R_T raised to
 1.77 kohm, which gives 8.4 dB at that corner and keeps S11 at slow_cold below -9.4 dB. The
 extracted core must be checked against this estimate.
+
+Passband off centre
+~~~~~~~~~~~~~~~~~~~
+
+The conversion bench measures both sidebands, and in the full sign-off run (schematic) the gain
+at f_lo + 10 MHz is 0.58 to 1.14 dB above the gain at f_lo - 10 MHz at 0.6 GHz, and 0.46 to
+0.83 dB below it at 1.2 GHz, against the 0.5 dB that the centring rows hold. The RF-node
+capacitance is fixed, so it leaves the transformer's magnetising susceptance uncancelled at
+0.6 GHz and over-tunes it at 1.2 GHz. No fix is in place. A tuning capacitance switched with the
+range would centre both ends, which changes the architecture and needs its own review first.
