@@ -19,6 +19,8 @@ def run(bench, folder):
         return s11.measure(runs, params)
     if bench == "desense":
         return desense.measure(read_wrdata(folder / "clean.txt"), read_wrdata(folder / "blocked.txt"), params)
+    if bench == "core":
+        return conversion.core(read_wrdata(folder / "upper.txt"), params)
     if bench == "lo":
         return phases.measure(read_wrdata(folder / "lo.txt"), params)
     raise MeasurementError(f"unknown bench {bench}")
@@ -26,7 +28,7 @@ def run(bench, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["conversion", "s11", "desense", "lo"])
+    parser.add_argument("bench", choices=["conversion", "core", "s11", "desense", "lo"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.folder:

@@ -63,6 +63,21 @@ def measure(upper, lower, params):
     return figures
 
 
+def core(upper, params):
+    """The core bench runs the upper sideband only."""
+    high = sideband(upper, params, +1)
+    return {
+        "ratio": high["ratio"],
+        "gain_db": high["gain_i_db"],
+        "gain_q_db": high["gain_q_db"],
+        "cap_db": high["cap_db"],
+        "rf_db": high["rf_db"],
+        "port_db": high["port_db"],
+        "iq_phase_deg": high["iq_phase_deg"],
+        "drift_pct": high["drift_pct"],
+    }
+
+
 def quadrature_error(upper, lower):
     """Distance from BBQ leading BBI by 90 degrees above the LO and lagging it below.
 

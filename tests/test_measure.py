@@ -144,6 +144,20 @@ def test_conversion_gain_ratio_and_terms():
     assert figures["sideband_db"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_core_ratio_and_gain():
+    figures = conversion.core(conversion_run(+1, gain_i=2.2, gain_q=2.5), PARAMS)
+    assert figures["ratio"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2.2), abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+
+
+def test_stuck_gate_fails_core():
+    upper = conversion_run(+1)
+    upper.columns["g0"] = np.zeros_like(upper.time)
+    with pytest.raises(MeasurementError):
+        conversion.core(upper, PARAMS)
+
+
 @pytest.mark.parametrize("upper_gain, lower_gain", [(2.5, 2.0), (2.0, 2.5)])
 def test_gain_takes_the_smaller_sideband(upper_gain, lower_gain):
     figures = conversion.measure(conversion_run(+1, upper_gain, upper_gain),
