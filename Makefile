@@ -2,7 +2,7 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test conversion s11 desense lo noise signoff divider-speed clean
+.PHONY: all test conversion core s11 desense lo noise signoff divider-speed crossings clean
 
 all: test signoff
 
@@ -13,6 +13,10 @@ test:
 # MAIN JOB: conversion at 1.0 GHz, high range
 conversion:
 	$(SIM) conversion --corner $(CORNER) --at f_lo=1e9 --at high_range=1
+
+# DRAWN CORE ALONE, 1.2 GHz
+core:
+	signoff sim signoff/switch_core.toml core --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
 s11 desense lo noise:
@@ -26,6 +30,18 @@ divider-speed:
 	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
+
+# CROSSINGS
+# The LO path's lo bench and the core bench (core and bb_bias) at corners that
+# cross process, supply, temperature and passives beyond the four sign-off
+# corners. Power is held at typical only, so its rows are left out here.
+CROSSINGS := ff_low_hot,ss_low_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot,tt_wcs,tt_bcs
+crossings:
+	mkdir -p records build/crossings
+	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
+	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
+	{ echo "Written by make crossings: lo bench (schematic LO path) and core bench (extracted core) at $(CROSSINGS)."; \
+	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # FULL SIGN-OFF
 signoff:
