@@ -2,7 +2,7 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test conversion s11 desense lo noise signoff divider-speed clean
+.PHONY: all test conversion s11 desense lo noise signoff divider-speed layout clean
 
 all: test signoff
 
@@ -26,6 +26,12 @@ divider-speed:
 	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
+
+# SWITCH CORE LAYOUT
+# Writes build/gds/switch_core.gds and the committed picture doc/switch_core_layout.png.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
+	  build/gds/switch_core.gds doc/switch_core_layout.png
 
 # FULL SIGN-OFF
 signoff:

@@ -46,30 +46,12 @@ XRBN0 AN0 BBIP VSS rhigh w=0.5u l=68u b=0
 XRBP90 AP90 BBQN VSS rhigh w=0.5u l=68u b=0
 XRBN90 AN90 BBQP VSS rhigh w=0.5u l=68u b=0
 
-* ESTIMATED PARASITICS
-* No MIM is added at RF. The four path capacitors in series with the bottom-plate parasitics
-* already give close to 1 pF per side, and any more costs gain at 1.2 GHz.
-CBPP0 AP0 VSS 240f $ estimate: MIM bottom plate to substrate, 3 % of CP
-CBPN0 AN0 VSS 240f
-CBPP90 AP90 VSS 240f
-CBPN90 AN90 VSS 240f
-CBPP180 AP180 VSS 240f
-CBPN180 AN180 VSS 240f
-CBPP270 AP270 VSS 240f
-CBPN270 AN270 VSS 240f
-CWAP0 AP0 VSS 20f $ estimate: wire
-CWAN0 AN0 VSS 20f
-CWAP90 AP90 VSS 20f
-CWAN90 AN90 VSS 20f
-CWAP180 AP180 VSS 20f
-CWAN180 AN180 VSS 20f
-CWAP270 AP270 VSS 20f
-CWAN270 AN270 VSS 20f
-CWBBIP BBIP VSS 30f $ estimate: wire
-CWBBIN BBIN VSS 30f
-CWBBQP BBQP VSS 30f
-CWBBQN BBQN VSS 30f
-CWRFP RFP VSS 60f $ estimate: wire and pad
-CWRFN RFN VSS 60f
+* RF CAPACITORS
+* Two per RF node, one at each end of the core. They make up the bottom-plate parasitic that
+* extraction does not find, so the RF node keeps the capacitance that tunes the transformer.
+XCRFPI RFP VSS cap_cmim w=15.58u l=15.58u $ sized from the extracted core
+XCRFPQ RFP VSS cap_cmim w=15.58u l=15.58u
+XCRFNI RFN VSS cap_cmim w=15.58u l=15.58u
+XCRFNQ RFN VSS cap_cmim w=15.58u l=15.58u
 
 .ends switch_core

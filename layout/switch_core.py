@@ -1,0 +1,230 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(KIT, "python"))
+sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/switch_core.gds"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/switch_core_layout.png"
+
+# LAYERS
+POLY, CONT = (5, 0), (6, 0)
+METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
+METAL3, METAL4, METAL5, TOPMETAL1 = (30, 0), (50, 0), (67, 0), (126, 0)
+
+# PITCHES AND LEVELS (um)
+# Column frame: x from the column's left edge, y from the strip centre towards the caps.
+COLUMN = 80.0            # column pitch, one phase per column
+CAP_Y = 22.6             # lower edge of the path-capacitor MIM
+TAB = (4.0, 11.0)        # Metal5 tab from each bottom plate into the strip
+SWITCH_X = 14.0          # left active edge of every switch
+READOUT_Y = 14.6         # lower active edge of the readout switch
+GATE_TRACKS = (4.7, 6.7)     # Metal3 gate lines, centres
+BB_TRACKS = (8.7, 10.7)      # Metal4 baseband lines, centres
+VSS_BAR = 17.4           # lower edge of the substrate bar under the caps
+BLEED_Y = 19.6           # lower edge of the rhigh body
+FINGER = 0.51            # source/drain pitch of the kit's nmos at l = 0.13 um
+RF_CAP = "15.58u"        # side of each RF MIM, two per RF node (one in each half)
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("switch_core")
+
+
+def box(frame, layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(frame * db.DBox(x1, y1, x2, y2))
+
+
+def pcell(frame, name, x, y, rotation=0, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    place = frame * db.DCplxTrans(1, rotation, False, x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), place))
+
+
+def stack(frame, bottom, top_layer, x, y, n=2, top_vias=2):
+    pcell(frame, "via_stack", x, y, b_layer=bottom, t_layer=top_layer,
+          vn_columns=n, vn_rows=n, vt1_columns=top_vias, vt1_rows=top_vias)
+
+
+def label(frame, layer, text, x, y):
+    where = frame * db.DPoint(x, y)
+    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, where.x, where.y))
+
+
+def via1(frame, x, y):
+    box(frame, METAL1, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(frame, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def gate_bar(frame, x, fingers, y_edge, away=1):
+    # Poly bar with a contact on every finger, from the finger ends at y_edge outwards
+    # (away = -1 below the channel).
+    def band(a, b):
+        return sorted((y_edge + away * a, y_edge + away * b))
+
+    x2 = x + 0.34 + FINGER * (fingers - 1) + 0.13
+    box(frame, POLY, x + 0.24, band(0, 0.36)[0], x2 + 0.1, band(0, 0.36)[1])
+    box(frame, METAL1, x + 0.24, band(0.05, 0.31)[0], x2 + 0.1, band(0.05, 0.31)[1])
+    for finger in range(fingers):
+        centre = x + 0.405 + FINGER * finger
+        box(frame, CONT, centre - 0.08, band(0.10, 0.26)[0], centre + 0.08, band(0.10, 0.26)[1])
+
+
+def strip_vias(frame, x, fingers, parity, y):
+    # Via1 on every other source/drain strip, joined by a Metal2 bar.
+    for strip in range(parity, fingers + 1, 2):
+        via1(frame, x + 0.15 + FINGER * strip, y)
+    box(frame, METAL2, x, y - 0.3, x + 0.15 + FINGER * fingers + 0.16, y + 0.3)
+
+
+def ring_tap(frame, x, y, width, height):
+    pcell(frame, "ptap1", x, y, w=f"{width:.2f}u", l=f"{height:.2f}u")
+
+
+def ring_side(frame, x, y1, y2):
+    # Stop the side taps short of the corners and join them in Metal1, because the
+    # contacts of two abutting ptap1 cells come closer than Cnt.b allows.
+    ring_tap(frame, x, y1 + 0.5, 1.0, y2 - y1 - 1.0)
+    box(frame, METAL1, x + 0.08, y1 - 0.3, x + 0.92, y2 + 0.3)
+
+
+# BOTTOM-PLATE SWITCH
+# Drawn once per column across both sides: source (upper bar) on AP, drain (lower bar) on AN.
+def bottom_plate_switch(frame):
+    pcell(frame, "nmos", SWITCH_X, -1.0, model="sg13_lv_nmos", w="40u", l="0.13u", ng="20")
+    strip_vias(frame, SWITCH_X, 20, 0, 0.6)
+    strip_vias(frame, SWITCH_X, 20, 1, -0.6)
+    ring_side(frame, 12.4, -2.2, 2.2)
+    ring_side(frame, 25.1, -2.2, 2.2)
+
+
+# ONE SIDE OF A COLUMN
+# Bottom plate, its readout switch and bleed, and the taps to the shared lines.
+# The lower side is the same drawing mirrored about the strip centre.
+def side(frame, sbp_gate, readout_gate, baseband):
+    pcell(frame, "cmim", 3.5, CAP_Y, model="cap_cmim", w="73u", l="73u")
+    box(frame, METAL5, TAB[0], 0.79, TAB[1], CAP_Y)
+
+    # bottom-plate switch gate and plate
+    gate_bar(frame, SWITCH_X, 20, 1.18)
+    via1(frame, 19.0, 1.36)
+    box(frame, METAL2, 18.8, 1.215, 19.2, GATE_TRACKS[sbp_gate])
+    stack(frame, "Metal2", "Metal3", 19.0, GATE_TRACKS[sbp_gate])
+    box(frame, METAL2, 6.9, 0.3, SWITCH_X + 0.1, 0.9)
+    stack(frame, "Metal2", "Metal5", 7.5, 1.3, n=3)
+    ring_tap(frame, 12.4, 2.2, 13.7, 1.0)
+    box(frame, METAL1, 22.55, 2.5, 23.55, 12.6)
+
+    # readout switch
+    pcell(frame, "nmos", SWITCH_X, READOUT_Y, model="sg13_lv_nmos", w="30u", l="0.13u", ng="15")
+    strip_vias(frame, SWITCH_X, 15, 0, READOUT_Y + 1.45)
+    strip_vias(frame, SWITCH_X, 15, 1, READOUT_Y + 0.55)
+    gate_bar(frame, SWITCH_X, 15, READOUT_Y - 0.18, away=-1)
+    box(frame, METAL2, 6.9, READOUT_Y + 1.15, SWITCH_X + 0.1, READOUT_Y + 1.75)
+    stack(frame, "Metal2", "Metal5", 7.5, READOUT_Y + 1.45, n=3)
+    ring_tap(frame, 12.4, 12.2, 11.15, 1.0)
+    ring_side(frame, 12.4, 13.2, VSS_BAR)
+    ring_side(frame, 22.55, 13.2, VSS_BAR)
+    ring_tap(frame, 0.5, VSS_BAR, 79.0, 1.0)
+
+    # readout gate and drain to the shared lines
+    via1(frame, 15.0, READOUT_Y - 0.36)
+    box(frame, METAL2, 14.8, GATE_TRACKS[readout_gate], 15.2, READOUT_Y - 0.215)
+    stack(frame, "Metal2", "Metal3", 15.0, GATE_TRACKS[readout_gate])
+    box(frame, METAL2, 20.8, BB_TRACKS[baseband], 21.2, READOUT_Y + 0.55)
+    stack(frame, "Metal2", "Metal4", 21.0, BB_TRACKS[baseband])
+
+    # bleed from the plate to the same baseband line
+    pcell(frame, "rhigh", 74.5, BLEED_Y, rotation=90, w="0.5u", l="68u", b="0")
+    box(frame, METAL1, 5.5, BLEED_Y + 0.02, 6.35, BLEED_Y + 0.48)
+    stack(frame, "Metal1", "Metal5", 5.6, BLEED_Y + 0.25)
+    via1(frame, 74.78, BLEED_Y + 0.25)
+    box(frame, METAL2, 74.58, BB_TRACKS[baseband], 74.98, BLEED_Y + 0.395)
+    stack(frame, "Metal2", "Metal4", 74.78, BB_TRACKS[baseband])
+
+
+# COLUMN
+def column(frame, sbp_gate, readout_gate, basebands, phase):
+    bottom_plate_switch(frame)
+    upper, lower = db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)
+    for mirror, baseband, plate in ((upper, basebands[0], "AP"), (lower, basebands[1], "AN")):
+        side(frame * mirror, sbp_gate, readout_gate, baseband)
+        label(frame * mirror, METAL5, plate + phase, 7.5, 10.0)
+
+
+# HALF CORE
+# The I half is drawn left of the centre line and the Q half is its mirror image,
+# so every net of one half has a twin at the same place in the other.
+def half(frame, names):
+    gate_a, gate_b, bb_a, bb_b, phase_a, phase_b = names
+    column(frame * db.DCplxTrans(1, 0, False, -2 * COLUMN, 0), 0, 1, (1, 0), phase_a)
+    column(frame * db.DCplxTrans(1, 0, False, -COLUMN, 0), 1, 0, (0, 1), phase_b)
+    upper = frame
+    lower = frame * db.DCplxTrans(db.DTrans.M0)
+
+    for side_frame, rf in ((upper, "RFP"), (lower, "RFN")):
+        # shared lines, equal in length for every phase and baseband node
+        for y in GATE_TRACKS:
+            box(side_frame, METAL3, -165.5, y - 0.5, -59.5, y + 0.5)
+        for y in BB_TRACKS:
+            box(side_frame, METAL4, -169.5, y - 0.5, -4.8, y + 0.5)
+        box(side_frame, METAL1, -214.0, VSS_BAR + 0.11, 0.5, VSS_BAR + 0.89)
+
+        # path-capacitor top plates
+        box(side_frame, TOPMETAL1, -84.0, 40.0, -76.0, 78.0)
+        label(side_frame, TOPMETAL1, rf, -120.0, 59.0)
+
+        # RF capacitor to VSS, top plate joined to the path capacitors
+        size = float(RF_CAP[:-1])
+        pcell(side_frame, "cmim", -165.7 - size, 95.6 - size, model="cap_cmim", w=RF_CAP, l=RF_CAP)
+        box(side_frame, TOPMETAL1, -166.0, 96.1 - size, -156.2, 95.1)
+        box(side_frame, METAL5, -180.0, 71.0, -170.0, 96.2 - size)
+
+        # readout capacitor, bottom plate tied to the VSS bar
+        pcell(side_frame, "cmim", -214.0, CAP_Y, model="cap_cmim", w="48.3u", l="48.3u")
+        box(side_frame, METAL5, -200.0, VSS_BAR - 0.1, -190.0, CAP_Y)
+        stack(side_frame, "Metal1", "Metal5", -195.0, VSS_BAR + 0.5, n=3)
+
+    # gate lines joined across the strip at the outer end
+    for x, y in ((-163.0, GATE_TRACKS[0]), (-165.0, GATE_TRACKS[1])):
+        box(frame, METAL2, x - 0.3, -y, x + 0.3, y)
+        stack(upper, "Metal2", "Metal3", x, y)
+        stack(lower, "Metal2", "Metal3", x, y)
+    label(frame, METAL3, gate_a, -163.0, GATE_TRACKS[0])
+    label(frame, METAL3, gate_b, -165.0, GATE_TRACKS[1])
+
+    # baseband lines joined and taken up to their readout capacitors
+    for x, track, cap_frame, far_frame in ((-167.0, 0, upper, lower), (-169.0, 1, lower, upper)):
+        stack(cap_frame, "Metal2", "Metal4", x, BB_TRACKS[track])
+        stack(far_frame, "Metal2", "Metal4", x, BB_TRACKS[track])
+        stack(cap_frame, "Metal2", "TopMetal1", x, 19.5)
+        box(cap_frame, METAL2, x - 0.3, -BB_TRACKS[track], x + 0.3, 19.5)
+        box(cap_frame, TOPMETAL1, x - 1.05, 18.45, x + 1.05, 23.0)
+    label(upper, METAL4, bb_a, -169.0, BB_TRACKS[0])
+    label(upper, METAL4, bb_b, -169.0, BB_TRACKS[1])
+    label(upper, METAL1, "VSS", -212.0, VSS_BAR + 0.5)
+
+
+half(db.DCplxTrans(), ("G0", "G180", "BBIP", "BBIN", "0", "180"))
+half(db.DCplxTrans(db.DTrans.M90), ("G270", "G90", "BBQN", "BBQP", "270", "90"))
+
+# CENTRE
+for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):
+    box(mirror, TOPMETAL1, -4.0, 40.0, 4.0, 78.0)
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+# PICTURE
+view = lay.LayoutView()
+view.load_layout(GDS)
+view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 1000, 460)
