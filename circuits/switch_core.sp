@@ -49,9 +49,9 @@ XRBN90 AN90 BBQP VSS rhigh w=0.5u l=68u b=0
 * RF CAPACITORS
 * Two per RF node, one at each end of the core. They make up the bottom-plate parasitic that
 * extraction does not find, so the RF node keeps the capacitance that tunes the transformer.
-XCRFPI RFP VSS cap_cmim w=15.58u l=15.58u $ sized from the extracted core
-XCRFPQ RFP VSS cap_cmim w=15.58u l=15.58u
-XCRFNI RFN VSS cap_cmim w=15.58u l=15.58u
-XCRFNQ RFN VSS cap_cmim w=15.58u l=15.58u
+XCRFPI RFP VSS cap_cmim w=15.54u l=15.54u $ sized from the extracted core
+XCRFPQ RFP VSS cap_cmim w=15.54u l=15.54u
+XCRFNI RFN VSS cap_cmim w=15.54u l=15.54u
+XCRFNQ RFN VSS cap_cmim w=15.54u l=15.54u
 
 .ends switch_core

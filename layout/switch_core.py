@@ -20,16 +20,16 @@ METAL3, METAL4, METAL5, TOPMETAL1 = (30, 0), (50, 0), (67, 0), (126, 0)
 # PITCHES AND LEVELS (um)
 # Column frame: x from the column's left edge, y from the strip centre towards the caps.
 COLUMN = 80.0            # column pitch, one phase per column
-CAP_Y = 22.6             # lower edge of the path-capacitor MIM
+CAP_Y = 29.1             # lower edge of the path-capacitor MIM
 TAB = (4.0, 11.0)        # Metal5 tab from each bottom plate into the strip
 SWITCH_X = 14.0          # left active edge of every switch
-READOUT_Y = 14.6         # lower active edge of the readout switch
-GATE_TRACKS = (4.7, 6.7)     # Metal3 gate lines, centres
-BB_TRACKS = (8.7, 10.7)      # Metal4 baseband lines, centres
-VSS_BAR = 17.4           # lower edge of the substrate bar under the caps
-BLEED_Y = 19.6           # lower edge of the rhigh body
+READOUT_Y = 21.1         # lower active edge of the readout switch
+GATE_TRACKS = (4.95, 7.45, 9.95, 12.45)  # Metal3 centres of G0, G90, G180 and G270
+BB_TRACKS = (15.2, 17.2)     # Metal4 centres of the two baseband lines of each half
+VSS_BAR = 23.9           # lower edge of the substrate bar under the caps
+BLEED_Y = 26.1           # lower edge of the rhigh body
 FINGER = 0.51            # source/drain pitch of the kit's nmos at l = 0.13 um
-RF_CAP = "15.58u"        # side of each RF MIM, two per RF node (one in each half)
+RF_CAP = "15.54u"        # side of each RF MIM, two per RF node (one in each half)
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -108,6 +108,7 @@ def bottom_plate_switch(frame):
 # Bottom plate, its readout switch and bleed, and the taps to the shared lines.
 # The lower side is the same drawing mirrored about the strip centre.
 def side(frame, sbp_gate, readout_gate, baseband):
+    # sbp_gate and readout_gate index GATE_TRACKS, baseband indexes BB_TRACKS
     pcell(frame, "cmim", 3.5, CAP_Y, model="cap_cmim", w="73u", l="73u")
     box(frame, METAL5, TAB[0], 0.79, TAB[1], CAP_Y)
 
@@ -119,7 +120,7 @@ def side(frame, sbp_gate, readout_gate, baseband):
     box(frame, METAL2, 6.9, 0.3, SWITCH_X + 0.1, 0.9)
     stack(frame, "Metal2", "Metal5", 7.5, 1.3, n=3)
     ring_tap(frame, 12.4, 2.2, 13.7, 1.0)
-    box(frame, METAL1, 22.55, 2.5, 23.55, 12.6)
+    box(frame, METAL1, 22.55, 2.5, 23.55, READOUT_Y - 2.0)
 
     # readout switch
     pcell(frame, "nmos", SWITCH_X, READOUT_Y, model="sg13_lv_nmos", w="30u", l="0.13u", ng="15")
@@ -128,9 +129,9 @@ def side(frame, sbp_gate, readout_gate, baseband):
     gate_bar(frame, SWITCH_X, 15, READOUT_Y - 0.18, away=-1)
     box(frame, METAL2, 6.9, READOUT_Y + 1.15, SWITCH_X + 0.1, READOUT_Y + 1.75)
     stack(frame, "Metal2", "Metal5", 7.5, READOUT_Y + 1.45, n=3)
-    ring_tap(frame, 12.4, 12.2, 11.15, 1.0)
-    ring_side(frame, 12.4, 13.2, VSS_BAR)
-    ring_side(frame, 22.55, 13.2, VSS_BAR)
+    ring_tap(frame, 12.4, READOUT_Y - 2.4, 11.15, 1.0)
+    ring_side(frame, 12.4, READOUT_Y - 1.4, VSS_BAR)
+    ring_side(frame, 22.55, READOUT_Y - 1.4, VSS_BAR)
     ring_tap(frame, 0.5, VSS_BAR, 79.0, 1.0)
 
     # readout gate and drain to the shared lines
@@ -150,41 +151,41 @@ def side(frame, sbp_gate, readout_gate, baseband):
 
 
 # COLUMN
-def column(frame, sbp_gate, readout_gate, basebands, phase):
+def column(frame, phase, basebands):
+    sbp_gate = phase // 90
+    readout_gate = (phase + 180) % 360 // 90
     bottom_plate_switch(frame)
     upper, lower = db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)
     for mirror, baseband, plate in ((upper, basebands[0], "AP"), (lower, basebands[1], "AN")):
         side(frame * mirror, sbp_gate, readout_gate, baseband)
-        label(frame * mirror, METAL5, plate + phase, 7.5, 10.0)
+        label(frame * mirror, METAL5, f"{plate}{phase}", 7.5, 10.0)
 
 
 # HALF CORE
 # The I half is drawn left of the centre line and the Q half is its mirror image,
 # so every net of one half has a twin at the same place in the other.
 def half(frame, names):
-    gate_a, gate_b, bb_a, bb_b, phase_a, phase_b = names
-    column(frame * db.DCplxTrans(1, 0, False, -2 * COLUMN, 0), 0, 1, (1, 0), phase_a)
-    column(frame * db.DCplxTrans(1, 0, False, -COLUMN, 0), 1, 0, (0, 1), phase_b)
+    phase_a, phase_b, bb_a, bb_b = names
+    column(frame * db.DCplxTrans(1, 0, False, -2 * COLUMN, 0), phase_a, (1, 0))
+    column(frame * db.DCplxTrans(1, 0, False, -COLUMN, 0), phase_b, (0, 1))
     upper = frame
     lower = frame * db.DCplxTrans(db.DTrans.M0)
 
     for side_frame, rf in ((upper, "RFP"), (lower, "RFN")):
-        # shared lines, equal in length for every phase and baseband node
-        for y in GATE_TRACKS:
-            box(side_frame, METAL3, -165.5, y - 0.5, -59.5, y + 0.5)
+        # baseband lines, equal in length for every node
         for y in BB_TRACKS:
             box(side_frame, METAL4, -169.5, y - 0.5, -4.8, y + 0.5)
         box(side_frame, METAL1, -214.0, VSS_BAR + 0.11, 0.5, VSS_BAR + 0.89)
 
         # path-capacitor top plates
-        box(side_frame, TOPMETAL1, -84.0, 40.0, -76.0, 78.0)
-        label(side_frame, TOPMETAL1, rf, -120.0, 59.0)
+        box(side_frame, TOPMETAL1, -84.0, CAP_Y + 17.4, -76.0, CAP_Y + 55.4)
+        label(side_frame, TOPMETAL1, rf, -120.0, CAP_Y + 36.4)
 
         # RF capacitor to VSS, top plate joined to the path capacitors
         size = float(RF_CAP[:-1])
-        pcell(side_frame, "cmim", -165.7 - size, 95.6 - size, model="cap_cmim", w=RF_CAP, l=RF_CAP)
-        box(side_frame, TOPMETAL1, -166.0, 96.1 - size, -156.2, 95.1)
-        box(side_frame, METAL5, -180.0, 71.0, -170.0, 96.2 - size)
+        pcell(side_frame, "cmim", -165.7 - size, CAP_Y + 73.0 - size, model="cap_cmim", w=RF_CAP, l=RF_CAP)
+        box(side_frame, TOPMETAL1, -166.0, CAP_Y + 73.5 - size, -156.2, CAP_Y + 72.5)
+        box(side_frame, METAL5, -180.0, CAP_Y + 48.4, -170.0, CAP_Y + 73.6 - size)
 
         # readout capacitor, bottom plate tied to the VSS bar
         pcell(side_frame, "cmim", -214.0, CAP_Y, model="cap_cmim", w="48.3u", l="48.3u")
@@ -192,31 +193,35 @@ def half(frame, names):
         stack(side_frame, "Metal1", "Metal5", -195.0, VSS_BAR + 0.5, n=3)
 
     # gate lines joined across the strip at the outer end
-    for x, y in ((-163.0, GATE_TRACKS[0]), (-165.0, GATE_TRACKS[1])):
+    for x, phase in ((-163.0, phase_a), (-165.0, phase_b)):
+        y = GATE_TRACKS[phase // 90]
         box(frame, METAL2, x - 0.3, -y, x + 0.3, y)
         stack(upper, "Metal2", "Metal3", x, y)
         stack(lower, "Metal2", "Metal3", x, y)
-    label(frame, METAL3, gate_a, -163.0, GATE_TRACKS[0])
-    label(frame, METAL3, gate_b, -165.0, GATE_TRACKS[1])
+        label(frame, METAL3, f"G{phase}", x, y)
 
     # baseband lines joined and taken up to their readout capacitors
     for x, track, cap_frame, far_frame in ((-167.0, 0, upper, lower), (-169.0, 1, lower, upper)):
         stack(cap_frame, "Metal2", "Metal4", x, BB_TRACKS[track])
         stack(far_frame, "Metal2", "Metal4", x, BB_TRACKS[track])
-        stack(cap_frame, "Metal2", "TopMetal1", x, 19.5)
-        box(cap_frame, METAL2, x - 0.3, -BB_TRACKS[track], x + 0.3, 19.5)
-        box(cap_frame, TOPMETAL1, x - 1.05, 18.45, x + 1.05, 23.0)
+        stack(cap_frame, "Metal2", "TopMetal1", x, VSS_BAR + 2.1)
+        box(cap_frame, METAL2, x - 0.3, -BB_TRACKS[track], x + 0.3, VSS_BAR + 2.1)
+        box(cap_frame, TOPMETAL1, x - 1.05, VSS_BAR + 1.05, x + 1.05, CAP_Y + 0.4)
     label(upper, METAL4, bb_a, -169.0, BB_TRACKS[0])
     label(upper, METAL4, bb_b, -169.0, BB_TRACKS[1])
     label(upper, METAL1, "VSS", -212.0, VSS_BAR + 0.5)
 
 
-half(db.DCplxTrans(), ("G0", "G180", "BBIP", "BBIN", "0", "180"))
-half(db.DCplxTrans(db.DTrans.M90), ("G270", "G90", "BBQN", "BBQP", "270", "90"))
+half(db.DCplxTrans(), (0, 180, "BBIP", "BBIN"))
+half(db.DCplxTrans(db.DTrans.M90), (270, 90, "BBQN", "BBQP"))
 
-# CENTRE
+# GATE LINES AND CENTRE
+# Every gate line runs the full width on both sides of the strip, so all four have the
+# same length and cross the same lines.
 for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):
-    box(mirror, TOPMETAL1, -4.0, 40.0, 4.0, 78.0)
+    for y in GATE_TRACKS:
+        box(mirror, METAL3, -165.5, y - 0.3, 165.5, y + 0.3)
+    box(mirror, TOPMETAL1, -4.0, CAP_Y + 17.4, 4.0, CAP_Y + 55.4)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
