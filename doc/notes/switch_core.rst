@@ -31,22 +31,91 @@ Sbp (4)            sg13_lv_nmos 40 um / 0.13 um, ng 20    Ron small against the 
 Readout (8)        sg13_lv_nmos 30 um / 0.13 um, ng 15    Ron small against R_T
 CR (4)             cap_cmim 48.3 x 48.3 um, 3.5 pF        droop between refreshes
 Bleed (8)          rhigh 0.5 x 68 um, about 200 kohm      defines the bottom plates at DC
+CRF (4)            cap_cmim 15.54 x 15.54 um, 0.36 pF     RF-node tuning, two on each RF node
 =================  =====================================  =========================================
 
 Every nMOS bulk is VSS, and the gates are driven to VDD by the LO drivers. The bottom-plate
 nodes are named AP0 to AN270 inside the subcircuit so that benches can probe the path-capacitor
 voltage (for example ``v(xcore.ap0)``).
 
-No MIM capacitor is placed at the RF nodes. The path capacitors in series with the bottom-plate
-parasitics give each RF node close to 1 pF to VSS, and that is the tuning of the transformer's
-magnetising reactance. Any more capacitance costs gain at 1.2 GHz.
+Each RF node carries two cap_cmim to VSS of 0.36 pF each. The path capacitors in series with
+the bottom-plate parasitics and these MIMs give each RF node about 1.07 pF to VSS, which tunes
+the transformer's magnetising reactance. Their size comes from the extracted core (see RF
+capacitor sizing below).
 
-Until the core is drawn, these estimated parasitics are added as plain capacitors:
+Layout
+------
 
-- 240 fF from each bottom plate to VSS for the MIM bottom plate (3 % of CP), since cap_cmim has
-  no substrate parasitic. The kit's cap_rfcmim model gives about 47 fF for a plate of this size,
-  so the estimate is pessimistic and also covers the routing of the A nodes.
-- 20 fF of wire on each A node, 30 fF on each BB node and 60 fF on each RF node.
+The core is drawn by ``layout/switch_core.py``, which places the kit's PCells one at a time and
+joins them with plain shapes. ``make layout`` writes ``build/gds/switch_core.gds`` and the picture
+``doc/switch_core_layout.png``. The core measures 429.2 x 205.4 um.
+
+.. image:: ../switch_core_layout.png
+
+The picture is drawn from the GDS by the same ``make layout`` run.
+
+The eight path capacitors stand in two rows of four, the RFP row above and the RFN row below, with
+the phases in the order 0, 180, 90, 270 from left to right. The switches sit in a strip between
+the rows (57 um between the Metal5 plates). Each column holds one phase: its bottom-plate switch
+on the strip centre, one readout switch above and one below, and one bleed under each path
+capacitor. The readout and RF capacitors of the I half stand at the left end and those of the Q
+half at the right end.
+
+Matching comes from the symmetry of the drawing and from shared lines:
+
+- The lower half of every column is the upper half mirrored about the strip centre, so AP and AN
+  see the same plate tab, readout switch, bleed and taps.
+- The Q half is the I half mirrored about the core's centre line, with 0 to 270, 180 to 90,
+  BBIP to BBQN and BBIN to BBQP.
+- Every bottom plate reaches its switches through the same Metal5 tab and via stacks, and every
+  readout switch reaches its baseband line through the same Metal2 stub. Each half has two
+  Metal4 baseband lines above and two below the switches, all 165 um long. The stubs to the
+  inner line are one track (2 um) longer than those to the outer one.
+- The four gate lines (Metal3, 0.6 um wide, 2.5 um pitch) run the full width of the core above
+  and below the switches, so all four have the same length, and each carries one bottom-plate
+  switch and two readout switches. The halves are joined at the outer ends, where the ports are
+  labelled.
+- Every switch has its own ptap1 ring. The rings of a column are joined in Metal1 to a
+  substrate bar under each capacitor row, and the bars run the full width and reach the bottom
+  plates of the readout and RF capacitors, so there is one VSS.
+
+Every port is labelled in the top cell, and so are the bottom-plate nodes AP0 to AN270 (on the
+plate tabs in Metal5), so benches can probe them in a layout fault.
+
+Extracted capacitance
+~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff extract signoff/switch_core.toml switch_core`` on the layout
+as committed (Magic, capacitance only). They are the wiring parasitics in fF, without the devices.
+
+==========================  =============  ==========================================
+Net                         To VSS         Largest couplings
+==========================  =============  ==========================================
+RFP, RFN                    42.2           8.4 to 9.3 to each own bottom plate
+AP0, AN0, AP270, AN270      51.8 to 52.1   6.5 to the twin plate, 6.0 to own BB node
+AP90, AN90, AP180, AN180    50.7 to 50.9   6.5 to the twin plate, 5.9 to own BB node
+BBIP, BBQN                  30.9           17.8 to the other BB node of the half
+BBIN, BBQP                  32.1           17.8 to the other BB node of the half
+G0, G270                    43.0, 44.3     14.0 to G90 or G180
+G90, G180                   28.4, 28.8     14.0 to each neighbouring gate line
+==========================  =============  ==========================================
+
+The total wiring load of a gate line is 66 to 73 fF (G270 the highest, because it lies next to
+the baseband lines), and that of a baseband node 66 to 67 fF.
+
+RF capacitor sizing
+~~~~~~~~~~~~~~~~~~~
+
+The schematic used to carry 260 fF from each bottom plate to VSS (240 fF of plate parasitic and
+20 fF of wire) and 60 fF of wire on each RF node. Each plate capacitance reaches the RF node
+through its 8.0 pF path capacitor, so the four paths gave 1007 fF and the RF node 1067 fF in all.
+
+In the extracted core a bottom plate sees 74 to 75 fF to AC ground: its capacitance to VSS, to the
+baseband and gate lines, and twice its 6.5 fF to the twin plate, which moves in antiphase. Through
+the path capacitors the four plates give 296 fF and the RF wiring adds 42 fF, so 729 fF per RF
+node is missing. Two cap_cmim of 15.54 um square (365 fF each with the perimeter term) make it up,
+one at each end of the core so that the halves stay mirror images. The figure was checked on a
+second extraction with the final size (1067 fF).
 
 Baseband bias
 -------------
@@ -137,8 +206,11 @@ maximum step changes the gain by 0.01 dB.
 Not yet run
 -----------
 
-These figures come from the schematic only. The crossings of process, supply and temperature,
-the EN wake-up time, the noise estimate and the extracted core have not been run. The LO in these
+These figures come from the schematic with the estimated parasitics that the drawn core has
+replaced. The crossings of process, supply and temperature, the EN wake-up time and the noise
+estimate have not been run. The core has been drawn, checked (DRC and LVS through signoff) and
+extracted, but no bench has been run on the extracted netlist yet, and the RF capacitors are
+sized by the capacitance balance above, not by a simulated S11. The LO in these
 benches comes from pulse sources, not from the LO drivers.
 
 Design failures
@@ -181,3 +253,30 @@ at f_lo + 10 MHz is 0.58 to 1.14 dB above the gain at f_lo - 10 MHz at 0.6 GHz, 
 capacitance is fixed, so it leaves the transformer's magnetising susceptance uncancelled at
 0.6 GHz and over-tunes it at 1.2 GHz. No fix is in place. A tuning capacitance switched with the
 range would centre both ends, which changes the architecture and needs its own review first.
+
+Contacts too close at the tap ring corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout had 48 Cnt.b and 48 M1.b errors at the corners of the bottom-plate switch rings,
+where a vertical ptap1 abutted a horizontal one and the contacts of the two cells came closer
+than 0.18 um. The side taps now stop 0.5 um short of the corners and are joined to the horizontal
+taps in Metal1.
+
+Gate lines that could not take the readout slip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout ran G0 and G180 only across the I half and G90 and G270 only across the Q half,
+which gave 31 fF of wiring per gate line. The readout slip fault moves every readout switch to a
+gate of the other half, so it could not be drawn by the script, and a faulted schematic would no
+longer have matched the layout. The four gate lines now run the full width, and the readout
+gate of a column is computed from its phase.
+
+Gate load with shield lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the lines at full width and 1 um apart, adjacent gate lines coupled by 27 fF and the outer
+lines had 44 fF to VSS against 26 fF for the inner ones. VSS lines between the gate lines equalised
+them but raised every gate line to 134 fF. We kept no shields and widened the spacing instead
+(0.6 um lines at 2.5 um pitch), which gives 66 to 73 fF per line with 14 fF between neighbours.
+The gate load is still about twice the 30 fF of line that the macro's wire loads assume outside
+the core, so the LO power must be checked on the extracted core.
