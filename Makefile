@@ -2,9 +2,9 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test conversion core s11 desense lo noise signoff divider-speed crossings clean
+.PHONY: all test layout conversion core s11 desense lo noise signoff divider-speed crossings clean
 
-all: test signoff
+all: test layout signoff
 
 # MEASUREMENT TESTS
 test:
@@ -15,7 +15,7 @@ conversion:
 	$(SIM) conversion --corner $(CORNER) --at f_lo=1e9 --at high_range=1
 
 # DRAWN CORE ALONE, 1.2 GHz
-core:
+core: layout
 	signoff sim signoff/switch_core.toml core --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
@@ -31,12 +31,18 @@ divider-speed:
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
 
+# SWITCH CORE LAYOUT
+# Writes build/gds/switch_core.gds and the committed picture doc/switch_core_layout.png.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
+	  build/gds/switch_core.gds doc/switch_core_layout.png
+
 # CROSSINGS
 # The LO path's lo bench and the core bench (core and bb_bias) at corners that
 # cross process, supply, temperature and passives beyond the four sign-off
 # corners. Power is held at typical only, so its rows are left out here.
 CROSSINGS := ff_low_hot,ss_low_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot,tt_wcs,tt_bcs
-crossings:
+crossings: layout
 	mkdir -p records build/crossings
 	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
@@ -44,7 +50,7 @@ crossings:
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # FULL SIGN-OFF
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
