@@ -171,6 +171,12 @@ def half(frame, names):
     upper = frame
     lower = frame * db.DCplxTrans(db.DTrans.M0)
 
+    # gate lines of the two phases of this half, on both sides of the strip
+    for phase in (phase_a, phase_b):
+        y = GATE_TRACKS[phase // 90]
+        box(upper, METAL3, -165.5, y - 0.3, -4.8, y + 0.3)
+        box(lower, METAL3, -165.5, y - 0.3, -4.8, y + 0.3)
+
     for side_frame, rf in ((upper, "RFP"), (lower, "RFN")):
         # baseband lines, equal in length for every node
         for y in BB_TRACKS:
@@ -215,12 +221,8 @@ def half(frame, names):
 half(db.DCplxTrans(), (0, 180, "BBIP", "BBIN"))
 half(db.DCplxTrans(db.DTrans.M90), (270, 90, "BBQN", "BBQP"))
 
-# GATE LINES AND CENTRE
-# Every gate line runs the full width on both sides of the strip, so all four have the
-# same length and cross the same lines.
+# CENTRE
 for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):
-    for y in GATE_TRACKS:
-        box(mirror, METAL3, -165.5, y - 0.3, 165.5, y + 0.3)
     box(mirror, TOPMETAL1, -4.0, CAP_Y + 17.4, 4.0, CAP_Y + 55.4)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
