@@ -12,19 +12,22 @@ XCORE RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN VSS switch_core
 XBIAS VDD VSS EN BBIP BBIN BBQP BBQN VCM bb_bias
 
 * WIRE LOADS
-* Estimates until the macro is drawn: about 0.2 fF/um of metal 2 to 4.
+* Estimates for the wiring outside the drawn core, about 0.2 fF/um of metal 2 to 4.
 CPH0 PH0 VSS 8f $ 40 um divider to driver
 CPH90 PH90 VSS 8f
 CPH180 PH180 VSS 8f
 CPH270 PH270 VSS 8f
-RG0 DRIVE0 G0 4 $ 150 um gate line, 3 um wide metal 3
-RG90 DRIVE90 G90 4
-RG180 DRIVE180 G180 4
-RG270 DRIVE270 G270 4
-CG0 G0 VSS 30f $ 150 um gate line
-CG90 G90 VSS 30f
-CG180 G180 VSS 30f
-CG270 G270 VSS 30f
+
+* The capacitance-only extraction of the core leaves out its gate-line resistance
+* (two 160 um Metal3 lines of 0.6 um in parallel per phase), so RG carries it.
+RG0 DRIVE0 G0 6 $ 50 um to the core, plus the core line to its average switch
+RG90 DRIVE90 G90 6
+RG180 DRIVE180 G180 6
+RG270 DRIVE270 G270 6
+CG0 G0 VSS 10f $ 50 um driver to core
+CG90 G90 VSS 10f
+CG180 G180 VSS 10f
+CG270 G270 VSS 10f
 CBBIP BBIP VSS 10f $ 50 um core to bias
 CBBIN BBIN VSS 10f
 CBBQP BBQP VSS 10f
