@@ -2,9 +2,9 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test layout conversion core s11 desense lo noise signoff divider-speed crossings clean
+.PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings clean
 
-all: test layout signoff
+all: test extracted signoff
 
 # MEASUREMENT TESTS
 test:
@@ -15,7 +15,7 @@ conversion:
 	$(SIM) conversion --corner $(CORNER) --at f_lo=1e9 --at high_range=1
 
 # DRAWN CORE ALONE, 1.2 GHz
-core: layout
+core: extracted
 	signoff sim signoff/switch_core.toml core --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
@@ -37,12 +37,20 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
 	  build/gds/switch_core.gds doc/switch_core_layout.png
 
+# EXTRACTED CORE
+# Magic's netlist of the drawn core with the fingers of each transistor merged into one
+# device, which the benches simulate.
+extracted: layout
+	mkdir -p build/extracted
+	signoff extract layout/extract.toml switch_core > build/extracted/extract.log
+	python3 layout/merge_fingers.py build/extracted/switch_core.spice build/extracted/switch_core_merged.spice
+
 # CROSSINGS
 # The LO path's lo bench and the core bench (core and bb_bias) at corners that
 # cross process, supply, temperature and passives beyond the four sign-off
 # corners. Power is held at typical only, so its rows are left out here.
 CROSSINGS := ff_low_hot,ss_low_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot,tt_wcs,tt_bcs
-crossings: layout
+crossings: extracted
 	mkdir -p records build/crossings
 	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
@@ -50,7 +58,7 @@ crossings: layout
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # FULL SIGN-OFF
-signoff: layout
+signoff: extracted
 	signoff run $(CONFIG)
 
 clean:

@@ -71,10 +71,10 @@ Matching comes from the symmetry of the drawing and from shared lines:
   readout switch reaches its baseband line through the same Metal2 stub. Each half has two
   Metal4 baseband lines above and two below the switches, all 165 um long. The stubs to the
   inner line are one track (2 um) longer than those to the outer one.
-- The four gate lines (Metal3, 0.6 um wide, 2.5 um pitch) run the full width of the core above
-  and below the switches, so all four have the same length, and each carries one bottom-plate
-  switch and two readout switches. The halves are joined at the outer ends, where the ports are
-  labelled.
+- Each half carries the gate lines of its own two phases (G0 and G180 in the I half, G90 and
+  G270 in the Q half) on Metal3, 0.6 um wide, above and below the switches. The two lines of a
+  phase are joined at the outer end, where the port is labelled. All four lines have the same
+  length, and each carries one bottom-plate switch and two readout switches.
 - Every switch has its own ptap1 ring. The rings of a column are joined in Metal1 to a
   substrate bar under each capacitor row, and the bars run the full width and reach the bottom
   plates of the readout and RF capacitors, so there is one VSS.
@@ -96,12 +96,13 @@ AP0, AN0, AP270, AN270      51.8 to 52.1   6.5 to the twin plate, 6.0 to own BB 
 AP90, AN90, AP180, AN180    50.7 to 50.9   6.5 to the twin plate, 5.9 to own BB node
 BBIP, BBQN                  30.9           17.8 to the other BB node of the half
 BBIN, BBQP                  32.1           17.8 to the other BB node of the half
-G0, G270                    43.0, 44.3     14.0 to G90 or G180
-G90, G180                   28.4, 28.8     14.0 to each neighbouring gate line
+G0, G90, G180, G270         29.5 to 30.7   3.8 to 4.0 to the other line of the half
 ==========================  =============  ==========================================
 
-The total wiring load of a gate line is 66 to 73 fF (G270 the highest, because it lies next to
-the baseband lines), and that of a baseband node 66 to 67 fF.
+The total wiring load of a gate line is 40.7 to 44.0 fF (G270 the highest, because it lies next
+to a baseband line), and that of a baseband node 66 to 67 fF. The gate-line figures come from the
+extraction after the gate lines were limited to their own half, and the others did not move by
+more than 0.5 fF.
 
 RF capacitor sizing
 ~~~~~~~~~~~~~~~~~~~
@@ -262,14 +263,15 @@ where a vertical ptap1 abutted a horizontal one and the contacts of the two cell
 than 0.18 um. The side taps now stop 0.5 um short of the corners and are joined to the horizontal
 taps in Metal1.
 
-Gate lines that could not take the readout slip
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Gate lines drawn for a fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first layout ran G0 and G180 only across the I half and G90 and G270 only across the Q half,
-which gave 31 fF of wiring per gate line. The readout slip fault moves every readout switch to a
-gate of the other half, so it could not be drawn by the script, and a faulted schematic would no
-longer have matched the layout. The four gate lines now run the full width, and the readout
-gate of a column is computed from its phase.
+The readout slip fault moves every readout switch to a gate of the other half. One version of
+the layout ran all four gate lines across the full width so that the fault could be drawn, which
+raised the wiring of each gate line to 66 to 73 fF. At 1.2 GHz and 1.2 V the extra 25 to 30 fF
+on four lines costs about 0.2 mW of LO power, for the fault's sake alone. Each half now carries
+only its own two gate lines (40.7 to 44.0 fF), and the fault's patch draws all four lines through
+both halves, as a designer making that slip would have to.
 
 Gate load with shield lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,6 +279,5 @@ Gate load with shield lines
 With the lines at full width and 1 um apart, adjacent gate lines coupled by 27 fF and the outer
 lines had 44 fF to VSS against 26 fF for the inner ones. VSS lines between the gate lines equalised
 them but raised every gate line to 134 fF. We kept no shields and widened the spacing instead
-(0.6 um lines at 2.5 um pitch), which gives 66 to 73 fF per line with 14 fF between neighbours.
-The gate load is still about twice the 30 fF of line that the macro's wire loads assume outside
-the core, so the LO power must be checked on the extracted core.
+(0.6 um lines at 2.5 um pitch), which gave 66 to 73 fF per line with 14 fF between neighbours
+at full width.
