@@ -104,6 +104,36 @@ to a baseband line), and that of a baseband node 66 to 67 fF. The gate-line figu
 extraction after the gate lines were limited to their own half, and the others did not move by
 more than 0.5 fF.
 
+Simulated netlist
+~~~~~~~~~~~~~~~~~
+
+Magic writes every finger of a switch as a device of its own, 200 devices for the twelve in the
+schematic. The benches would then spend most of their time in the core. On the core bench at
+typical (``make core``), one run took 260 s of CPU with that netlist and 34 s with the fingers
+of each switch merged into one device (``make extracted``, which runs ``layout/merge_fingers.py``
+on Magic's netlist and keeps every wiring capacitance). The merged device keeps the drawn
+junction areas and takes the kit's gate overlap and fringe for its number of fingers, as in the
+schematic. A conversion sideband at slow_hot and 1.2 GHz took 602 s of CPU with the unmerged
+netlist, about three times the schematic's.
+
+==========================  ==============  ==============
+Core bench, typical         Magic's fingers  Merged fingers
+==========================  ==============  ==============
+ratio                       1.9371          1.9387
+gain_db                     9.482           9.530
+rf_db                       4.066           4.103
+port_db                     -0.195          -0.168
+CPU (s)                     260             34
+==========================  ==============  ==============
+
+The merged netlist reads 0.05 dB more gain. In a single 40 um switch the merged device has 44 fF
+of gate capacitance with Magic's flag for extracted devices and 65 fF without it, against 59 fF
+for twenty separate fingers, so the flag is left off and the kit's own overlap is kept. The
+sign-off figures are those of the merged netlist (``extracted`` in the configurations).
+
+Magic also reports eight small floating nets of 9.9 fF each, one under every bleed. They belong
+to the rhigh bodies and are not connected to any device, so that capacitance is left out.
+
 RF capacitor sizing
 ~~~~~~~~~~~~~~~~~~~
 
