@@ -131,6 +131,20 @@ of gate capacitance with Magic's flag for extracted devices and 65 fF without it
 for twenty separate fingers, so the flag is left off and the kit's own overlap is kept. The
 sign-off figures are those of the merged netlist (``extracted`` in the configurations).
 
+Two rows were run on both netlists before the macro configuration took the layout:
+
+===================================  =========  ===============  ==============
+Row, corner                          Schematic  Magic's fingers  Merged fingers
+===================================  =========  ===============  ==============
+s11_600, slow_cold (dB)              -7.80      -8.01            -8.06
+gain_high, slow_hot (dB)             8.41       8.54             8.59
+stacking_ratio, slow_hot             1.837      1.830            1.832
+===================================  =========  ===============  ==============
+
+The schematic column is the last full sign-off run with the estimated parasitics. The two
+extracted columns come from ``signoff sim signoff/helder_mixer.toml s11 --corner slow_cold
+--at f_lo=0.6e9 --at high_range=0`` and the conversion bench at slow_hot, 1.2 GHz, high range.
+
 Magic also reports eight small floating nets of 9.9 fF each, one under every bleed. They belong
 to the rhigh bodies and are not connected to any device, so that capacitance is left out.
 
