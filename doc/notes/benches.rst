@@ -73,3 +73,215 @@ Kit checks
   0.9 um device, so the schematics carry their drain and source junctions.
 - The LTI equivalent of the noise bench uses plain resistors, so the noise
   estimate does not rely on rhigh's own noise model.
+
+Solver settings of the transient benches
+----------------------------------------
+
+The conversion, s11 and desense decks run the same transient of the whole
+macro, and most of their time goes into the edges of the LO path. Their
+solver settings were chosen on one deck, the conversion bench on the
+schematic at typical, 1.2 GHz, high range::
+
+   signoff sim signoff/helder_mixer.toml conversion --corner typical --at f_lo=1.2e9 --at high_range=1 -j 1
+
+One setting was changed at a time from the former 10p step, reltol of 1e-4
+and 30 ns of settling, in scratch copies of the deck and configuration. CPU
+is ngspice's analysis time for both sideband runs. The machine carried other
+work at a load of 3 to 8 on 8 cores, so the CPU scatters by up to 20 %
+between runs of equal work (compare the first and third rows), and the time points written by the upper-sideband run
+are given beside it as a count that does not depend on load. The largest
+change is over the figures in dB, against the first row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - Points
+     - gain_db
+     - gain_iq_db
+     - ratio
+     - sideband_db
+     - iq_error_deg
+     - port_db
+     - rf_db
+     - cap_db
+     - Largest change (dB)
+   * - 10p, 1e-4, 30 ns (former)
+     - 536
+     - 24584
+     - 9.639
+     - 9.639
+     - 1.9374
+     - -0.620
+     - 0.036
+     - 0.022
+     - 4.485
+     - 3.895
+     -
+   * - step 20p
+     - 530
+     - 24575
+     - 9.639
+     - 9.639
+     - 1.9374
+     - -0.620
+     - 0.036
+     - 0.022
+     - 4.485
+     - 3.895
+     - 0.000
+   * - step 50p
+     - 649
+     - 24584
+     - 9.639
+     - 9.639
+     - 1.9373
+     - -0.620
+     - 0.036
+     - 0.022
+     - 4.485
+     - 3.895
+     - 0.000
+   * - reltol 1e-3 (kept)
+     - 260
+     - 14262
+     - 9.619
+     - 9.619
+     - 1.9373
+     - -0.624
+     - 0.039
+     - 0.014
+     - 4.465
+     - 3.875
+     - 0.020
+   * - reltol 3e-3
+     - 285
+     - 13417
+     - 9.615
+     - 9.615
+     - 1.9375
+     - -0.623
+     - 0.039
+     - 0.012
+     - 4.459
+     - 3.870
+     - 0.026
+   * - t_start 20 ns
+     - 558
+     - 24598
+     - 9.636
+     - 9.616
+     - 1.9373
+     - -0.603
+     - 0.193
+     - 0.024
+     - 4.487
+     - 3.892
+     - 0.024
+   * - t_start 15 ns
+     - 578
+     - 24545
+     - 9.632
+     - 9.556
+     - 1.9372
+     - -0.552
+     - 0.417
+     - 0.026
+     - 4.487
+     - 3.888
+     - 0.084
+   * - step 50p with reltol 1e-3
+     - 305
+     - 11545
+     - 9.589
+     - 9.589
+     - 1.9378
+     - -0.623
+     - 0.035
+     - 0.002
+     - 4.424
+     - 3.843
+     - 0.061
+
+We allow a setting to move no figure by more than 0.05 dB, and the ratio by
+no more than 0.005. The choices were these:
+
+- reltol is 1e-3 in the conversion and desense decks. It halves the time
+  points and the CPU, and no figure moves by more than 0.02 dB. At 3e-3 the
+  figures still hold, but the run wrote only 6 % fewer points and took no
+  less CPU, so we stay at the simulator's default. SG13G2's MOS is known to stop on a time step too
+  small, which gear integration with reltol 1e-4 helped, and only typical has
+  been run with 1e-3 so far.
+- The step stays at 10p. With reltol at 1e-4 the error control holds the step
+  near 4 ps on average and the cap never acts. With reltol at 1e-3 the cap
+  does act, and a 50p cap moved rf_db and cap_db by 0.06 dB with no saving
+  of CPU.
+- t_start stays at 30 ns. The drift in the window falls from 3.4 % at 15 ns
+  to 1.2 % at 20 ns and 0.16 % at 30 ns, a time constant of about 5 ns. The
+  terminations are 1.45 times typical at slow_cold, and if the time
+  constant grows with them, 20 ns would leave about 4 % there against the
+  5 % limit of the measurement, to save about 8 % of the simulated time. At 15 ns gain_iq_db already moves by 0.08 dB.
+  The settling of the s11 deck (a tone on the LO, read as DC at baseband)
+  and of the desense deck (the blocker residue) is a different transient,
+  so their t_start is not changed either.
+
+The same reltol was then tried once on each of the other two decks, on the
+schematic at typical, 1.0 GHz, high range, with
+``signoff sim signoff/helder_mixer.toml s11 --corner typical --at f_lo=1e9 --at high_range=1 -j 1``
+and
+``signoff sim signoff/helder_mixer.toml desense --corner typical --at blocker_dbm=-15 -j 1``,
+and again with the -5 dBm blocker. CPU covers both runs of each deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and condition
+     - reltol
+     - CPU (s)
+     - Figures
+     - Largest change (dB)
+   * - s11, 1.0 GHz
+     - 1e-4
+     - 304
+     - s11_db -13.952, Z 60.47 - j19.94 ohm
+     -
+   * - s11, 1.0 GHz
+     - 1e-3
+     - 140
+     - s11_db -13.869, Z 60.42 - j20.21 ohm
+     - 0.083
+   * - desense, -15 dBm
+     - 1e-4
+     - 719
+     - desense_db -0.006, gain_db 10.498, gain_blocked_db 10.504
+     -
+   * - desense, -15 dBm
+     - 1e-3
+     - 330
+     - desense_db 0.007, gain_db 10.495, gain_blocked_db 10.487
+     - 0.017
+   * - desense, -5 dBm
+     - 1e-4
+     - 744
+     - desense_db 0.094, gain_db 10.498, gain_blocked_db 10.404
+     -
+   * - desense, -5 dBm
+     - 1e-3
+     - 377
+     - desense_db 0.105, gain_db 10.495, gain_blocked_db 10.389
+     - 0.015
+
+The desense deck holds its figures with the 80 MHz blocker at both levels,
+so it runs at 1e-3. The s11 deck moves by 0.08 dB and keeps 1e-4. Its
+reflection is about 0.2 of the incident wave, so a small error in the port
+current is some five times larger in s11_db than in a gain.
+
+Each deck's ``.options`` line comes after the ``reltol=1e-4`` that the
+sign-off header writes from the configuration, and the later value is the
+one used (checked on a small RC deck, where the deck's own reltol set the
+number of time points whichever value the header held). The configuration's
+value therefore acts only on decks that set no reltol of their own. The lo
+deck keeps 1e-4 in its own line because its figures are edge times in ps,
+and so does the s11 deck for the reason above. None of the settings has
+been run at the other corners yet.
