@@ -207,8 +207,9 @@ change is over the figures in dB, against the first row.
 We allow a setting to move no figure by more than 0.05 dB, and the ratio by
 no more than 0.005. The choices were these:
 
-- reltol is 1e-3 in the conversion and desense decks. It halves the time
-  points and the CPU, and no figure moves by more than 0.02 dB. At 3e-3 the
+- reltol is 1e-3 in the conversion and desense decks, and 3e-4 in the s11
+  deck for the reason given below. On the conversion deck 1e-3 halves the
+  time points and the CPU, and no figure moves by more than 0.02 dB. At 3e-3 the
   figures still hold, but the run wrote only 6 % fewer points and took no
   less CPU, so we stay at the simulator's default. SG13G2's MOS is known to stop on a time step too
   small, which gear integration with reltol 1e-4 helped, and only typical has
@@ -251,6 +252,11 @@ and again with the -5 dBm blocker. CPU covers both runs of each deck.
      - 140
      - s11_db -13.869, Z 60.42 - j20.21 ohm
      - 0.083
+   * - s11, 1.0 GHz
+     - 3e-4 (kept)
+     - 192
+     - s11_db -13.946, Z 60.48 - j19.96 ohm
+     - 0.006
    * - desense, -15 dBm
      - 1e-4
      - 719
@@ -273,15 +279,18 @@ and again with the -5 dBm blocker. CPU covers both runs of each deck.
      - 0.015
 
 The desense deck holds its figures with the 80 MHz blocker at both levels,
-so it runs at 1e-3. The s11 deck moves by 0.08 dB and keeps 1e-4. Its
-reflection is about 0.2 of the incident wave, so a small error in the port
-current is some five times larger in s11_db than in a gain.
+so it runs at 1e-3. The s11 deck moves by 0.08 dB at 1e-3. Its reflection
+is about 0.2 of the incident wave, so a small error in the port current is
+some five times larger in s11_db than in a gain. At 3e-4 it moves by
+0.006 dB and still saves a third of the CPU, so the s11 deck runs at 3e-4.
 
 Each deck's ``.options`` line comes after the ``reltol=1e-4`` that the
 sign-off header writes from the configuration, and the later value is the
 one used (checked on a small RC deck, where the deck's own reltol set the
-number of time points whichever value the header held). The configuration's
-value therefore acts only on decks that set no reltol of their own. The lo
-deck keeps 1e-4 in its own line because its figures are edge times in ps,
-and so does the s11 deck for the reason above. None of the settings has
-been run at the other corners yet.
+number of time points whichever value the header held). The conversion deck
+at 1e-3, run through the unchanged configuration with the command above, gave
+exactly the figures and the 14262 points of the reltol 1e-3 row, in 299 s of
+CPU. The configuration's value therefore acts only on decks that set no
+reltol of their own. The lo
+deck keeps 1e-4 in its own line because its figures are edge times in ps.
+None of the new settings has been run at the other corners yet.
