@@ -209,23 +209,23 @@ no more than 0.005. The choices were these:
 
 - reltol is 1e-3 in the conversion and desense decks, and 3e-4 in the s11
   deck for the reason given below. On the conversion deck 1e-3 halves the
-  time points and the CPU, and no figure moves by more than 0.02 dB. At 3e-3 the
-  figures still hold, but the run wrote only 6 % fewer points and took no
-  less CPU, so we stay at the simulator's default. SG13G2's MOS is known to stop on a time step too
-  small, which gear integration with reltol 1e-4 helped, and only typical has
-  been run with 1e-3 so far.
-- The step stays at 10p. With reltol at 1e-4 the error control holds the step
-  near 4 ps on average and the cap never acts. With reltol at 1e-3 the cap
-  does act, and a 50p cap moved rf_db and cap_db by 0.06 dB with no saving
-  of CPU.
+  time points and the CPU, and no figure moves by more than 0.02 dB. At 3e-3
+  the figures still hold, but the run wrote only 6 % fewer points and took
+  no less CPU, so we stay at the simulator's default. SG13G2's MOS is known
+  to stop on a time step too small, which gear integration with reltol 1e-4
+  helped, and only typical has been run with 1e-3 so far.
+- The step stays at 10p. With reltol at 1e-4 the error control holds the
+  step near 4 ps on average and the cap never acts. With reltol at 1e-3 the
+  cap does act, and a 50p cap moved rf_db and cap_db by 0.06 dB with no
+  saving of CPU.
 - t_start stays at 30 ns. The drift in the window falls from 3.4 % at 15 ns
   to 1.2 % at 20 ns and 0.16 % at 30 ns, a time constant of about 5 ns. The
-  terminations are 1.45 times typical at slow_cold, and if the time
-  constant grows with them, 20 ns would leave about 4 % there against the
-  5 % limit of the measurement, to save about 8 % of the simulated time. At 15 ns gain_iq_db already moves by 0.08 dB.
-  The settling of the s11 deck (a tone on the LO, read as DC at baseband)
-  and of the desense deck (the blocker residue) is a different transient,
-  so their t_start is not changed either.
+  terminations are 1.45 times typical at slow_cold, and if the time constant
+  grows with them, 20 ns would leave about 4 % there against the 5 % limit
+  of the measurement, to save about 8 % of the simulated time. At 15 ns
+  gain_iq_db already moves by 0.08 dB. The settling of the s11 deck (a tone
+  on the LO, read as DC at baseband) and of the desense deck (the blocker
+  residue) is a different transient, so their t_start is not changed either.
 
 The same reltol was then tried once on each of the other two decks, on the
 schematic at typical, 1.0 GHz, high range, with
@@ -279,18 +279,18 @@ and again with the -5 dBm blocker. CPU covers both runs of each deck.
      - 0.015
 
 The desense deck holds its figures with the 80 MHz blocker at both levels,
-so it runs at 1e-3. The s11 deck moves by 0.08 dB at 1e-3. Its reflection
-is about 0.2 of the incident wave, so a small error in the port current is
-some five times larger in s11_db than in a gain. At 3e-4 it moves by
-0.006 dB and still saves a third of the CPU, so the s11 deck runs at 3e-4.
+so it runs at 1e-3. The s11 deck moves by 0.08 dB at 1e-3. Its reflection is
+about 0.2 of the incident wave, so a small error in the port current is some
+five times larger in s11_db than in a gain. At 3e-4 it moves by 0.006 dB and
+still saves a third of the CPU, so the s11 deck runs at 3e-4.
 
 Each deck's ``.options`` line comes after the ``reltol=1e-4`` that the
 sign-off header writes from the configuration, and the later value is the
 one used (checked on a small RC deck, where the deck's own reltol set the
 number of time points whichever value the header held). The conversion deck
-at 1e-3, run through the unchanged configuration with the command above, gave
-exactly the figures and the 14262 points of the reltol 1e-3 row, in 299 s of
-CPU. The configuration's value therefore acts only on decks that set no
-reltol of their own. The lo
-deck keeps 1e-4 in its own line because its figures are edge times in ps.
-None of the new settings has been run at the other corners yet.
+at 1e-3, run through the unchanged configuration with the command above,
+gave exactly the figures and the 14262 points of the reltol 1e-3 row, in 299
+s of CPU. The configuration's value therefore acts only on decks that set no
+reltol of their own. The lo deck keeps 1e-4 in its own line because its
+figures are edge times in ps. None of the new settings has been run at the
+other corners yet.
