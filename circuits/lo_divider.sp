@@ -41,10 +41,12 @@ XKNB SB S VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 XKPB SB S VDD VDD sg13_lv_pmos w=0.9u l=0.4u
 
 * OUTPUT DRIVERS
+* The pMOS are 0.18 um long because at 0.13 um their length mismatch moved the gap more than any
+* threshold mismatch did. The same holds for the phase gate pMOS.
 XON Q SB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the next latch and one buffer
-XOP Q SB VDD VDD sg13_lv_pmos w=3u l=0.13u
+XOP Q SB VDD VDD sg13_lv_pmos w=4.5u l=0.18u $ long against length mismatch
 XONB QB S VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XOPB QB S VDD VDD sg13_lv_pmos w=3u l=0.13u
+XOPB QB S VDD VDD sg13_lv_pmos w=4.5u l=0.18u
 
 .ends lo_divider_latch
 
@@ -61,13 +63,13 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XNB YB B MID VSS sg13_lv_nmos w=2.2u l=0.13u $ 2u or more keeps YB sharp at slow_cold
 XNA MID A VSS VSS sg13_lv_nmos w=2.2u l=0.13u
 XPA YB A VDD VDD sg13_lv_pmos w=2.2u l=0.13u
-XPB YB B VDD VDD sg13_lv_pmos w=2.2u l=0.13u $ as wide as the stack nMOS, or the slow-corner gap grows
+XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width centres the gap
 
 * OUTPUT INVERTER
 * The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
 * spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
 XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 8 fF of wire and one lo_driver input
-XP PULLUP YB VDD VDD sg13_lv_pmos w=3.2u l=0.13u
-XR PULLUP Y VSS rhigh w=1.6u l=0.5u b=0 $ about 0.5 kohm against 15 fF on Y
+XP PULLUP YB VDD VDD sg13_lv_pmos w=4.8u l=0.18u
+XR PULLUP Y VSS rhigh w=3.2u l=1.13u b=0 $ about 0.5 kohm against 15 fF on Y, wide for matching
 
 .ends lo_divider_and2

@@ -8,8 +8,8 @@ XMRP range_bar HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static pin
 XMA1N a1 IN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 $ 0.6u let mismatch move the gap by up to 4 ps
 XMA1P a1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ p/n 2
 * The a2 ratio trims rise minus fall. Each 50 nm of a2 nMOS adds about 3 ps at slow_hot and 1 ps at fast_cold.
-XMA2N a2 a1 VSS VSS sg13_lv_nmos w=1.55u l=0.13u ng=1 $ fanout 2.7
-XMA2P a2 a1 VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=2 $ p/n 2.1
+XMA2N a2 a1 VSS VSS sg13_lv_nmos w=1.65u l=0.13u ng=1 $ sets the low-range gap
+XMA2P a2 a1 VDD VDD sg13_lv_pmos w=5u l=0.18u ng=2 $ long against length mismatch, same drive as 3.3u at 0.13u
 XMA3N a3 a2 VSS VSS sg13_lv_nmos w=3.4u l=0.13u ng=2 $ fanout 2.5 onto the output pair
 XMA3P a3 a2 VDD VDD sg13_lv_pmos w=9.4u l=0.13u ng=4 $ p/n 2.8, speeds the OUT fall
 XMA4N OUT a3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ half the 0.25 pF gate line
@@ -20,8 +20,8 @@ XMB1NA b1 IN b1_stack VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 $ stacked, twice a1
 XMB1NB b1_stack HIGH_RANGE VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 $ stacked, twice a1
 XMB1PA b1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ as a1
 XMB1PB b1 HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static hold
-XMB2N b2 b1 VSS VSS sg13_lv_nmos w=1.55u l=0.13u ng=1 $ as a2
-XMB2P b2 b1 VDD VDD sg13_lv_pmos w=3.3u l=0.13u ng=2 $ as a2
+XMB2N b2 b1 VSS VSS sg13_lv_nmos w=1.47u l=0.13u ng=1 $ narrower than a2 so the high range keeps its gap
+XMB2P b2 b1 VDD VDD sg13_lv_pmos w=5u l=0.18u ng=2 $ as a2
 
 * SEGMENT B SPLIT GATE DRIVE
 * gate_p falls through a stack and gate_n through one device, so the output nMOS turns off before the pMOS turns on.

@@ -26,7 +26,7 @@ The gap between phases is set by two things:
 
 - B sits at the top of the nMOS stack. When B falls it cuts off the middle
   node, and when A rises the middle node must discharge first.
-- An rhigh of about 0.5 kohm (1.6 um by 0.5 um) is placed in series with the
+- An rhigh of about 0.5 kohm (3.2 um by 1.13 um) is placed in series with the
   pMOS of the output inverter, so only the rising edge of the phase is slowed.
 
 The resistor is there for its corner behaviour. Its wcs corner goes with
@@ -112,8 +112,9 @@ typical at most 4.5 mW (high range) and 3 mW (low range).
 
 The clock duty rows also hold at 0.9 GHz (high time 22.73 to 24.89 %, gap at
 least 6.8 ps). The 10-sample mismatch run at typical and
-1.2 GHz gives high times of 22.66 to 24.91 % and a smallest gap of 0.9 ps, and
-at 0.9 GHz 23.05 to 24.89 % and 1.7 ps. A 1.2 GHz run of the testbench takes about
+1.2 GHz gives high times of 22.43 to 24.70 % and a smallest gap of 3.2 ps, and
+at 0.9 GHz 22.61 to 24.35 % and 5.9 ps. The 3-sigma figures are under Timing
+under mismatch. A 1.2 GHz run of the testbench takes about
 35 s of CPU time.
 
 The failures below were all seen on the schematic. The first four came from
@@ -237,6 +238,154 @@ mismatch, lost the state sequence at the slow corners at 1.2 GHz (high times
 of 42 to 54 %). The longer keeper loads S and SB and resists the write. The
 keeper stays at 0.3/0.9 um with 0.4 um length.
 
+Timing under mismatch
+---------------------
+
+The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a
+distribution. The gap must keep its mean less 3 sigma above 0 ps, and the
+shortest and longest high times must stay inside 22 to 25 % at 3 sigma. Each
+sigma below is the sample sigma over the 10 samples of ``signoff sim
+signoff/helder_mixer.toml lo --corner typical --samples 10`` on the schematic,
+run at 1.2 GHz with ``high_range=1`` and at 0.9 GHz with ``high_range=0``.
+"Before" is the LO path as it stood with the 9.2 ps nominal gap, "after" is the
+present sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, 10 samples)
+     - 1.2 GHz before
+     - 1.2 GHz after
+     - 0.9 GHz before
+     - 0.9 GHz after
+   * - Sigma of gap PH0 to PH90, PH90 to PH180, PH180 to PH270, PH270 to PH0 (ps)
+     - 3.59, 4.19, 4.97, 3.27
+     - 3.42, 4.35, 4.70, 3.08
+     - 3.33, 4.67, 4.14, 4.94
+     - 2.81, 5.04, 3.73, 5.18
+   * - Sigma of the high time of PH0, PH90, PH180, PH270 (%)
+     - 0.64, 0.45, 0.40, 0.60
+     - 0.65, 0.48, 0.42, 0.59
+     - 0.48, 0.44, 0.31, 0.40
+     - 0.46, 0.46, 0.35, 0.36
+   * - Smallest gap, mean and sigma (ps)
+     - 5.84, 2.68
+     - 8.21, 2.51
+     - 5.20, 2.61
+     - 9.27, 2.79
+   * - Shortest high time, mean and sigma (%)
+     - 23.23, 0.37
+     - 22.90, 0.31
+     - 23.60, 0.26
+     - 23.19, 0.26
+   * - Longest high time, mean and sigma (%)
+     - 24.38, 0.37
+     - 24.09, 0.41
+     - 24.48, 0.26
+     - 24.08, 0.25
+   * - Gap, mean less 3 sigma (ps, at least 0)
+     - -2.22
+     - 0.68
+     - -2.63
+     - 0.92
+   * - Shortest high time, mean less 3 sigma (%, at least 22)
+     - 22.13
+     - 21.99, missed
+     - 22.83
+     - 22.42
+   * - Longest high time, mean plus 3 sigma (%, at most 25)
+     - 25.47
+     - 25.31, missed
+     - 25.25
+     - 24.84
+   * - Power at typical (mW)
+     - 4.00
+     - 4.25
+     - 2.22
+     - 2.37
+
+Which devices carry the skew was found with one-device runs of the lo
+testbench at typical, 1.2 GHz, high range, on the schematic. The kit's lv MOS
+subcircuit was copied with its random draws replaced by fixed offsets, and one
+device at a time was given 10 mV of threshold, 2 nm of length or 3 % of
+mobility (the rhigh got 25 ohm in series). Each shift of the four gaps and
+four high times was scaled to the kit's own sigma of that parameter for that
+device (threshold 3.9 mV um for nMOS and 2.2 mV um for pMOS over the root of
+the gate area, mobility 0.5 % um and 0.33 % um, length 2 nm, width 4 nm, rhigh
+sheet 5 % um). One device of each of the four identical phase paths was run
+and its share counted four times. Summed as independent terms, the shifts
+predict a gap sigma of 3.8 ps and a high-time sigma of 4.0 ps (0.48 %),
+against the 4.1 ps and 0.53 % (RMS over the four phases) of the 10 samples.
+These decks are scratch work and are not kept in the project.
+
+The ranking, as a share of the gap variance at 1.2 GHz before the change (the
+high-time shares are within a point or two of these):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Share
+     - Main term
+   * - Latch output pMOS (XOP, XOPB, four devices)
+     - 13 %
+     - length
+   * - Phase gate NAND pMOS on B (XPB, four devices)
+     - 10 %
+     - length
+   * - Latch output nMOS (XON, XONB, four devices)
+     - 10 %
+     - threshold
+   * - Phase gate output nMOS (XN, four devices)
+     - 8 %
+     - threshold
+   * - Phase gate output pMOS (XP, four devices)
+     - 8 %
+     - length
+   * - Latch pass-gate nMOS (XTN, XTNB, four devices)
+     - 6 %
+     - threshold
+   * - Buffer pMOS and nMOS (eight devices)
+     - 12 %
+     - length (pMOS), threshold (nMOS)
+   * - lo_driver, every device together
+     - 24 %
+     - both
+   * - rhigh of the phase gate (four devices)
+     - 3 %
+     - sheet resistance
+
+In the pMOS at 0.13 um the 2 nm of length mismatch acts like about 10 mV of
+threshold, which is three times their threshold sigma, so widening them does
+not help. A pMOS at 0.18 um carries 20 to 40 % less of it and needs 1.5 times
+the width for the same drive. The present sizing therefore has the latch
+output pMOS at 4.5/0.18 um, the phase gate's XPB at 4.2/0.18 um and XP at
+4.8/0.18 um, and the rhigh at 3.2 by 1.13 um, which keeps its 0.5 kohm with
+four times the area. The wider XPB also sharpens the falling edge of each
+phase and sets the nominal gap, now 12.1 ps at 1.2 GHz. lo_driver's own part
+is given in its notes. Together these cost 0.25 mW at 1.2 GHz and
+0.15 mW at 0.9 GHz (typical, the run above).
+
+The gap rows now hold in both ranges, and the 0.9 GHz high-time rows hold.
+The sigmas fell by 5 to 15 % at 1.2 GHz and not at all at 0.9 GHz, where the
+rows are met by the wider nominal gap (14.7 ps against 9.9 ps) alone.
+At 1.2 GHz the spread of the high time is 3.32 % from the shortest at
+mean less 3 sigma to the longest at mean plus 3 sigma, against the 3 %
+window, so no centring meets both high-time rows. This remains open.
+
+Longer nMOS gave no margin
+--------------------------
+
+The first sizing against mismatch also lengthened the nMOS that rank high
+(latch output, phase gate output, buffers, driver first and second stages) to
+0.2 um with 7 % more width, and the driver's first and second-stage pMOS to
+0.18 um. The 10-sample run at 1.2 GHz showed the same gap sigmas as before
+(3.35 to 4.66 ps), the nominal gap fell to -3.5 ps and the power rose to
+4.40 mW. One-device runs on that sizing showed that each millivolt of
+threshold moved the gap 20 to 40 % more than before, because the larger gates
+slowed the edges that drive them, which cancelled the smaller threshold sigma.
+The nMOS and the driver's first-stage pMOS went back to 0.13 um.
+
 Open items
 -----------
 
@@ -245,6 +394,6 @@ Open items
   at 2.8 GHz the switch gates lose pulses (``make divider-speed``, recorded in
   ``records/divider_speed.txt``), short of the 2.8 GHz aim.
 - slow_hot with a clock duty of 49 % leaves the smallest gap, 3.7 ps.
-- The mismatch rows hold with little margin. The gap of one phase pair spreads
-  with a sigma of about 3.5 ps at typical, against 3 ps budgeted, and the worst
-  of the 10 samples keeps 0.9 ps of gap.
+- The high time at 1.2 GHz misses its 3-sigma rows (see Timing under
+  mismatch). Its spread over the 10 samples needs about 10 % less sigma than
+  the schematic has now.
