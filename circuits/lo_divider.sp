@@ -41,12 +41,11 @@ XKNB SB S VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 XKPB SB S VDD VDD sg13_lv_pmos w=0.9u l=0.4u
 
 * OUTPUT DRIVERS
-* The pMOS are 0.18 um long because at 0.13 um their length mismatch moved the gap more than any
-* threshold mismatch did. The same holds for the phase gate pMOS.
+* Keep the pMOS at 0.13 um. At 0.18 um they cut the slow_cold gap from 16 ps to -1.5 ps.
 XON Q SB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the next latch and one buffer
-XOP Q SB VDD VDD sg13_lv_pmos w=4.5u l=0.18u $ long against length mismatch
+XOP Q SB VDD VDD sg13_lv_pmos w=3u l=0.13u
 XONB QB S VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XOPB QB S VDD VDD sg13_lv_pmos w=4.5u l=0.18u
+XOPB QB S VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 .ends lo_divider_latch
 
@@ -58,6 +57,9 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 .subckt lo_divider_and2 A B Y VDD VSS
 
 * NAND
+* XPB and the output XP are 0.18 um long, because at 0.13 um their length mismatch moved the gap
+* more than any threshold mismatch did. Each 0.1 um of XPB adds about 1 ps of gap at typical and
+* 2.4 ps at slow_cold.
 * B sits at the top of the stack. When B falls it cuts off MID, so YB rises without
 * charging it, and when A rises MID has to discharge first. Both widen the gap a little.
 XNB YB B MID VSS sg13_lv_nmos w=2.2u l=0.13u $ 2u or more keeps YB sharp at slow_cold

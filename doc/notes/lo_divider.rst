@@ -55,67 +55,81 @@ typical at most 4.5 mW (high range) and 3 mW (low range).
      - slow_hot
      - fast_cold
    * - High time, 1.2 GHz, high range (%)
-     - 23.89
-     - 23.13
-     - 24.02
-     - 24.10
+     - 23.64
+     - 22.98
+     - 23.10
+     - 23.96
    * - Gap, 1.2 GHz, high range (ps)
-     - 9.2
-     - 15.5
-     - 8.2
-     - 7.5
+     - 11.4
+     - 16.8
+     - 15.8
+     - 8.6
    * - High time, 0.9 GHz, low range (%)
-     - 24.11
-     - 23.25
-     - 24.19
-     - 24.38
+     - 23.72
+     - 22.81
+     - 23.51
+     - 24.03
    * - Gap, 0.9 GHz, low range (ps)
-     - 9.9
-     - 19.4
-     - 8.9
-     - 6.8
-   * - High time, 1.2 GHz, clock duty 49 and 51 % (%)
-     - 23.37 to 24.41
-     - 22.15 to 24.09
-     - 23.21 to 24.83
-     - 23.60 to 24.61
-   * - Gap, 1.2 GHz, clock duty 49 and 51 % (ps)
-     - 9.1
-     - 10.0
-     - 3.7
-     - 7.4
+     - 14.3
+     - 24.3
+     - 16.6
+     - 10.8
+   * - High time, 1.2 GHz, clock duty 49.5 and 50.5 % (%)
+     - 23.36 to 23.91
+     - 22.21 to 23.71
+     - 22.39 to 23.76
+     - 23.71 to 24.22
+   * - Gap, 1.2 GHz, clock duty 49.5 and 50.5 % (ps)
+     - 11.2
+     - 11.9
+     - 11.3
+     - 8.6
+   * - High time, 0.9 GHz, clock duty 49.5 and 50.5 % (%)
+     - 23.46 to 23.97
+     - 22.54 to 23.09
+     - 23.23 to 23.78
+     - 23.77 to 24.28
+   * - Gap, 0.9 GHz, clock duty 49.5 and 50.5 % (ps)
+     - 14.3
+     - 24.0
+     - 16.2
+     - 10.8
+   * - Phase order errors, both ranges and clock duties
+     - 0
+     - 0
+     - 0
+     - 0
    * - I/IB and Q/QB skew, 1.2 GHz (ps)
-     - 2.8
-     - 2.4
-     - 4.5
-     - 0.5
+     - 5.8
+     - 7.4
+     - 9.8
+     - 2.2
    * - Gate edges, 1.2 GHz high range, worst (ps)
-     - 44.3
-     - 56.6
-     - 62.2
-     - 32.3
+     - 44.6
+     - 59.2
+     - 61.5
+     - 32.4
    * - Gate edges, 0.9 GHz low range, worst (ps)
-     - 66.4
-     - 87.8
-     - 95.4
-     - 47.1
+     - 66.5
+     - 87.4
+     - 95.3
+     - 47.3
    * - Macro power, 1.2 GHz high range (mW)
-     - 4.00
-     - 2.96
-     - 3.01
-     - 5.16
+     - 4.20
+     - 3.07
+     - 3.11
+     - 5.43
    * - Macro power, 0.9 GHz low range (mW)
-     - 2.22
-     - 1.72
-     - 1.73
-     - 2.82
+     - 2.34
+     - 1.81
+     - 1.82
+     - 2.97
 
-The clock duty rows also hold at 0.9 GHz (high time 22.73 to 24.89 %, gap at
-least 6.8 ps). The 10-sample mismatch run at typical and
-1.2 GHz gives high times of 22.43 to 24.70 % and a smallest gap of 3.2 ps, and
-at 0.9 GHz 22.61 to 24.35 % and 5.9 ps. The 3-sigma figures are under Timing
-under mismatch. A 1.2 GHz run of the testbench takes about
-35 s of CPU time.
+Every figure is from the present sizing. The 10-sample mismatch run at
+typical and 1.2 GHz gives high times of 22.40 to 24.86 % and a smallest gap of
+2.4 ps, and at 0.9 GHz 22.57 to 24.46 % and 5.3 ps. The 3-sigma figures are
+under Timing under mismatch. A 1.2 GHz run of the testbench takes about 35 s
+of CPU time.
 
 The failures below were all seen on the schematic. The first four came from
 block test decks run during design, which are not kept, and the later ones from
@@ -258,51 +272,51 @@ present sizing.
      - 1.2 GHz after
      - 0.9 GHz before
      - 0.9 GHz after
-   * - Sigma of gap PH0 to PH90, PH90 to PH180, PH180 to PH270, PH270 to PH0 (ps)
+   * - Sigma of the gaps PH0-PH90, PH90-PH180, PH180-PH270, PH270-PH0 (ps)
      - 3.59, 4.19, 4.97, 3.27
-     - 3.42, 4.35, 4.70, 3.08
+     - 3.84, 4.07, 4.83, 3.24
      - 3.33, 4.67, 4.14, 4.94
-     - 2.81, 5.04, 3.73, 5.18
+     - 3.13, 4.78, 3.91, 5.34
    * - Sigma of the high time of PH0, PH90, PH180, PH270 (%)
      - 0.64, 0.45, 0.40, 0.60
-     - 0.65, 0.48, 0.42, 0.59
+     - 0.70, 0.48, 0.43, 0.62
      - 0.48, 0.44, 0.31, 0.40
-     - 0.46, 0.46, 0.35, 0.36
+     - 0.49, 0.45, 0.34, 0.39
    * - Smallest gap, mean and sigma (ps)
      - 5.84, 2.68
-     - 8.21, 2.51
+     - 7.60, 2.70
      - 5.20, 2.61
-     - 9.27, 2.79
+     - 8.99, 2.83
    * - Shortest high time, mean and sigma (%)
      - 23.23, 0.37
-     - 22.90, 0.31
+     - 22.97, 0.36
      - 23.60, 0.26
-     - 23.19, 0.26
+     - 23.23, 0.28
    * - Longest high time, mean and sigma (%)
      - 24.38, 0.37
-     - 24.09, 0.41
+     - 24.23, 0.44
      - 24.48, 0.26
-     - 24.08, 0.25
+     - 24.14, 0.25
    * - Gap, mean less 3 sigma (ps, at least 0)
      - -2.22
-     - 0.68
+     - -0.50
      - -2.63
-     - 0.92
+     - 0.52
    * - Shortest high time, mean less 3 sigma (%, at least 22)
      - 22.13
-     - 21.99, missed
+     - 21.90
      - 22.83
-     - 22.42
+     - 22.38
    * - Longest high time, mean plus 3 sigma (%, at most 25)
      - 25.47
-     - 25.31, missed
+     - 25.54
      - 25.25
-     - 24.84
+     - 24.90
    * - Power at typical (mW)
      - 4.00
-     - 4.25
+     - 4.20
      - 2.22
-     - 2.37
+     - 2.34
 
 Which devices carry the skew was found with one-device runs of the lo
 testbench at typical, 1.2 GHz, high range, on the schematic. The kit's lv MOS
@@ -358,20 +372,69 @@ high-time shares are within a point or two of these):
 In the pMOS at 0.13 um the 2 nm of length mismatch acts like about 10 mV of
 threshold, which is three times their threshold sigma, so widening them does
 not help. A pMOS at 0.18 um carries 20 to 40 % less of it and needs 1.5 times
-the width for the same drive. The present sizing therefore has the latch
-output pMOS at 4.5/0.18 um, the phase gate's XPB at 4.2/0.18 um and XP at
-4.8/0.18 um, and the rhigh at 3.2 by 1.13 um, which keeps its 0.5 kohm with
-four times the area. The wider XPB also sharpens the falling edge of each
-phase and sets the nominal gap, now 12.1 ps at 1.2 GHz. lo_driver's own part
-is given in its notes. Together these cost 0.25 mW at 1.2 GHz and
-0.15 mW at 0.9 GHz (typical, the run above).
+the width for the same drive. The sizing that holds at the corners has the
+phase gate's XPB at 4.2/0.18 um and XP at 4.8/0.18 um, and the rhigh at 3.2 by
+1.13 um, which keeps its 0.5 kohm with four times the area. The wider XPB also
+sharpens the falling edge of each phase and sets the nominal gap, now
+11.4 ps at 1.2 GHz and 14.3 ps at 0.9 GHz. lo_driver's own part is given
+in its notes. Together these cost 0.20 mW at 1.2 GHz and 0.12 mW at
+0.9 GHz (typical, the runs above).
 
-The gap rows now hold in both ranges, and the 0.9 GHz high-time rows hold.
-The sigmas fell by 5 to 15 % at 1.2 GHz and not at all at 0.9 GHz, where the
-rows are met by the wider nominal gap (14.7 ps against 9.9 ps) alone.
-At 1.2 GHz the spread of the high time is 3.32 % from the shortest at
-mean less 3 sigma to the longest at mean plus 3 sigma, against the 3 %
-window, so no centring meets both high-time rows. This remains open.
+The 0.9 GHz rows now hold, by the wider nominal gap (14.3 ps against 9.9 ps)
+and not by a smaller spread. At 1.2 GHz the gap and both high-time rows are
+still missed. None of the sigmas fell measurably in either range. The
+one-device runs predict about 10 % less gap variance from the longer
+phase-gate and driver pMOS, which is below what 10 samples can resolve (their
+sigma is uncertain by about 23 %), and the high-time sigma of the 10 samples
+at 1.2 GHz rose a little. Meeting the 1.2 GHz rows needs about 20 % less
+high-time spread as well as centring.
+
+The one-device runs also show why sizing gives so little here. The gap and
+the high time follow slow edges (YB and PH in the phase gate, the driver's
+first stage), where a threshold or drive error turns into time at the slope of
+the edge. A larger gate has less mismatch but slows the edge that drives it,
+which gives most of the gain back. A faster phase-gate output or fewer stages
+between the latches and the phase gates are the next things to try. Both cost
+power, and 0.30 mW is left at 1.2 GHz.
+
+Three sizings were run in full at 1.2 GHz (10 samples at typical, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Nominal gap (ps)
+     - Gap at 3 sigma (ps)
+     - Shortest high time at 3 sigma (%)
+     - Longest high time at 3 sigma (%)
+     - Power (mW)
+   * - Before
+     - 9.2
+     - -2.22
+     - 22.13
+     - 25.47
+     - 4.00
+   * - Longer nMOS and pMOS throughout
+     - -3.5
+     - -14.23
+     - 23.91
+     - 26.85
+     - 4.40
+   * - Longer pMOS in the latch, phase gate and driver a2/b2, wider XPB
+     - 12.1
+     - 0.68
+     - 21.99
+     - 25.31
+     - 4.25
+   * - As above with the latch pMOS at 0.13 um (present)
+     - 11.4
+     - -0.50
+     - 21.90
+     - 25.54
+     - 4.20
+
+The third row includes the driver's a2 and b2 re-centring, and at 0.9 GHz it
+gave 0.92 ps, 22.42 % and 24.84 %.
 
 Longer nMOS gave no margin
 --------------------------
@@ -380,20 +443,32 @@ The first sizing against mismatch also lengthened the nMOS that rank high
 (latch output, phase gate output, buffers, driver first and second stages) to
 0.2 um with 7 % more width, and the driver's first and second-stage pMOS to
 0.18 um. The 10-sample run at 1.2 GHz showed the same gap sigmas as before
-(3.35 to 4.66 ps), the nominal gap fell to -3.5 ps and the power rose to
+(3.19 to 4.66 ps), the nominal gap fell to -3.5 ps and the power rose to
 4.40 mW. One-device runs on that sizing showed that each millivolt of
 threshold moved the gap 20 to 40 % more than before, because the larger gates
 slowed the edges that drive them, which cancelled the smaller threshold sigma.
 The nMOS and the driver's first-stage pMOS went back to 0.13 um.
 
+Long latch pMOS at slow_cold
+----------------------------
+
+With the latch output pMOS at 4.5/0.18 um, which matches the drive of 3/0.13 um
+at typical, the gap at slow_cold and 1.2 GHz fell from 15.5 ps to -1.5 ps and
+the high time rose to 25.17 %, while typical kept 12.1 ps. Scratch runs at
+slow_cold that undid one group of changes at a time put 18 ps of the shift on
+the latch pMOS. They went back to 3/0.13 um, which lowers the nominal gap at
+typical by 0.8 ps and gives their share of the variance back. A wider XPB
+(4.3 um) to recover that 0.8 ps was also run, and it took the high time at
+slow_cold with a 49.5 % clock to 21.89 %, so XPB stays at 4.2 um.
+
 Open items
 -----------
 
-- The complement skew reaches 4.5 ps at slow_hot against a goal of 3 ps.
+- The complement skew reaches 9.8 ps at slow_hot (5.8 ps at typical) against a
+  goal of 3 ps. It was 4.5 ps before the phase-gate pMOS were lengthened.
 - At slow_hot the macro's phases still come in order with a 2.7 GHz clock, and
   at 2.8 GHz the switch gates lose pulses (``make divider-speed``, recorded in
   ``records/divider_speed.txt``), short of the 2.8 GHz aim.
-- slow_hot with a clock duty of 49 % leaves the smallest gap, 3.7 ps.
-- The high time at 1.2 GHz misses its 3-sigma rows (see Timing under
-  mismatch). Its spread over the 10 samples needs about 10 % less sigma than
-  the schematic has now.
+- At 1.2 GHz the gap and both high-time rows at 3 sigma are missed (see
+  Timing under mismatch). The high time needs about 20 % less spread than the
+  schematic has now.

@@ -104,7 +104,7 @@ Share of the mismatch skew
 --------------------------
 
 One-device runs of the macro's lo testbench (schematic, typical, 1.2 GHz,
-high range, described in the lo_divider notes under Timing under mismatch)
+high range, described in the lo_divider design notes, Timing under mismatch)
 put about a quarter of the gap variance in the four drivers before the change.
 The largest terms per driver were the b2 pMOS (4 % of the total, through its
 length), the first-stage nMOS MA1N (4 %, threshold), the b2 nMOS (3 %), the
@@ -115,19 +115,20 @@ range only segment A switches, so the segment B terms drop out.
 The a2 and b2 pMOS are now 5 um at 0.18 um, which gives the drive of 3.3 um
 at 0.13 um and carries 40 % less of the length mismatch in one-device runs.
 Lengthening the first stage and the a2 and b2 nMOS as well gave no gain in the
-10-sample run (see the lo_divider notes), so they stay at 0.13 um.
+10-sample run (lo_divider design notes, Longer nMOS gave no margin), so they
+stay at 0.13 um.
 
-The longer divider pMOS moved the nominal gap, and the two ranges needed
+The longer phase-gate pMOS moved the nominal gap, and the two ranges needed
 different corrections. The a2 nMOS is now 1.65 um, which adds about 2.9 ps of
 gap in the low range (one segment) and 1.5 ps in the high range, and the b2
 nMOS is 1.47 um, which takes 1.7 ps back in the high range only. The nominal
-gap at typical is then 12.1 ps at 1.2 GHz and 14.7 ps at 0.9 GHz
+gap at typical is then 11.4 ps at 1.2 GHz and 14.3 ps at 0.9 GHz
 (``signoff sim signoff/helder_mixer.toml lo`` on the schematic). Segment A
 and segment B thus no longer have equal a2 and b2 stages. The rise-minus-fall
 figures of the sections above were taken with equal segments and were not
 rerun on the block test deck.
 
-Power went from 4.00 to 4.25 mW at 1.2 GHz and from 2.22 to 2.37 mW at
-0.9 GHz (typical, whole macro, the 10-sample runs of the lo_divider notes), and
-the a2 and b2 pMOS take about 0.09 mW of it at 1.2 GHz by their share of the
-added gate area.
+Power went from 4.00 to 4.20 mW at 1.2 GHz and from 2.22 to 2.34 mW at
+0.9 GHz (typical, whole macro, the nominal runs beside the 10-sample runs in
+the lo_divider design notes). By their share of the added gate area, the a2
+and b2 pMOS take about 0.09 mW of it at 1.2 GHz.
