@@ -11,7 +11,7 @@ test:
 	python3 -m pytest -q tests
 
 # MAIN JOB: conversion at 1.0 GHz, high range
-conversion:
+conversion: extracted
 	$(SIM) conversion --corner $(CORNER) --at f_lo=1e9 --at high_range=1
 
 # DRAWN CORE ALONE, 1.2 GHz
@@ -19,13 +19,13 @@ core: extracted
 	signoff sim signoff/switch_core.toml core --corner $(CORNER)
 
 # ONE BENCH AT ONE CORNER
-s11 desense lo noise:
+s11 desense lo noise: extracted
 	$(SIM) $@ --corner $(CORNER)
 
 # RECORDED SWEEPS
 # Top clock of the divider at slow_hot: the lo bench fails on a divider that
 # loses its state sequence. The record is rewritten by this target.
-divider-speed:
+divider-speed: extracted
 	mkdir -p records
 	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 \
@@ -54,7 +54,7 @@ crossings: extracted
 	mkdir -p records build/crossings
 	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
-	{ echo "Written by make crossings: lo bench (schematic LO path) and core bench (extracted core) at $(CROSSINGS)."; \
+	{ echo "Written by make crossings: lo bench (LO path on the schematic) and core bench, both with the extracted core, at $(CROSSINGS)."; \
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # FULL SIGN-OFF

@@ -4,9 +4,10 @@ Design review
 The architecture was reviewed before circuit work by reviewers who saw only the
 specification and the architecture. Each finding below was shown with a concrete
 failing case. A second reading of the architecture against the specification added
-the findings numbered S1 to S4. The figures in the failing cases are the
-reviewers' hand calculations, and the figures in the fix column name their
-run. The last column names the test or run in this project that covers each
+the findings numbered S1 to S4. A review of the first circuit, before the
+switch core was drawn, added R1 to R4, whose failing cases were measured on
+the schematic. The figures in the other failing cases are the reviewers' hand
+calculations, and the figures in the fix column name their run. The last column names the test or run in this project that covers each
 finding. Rows of the specification are named as in
 its sign-off table, and rows that this project adds are listed in
 ``signoff/helder_mixer.toml``.
@@ -141,3 +142,50 @@ its sign-off table, and rows that this project adds are listed in
      - duty_pct is the high time furthest from 23.5 %.
      - Tests with one short phase and with one long phase, each in both
        orders.
+   * - R1
+     - Over the 10 mismatch samples at typical and 1.2 GHz each adjacent
+       gap has a sigma of 3.3 to 5.0 ps around 9.2 ps, and the longest high
+       time 0.37 % around 24.3 %. At 3 sigma two phases overlap and the
+       longest phase passes 25 %, so a few percent of parts would fail
+       while the 10 samples pass.
+     - serious
+     - One-device offsets ranked the contributors (lo_divider notes). The
+       pMOS of the phase gates and of the driver's second stage are longer,
+       the phase-gate resistor has four times the area and a wider NAND pMOS
+       re-centres the gap, for 0.20 mW at 1.2 GHz (schematic). The 0.9 GHz
+       rows now hold. After three recorded sizings the 1.2 GHz rows still
+       miss (gap -0.14 ps, shortest high time 21.92 %, longest 25.53 %, lo
+       bench with the extracted core) and stand on the pending list.
+     - The lo_gap_*_3sigma, lo_duty_min_*_3sigma and lo_duty_max_*_3sigma
+       rows (statistic 3sigma over the 10 samples, both ranges).
+   * - R2
+     - A conversion deck took 5.6 CPU-minutes at typical against a plan of
+       3, and Magic's netlist of the drawn core, with every finger a device
+       of its own, took a conversion sideband to about three times the
+       schematic's CPU.
+     - moderate
+     - reltol is 1e-3 in the conversion and desense decks and 3e-4 in the
+       s11 deck, which moves no figure by more than 0.02 dB at typical (the
+       comparison is in the bench notes). The benches simulate the extracted
+       core with the fingers of each switch merged into one device, which
+       reads 0.05 dB more gain than Magic's own netlist on the core bench.
+     - The comparison tables in the bench and switch_core notes. ``.ci/run``
+       prints its wall time.
+   * - R3
+     - The schematic's 240 fF bottom-plate estimate gave most of the 1.2 pF
+       per RF side that tunes the transformer at 0.6 GHz. The drawn plate
+       has about 50 fF, so the extracted RF node would fall to about 0.5 pF
+       and s11_600 at slow_cold to about -6.5 dB.
+     - serious
+     - Two cap_cmim of 15.54 um square on each RF node, sized from the
+       extraction so that the effective RF-node capacitance is again
+       1067 fF. On the extracted core s11_600 at slow_cold reads -8.06 dB
+       and gain_high at slow_hot 8.59 dB.
+     - s11_600, s11_1000, s11_1200 and gain_high at every corner, on the
+       extracted core.
+   * - R4
+     - desense_db read -0.01 dB at typical, and a lone maximum met only by
+       being negative fails.
+     - moderate
+     - DESENSE_FIX
+     - The desensitization row at every corner.

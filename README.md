@@ -15,9 +15,17 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
 |---|---|---|
 | lo_divider | `circuits/lo_divider.sp` | clock inverters, two pass-gate latches that write both storage nodes at once, buffers on I, IB, Q and QB, four 25 % phase gates |
 | lo_driver | `circuits/lo_driver.sp` | two equal tapered segments, segment B enabled by HIGH_RANGE with a split-gate last stage (four instances) |
-| switch_core | `circuits/switch_core.sp` | eight 8 pF path capacitors, four shared bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, estimated parasitics |
+| switch_core | `circuits/switch_core.sp`, drawn by `layout/switch_core.py` | eight 8 pF path capacitors, four shared bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, eight 200 kohm plate bleeds, two 0.36 pF capacitors from each RF node to VSS |
 | bb_bias | `circuits/bb_bias.sp` | rhigh divider for VCM at 0.2 VDD with an EN header, 10 pF VCM decoupling, four rhigh terminations R_T |
-| helder_mixer | `circuits/helder_mixer.sp` | the top level, with estimated wire loads between blocks |
+| helder_mixer | `circuits/helder_mixer.sp` | the top level, with estimated wire loads outside the drawn core |
+
+## Layout
+
+The switch core is drawn by one KLayout script from the kit's PCells, and `make layout` writes `build/gds/switch_core.gds` and the picture below. The core measures 429.2 x 205.4 um (88158 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images, so every phase and both sides see the same wiring. The placement, the matching and the extracted capacitance of each net are described in `doc/notes/switch_core.rst`.
+
+![switch core layout](doc/switch_core_layout.png)
+
+The core passes the kit's DRC and matches its schematic in LVS, both run by `signoff`. It is extracted for capacitance only (Magic), and every bench simulates the extracted core in place of the schematic. `make extracted` writes that netlist with the fingers of each switch merged into one device, because Magic's netlist has one device per finger and took about three times the CPU time for the same figures within 0.05 dB. The wiring outside the core, and the resistance of the core's gate lines, remain estimates in the top level.
 
 ## Results
 
@@ -89,12 +97,13 @@ make conversion    # the main job: the conversion bench at typical, 1.0 GHz, hig
 make test          # the tests of the measurement code
 ```
 
-`make s11`, `make desense`, `make lo` and `make noise` run one bench at one corner (`CORNER=slow_hot` picks another), and `make signoff` runs the full sign-off. `.ci/run` installs the Python packages and make, runs the tests and then the full sign-off.
+`make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt). `.ci/run` installs the Python packages and make, runs the tests, draws and extracts the core, and then runs `signoff run` on both configurations in `signoff/`: `helder_mixer.toml` (kind models, the whole macro with the extracted core) and `switch_core.toml` (kind analog, the drawn core alone with DRC, LVS and its own bench).
 
 The project needs these tools, which come with the machine image and are not installed by the project:
 
-- `signoff`, the sign-off command. It runs every bench at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+- `signoff`, the sign-off command. It runs every bench at every corner and holds each figure to its limit, and it runs the kit's DRC, LVS and extraction on the drawn core (KLayout, Magic and netgen). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `PDK_ROOT`.
+- KLayout's Python module, in the Python named by `PYTHON_EXE`, for the layout script.
 - Python 3 with numpy and pytest (`requirements.txt`, from PyPI).
 
 ## Benches and measurement
@@ -106,6 +115,7 @@ Every bench is a plain ngspice deck in `benches/` that simulates the whole macro
 | conversion | tone at f_LO + 10 MHz and then at f_LO - 10 MHz, -40 dBm available | gain_db (the smaller sideband, differential I), gain_iq_db, ratio, sideband_db, iq_error_deg, and the loss terms port_db, rf_db and cap_db |
 | s11 | tone exactly at f_LO, at two tone phases | s11_db (the worse phase) |
 | desense | wanted tone with and without a CW blocker at f_LO + 80 MHz | desense_db |
+| core | the drawn core alone at 1.2 GHz with bb_bias, its gates driven by 25 % pulses through the drivers' output resistance, with the gate edges that the lo bench measures at the same corner | ratio, gain_db |
 | lo | no RF, clock only | duty_pct (the phase furthest from 23.5 %), gap_ps, order_errors, edge times, skews, power_mw |
 | noise | LTI equivalent with harmonic shunt resistance, element values probed from the blocks at the same corner | nf_db, an estimate from .noise |
 
