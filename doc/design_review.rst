@@ -187,5 +187,7 @@ its sign-off table, and rows that this project adds are listed in
      - desense_db read -0.01 dB at typical, and a lone maximum met only by
        being negative fails.
      - moderate
-     - DESENSE_FIX
+     - On the extracted core every corner reads above zero (0.003 to 0.042 dB
+       with the -15 dBm blocker in the full sign-off run), so
+       desense_db is held as printed and is not listed in as_printed.
      - The desensitization row at every corner.
