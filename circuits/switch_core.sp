@@ -47,8 +47,8 @@ XRBP90 AP90 BBQN VSS rhigh w=0.5u l=68u b=0
 XRBN90 AN90 BBQP VSS rhigh w=0.5u l=68u b=0
 
 * RF CAPACITORS
-* Two per RF node, one at each end of the core. They make up the bottom-plate parasitic that
-* extraction does not find, so the RF node keeps the capacitance that tunes the transformer.
+* Two per RF node, one at each end of the core. The drawn bottom plates have about 50 fF to the
+* substrate, a fifth of the first estimate, so these restore the 1.07 pF that tunes the transformer.
 XCRFPI RFP VSS cap_cmim w=15.54u l=15.54u $ sized from the extracted core
 XCRFPQ RFP VSS cap_cmim w=15.54u l=15.54u
 XCRFNI RFN VSS cap_cmim w=15.54u l=15.54u

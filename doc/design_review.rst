@@ -179,15 +179,15 @@ its sign-off table, and rows that this project adds are listed in
      - serious
      - Two cap_cmim of 15.54 um square on each RF node, sized from the
        extraction so that the effective RF-node capacitance is again
-       1067 fF. On the extracted core s11_600 at slow_cold reads -8.06 dB
-       and gain_high at slow_hot 8.59 dB.
+       1067 fF. On the extracted core s11_600 at slow_cold reads -8.03 dB
+       and gain_high at slow_hot 8.59 dB (full sign-off run).
      - s11_600, s11_1000, s11_1200 and gain_high at every corner, on the
        extracted core.
    * - R4
      - desense_db read -0.01 dB at typical, and a lone maximum met only by
        being negative fails.
      - moderate
-     - On the extracted core every corner reads above zero (0.003 to 0.042 dB
+     - On the extracted core every corner reads above zero (0.004 to 0.041 dB
        with the -15 dBm blocker in the full sign-off run), so
        desense_db is held as printed and is not listed in as_printed.
      - The desensitization row at every corner.

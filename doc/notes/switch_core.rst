@@ -251,12 +251,12 @@ maximum step changes the gain by 0.01 dB.
 Not yet run
 -----------
 
-These figures come from the schematic with the estimated parasitics that the drawn core has
-replaced. The crossings of process, supply and temperature, the EN wake-up time and the noise
-estimate have not been run. The core has been drawn, checked (DRC and LVS through signoff) and
-extracted, but no bench has been run on the extracted netlist yet, and the RF capacitors are
-sized by the capacitance balance above, not by a simulated S11. The LO in these
-benches comes from pulse sources, not from the LO drivers.
+The figures in the Results table above come from block test decks on the schematic with the
+estimated parasitics that the drawn core has replaced, with the LO from pulse sources. The
+extracted core's own figures are those of the full sign-off run in the README, and of the core
+bench (``make core``), which holds a stacking ratio of 1.84 to 1.95 over the four corners and
+1.90 to 1.95 over the eight crossings (records/crossings.txt). The EN wake-up time has not been
+run.
 
 Design failures
 ---------------

@@ -29,52 +29,77 @@ The core passes the kit's DRC and matches its schematic in LVS, both run by `sig
 
 ## Results
 
-Every figure below was measured on the schematic (blocks as transistors, with the estimated parasitics and wire loads) by the full sign-off run `signoff run signoff/helder_mixer.toml`, which ends SIGNOFF OPEN. No layout has been drawn or extracted yet, so rows that the specification holds on the extracted core are met on the schematic only. Limits are the specification's, except for the rows marked as the project's own.
+The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN with every failure on the pending list, and the core's configuration ended SIGNOFF PASS (DRC clean, LVS matched, the planted layout fault caught). Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
 
-| Row | Limit | typical | Worst corner | Bench |
+| Row | Limit | typical | Worst corner | Netlist |
 |---|---|---|---|---|
-| gain_low, 0.6 GHz, low range | at least 7 dB | 11.40 dB | 10.02 dB (slow_hot) | conversion |
-| gain_high, 1.2 GHz, high range | at least 7 dB | 9.64 dB | 8.41 dB (slow_hot) | conversion |
-| stacking_ratio, 1.2 GHz | at least 1.6 | 1.937 | 1.837 (slow_hot) | conversion |
-| s11_600 | at most -7 dB | -12.35 dB | -7.80 dB (slow_cold) | s11 |
-| s11_1000 | at most -7 dB | -13.95 dB | -8.85 dB (slow_cold) | s11 |
-| s11_1200 | at most -7 dB | -13.13 dB | -8.81 dB (slow_cold) | s11 |
-| function_typical, smaller of I and Q, 1.0 GHz | at least 7 dB | 10.50 dB | | conversion |
-| function, every corner | at least 7 dB | 10.50 dB | 9.21 dB (slow_hot) | conversion |
-| desensitization, -15 dBm blocker | at most 1 dB | -0.01 dB | 0.04 dB (slow_cold) | desense |
-| desensitization_strong, -5 dBm (stretch) | at most 1 dB | 0.09 dB | 0.50 dB (slow_cold) | desense |
-| lo_duty_high, 1.2 GHz | 22 to 25 % | 23.89 % | 24.11 % (fast_cold), 23.13 % (slow_cold) | lo |
-| lo_gap_high, 1.2 GHz | at least 0 ps | 9.2 ps | 7.5 ps (fast_cold) | lo |
-| lo_duty_low, 0.9 GHz | 22 to 25 % | 24.11 % | 24.39 % (fast_cold), 23.25 % (slow_cold) | lo |
-| lo_gap_low, 0.9 GHz | at least 0 ps | 9.9 ps | 6.8 ps (fast_cold) | lo |
-| lo_duty_high_mismatch, 10 samples | 22 to 25 % | 22.66 to 24.91 % | | lo |
-| lo_gap_high_mismatch, 10 samples | at least 0 ps | 0.9 ps (worst sample) | | lo |
-| lo_duty_low_mismatch, 10 samples | 22 to 25 % | 24.01 to 24.89 % | | lo |
-| lo_gap_low_mismatch, 10 samples | at least 0 ps | 1.7 ps (worst sample) | | lo |
-| power_high, 1.2 GHz | at most 4.5 mW | 4.00 mW | | lo |
-| power_low, 0.9 GHz | at most 3 mW | 2.22 mW | | lo |
-| noise_figure, estimate (stretch) | at most 7 dB | 5.99 dB | 7.48 dB (slow_hot), missed | noise |
-| model_agreement | at most 1 dB | no model yet | | |
-| quadrature_low and quadrature_high (own) | at most 10 degrees from BBQ leading BBI by 90 | 0.04 degrees | 0.21 degrees (slow_cold) | conversion |
-| centring_low, 0.6 GHz (own) | -0.5 to 0.5 dB | 0.82 dB | 1.14 dB (slow_cold), missed | conversion |
-| centring_high, 1.2 GHz (own) | -0.5 to 0.5 dB | -0.62 dB | -0.83 dB (slow_cold), missed | conversion |
-| lo_order_high and lo_order_low (own) | no phase out of order | 0 | 0 | lo |
-| lo duty and gap with the clock duty at 49.5 and 50.5 % (own) | 22 to 25 %, at least 0 ps | 24.15 %, 9.1 ps | 22.65 % (slow_cold), 5.9 ps (slow_hot) | lo |
+| gain_low, 0.6 GHz, low range | at least 7 dB | 11.48 dB | 10.04 dB (slow_hot) | extracted core |
+| gain_high, 1.2 GHz, high range | at least 7 dB | 9.72 dB | 8.59 dB (slow_hot) | extracted core |
+| stacking_ratio, 1.2 GHz | at least 1.6 | 1.936 | 1.822 (slow_hot) | extracted core |
+| stacking_ratio_core, core alone, 1.2 GHz | at least 1.6 | 1.939 | 1.844 (slow_hot) | extracted core (core bench) |
+| s11_600 | at most -7 dB | -12.41 dB | -8.03 dB (slow_cold) | extracted core |
+| s11_1000 | at most -7 dB | -14.11 dB | -9.03 dB (slow_cold) | extracted core |
+| s11_1200 | at most -7 dB | -13.00 dB | -8.83 dB (slow_cold) | extracted core |
+| function_typical, smaller of I and Q, 1.0 GHz | at least 7 dB | 10.54 dB |  | extracted core |
+| function, every corner | at least 7 dB | 10.54 dB | 9.35 dB (slow_hot) | extracted core |
+| desensitization, -15 dBm blocker | at most 1 dB | 0.008 dB | 0.041 dB (slow_cold) | extracted core |
+| desensitization_strong, -5 dBm (stretch) | at most 1 dB | 0.11 dB | 0.52 dB (slow_cold) | extracted core |
+| lo_duty_high, 1.2 GHz | 22 to 25 % | 23.67 % | 23.02 (slow_cold) to 23.98 % (fast_cold) | LO path schematic, extracted core as load |
+| lo_gap_high, 1.2 GHz | at least 0 ps | 10.9 ps | 8.3 ps (fast_cold) | LO path schematic, extracted core as load |
+| lo_duty_low, 0.9 GHz | 22 to 25 % | 23.74 % | 22.81 (slow_cold) to 24.05 % (fast_cold) | LO path schematic, extracted core as load |
+| lo_gap_low, 0.9 GHz | at least 0 ps | 13.6 ps | 10.3 ps (fast_cold) | LO path schematic, extracted core as load |
+| lo_duty_high_mismatch, 10 samples | 22 to 25 % | 22.59 to 24.88 % |  | LO path schematic, extracted core as load |
+| lo_gap_high_mismatch, 10 samples | at least 0 ps | 2.8 to 10.5 ps |  | LO path schematic, extracted core as load |
+| lo_duty_low_mismatch, 10 samples | 22 to 25 % | 22.57 to 24.46 % |  | LO path schematic, extracted core as load |
+| lo_gap_low_mismatch, 10 samples | at least 0 ps | 4.6 to 12.6 ps |  | LO path schematic, extracted core as load |
+| power_high, 1.2 GHz | at most 4.5 mW | 4.35 mW |  | LO path schematic, extracted core as load |
+| power_low, 0.9 GHz | at most 3 mW | 2.45 mW |  | LO path schematic, extracted core as load |
+| noise_figure, estimate (stretch) | at most 7 dB | 6.00 dB | 7.43 dB (slow_hot), missed | extracted core, LTI equivalent |
+| model_agreement | at most 1 dB | no model yet |  |  |
+| quadrature_low and quadrature_high (own) | at most 10 degrees | 0.07 and 0.08 degrees | 0.24 and 0.09 degrees (slow_cold) | extracted core |
+| centring_low, 0.6 GHz (own) | -0.5 to 0.5 dB | 0.84 dB | 0.62 (slow_hot) to 1.10 dB (slow_cold) | extracted core |
+| centring_high, 1.2 GHz (own) | -0.5 to 0.5 dB | -0.63 dB | -0.93 (slow_cold) to -0.40 dB (slow_hot), missed | extracted core |
+| lo_order_high and lo_order_low (own) | no phase out of order | 0 | 0 | LO path schematic, extracted core as load |
+| lo duty with the clock duty at 49.5 and 50.5 % (own) | 22 to 25 % | 23.94 / 23.93 % (1.2 GHz) | 22.24 (slow_cold) to 24.23 % (fast_cold) (1.2 GHz), 22.54 (slow_cold) to 24.30 % (fast_cold) (0.9 GHz) | LO path schematic, extracted core as load |
+| lo gap with the clock duty at 49.5 and 50.5 % (own) | at least 0 ps | 10.7 / 11.0 ps (1.2 GHz) | 8.3 ps (fast_cold) (1.2 GHz), 10.3 ps (fast_cold) (0.9 GHz) | LO path schematic, extracted core as load |
+| lo_duty_high_hot_wcs, slow_cold at 85 C (own) | 22 to 25 % |  | 21.97 % (slow_cold at 85 C), missed | LO path schematic, extracted core as load |
+| lo_gap_high_3sigma, mean less 3 sigma (own) | at least 0 ps | -0.14 ps | missed | LO path schematic, extracted core as load |
+| lo_duty_min_high_3sigma (own) | at least 22 % | 21.92 % | missed | LO path schematic, extracted core as load |
+| lo_duty_max_high_3sigma (own) | at most 25 % | 25.53 % | missed | LO path schematic, extracted core as load |
+| lo_gap_low_3sigma (own) | at least 0 ps | 0.20 ps |  | LO path schematic, extracted core as load |
+| lo_duty_min_low_3sigma (own) | at least 22 % | 22.39 % |  | LO path schematic, extracted core as load |
+| lo_duty_max_low_3sigma (own) | at most 25 % | 24.91 % |  | LO path schematic, extracted core as load |
 
-The loss terms that the conversion bench prints at 1.2 GHz, referred to the available voltage of the source:
+Six rows are missed and listed in `signoff/pending` with their analysis: the three 3-sigma LO rows at 1.2 GHz, whose spread needs a faster LO path than three recorded sizings gave inside the power limit, the crossing of slow transistors, 85 C and high-resistance passives (lo_duty_high_hot_wcs), and the two centring rows, which a fixed RF-node capacitance cannot meet at both ends of the octave. model_agreement waits for the model.
+
+Against the last full run on the schematic with estimated parasitics (before the core was drawn, with the earlier LO sizing), the extracted core reads:
+
+| Row | Schematic, typical | Extracted, typical | Schematic, worst | Extracted, worst |
+|---|---|---|---|---|
+| gain_low | 11.40 dB | 11.48 dB | 10.02 dB (slow_hot) | 10.04 dB (slow_hot) |
+| gain_high | 9.64 dB | 9.72 dB | 8.41 dB (slow_hot) | 8.59 dB (slow_hot) |
+| stacking_ratio | 1.937 | 1.936 | 1.837 (slow_hot) | 1.822 (slow_hot) |
+| s11_600 | -12.35 dB | -12.41 dB | -7.80 dB (slow_cold) | -8.03 dB (slow_cold) |
+| s11_1000 | -13.95 dB | -14.11 dB | -8.85 dB (slow_cold) | -9.03 dB (slow_cold) |
+| s11_1200 | -13.13 dB | -13.00 dB | -8.81 dB (slow_cold) | -8.83 dB (slow_cold) |
+| function | 10.50 dB | 10.54 dB | 9.21 dB (slow_hot) | 9.35 dB (slow_hot) |
+| desensitization | -0.01 dB | 0.008 dB | 0.04 dB (slow_cold) | 0.041 dB (slow_cold) |
+| power_high | 4.00 mW | 4.35 mW | | |
+
+The power rises by 0.20 mW from the LO sizing for mismatch and by about 0.15 mW from the drawn gate lines.
+
+The loss terms that the conversion bench prints at 1.2 GHz, referred to the available voltage of the source (same run):
 
 | Term | typical | slow_hot |
 |---|---|---|
-| port voltage (port_db) | 0.02 dB | 0.20 dB |
-| differential RF voltage (rf_db) | 4.48 dB | 4.65 dB |
-| path-capacitor amplitude (cap_db) | 3.89 dB | 3.13 dB |
-| stacking ratio | 1.937 | 1.837 |
-| baseband I, upper sideband | 9.64 dB | 8.41 dB |
-| baseband I, lower sideband | 10.26 dB | 8.87 dB |
+| port voltage (port_db) | -0.04 dB | 0.35 dB |
+| differential RF voltage (rf_db) | 4.42 dB | 4.86 dB |
+| path-capacitor amplitude (cap_db) | 3.98 dB | 3.38 dB |
+| stacking ratio | 1.936 | 1.822 |
+| baseband I, upper sideband | 9.72 dB | 8.59 dB |
+| baseband I, lower sideband | 10.35 dB | 8.99 dB |
 
-The differential RF voltage sits 1.4 to 1.5 dB below the ideal 6 dB step-up of the transformer, and the path-capacitor amplitude sits 0.6 dB (typical) to 1.5 dB (slow_hot) below the differential RF voltage. The stacking ratio then adds 5.3 to 5.7 dB.
-
-The open items are listed in `signoff/pending`. The main ones are the drawn and extracted switch core, the model, the datasheet, the runs at the crossings, and the centring of the passband, which a fixed RF-node capacitance cannot give at both ends of the octave.
+The crossings of process, supply, temperature and passives are recorded in `records/crossings.txt` (`make crossings`). The core bench holds a stacking ratio of 1.90 to 1.95 at all eight crossings, and the lo bench meets every row there except the high time at ss, 1.08 V, 85 C with the passives at wcs (21.97 %), which is kept as the row lo_duty_high_hot_wcs.
 
 ## Pins
 
@@ -123,17 +148,18 @@ Gain is referred to the available voltage of the 50 ohm source, which is half it
 
 ## Simulation time
 
-The full sign-off on 8 cores took 2077 s of wall time for `.ci/run`, of which the spec check took 1627 s and the two planted faults 442 s. The CPU times below are ngspice's analysis times in that run, with all 8 cores busy.
+The clean-clone run of `.ci/run` at commit 2cf2fe7 took 2574 s of wall time on 8 cores, 43 minutes against an aim of 40. The macro's spec check took 1870 s with 7 cores and its two planted faults 685 s, while the core's configuration ran beside it on one core. The CPU times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine (the solver study in `doc/notes/benches.rst` was run at a load of 3 to 8).
 
 | Bench | Decks | CPU in all | One deck at typical |
 |---|---|---|---|
-| conversion | 12 | 72 min | 6.6 min at 1.0 GHz (two sideband runs of 3.2 and 3.4 min) |
-| s11 | 12 | 36 min | 3.6 min at 1.0 GHz (two tone phases) |
-| desense | 8 | 61 min | 7.8 min at -15 dBm (runs without and with the blocker) |
-| lo | 44 | 25 min | 0.6 min at 1.2 GHz |
+| conversion | 12 | 61 min | 4.6 min at 1.0 GHz (two sideband runs) |
+| s11 | 12 | 39 min | 3.6 min at 1.0 GHz (two tone phases) |
+| desense | 8 | 61 min | 6.6 min at -15 dBm (runs without and with the blocker) |
+| lo | 45 | 50 min | 1.2 min at 1.2 GHz |
 | noise | 4 | under 1 s each | |
+| core (switch_core configuration) | 4 | 1.6 min | 0.4 min |
 
-A conversion run is a little over the 3 CPU-minute aim under full load. Most of it is the LO path, about 160 transistors switching at up to 2.4 GHz, while the core and bias alone take about 9 s for the same transient.
+The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. The lo bench became more than twice as expensive with the drawn core and the resized LO path, which has not been examined yet.
 
 ## References
 
