@@ -15,7 +15,7 @@ def merge(lines):
     kept = []
     for line in lines:
         fields = line.split()
-        if len(fields) < 6 or fields[5] != "sg13_lv_nmos" and fields[5] != "sg13_lv_pmos":
+        if len(fields) < 6 or fields[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             kept.append(line)
             continue
         drain, gate, source, bulk, model = fields[1:6]
