@@ -472,3 +472,17 @@ Open items
 - At 1.2 GHz the gap and both high-time rows at 3 sigma are missed (see
   Timing under mismatch). The high time needs about 20 % less spread than the
   schematic has now.
+
+Short high time at the hot high-resistance crossing
+---------------------------------------------------
+
+The lo testbench at the crossings (``make crossings``, records/crossings.txt,
+with the extracted core) met every row except the high time at ss, 1.08 V and
+85 C with the passives at wcs, where it read 21.97 % at 1.2 GHz with a gap of
+24.8 ps. That corner puts the phase-gate rhigh at its highest resistance while
+the transistors are at their slowest, which the four sign-off corners never
+combine. A smaller resistor would shorten the gap at every corner and take
+the 0.9 GHz gap at 3 sigma (0.20 ps) below zero, so no fix is in place. The
+case is kept as the row lo_duty_high_hot_wcs (slow_cold run at 85 C) and is
+listed as pending.
+

@@ -126,7 +126,10 @@ port_db                     -0.195          -0.168
 CPU (s)                     260             34
 ==========================  ==============  ==============
 
-The merged netlist reads 0.05 dB more gain. In a single 40 um switch the merged device has 44 fF
+Magic's netlist comes from ``signoff extract layout/extract.toml``, a configuration that
+names the layout and no extracted netlist, because the command reads the ``extracted`` key of
+the configuration it is given and stops when that file does not exist yet. The merged netlist
+reads 0.05 dB more gain. In a single 40 um switch the merged device has 44 fF
 of gate capacitance with Magic's flag for extracted devices and 65 fF without it, against 59 fF
 for twenty separate fingers, so the flag is left off and the kit's own overlap is kept. The
 sign-off figures are those of the merged netlist (``extracted`` in the configurations).
