@@ -42,8 +42,11 @@ Results
 
 Figures come from the macro's lo testbench on the schematic (``signoff sim
 signoff/helder_mixer.toml lo`` at each corner, switch gates G0 to G270 at half
-supply, 10 LO periods after 6 ns, clock through 100 ohm with 40 ps edges). The
-limits are the specification's: high time 22 to 25 %, gap above 0 ps, power at
+supply, 10 LO periods after 6 ns, clock through 100 ohm with 40 ps edges). These
+runs were made before the drawn core was in place, with the switch core on its
+schematic and its estimated parasitics. With the extracted core as the load the
+power at typical is 4.35 mW at 1.2 GHz and 2.45 mW at 0.9 GHz (clean-clone
+sign-off run in the README). The limits are the specification's: high time 22 to 25 %, gap above 0 ps, power at
 typical at most 4.5 mW (high range) and 3 mW (low range).
 
 .. list-table::
@@ -262,7 +265,10 @@ sigma below is the sample sigma over the 10 samples of ``signoff sim
 signoff/helder_mixer.toml lo --corner typical --samples 10`` on the schematic,
 run at 1.2 GHz with ``high_range=1`` and at 0.9 GHz with ``high_range=0``.
 "Before" is the LO path as it stood with the 9.2 ps nominal gap, "after" is the
-present sizing.
+present sizing, both with the switch core on its schematic. With the extracted
+core the present sizing gives -0.14 ps, 21.92 % and 25.53 % at 1.2 GHz and
+0.20 ps, 22.39 % and 24.91 % at 0.9 GHz for the three 3-sigma figures
+(clean-clone sign-off run in the README).
 
 .. list-table::
    :header-rows: 1

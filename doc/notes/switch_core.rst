@@ -248,7 +248,7 @@ Simulation time
 ---------------
 
 A 150 ns conversion transient with a maximum step of 10 ps takes 9 s of CPU at typical and
-1.2 GHz on the core and bias alone, so the LO path sets the simulation time of the macro. A 20 ps
+1.2 GHz on the schematic core and bias alone (the core bench on the extracted core takes 34 s), so the LO path sets the simulation time of the macro. A 20 ps
 maximum step changes the gain by 0.01 dB.
 
 Not yet run
@@ -318,7 +318,10 @@ the layout ran all four gate lines across the full width so that the fault could
 raised the wiring of each gate line to 66 to 73 fF. At 1.2 GHz and 1.2 V the extra 25 to 30 fF
 on four lines costs about 0.2 mW of LO power, for the fault's sake alone. Each half now carries
 only its own two gate lines (40.7 to 44.0 fF), and the fault's patch draws all four lines through
-both halves, as a designer making that slip would have to.
+both halves, as a designer making that slip would have to. The first version of that patch
+stopped each half's lines short of the centre, so the copied gate lines were left open and LVS
+failed on the faulted copy. The patch now runs them to the centre line, where the two halves
+join, and the faulted copy passes DRC and LVS.
 
 Gate load with shield lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
