@@ -1,0 +1,65 @@
+"""Conversion gain of the model against the whole macro on transistors, in each range."""
+
+import argparse
+import sys
+
+from . import fit
+from .conversion import sideband
+from .waveform import MeasurementError, read_params, read_wrdata
+
+IF_OFFSET = 10e6
+PAV_DBM = -40
+
+
+def transistor_gain(folder, setting):
+    """Upper-sideband gain of the whole macro at the range's LO."""
+    fit.run_deck(fit.BENCHES / "macro.sp", folder, setting)
+    params = read_params(folder / "params.txt")
+    return sideband(read_wrdata(folder / "upper.txt"), params, +1)["gain_i_db"]
+
+
+def model_gain(params_path, folder, setting):
+    """Gain of the model from its equations and the fitted block parameters."""
+    from .model import run_model
+    result = run_model(params_path, setting["high_range"], setting["f_lo"], setting["f_lo"] + IF_OFFSET,
+                       pav_dbm=PAV_DBM, workdir=folder)
+    return result["gain_db"]
+
+
+def worst_error(gains):
+    """Largest magnitude of model minus transistor over the ranges."""
+    if not gains:
+        raise MeasurementError("no range was compared")
+    return max(abs(model - transistor) for model, transistor in gains.values())
+
+
+def agreement(folder, vdd, temp):
+    fit.fit(folder, vdd, temp)
+    params_path = folder / "helder_params.txt"
+    gains, figures = {}, {}
+    for name, setting in fit.RANGES.items():
+        model = model_gain(params_path, folder / "model", setting)
+        transistor = transistor_gain(folder / f"macro_{name}", setting)
+        gains[name] = (model, transistor)
+        figures[f"{name}_model_db"] = model
+        figures[f"{name}_transistor_db"] = transistor
+        figures[f"{name}_difference_db"] = model - transistor
+    figures["gain_error_db"] = worst_error(gains)
+    return figures
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m measure.agreement").parse_args(argv)
+    try:
+        folder, vdd, temp = fit.environment()
+        figures = agreement(folder, vdd, temp)
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

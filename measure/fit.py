@@ -1,0 +1,242 @@
+"""Model parameters of each range from block simulations of the switch core and bb_bias."""
+
+import argparse
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .conversion import sideband
+from .tone import fit_tone
+from .waveform import MeasurementError, read_params, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+RANGES = {"low": {"high_range": 0, "f_lo": 0.6e9}, "high": {"high_range": 1, "f_lo": 1.2e9}}
+OFFSETS = (10e6, 40e6)
+
+# GATE DRIVE
+# Edge times (10 to 90 %, ps) at the switch gates from the lo bench at each sign-off corner
+# (clean-clone run at 2cf2fe7, extracted core): 1.2 GHz in the high range and 0.9 GHz in the
+# low range. The high-range drive resistance is the core bench's. One of the two equal driver
+# segments drives in the low range, so its resistance is twice that.
+EDGES = {
+    "typical": {"high": (48, 45, 38), "low": (73, 66, 76)},
+    "slow_cold": {"high": (61, 64, 48), "low": (97, 92, 96)},
+    "slow_hot": {"high": (66, 66, 55), "low": (105, 98, 110)},
+    "fast_cold": {"high": (35, 32, 28), "low": (52, 49, 56)},
+}
+
+# Fitted once to the desensitization of the macro by a -5 dBm blocker at typical
+# (0.11 dB, desense bench on the extracted core), so it is not refitted at each corner.
+COMPRESSION_V = 1.0
+
+
+def corner_class(vdd, temp):
+    """Sign-off corner whose gate edges apply, from the supply and temperature."""
+    if vdd < 1.14:
+        return "slow_cold" if temp < 20 else "slow_hot"
+    if vdd > 1.26:
+        return "fast_cold"
+    return "typical"
+
+
+def run_deck(deck, folder, conditions):
+    """Run one fit deck in its own folder beside the sign-off header and netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        source = os.environ.get(variable)
+        if not source or not Path(source).is_file():
+            raise MeasurementError(f"{variable} is not set to a file; the fit runs under signoff")
+        target = folder / name
+        if target.exists() or target.is_symlink():
+            target.unlink()
+        target.symlink_to(Path(source).resolve())
+    (folder / "conditions.spice").write_text(
+        "".join(f".param {name}={value:.6g}\n" for name, value in conditions.items()))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
+        raise MeasurementError(f"{deck.name} failed in {folder} (exit {result.returncode}); see run.log")
+
+
+def impedance(waveform, frequency, start, stop):
+    """Differential input impedance at the RF pins at one tone."""
+    voltage = fit_tone(waveform.time, waveform["rfp"] - waveform["rfn"], frequency, start, stop)
+    current = fit_tone(waveform.time, (waveform["ip"] - waveform["in"]) / 2, frequency, start, stop)
+    if current.amplitude <= 0:
+        raise MeasurementError("no current into the RF pins")
+    return cmath.rect(voltage.amplitude / current.amplitude, math.radians(voltage.phase_deg - current.phase_deg))
+
+
+def pole(gain_near, gain_far, offset_near, offset_far):
+    """Corner of a first-order low pass through two magnitudes."""
+    if not gain_near > gain_far > 0:
+        raise MeasurementError(
+            f"pin-referred gain {gain_near:.4g} at {offset_near / 1e6:g} MHz and {gain_far:.4g} at "
+            f"{offset_far / 1e6:g} MHz does not fall with the offset")
+    square = (gain_far ** 2 * offset_far ** 2 - gain_near ** 2 * offset_near ** 2) / (gain_near ** 2 - gain_far ** 2)
+    if square <= 0:
+        raise MeasurementError("the two offsets give no real baseband pole")
+    return math.sqrt(square)
+
+
+def path_impedance(admittance, frequency, c_rf, r_switch):
+    """What remains of the pin impedance once the RF-node capacitance and the switch are taken off."""
+    return 1 / (admittance - 2j * math.pi * frequency * c_rf) - r_switch
+
+
+def admittance_terms(f_lo, r_switch, impedances):
+    """c_rf, r_path and zin_bandwidth of Y = j w c_rf + 1 / (r_switch + r_path / (1 + j df / zin_bandwidth)).
+
+    For each trial c_rf the nearer offset fixes r_path and the pole exactly, and c_rf is
+    chosen so that the farther offset is matched best.
+    """
+    (near, z_near), (far, z_far) = sorted(impedances.items())
+    y_near, y_far = 1 / z_near, 1 / z_far
+
+    def terms(c_rf):
+        remainder = path_impedance(y_near, f_lo + near, c_rf, r_switch)
+        if remainder.real <= 0 or remainder.imag >= 0:
+            return None
+        slope = -remainder.imag / remainder.real
+        return remainder.real * (1 + slope ** 2), near / slope
+
+    def miss(c_rf):
+        found = terms(c_rf)
+        if found is None:
+            return math.inf
+        r_path, pole = found
+        model = 2j * math.pi * (f_lo + far) * c_rf + 1 / (r_switch + r_path / (1 + 1j * far / pole))
+        return abs(model - y_far) / abs(y_far)
+
+    grid = [index * 5e-15 for index in range(1, 800)]
+    c_rf = min(grid, key=miss)
+    low, high = c_rf - 5e-15, c_rf + 5e-15
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if miss(first) < miss(second):
+            high = second
+        else:
+            low = first
+    c_rf = (low + high) / 2
+    if not math.isfinite(miss(c_rf)):
+        raise MeasurementError("no RF-node capacitance leaves a passive path impedance")
+    r_path, pole = terms(c_rf)
+    return c_rf, r_path, pole, miss(c_rf)
+
+
+def fit_range(folder, name, conditions, r_switch):
+    """Run the core deck at both offsets and reduce it to the range's parameters."""
+    run_deck(BENCHES / "fit.sp", folder, conditions)
+    params = read_params(folder / "params.txt")
+    f_lo = conditions["f_lo"]
+    gains, impedances, near = {}, {}, None
+    for offset in OFFSETS:
+        periods = 1 if offset == OFFSETS[0] else 2
+        waveform = read_wrdata(folder / f"if{int(offset / 1e6)}.txt")
+        run_params = dict(params, f_if=offset, if_periods=periods)
+        figures = sideband(waveform, run_params, +1)
+        gains[offset] = 10 ** ((figures["gain_i_db"] - figures["rf_db"]) / 20)
+        start = params["t_start"]
+        impedances[offset] = impedance(waveform, f_lo + offset, start, start + periods / offset)
+        if near is None:
+            near = figures
+    bandwidth = pole(gains[OFFSETS[0]], gains[OFFSETS[1]], *OFFSETS)
+    dc_gain = gains[OFFSETS[0]] * math.hypot(1, OFFSETS[0] / bandwidth)
+    c_rf, r_path, zin_bandwidth, residual = admittance_terms(f_lo, r_switch, impedances)
+    z_near, z_far = impedances[OFFSETS[0]], impedances[OFFSETS[1]]
+    return {
+        "f_lo": f_lo,
+        "gain_db": 20 * math.log10(dc_gain),
+        "bandwidth_hz": bandwidth,
+        "ratio": near["ratio"],
+        "c_rf": c_rf,
+        "r_path": r_path,
+        "zin_bandwidth_hz": zin_bandwidth,
+    }, {
+        f"{name}_gain_db": 20 * math.log10(dc_gain),
+        f"{name}_bandwidth_mhz": bandwidth / 1e6,
+        f"{name}_ratio": near["ratio"],
+        f"{name}_zin_re_ohm": z_near.real,
+        f"{name}_zin_im_ohm": z_near.imag,
+        f"{name}_zin_far_re_ohm": z_far.real,
+        f"{name}_zin_far_im_ohm": z_far.imag,
+        f"{name}_zin_far_miss_pct": 100 * residual,
+        f"{name}_c_rf_ff": c_rf * 1e15,
+        f"{name}_r_path_ohm": r_path,
+        f"{name}_zin_bandwidth_mhz": zin_bandwidth / 1e6,
+        f"{name}_core_gain_db": near["gain_i_db"],
+        f"{name}_pin_db": near["rf_db"],
+    }
+
+
+def probe(folder):
+    run_deck(BENCHES / "fit_probe.sp", folder, {})
+    values = read_params(folder / "probe.txt")
+    if not values["vcm_conductance"] > 0 or not values["vcm_capacitance"] > 0:
+        raise MeasurementError(f"VCM probe gives {values}")
+    tau = values["vcm_capacitance"] / values["vcm_conductance"]
+    return {
+        "r_switch": values["r_switch"],
+        "c_path": 4e-12,
+        "compression_v": COMPRESSION_V,
+        "vcm_share": values["vcm_share"],
+        "vcm_tau": tau,
+    }, {
+        "r_switch_ohm": values["r_switch"],
+        "vcm_share": values["vcm_share"],
+        "vcm_capacitance_pf": values["vcm_capacitance"] * 1e12,
+        "vcm_tau_ns": tau * 1e9,
+    }
+
+
+def write_parameters(path, ranges, shared):
+    lines = [f"{name}_{key} {value:.9g}" for name, values in ranges.items() for key, value in values.items()]
+    lines += [f"{key} {value:.9g}" for key, value in shared.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fit(folder, vdd, temp):
+    """Fit both ranges and the shared terms; returns the parameters and the printed figures."""
+    edges = EDGES[corner_class(vdd, temp)]
+    shared, figures = probe(folder / "fit_probe")
+    ranges = {}
+    for name, setting in RANGES.items():
+        rise, fall, resistance = edges[name]
+        conditions = dict(setting, edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance)
+        ranges[name], printed = fit_range(folder / f"fit_{name}", name, conditions, shared["r_switch"])
+        figures.update(printed)
+    write_parameters(folder / "helder_params.txt", ranges, shared)
+    return ranges, shared, figures
+
+
+def environment():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set; the fit runs under signoff")
+    try:
+        return Path(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"corner supply or temperature missing: {error}") from error
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m measure.fit").parse_args(argv)
+    try:
+        folder, vdd, temp = environment()
+        _, _, figures = fit(folder, vdd, temp)
+    except MeasurementError as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import agreement, fit
+from measure.waveform import MeasurementError, Waveform
+
+
+# BASEBAND POLE
+def test_pole_recovers_a_first_order_corner():
+    corner = 97e6
+    gain = lambda offset: 1.8 / math.hypot(1, offset / corner)
+    assert fit.pole(gain(10e6), gain(40e6), 10e6, 40e6) == pytest.approx(corner, rel=1e-9)
+
+
+def test_pole_is_not_half_or_double():
+    gain = lambda offset: 1.8 / math.hypot(1, offset / 50e6)
+    found = fit.pole(gain(10e6), gain(40e6), 10e6, 40e6)
+    assert 0.9 * 50e6 < found < 1.1 * 50e6
+
+
+def test_pole_needs_a_falling_gain():
+    with pytest.raises(MeasurementError):
+        fit.pole(1.5, 1.6, 10e6, 40e6)
+    with pytest.raises(MeasurementError):
+        fit.pole(1.5, 0.0, 10e6, 40e6)
+
+
+# INPUT ADMITTANCE
+def model_impedance(offset, f_lo, c_rf, r_switch, r_path, pole):
+    frequency = f_lo + offset
+    return 1 / (2j * math.pi * frequency * c_rf + 1 / (r_switch + r_path / (1 + 1j * offset / pole)))
+
+
+def test_admittance_terms_recover_the_model():
+    f_lo, c_rf, r_switch, r_path, pole = 0.6e9, 0.84e-12, 26.8, 295.0, 17.7e6
+    impedances = {offset: model_impedance(offset, f_lo, c_rf, r_switch, r_path, pole) for offset in (40e6, 10e6)}
+    found_c, found_r, found_pole, miss = fit.admittance_terms(f_lo, r_switch, impedances)
+    assert found_c == pytest.approx(c_rf, rel=1e-3)
+    assert found_r == pytest.approx(r_path, rel=1e-3)
+    assert found_pole == pytest.approx(pole, rel=1e-3)
+    assert miss < 1e-4
+
+
+def test_admittance_terms_reject_an_active_input():
+    impedances = {10e6: complex(-50, -100), 40e6: complex(-20, -60)}
+    with pytest.raises(MeasurementError):
+        fit.admittance_terms(0.6e9, 26.8, impedances)
+
+
+def test_impedance_sign_of_the_reactance():
+    time = np.linspace(0, 200e-9, 40001)
+    frequency = 0.61e9
+    phase = 2 * math.pi * frequency * time
+    # Current leads the voltage by 60 degrees, so the input is capacitive.
+    columns = {"rfp": 0.5 * np.cos(phase), "rfn": -0.5 * np.cos(phase),
+               "ip": 0.005 * np.cos(phase + math.radians(60)), "in": -0.005 * np.cos(phase + math.radians(60))}
+    found = fit.impedance(Waveform(time, columns), frequency, 50e-9, 150e-9)
+    assert abs(found) == pytest.approx(200, rel=1e-3)
+    assert math.degrees(np.angle(found)) == pytest.approx(-60, abs=0.05)
+
+
+# CORNERS AND FILES
+def test_corner_class_by_supply_and_temperature():
+    assert fit.corner_class(1.2, 27) == "typical"
+    assert fit.corner_class(1.08, -40) == "slow_cold"
+    assert fit.corner_class(1.08, 85) == "slow_hot"
+    assert fit.corner_class(1.32, -40) == "fast_cold"
+
+
+def test_parameter_file_has_every_key(tmp_path):
+    ranges = {"low": {"f_lo": 0.6e9, "gain_db": 5.4}, "high": {"f_lo": 1.2e9, "gain_db": 5.43}}
+    fit.write_parameters(tmp_path / "params.txt", ranges, {"r_switch": 26.8})
+    lines = (tmp_path / "params.txt").read_text().splitlines()
+    assert lines == ["low_f_lo 600000000", "low_gain_db 5.4", "high_f_lo 1.2e+09", "high_gain_db 5.43", "r_switch 26.8"]
+
+
+def test_fit_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasurementError):
+        fit.environment()
+
+
+def test_run_deck_needs_the_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(MeasurementError):
+        fit.run_deck(fit.BENCHES / "fit.sp", tmp_path / "run", {})
+
+
+# AGREEMENT
+def test_worst_error_takes_the_larger_magnitude_in_either_order():
+    assert agreement.worst_error({"low": (12.0, 12.3), "high": (9.0, 9.9)}) == pytest.approx(0.9)
+    assert agreement.worst_error({"low": (12.9, 12.0), "high": (9.5, 9.4)}) == pytest.approx(0.9)
+    assert agreement.worst_error({"high": (9.5, 9.4), "low": (12.0, 12.9)}) == pytest.approx(0.9)
+
+
+def test_worst_error_needs_a_range():
+    with pytest.raises(MeasurementError):
+        agreement.worst_error({})
