@@ -1,0 +1,374 @@
+// Real-number model of the helder-mixer passive 4-path receive front end.
+`timescale 1ps / 1fs
+
+module helder_mixer #(
+    parameter string PARAMS_FILE = "",  // used when +helder_params is not given
+    parameter real   STEP_PS     = 5.0  // internal integration step
+) (
+    input  real  VDD,
+    input  real  VSS,
+    input  logic CLKP,
+    input  logic CLKN,
+    input  real  RFP,
+    input  real  RFN,
+    input  logic HIGH_RANGE,
+    input  logic EN,
+    output real  BBIP,
+    output real  BBIN,
+    output real  BBQP,
+    output real  BBQN,
+    output real  VCM
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real E = 2.71828182845905;
+  localparam real CLOCK_TIMEOUT = 2e-9;  // longest half clock period is 0.42 ns
+  localparam real CLOCK_GLITCH = 50e-12;  // CLKP equal to CLKN for longer than this is a fault
+  localparam real SUPPLY_MIN = 1.08;
+  localparam real SUPPLY_MAX = 1.32;
+  localparam real BAND_SLACK = 0.02;
+  localparam int LOW = 0;
+  localparam int HIGH = 1;
+
+  // PARAMETERS
+  localparam int KEY_COUNT = 19;
+  string key_names[KEY_COUNT] = '{
+      "low_f_lo", "low_gain_db", "low_bandwidth_hz", "low_ratio", "low_c_rf", "low_g_shunt", "low_r_path",
+      "high_f_lo", "high_gain_db", "high_bandwidth_hz", "high_ratio", "high_c_rf", "high_g_shunt", "high_r_path",
+      "r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau"
+  };
+  real key_values[KEY_COUNT];
+  bit key_found[KEY_COUNT];
+
+  real f_lo_fit[2];  // Hz
+  real gain_db[2];  // pin-referred, baseband pole taken out
+  real bandwidth_hz[2];
+  real ratio[2];  // readout over path-capacitor amplitude
+  real c_rf[2];  // F, differential
+  real g_shunt[2];  // S
+  real r_path[2];  // ohm
+  real r_switch, c_path, compression_v, vcm_share, vcm_tau;
+  bit loaded = 0;
+
+  function int key_index(string name);
+    foreach (key_names[i]) if (key_names[i] == name) return i;
+    return -1;
+  endfunction
+
+  function real lookup(string name);
+    return key_values[key_index(name)];
+  endfunction
+
+  task load_parameters();
+    string path, line, key, rest;
+    int fd, count, index, number;
+    real value;
+
+    if (!$value$plusargs("helder_params=%s", path)) path = PARAMS_FILE;
+    if (path == "") $fatal(1, "helder_mixer: no parameter file, give +helder_params=PATH");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "helder_mixer: cannot open parameter file %s", path);
+
+    number = 0;
+    while ($fgets(line, fd)) begin
+      number++;
+      count = $sscanf(line, "%s %f %s", key, value, rest);
+      if (count <= 0) continue;  // blank line
+      if (count != 2) $fatal(1, "helder_mixer: %s:%0d: not a 'key value' line: %s", path, number, line);
+      if (value != value) $fatal(1, "helder_mixer: %s:%0d: %s is not a number", path, number, key);
+      index = key_index(key);
+      if (index < 0) $fatal(1, "helder_mixer: %s:%0d: unknown key %s", path, number, key);
+      if (key_found[index]) $fatal(1, "helder_mixer: %s:%0d: %s given twice", path, number, key);
+      key_values[index] = value;
+      key_found[index] = 1;
+    end
+    $fclose(fd);
+    foreach (key_names[i])
+      if (!key_found[i]) $fatal(1, "helder_mixer: %s has no %s", path, key_names[i]);
+
+    foreach (f_lo_fit[index]) begin
+      string prefix;
+      prefix = index == HIGH ? "high_" : "low_";
+      f_lo_fit[index] = lookup({prefix, "f_lo"});
+      gain_db[index] = lookup({prefix, "gain_db"});
+      bandwidth_hz[index] = lookup({prefix, "bandwidth_hz"});
+      ratio[index] = lookup({prefix, "ratio"});
+      c_rf[index] = lookup({prefix, "c_rf"});
+      g_shunt[index] = lookup({prefix, "g_shunt"});
+      r_path[index] = lookup({prefix, "r_path"});
+      if (f_lo_fit[index] <= 0 || bandwidth_hz[index] <= 0 || ratio[index] <= 0 || c_rf[index] < 0
+          || g_shunt[index] < 0 || r_path[index] <= 0)
+        $fatal(1, "helder_mixer: %s: a %s parameter is out of range", path, prefix);
+    end
+    r_switch = lookup("r_switch");
+    c_path = lookup("c_path");
+    compression_v = lookup("compression_v");
+    vcm_share = lookup("vcm_share");
+    vcm_tau = lookup("vcm_tau");
+    if (r_switch <= 0 || c_path <= 0 || compression_v <= 0 || vcm_share <= 0 || vcm_share >= 1 || vcm_tau <= 0)
+      $fatal(1, "helder_mixer: %s: a global parameter is out of range", path);
+    loaded = 1;
+  endtask
+
+  // STATE
+  int range = LOW;
+  bit enabled = 0;
+  bit powered = 0;
+  bit clocked = 0;  // clock seen within the time-out and free of faults
+  int phase = 0;  // divider state, phase k is PH(90 k)
+  int active = -1;  // tracking path, -1 with every phase off
+  real path[4];  // differential path-capacitor voltages
+  real sampled[4];  // path voltage at the end of its own phase, read on the opposite phase
+  real path_i = 0, path_q = 0;  // path-capacitor amplitude
+  real readout_i = 0, readout_q = 0;  // stacked readout amplitude
+  real baseband_i = 0, baseband_q = 0;  // after the baseband pole
+  real peak = 0;  // envelope of RFP - RFN
+  real compression = 1;
+  real vcm_level = 0;  // VCM above VSS
+  real path_scale = 1;
+  real sampler_magnitude = 1;
+  real v_rf = 0;
+  real last_time = 0;
+
+  // LO FROM THE CLOCK
+  // Every rising edge of CLKP and of CLKN advances the 2-bit divider state.
+  real edge_ring[4];
+  int edge_count = 0;
+  real last_edge = -1;
+  real lo_period = 0;  // s, 0 until four edges have been counted
+  real mismatch_since = -1;  // CLKP and CLKN equal since, -1 while complementary
+  real last_fault = -1;
+  logic clkp_before = 1'bx, clkn_before = 1'bx;
+
+  function int selected_range();
+    return HIGH_RANGE === 1'b1 ? HIGH : LOW;
+  endfunction
+
+  function real lo_frequency();
+    return lo_period > 0 ? 1.0 / lo_period : f_lo_fit[selected_range()];
+  endfunction
+
+  always @(CLKP or CLKN) begin
+    if ((CLKP === 1'b1 && CLKN === 1'b0) || (CLKP === 1'b0 && CLKN === 1'b1)) mismatch_since = -1;
+    else if (mismatch_since < 0) mismatch_since = $realtime * 1e-12;
+    if (CLKP === 1'b1 && clkp_before === 1'b0) count_edge();
+    if (CLKN === 1'b1 && clkn_before === 1'b0) count_edge();
+    clkp_before = CLKP;
+    clkn_before = CLKN;
+  end
+
+  task count_edge();
+    real now;
+    now = $realtime * 1e-12;
+    update(now);
+    if (active >= 0) sampled[active] = path[active];
+    phase = (phase + 1) % 4;
+
+    // LO period over the last four edges
+    if (last_edge >= 0 && now - last_edge > CLOCK_TIMEOUT) edge_count = 0;
+    if (edge_count >= 4) lo_period = now - edge_ring[edge_count % 4];
+    edge_ring[edge_count % 4] = now;
+    edge_count++;
+    last_edge = now;
+    if (edge_count > 4) begin
+      update_scale();
+      check_band();
+    end
+    update(now);
+  endtask
+
+  bit band_warned = 0;
+
+  task check_band();
+    real f_lo, low_edge, high_edge;
+    f_lo = 1.0 / lo_period;
+    low_edge = (range == HIGH ? 0.9e9 : 0.6e9) * (1 - BAND_SLACK);
+    high_edge = (range == HIGH ? 1.2e9 : 0.9e9) * (1 + BAND_SLACK);
+    if (!band_warned && enabled && (f_lo < low_edge || f_lo > high_edge)) begin
+      $warning("helder_mixer: LO at %0.4g GHz is outside the %s range", f_lo * 1e-9, range == HIGH ? "high" : "low");
+      band_warned = 1;
+    end
+  endtask
+
+  // SAMPLER GAIN
+  // Held value of a path over the tone amplitude for a tone at f_LO, with the path
+  // tracking through r_switch for W = T_LO / 4. It is divided out of the readout, so
+  // the fitted gain is the pin-referred gain whatever the tracking time constant.
+  // H = (exp(j w W) - exp(-W / tau_s)) / ((1 + j w tau_s) (1 - exp(-W / tau_s)))
+  function real sampler_gain(real period);
+    real omega, window, tau, decay, numerator, denominator;
+    omega = 2 * PI / period;
+    window = period / 4;
+    tau = r_switch * c_path;
+    decay = $exp(-window / tau);
+    numerator = $sqrt(1 - 2 * decay * $cos(omega * window) + decay * decay);
+    denominator = $sqrt(1 + (omega * tau) ** 2) * (1 - decay);
+    return numerator / denominator;
+  endfunction
+
+  task update_scale();
+    sampler_magnitude = sampler_gain(1.0 / lo_frequency());
+    path_scale = 10 ** (gain_db[range] / 20) / (ratio[range] * sampler_magnitude);
+  endtask
+
+  // INPUT IMPEDANCE
+  // Differential, at RFP - RFN, for a tone at frequency:
+  // Y = j 2 pi f c_rf + g_shunt + (1 + j (f - f_lo) / bandwidth_hz) / r_path
+  task input_impedance(input real frequency, output real resistance, output real reactance);
+    real conductance, susceptance, magnitude;
+    int index;
+    index = selected_range();
+    conductance = g_shunt[index] + 1.0 / r_path[index];
+    susceptance = 2 * PI * frequency * c_rf[index]
+        + (frequency - lo_frequency()) / (bandwidth_hz[index] * r_path[index]);
+    magnitude = conductance ** 2 + susceptance ** 2;
+    resistance = conductance / magnitude;
+    reactance = -susceptance / magnitude;
+  endtask
+
+  initial begin
+    load_parameters();
+    foreach (path[k]) begin
+      path[k] = 0;
+      sampled[k] = 0;
+    end
+    update_scale();
+    update(0);
+  end
+
+  // UPDATE
+  // Brings every state from last_time to now, then applies the pins and drives the
+  // outputs. It is one task with the steps written out, because every call costs
+  // Icarus more than the arithmetic, and it runs on every step and clock edge.
+  bit rf_warned = 0, en_warned = 0, range_warned = 0, supply_flagged = 0, started = 0;
+  real decay_dt = -1, path_decay, pole_decay, vcm_decay;
+  int decay_range = -1;
+
+  task update(real now);
+    real dt, v_rf_now, slope, tau_s, supply, magnitude;
+    int new_range;
+
+    // differential RF input
+    v_rf_now = RFP - RFN;
+    if (!(v_rf_now == v_rf_now && v_rf_now < 1e30 && v_rf_now > -1e30)) begin
+      if (!rf_warned) $warning("helder_mixer: RFP - RFN is not a finite number, taken as 0");
+      rf_warned = 1;
+      v_rf_now = 0;
+    end
+
+    dt = now - last_time;
+    if (dt > 0 && enabled && powered) begin
+      // Decays over a whole step are kept, since most updates are whole steps.
+      if (dt != decay_dt || range != decay_range) begin
+        decay_dt = dt;
+        decay_range = range;
+        path_decay = E ** (-dt / (r_switch * c_path));
+        pole_decay = E ** (-dt * 2 * PI * bandwidth_hz[range]);
+        vcm_decay = E ** (-dt / vcm_tau);
+      end
+
+      // path sampling through the switch, exact for an input linear across dt
+      if (active >= 0) begin
+        tau_s = r_switch * c_path;
+        slope = (v_rf_now - v_rf) / dt;
+        path[active] = v_rf_now - slope * tau_s + (path[active] - v_rf + slope * tau_s) * path_decay;
+      end
+
+      // baseband pole
+      baseband_i = readout_i + (baseband_i - readout_i) * pole_decay;
+      baseband_q = readout_q + (baseband_q - readout_q) * pole_decay;
+
+      // envelope, instant attack and release with the pole
+      magnitude = v_rf_now < 0 ? -v_rf_now : v_rf_now;
+      peak = peak * pole_decay;
+      if (magnitude > peak) peak = magnitude;
+
+      // VCM after EN rises
+      vcm_level = vcm_share * (VDD - VSS) + (vcm_level - vcm_share * (VDD - VSS)) * vcm_decay;
+    end
+    if (dt > 0) begin
+      v_rf = v_rf_now;
+      last_time = now;
+    end
+
+    // enable and supply
+    // The supply is not judged at time 0, before a testbench has driven it. A part
+    // enabled by then starts at its operating point, as in the transistor benches.
+    if (EN !== 1'b0 && EN !== 1'b1 && !en_warned) begin
+      $warning("helder_mixer: EN is %b, taken as low", EN);
+      en_warned = 1;
+    end
+    enabled = EN === 1'b1;
+    supply = VDD - VSS;
+    if (now > 0) begin
+      powered = supply == supply && supply >= SUPPLY_MIN && supply <= SUPPLY_MAX;
+      if (!powered && !supply_flagged)
+        $error("helder_mixer: VDD - VSS = %g V is outside %g to %g V", supply, SUPPLY_MIN, SUPPLY_MAX);
+      supply_flagged = !powered;
+      if (!started && enabled && powered) vcm_level = vcm_share * supply;
+      started = 1;
+    end
+    if (!enabled || !powered) begin
+      for (int k = 0; k < 4; k++) begin
+        path[k] = 0;
+        sampled[k] = 0;
+      end
+      baseband_i = 0;
+      baseband_q = 0;
+      peak = 0;
+      vcm_level = 0;
+    end
+
+    // range
+    if (HIGH_RANGE !== 1'b0 && HIGH_RANGE !== 1'b1 && !range_warned) begin
+      $warning("helder_mixer: HIGH_RANGE is %b, taken as low", HIGH_RANGE);
+      range_warned = 1;
+    end
+    new_range = HIGH_RANGE === 1'b1 ? HIGH : LOW;
+    if (new_range != range) begin
+      range = new_range;
+      update_scale();
+    end
+
+    // clock state
+    if (mismatch_since >= 0 && now - mismatch_since > CLOCK_GLITCH) begin
+      last_fault = now;
+      edge_count = 0;
+    end
+    clocked = last_edge >= 0 && now - last_edge <= CLOCK_TIMEOUT && (last_fault < 0 || now - last_fault > CLOCK_TIMEOUT);
+    active = enabled && powered && clocked ? phase : -1;
+
+    // stacked readout
+    // The readout switches carry the held path voltages, so I and Q change only at
+    // phase edges, and with every phase off the baseband decays to VCM.
+    compression = (1 + (peak / compression_v) ** 2) ** -0.5;
+    if (clocked) begin
+      path_i = compression * path_scale * (sampled[0] - sampled[2]) / 2;
+      path_q = compression * path_scale * (sampled[1] - sampled[3]) / 2;
+    end else begin
+      path_i = 0;
+      path_q = 0;
+    end
+    readout_i = ratio[range] * path_i;
+    readout_q = ratio[range] * path_q;
+
+    // outputs
+    // With the bias off the baseband rests at VSS, and without a valid supply at 0 V.
+    if (!powered || !enabled) begin
+      VCM = powered ? VSS : 0.0;
+      BBIP = VCM;
+      BBIN = VCM;
+      BBQP = VCM;
+      BBQN = VCM;
+    end else begin
+      VCM = VSS + vcm_level;
+      BBIP = VCM + baseband_i / 2;
+      BBIN = VCM - baseband_i / 2;
+      BBQP = VCM + baseband_q / 2;
+      BBQN = VCM - baseband_q / 2;
+    end
+  endtask
+
+  always #(STEP_PS) update($realtime * 1e-12);
+
+endmodule
