@@ -136,6 +136,8 @@ module helder_mixer #(
   int edge_count = 0;
   real last_edge = -1;
   real lo_period = 0;  // s, 0 until four edges have been counted
+  real previous_period = 0;
+  int steady_edges = 0;  // edges with the same range and LO period
   real mismatch_since = -1;  // CLKP and CLKN equal since, -1 while complementary
   real last_fault = -1;
   logic clkp_before = 1'bx, clkn_before = 1'bx;
@@ -166,13 +168,18 @@ module helder_mixer #(
 
     // LO period over the last four edges
     if (last_edge >= 0 && now - last_edge > CLOCK_TIMEOUT) edge_count = 0;
+    // The band is judged only after four edges with the same range and period, so
+    // that a change of clock and range together does not warn in passing.
+    previous_period = lo_period;
     if (edge_count >= 4) lo_period = now - edge_ring[edge_count % 4];
     edge_ring[edge_count % 4] = now;
     edge_count++;
     last_edge = now;
     if (edge_count > 4) begin
       update_scale();
-      check_band();
+      if (lo_period < 1.01 * previous_period && lo_period > 0.99 * previous_period) steady_edges++;
+      else steady_edges = 0;
+      if (steady_edges >= 4) check_band();
     end
     update(now);
   endtask
@@ -236,28 +243,87 @@ module helder_mixer #(
     update(0);
   end
 
+  // PINS
+  // EN, HIGH_RANGE and the supplies are applied when they change, after the states
+  // have been brought up to that time with the old values. Changes at time 0 are
+  // picked up by the first step, once a testbench has driven every pin.
+  bit en_warned = 0, range_warned = 0, supply_flagged = 0, started = 0;
+  real supply = 0, vss_level = 0;
+
+  task apply_pins();
+    bit was_enabled;
+    int new_range;
+
+    if (EN !== 1'b0 && EN !== 1'b1 && !en_warned) begin
+      $warning("helder_mixer: EN is %b, taken as low", EN);
+      en_warned = 1;
+    end
+    was_enabled = enabled;
+    enabled = EN === 1'b1;
+
+    vss_level = VSS;
+    supply = VDD - vss_level;
+    powered = supply == supply && supply >= SUPPLY_MIN && supply <= SUPPLY_MAX;
+    if (!powered && !supply_flagged)
+      $error("helder_mixer: VDD - VSS = %g V is outside %g to %g V", supply, SUPPLY_MIN, SUPPLY_MAX);
+    supply_flagged = !powered;
+
+    // A part enabled from the start begins at its operating point, as in the transistor benches.
+    if (!started && enabled && powered) vcm_level = vcm_share * supply;
+    started = 1;
+    if (!enabled || !powered) begin
+      for (int k = 0; k < 4; k++) begin
+        path[k] = 0;
+        sampled[k] = 0;
+      end
+      baseband_i = 0;
+      baseband_q = 0;
+      peak = 0;
+      vcm_level = 0;
+    end
+
+    if (HIGH_RANGE !== 1'b0 && HIGH_RANGE !== 1'b1 && !range_warned) begin
+      $warning("helder_mixer: HIGH_RANGE is %b, taken as low", HIGH_RANGE);
+      range_warned = 1;
+    end
+    new_range = HIGH_RANGE === 1'b1 ? HIGH : LOW;
+    if (new_range != range) begin
+      range = new_range;
+      steady_edges = 0;
+      update_scale();
+    end
+  endtask
+
+  always @(EN or HIGH_RANGE or VDD or VSS)
+    if ($realtime > 0) begin
+      update($realtime * 1e-12);
+      apply_pins();
+      update($realtime * 1e-12);
+    end
+
   // UPDATE
-  // Brings every state from last_time to now, then applies the pins and drives the
-  // outputs. It is one task with the steps written out, because every call costs
-  // Icarus more than the arithmetic, and it runs on every step and clock edge.
-  bit rf_warned = 0, en_warned = 0, range_warned = 0, supply_flagged = 0, started = 0;
+  // Brings every state from last_time to now and drives the outputs. It is one task
+  // with the steps written out, because every call costs Icarus more than the
+  // arithmetic, and it runs on every step and every clock edge.
+  bit rf_warned = 0;
   real decay_dt = -1, path_decay, pole_decay, vcm_decay;
   int decay_range = -1;
 
   task update(real now);
-    real dt, v_rf_now, slope, tau_s, supply, magnitude;
-    int new_range;
+    real dt, v_rf_now, slope, tau_s, magnitude;
+
+    if (!started && now > 0) apply_pins();
 
     // differential RF input
     v_rf_now = RFP - RFN;
     if (!(v_rf_now == v_rf_now && v_rf_now < 1e30 && v_rf_now > -1e30)) begin
       if (!rf_warned) $warning("helder_mixer: RFP - RFN is not a finite number, taken as 0");
       rf_warned = 1;
-      v_rf_now = 0;
+      v_rf_now = 0.0;
     end
 
     dt = now - last_time;
-    if (dt > 0 && enabled && powered) begin
+    if (dt > 0.0 && enabled && powered) begin
       // Decays over a whole step are kept, since most updates are whole steps.
       if (dt != decay_dt || range != decay_range) begin
         decay_dt = dt;
@@ -279,75 +345,37 @@ module helder_mixer #(
       baseband_q = readout_q + (baseband_q - readout_q) * pole_decay;
 
       // envelope, instant attack and release with the pole
-      magnitude = v_rf_now < 0 ? -v_rf_now : v_rf_now;
+      magnitude = v_rf_now < 0.0 ? -v_rf_now : v_rf_now;
       peak = peak * pole_decay;
       if (magnitude > peak) peak = magnitude;
 
       // VCM after EN rises
-      vcm_level = vcm_share * (VDD - VSS) + (vcm_level - vcm_share * (VDD - VSS)) * vcm_decay;
+      if (vcm_level != vcm_share * supply)
+        vcm_level = vcm_share * supply + (vcm_level - vcm_share * supply) * vcm_decay;
     end
-    if (dt > 0) begin
+    if (dt > 0.0) begin
       v_rf = v_rf_now;
       last_time = now;
     end
 
-    // enable and supply
-    // The supply is not judged at time 0, before a testbench has driven it. A part
-    // enabled by then starts at its operating point, as in the transistor benches.
-    if (EN !== 1'b0 && EN !== 1'b1 && !en_warned) begin
-      $warning("helder_mixer: EN is %b, taken as low", EN);
-      en_warned = 1;
-    end
-    enabled = EN === 1'b1;
-    supply = VDD - VSS;
-    if (now > 0) begin
-      powered = supply == supply && supply >= SUPPLY_MIN && supply <= SUPPLY_MAX;
-      if (!powered && !supply_flagged)
-        $error("helder_mixer: VDD - VSS = %g V is outside %g to %g V", supply, SUPPLY_MIN, SUPPLY_MAX);
-      supply_flagged = !powered;
-      if (!started && enabled && powered) vcm_level = vcm_share * supply;
-      started = 1;
-    end
-    if (!enabled || !powered) begin
-      for (int k = 0; k < 4; k++) begin
-        path[k] = 0;
-        sampled[k] = 0;
-      end
-      baseband_i = 0;
-      baseband_q = 0;
-      peak = 0;
-      vcm_level = 0;
-    end
-
-    // range
-    if (HIGH_RANGE !== 1'b0 && HIGH_RANGE !== 1'b1 && !range_warned) begin
-      $warning("helder_mixer: HIGH_RANGE is %b, taken as low", HIGH_RANGE);
-      range_warned = 1;
-    end
-    new_range = HIGH_RANGE === 1'b1 ? HIGH : LOW;
-    if (new_range != range) begin
-      range = new_range;
-      update_scale();
-    end
-
     // clock state
-    if (mismatch_since >= 0 && now - mismatch_since > CLOCK_GLITCH) begin
+    if (mismatch_since >= 0.0 && now - mismatch_since > CLOCK_GLITCH) begin
       last_fault = now;
       edge_count = 0;
     end
-    clocked = last_edge >= 0 && now - last_edge <= CLOCK_TIMEOUT && (last_fault < 0 || now - last_fault > CLOCK_TIMEOUT);
+    clocked = last_edge >= 0.0 && now - last_edge <= CLOCK_TIMEOUT && (last_fault < 0.0 || now - last_fault > CLOCK_TIMEOUT);
     active = enabled && powered && clocked ? phase : -1;
 
     // stacked readout
     // The readout switches carry the held path voltages, so I and Q change only at
     // phase edges, and with every phase off the baseband decays to VCM.
-    compression = (1 + (peak / compression_v) ** 2) ** -0.5;
+    compression = (1.0 + (peak / compression_v) ** 2.0) ** -0.5;
     if (clocked) begin
-      path_i = compression * path_scale * (sampled[0] - sampled[2]) / 2;
-      path_q = compression * path_scale * (sampled[1] - sampled[3]) / 2;
+      path_i = compression * path_scale * (sampled[0] - sampled[2]) / 2.0;
+      path_q = compression * path_scale * (sampled[1] - sampled[3]) / 2.0;
     end else begin
-      path_i = 0;
-      path_q = 0;
+      path_i = 0.0;
+      path_q = 0.0;
     end
     readout_i = ratio[range] * path_i;
     readout_q = ratio[range] * path_q;
@@ -355,17 +383,17 @@ module helder_mixer #(
     // outputs
     // With the bias off the baseband rests at VSS, and without a valid supply at 0 V.
     if (!powered || !enabled) begin
-      VCM = powered ? VSS : 0.0;
+      VCM = powered ? vss_level : 0.0;
       BBIP = VCM;
       BBIN = VCM;
       BBQP = VCM;
       BBQN = VCM;
     end else begin
-      VCM = VSS + vcm_level;
-      BBIP = VCM + baseband_i / 2;
-      BBIN = VCM - baseband_i / 2;
-      BBQP = VCM + baseband_q / 2;
-      BBQN = VCM - baseband_q / 2;
+      VCM = vss_level + vcm_level;
+      BBIP = VCM + baseband_i / 2.0;
+      BBIN = VCM - baseband_i / 2.0;
+      BBQP = VCM + baseband_q / 2.0;
+      BBQN = VCM - baseband_q / 2.0;
     end
   endtask
 

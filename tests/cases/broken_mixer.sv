@@ -1,0 +1,31 @@
+// Stand-in for the helder-mixer model whose BBIP is not a number.
+`timescale 1ps / 1fs
+
+module helder_mixer (
+    input  real  VDD,
+    input  real  VSS,
+    input  logic CLKP,
+    input  logic CLKN,
+    input  real  RFP,
+    input  real  RFN,
+    input  logic HIGH_RANGE,
+    input  logic EN,
+    output real  BBIP,
+    output real  BBIN,
+    output real  BBQP,
+    output real  BBQN,
+    output real  VCM
+);
+
+  real zero = 0;
+  real path_i = 1, readout_i = 1.93;
+
+  always #5 begin
+    BBIP = zero / zero;
+    BBIN = 0;
+    BBQP = 0;
+    BBQN = 0;
+    VCM = 0;
+  end
+
+endmodule
