@@ -20,7 +20,7 @@ PORT_RESISTANCE = 50.0
 WINDOW = 100e-9  # measurement window, whole IF periods
 QUIET = 1e-9  # V, a baseband tone below this is no conversion
 
-RANGE_KEYS = ("f_lo", "gain_db", "bandwidth_hz", "ratio", "c_rf", "g_shunt", "r_path")
+RANGE_KEYS = ("f_lo", "gain_db", "bandwidth_hz", "ratio", "c_rf", "r_path", "zin_bandwidth_hz")
 GLOBAL_KEYS = ("r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau")
 PARAMETER_KEYS = tuple(f"{prefix}_{key}" for prefix in ("low", "high") for key in RANGE_KEYS) + GLOBAL_KEYS
 

@@ -33,8 +33,8 @@ module helder_mixer #(
   // PARAMETERS
   localparam int KEY_COUNT = 19;
   string key_names[KEY_COUNT] = '{
-      "low_f_lo", "low_gain_db", "low_bandwidth_hz", "low_ratio", "low_c_rf", "low_g_shunt", "low_r_path",
-      "high_f_lo", "high_gain_db", "high_bandwidth_hz", "high_ratio", "high_c_rf", "high_g_shunt", "high_r_path",
+      "low_f_lo", "low_gain_db", "low_bandwidth_hz", "low_ratio", "low_c_rf", "low_r_path", "low_zin_bandwidth_hz",
+      "high_f_lo", "high_gain_db", "high_bandwidth_hz", "high_ratio", "high_c_rf", "high_r_path", "high_zin_bandwidth_hz",
       "r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau"
   };
   real key_values[KEY_COUNT];
@@ -45,8 +45,8 @@ module helder_mixer #(
   real bandwidth_hz[2];
   real ratio[2];  // readout over path-capacitor amplitude
   real c_rf[2];  // F, differential
-  real g_shunt[2];  // S
-  real r_path[2];  // ohm
+  real r_path[2];  // ohm, baseband terminations seen at the RF pins
+  real zin_bandwidth_hz[2];  // pole of the path impedance
   real r_switch, c_path, compression_v, vcm_share, vcm_tau;
   bit loaded = 0;
 
@@ -94,10 +94,10 @@ module helder_mixer #(
       bandwidth_hz[index] = lookup({prefix, "bandwidth_hz"});
       ratio[index] = lookup({prefix, "ratio"});
       c_rf[index] = lookup({prefix, "c_rf"});
-      g_shunt[index] = lookup({prefix, "g_shunt"});
       r_path[index] = lookup({prefix, "r_path"});
+      zin_bandwidth_hz[index] = lookup({prefix, "zin_bandwidth_hz"});
       if (f_lo_fit[index] <= 0 || bandwidth_hz[index] <= 0 || ratio[index] <= 0 || c_rf[index] < 0
-          || g_shunt[index] < 0 || r_path[index] <= 0)
+          || r_path[index] <= 0 || zin_bandwidth_hz[index] <= 0)
         $fatal(1, "helder_mixer: %s: a %s parameter is out of range", path, prefix);
     end
     r_switch = lookup("r_switch");
@@ -219,15 +219,19 @@ module helder_mixer #(
   endtask
 
   // INPUT IMPEDANCE
-  // Differential, at RFP - RFN, for a tone at frequency:
-  // Y = j 2 pi f c_rf + g_shunt + (1 + j (f - f_lo) / bandwidth_hz) / r_path
+  // Differential, at RFP - RFN, for a tone at frequency. The terminations reach the pins
+  // through the switches as r_path with its own pole, in parallel with the RF-node capacitance:
+  // Y = j 2 pi f c_rf + 1 / (r_switch + r_path / (1 + j (f - f_lo) / zin_bandwidth_hz))
   task input_impedance(input real frequency, output real resistance, output real reactance);
-    real conductance, susceptance, magnitude;
+    real detuning, path_re, path_im, path_magnitude, conductance, susceptance, magnitude;
     int index;
     index = selected_range();
-    conductance = g_shunt[index] + 1.0 / r_path[index];
-    susceptance = 2 * PI * frequency * c_rf[index]
-        + (frequency - lo_frequency()) / (bandwidth_hz[index] * r_path[index]);
+    detuning = (frequency - lo_frequency()) / zin_bandwidth_hz[index];
+    path_re = r_switch + r_path[index] / (1 + detuning ** 2);
+    path_im = -r_path[index] * detuning / (1 + detuning ** 2);
+    path_magnitude = path_re ** 2 + path_im ** 2;
+    conductance = path_re / path_magnitude;
+    susceptance = 2 * PI * frequency * c_rf[index] - path_im / path_magnitude;
     magnitude = conductance ** 2 + susceptance ** 2;
     resistance = conductance / magnitude;
     reactance = -susceptance / magnitude;

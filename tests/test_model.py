@@ -138,8 +138,9 @@ def test_input_impedance_follows_its_equation(workdir):
     figures = run_model(PARAMS, 1, 1.2e9, 1.21e9, workdir=workdir)
     values = read_parameters(PARAMS)
     for frequency, measured in ((1.21e9, figures["zin"]), (figures["lo_frequency"], figures["zin_lo"])):
-        admittance = (2j * math.pi * frequency * values["high_c_rf"] + values["high_g_shunt"]
-                      + (1 + 1j * (frequency - figures["lo_frequency"]) / values["high_bandwidth_hz"]) / values["high_r_path"])
+        detuning = (frequency - figures["lo_frequency"]) / values["high_zin_bandwidth_hz"]
+        admittance = (2j * math.pi * frequency * values["high_c_rf"]
+                      + 1 / (values["r_switch"] + values["high_r_path"] / (1 + 1j * detuning)))
         assert measured == pytest.approx(1 / admittance, rel=1e-6)
 
 
