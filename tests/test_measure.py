@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import conversion, desense, phases, s11
-from measure.tone import fit_tone, phase_difference, require_steady
+from measure.tone import fit_tone, phase_difference, require_steady, whole_periods
 from measure.waveform import MeasurementError, Waveform, read_params, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,6 +70,12 @@ def test_window_must_hold_whole_periods():
     time = grid()
     with pytest.raises(MeasurementError, match="whole periods"):
         fit_tone(time, cosine(time, 1.0, F_IF), F_IF, T_START, T_START + 95e-9)
+
+
+def test_one_period_window_with_rounding_holds_one_period():
+    assert whole_periods(1e7, 9.999999999999998e-08) == 1
+    with pytest.raises(MeasurementError, match="whole periods"):
+        whole_periods(1e7, 0.5e-7)
 
 
 def test_truncated_waveform_fails():
