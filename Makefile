@@ -2,7 +2,8 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings clean
+.PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings clean \
+	bandpass-model sweep-port-model wake-up-model linearity-model
 
 all: test extracted signoff
 
@@ -56,6 +57,37 @@ crossings: extracted
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
 	{ echo "Written by make crossings: lo bench (LO path on the schematic) and core bench, both with the extracted core, at $(CROSSINGS)."; \
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
+
+# MODEL SWEEPS
+# Each runs the real-number model in Icarus with the parameter file that the fit writes
+# at typical, or with the hand-entered test values until that file exists. A record is
+# written even when a point fails, and the target then fails.
+MODEL_PARAMS ?= $(firstword $(wildcard build/fit/typical/helder_params.txt) tests/cases/hand_entered_params.txt)
+MODEL := python3 -m measure.model
+
+# BANDPASS ON THE MODEL
+# Gain against tone frequency, f_lo +-150 MHz, at 0.6 GHz (low range) and 1.2 GHz (high range).
+bandpass-model:
+	mkdir -p records
+	$(MODEL) bandpass --params $(MODEL_PARAMS) > records/bandpass_model.txt
+
+# PORT SWEEP ON THE MODEL
+# S11 and gain over L1, k and the RF-node capacitance at 0.6 and 1.2 GHz.
+sweep-port-model:
+	mkdir -p records
+	$(MODEL) port --params $(MODEL_PARAMS) > records/port_model.txt
+
+# WAKE-UP ON THE MODEL
+wake-up-model:
+	mkdir -p records
+	$(MODEL) wake-up --params $(MODEL_PARAMS) > records/wake_up_model.txt
+
+# LINEARITY ON THE MODEL
+# 1 dB compression of the wanted tone and the blocker level for 1 dB of desensitization,
+# 1.0 GHz, high range.
+linearity-model:
+	mkdir -p records
+	$(MODEL) linearity --params $(MODEL_PARAMS) > records/linearity_model.txt
 
 # FULL SIGN-OFF
 signoff: extracted

@@ -180,7 +180,7 @@ module model_tb #(
   initial begin
     #(STEP_PS / 4);
     forever begin
-      $fdisplay(fd, "%.6e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-12, bbip, bbin, bbqp, bbqn, vcm, rfp - rfn);
+      $fdisplay(fd, "%.12e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-12, bbip, bbin, bbqp, bbqn, vcm, rfp - rfn);
       if ($realtime * 1e-12 + sample > stop) begin
         $fclose(fd);
         $finish;

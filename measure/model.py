@@ -19,6 +19,7 @@ DEFAULT_WORKDIR = ROOT / "build" / "model"
 PORT_RESISTANCE = 50.0
 WINDOW = 100e-9  # measurement window, whole IF periods
 QUIET = 1e-9  # V, a baseband tone below this is no conversion
+SAMPLE = 20e-12  # record step, far below the LO ripple period
 
 RANGE_KEYS = ("f_lo", "gain_db", "bandwidth_hz", "ratio", "c_rf", "g_shunt", "r_path")
 GLOBAL_KEYS = ("r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau")
@@ -174,18 +175,20 @@ def smoothing_length(f_lo, f_offsets):
 
 
 def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=None, f_blocker=None,
-              l1=20e-9, k=0.98, en=1, clock=1, workdir=DEFAULT_WORKDIR, stop=None, vdd=1.2, step_ps=None):
+              l1=20e-9, k=0.98, en=1, clock=1, workdir=DEFAULT_WORKDIR, stop=None, vdd=1.2, step_ps=None,
+              window=WINDOW):
     """Run the model at one tone through the bench port and measure the baseband at |f_tone - f_lo|.
 
     Gains are referred to the available voltage va of the 50 ohm source. The baseband pole's
-    settling (12 time constants) is waited out before a window of whole IF periods.
+    settling (12 time constants) is waited out before a window of whole IF periods, as many
+    as fit window.
     """
     params = read_parameters(params_path)
     prefix = "high_" if high_range else "low_"
     f_if = abs(f_tone - f_lo)
     if f_if == 0:
         raise MeasurementError("the tone sits on the LO, so there is no IF to measure")
-    periods = max(1, round(f_if * WINDOW))
+    periods = max(1, math.floor(f_if * window * (1 + 1e-9)))
     window = periods / f_if
 
     va = available_voltage(pav_dbm)
@@ -222,7 +225,7 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
     start = math.ceil((rf_start + 12 * tau_pole) / 1e-9) * 1e-9
     needed = start + window + smoothing / 2 + 1e-9
     stop = needed if stop is None else stop
-    plusargs.update({"rf_start": f"{rf_start:.12g}", "stop": f"{stop:.12g}"})
+    plusargs.update({"rf_start": f"{rf_start:.12g}", "stop": f"{stop:.12g}", "sample": SAMPLE})
 
     printed, waveform, warnings = run_bench(plusargs, workdir, step_ps)
     for name in ("zin_re", "zin_im", "pin_amplitude", "lo_zin_re", "lo_zin_im", "lo_frequency"):
@@ -264,3 +267,69 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
     if "blocker_pin_amplitude" in printed:
         figures["blocker_pin_amplitude"] = printed["blocker_pin_amplitude"]
     return figures
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    single = commands.add_parser("run", help="one tone through the bench port")
+    single.add_argument("--params", required=True)
+    single.add_argument("--high-range", type=int, choices=(0, 1), required=True)
+    single.add_argument("--f-lo", type=float, required=True)
+    single.add_argument("--f-tone", type=float, required=True)
+    single.add_argument("--pav-dbm", type=float, default=-40)
+    single.add_argument("--blocker-dbm", type=float)
+    single.add_argument("--f-blocker", type=float)
+    single.add_argument("--l1", type=float, default=20e-9)
+    single.add_argument("--k", type=float, default=0.98)
+    single.add_argument("--en", type=int, choices=(0, 1), default=1)
+    single.add_argument("--clock", type=int, choices=(0, 1), default=1)
+
+    for name in ("bandpass", "port", "wake-up", "linearity", "fit-compression"):
+        commands.add_parser(name).add_argument("--params", required=True)
+
+    args = parser.parse_args(argv)
+    from . import model_sweeps
+
+    try:
+        if args.command == "run":
+            figures = run_model(args.params, args.high_range, args.f_lo, args.f_tone, args.pav_dbm,
+                                args.blocker_dbm, args.f_blocker, args.l1, args.k, args.en, args.clock)
+            for warning in figures.pop("warnings"):
+                print(warning, file=sys.stderr)
+            for name, value in figures.items():
+                if isinstance(value, complex):
+                    print(f"{name}_re = {value.real:.6g}")
+                    print(f"{name}_im = {value.imag:.6g}")
+                else:
+                    print(f"{name} = {value:.6g}")
+            return 0
+        if args.command == "fit-compression":
+            compression_v, history = model_sweeps.fit_compression(args.params)
+            for trial, loss in history:
+                print(f"trial compression_v = {trial:.4g} V gives {loss:.4f} dB at -5 dBm")
+            print(f"compression_v = {compression_v:.3g}")
+            return 0
+        if args.command == "bandpass":
+            record, _ = model_sweeps.bandpass(args.params)
+        elif args.command == "port":
+            record = model_sweeps.port_sweep(args.params)
+        elif args.command == "wake-up":
+            record, _ = model_sweeps.wake_up(args.params)
+        else:
+            record = model_sweeps.linearity(args.params)
+    except MeasurementError as error:
+        print(f"model {args.command}: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(record.text())
+    if record.failures:
+        print(f"model {args.command}: {record.failures} points failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

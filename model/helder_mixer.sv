@@ -48,7 +48,6 @@ module helder_mixer #(
   real g_shunt[2];  // S
   real r_path[2];  // ohm
   real r_switch, c_path, compression_v, vcm_share, vcm_tau;
-  bit loaded = 0;
 
   function int key_index(string name);
     foreach (key_names[i]) if (key_names[i] == name) return i;
@@ -107,7 +106,6 @@ module helder_mixer #(
     vcm_tau = lookup("vcm_tau");
     if (r_switch <= 0 || c_path <= 0 || compression_v <= 0 || vcm_share <= 0 || vcm_share >= 1 || vcm_tau <= 0)
       $fatal(1, "helder_mixer: %s: a global parameter is out of range", path);
-    loaded = 1;
   endtask
 
   // STATE
@@ -168,13 +166,13 @@ module helder_mixer #(
 
     // LO period over the last four edges
     if (last_edge >= 0 && now - last_edge > CLOCK_TIMEOUT) edge_count = 0;
-    // The band is judged only after four edges with the same range and period, so
-    // that a change of clock and range together does not warn in passing.
     previous_period = lo_period;
     if (edge_count >= 4) lo_period = now - edge_ring[edge_count % 4];
     edge_ring[edge_count % 4] = now;
     edge_count++;
     last_edge = now;
+    // The band is judged only after four edges with the same range and period, so
+    // that a change of clock and range together does not warn in passing.
     if (edge_count > 4) begin
       update_scale();
       if (lo_period < 1.01 * previous_period && lo_period > 0.99 * previous_period) steady_edges++;
@@ -251,14 +249,12 @@ module helder_mixer #(
   real supply = 0, vss_level = 0;
 
   task apply_pins();
-    bit was_enabled;
     int new_range;
 
     if (EN !== 1'b0 && EN !== 1'b1 && !en_warned) begin
       $warning("helder_mixer: EN is %b, taken as low", EN);
       en_warned = 1;
     end
-    was_enabled = enabled;
     enabled = EN === 1'b1;
 
     vss_level = VSS;
