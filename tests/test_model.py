@@ -110,6 +110,12 @@ def test_failed_compile_raises(tmp_path, monkeypatch):
         model.compile_bench(tmp_path)
 
 
+def test_output_that_is_not_a_number_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SOURCES", (CASES / "broken_mixer.sv", ROOT / "benches" / "model_tb.sv"))
+    with pytest.raises(MeasurementError, match="not finite"):
+        run_model(PARAMS, 1, 1.0e9, 1.01e9, workdir=tmp_path)
+
+
 # MODEL RUNS
 
 @pytest.fixture(scope="module")

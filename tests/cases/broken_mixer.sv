@@ -1,7 +1,9 @@
 // Stand-in for the helder-mixer model whose BBIP is not a number.
 `timescale 1ps / 1fs
 
-module helder_mixer (
+module helder_mixer #(
+    parameter real STEP_PS = 5.0
+) (
     input  real  VDD,
     input  real  VSS,
     input  logic CLKP,
@@ -20,7 +22,16 @@ module helder_mixer (
   real zero = 0;
   real path_i = 1, readout_i = 1.93;
 
-  always #5 begin
+  task input_impedance(input real frequency, output real resistance, output real reactance);
+    resistance = 200;
+    reactance = 0;
+  endtask
+
+  function real lo_frequency();
+    return 1e9;
+  endfunction
+
+  always #(STEP_PS) begin
     BBIP = zero / zero;
     BBIN = 0;
     BBQP = 0;

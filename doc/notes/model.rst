@@ -1,0 +1,322 @@
+Real-number model
+=================
+
+``model/helder_mixer.sv`` is a real-number SystemVerilog model of the whole macro for the
+microcontroller's top-level simulations. It has the pins of ``circuits/helder_mixer.sp`` in the
+same order, takes its gain, baseband bandwidth, stacking ratio and input impedance for each range
+from a parameter file, and runs in Icarus Verilog 13 (``iverilog -g2012``). The parameter file is
+written by the fit from block simulations at one corner. Every state is updated in closed form
+over its step, so the figures do not depend on the step (5 ps by default).
+
+Design
+------
+
+We model the macro as four sampled paths behind ideal RF pins, a stacked readout with a fixed
+ratio, one baseband pole and a compressing envelope. The symbols below are those of the
+parameter file.
+
+LO phases
+~~~~~~~~~
+
+A 2-bit divider state advances on every rising edge of CLKP and of CLKN, so each of the four
+phases lasts a quarter of the LO period T_LO, in the order PH0, PH90, PH180, PH270. T_LO is measured
+over the last four counted edges. Every phase is off when no edge has come for 2 ns, or when CLKP
+and CLKN have been equal for more than 50 ps in the last 2 ns. A clock whose CLKN is stuck or
+follows CLKP therefore gives no conversion.
+
+Sampling
+~~~~~~~~
+
+The differential pin voltage is v_rf = RFP - RFN. While phase k is high, the differential path
+voltage p_k moves toward v_rf with tau_s = r_switch c_path, and the other three hold. Over a step of
+length dt, with v_rf taken as linear from u_0 to u_1 and slope s = (u_1 - u_0)/dt, the exact update is
+
+   p_k <- u_1 - s tau_s + (p_k - u_0 + s tau_s) exp(-dt/tau_s)
+
+A step is split at every clock edge, so the phase windows are exact. For a tone at f_LO the value
+held at the end of a window, over the tone amplitude, is
+
+   H = (exp(j w W) - exp(-W/tau_s)) / ((1 + j w tau_s)(1 - exp(-W/tau_s))),   W = T_LO/4
+
+which tends to 1 for fast tracking and to sin(pi/4)/(pi/4) = 0.900 for slow tracking. The model
+divides \|H\| out, using the measured T_LO, so the pin-referred gain is exactly gain_db.
+
+Readout
+~~~~~~~
+
+Each path voltage is read at the end of its own phase (s_k), as the readout switches do on the
+opposite phase. The path-capacitor amplitudes and the stacked readout are
+
+   path_i = c g (s_0 - s_2) / 2,   path_q = c g (s_1 - s_3) / 2,   g = 10^(gain_db/20) / (ratio \|H\|)
+
+   readout_i = ratio path_i,   readout_q = ratio path_q
+
+where c is the compression factor below. With this sign, BBQ leads BBI by 90 degrees for a tone
+above f_LO and lags it for a tone below, as for the transistor circuit. path_i, path_q, readout_i
+and readout_q are signals of the model, so a testbench can read the ratio. With every phase off the
+readout is zero and the baseband decays to VCM.
+
+Baseband pole and outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A first-order low pass with tau_bb = 1/(2 pi bandwidth_hz) takes readout_i to v_i (and likewise Q),
+updated exactly for an input held over the step. The outputs are BBIP = VCM + v_i/2,
+BBIN = VCM - v_i/2, BBQP = VCM + v_q/2 and BBQN = VCM - v_q/2.
+
+VCM rises toward vcm_share (VDD - VSS) with time constant vcm_tau after EN rises. A part that is
+enabled when the simulation starts begins at its operating point, as the transistor benches do.
+
+Compression
+~~~~~~~~~~~
+
+An envelope follower takes the peak of \|v_rf\| with instant attack and release with tau_bb. The
+gain is multiplied by c = 1/sqrt(1 + (peak/compression_v)^2). The envelope of a wanted tone with a
+blocker beats at their offset, and the beat mixes the downconverted blocker onto the IF. With a
+-5 dBm blocker this cross term costs about as much again as the mean of c alone.
+
+Input impedance
+~~~~~~~~~~~~~~~
+
+The differential impedance at RFP-RFN for a tone at f is Z = 1/Y with
+
+   Y = j 2 pi f c_rf + g_shunt + (1 + j (f - f_LO)/bandwidth_hz) / r_path
+
+where f_LO is the measured LO, or the range's fitted f_lo before the clock has been seen. The RF
+pins themselves are ideal voltage inputs. A testbench applies the voltage that its source develops
+across Z, and calls ``dut.input_impedance(f, resistance, reactance)`` for it.
+
+Parameter file
+--------------
+
+One ``key value`` pair per line, with no comments. The model stops with ``$fatal`` on a missing
+file, a missing, unknown or repeated key, an unparsable line or a value out of range. The file
+is named by ``+helder_params=PATH``, or else by the module parameter PARAMS_FILE. The range keys
+come twice, with the prefix ``low_`` or ``high_``, and HIGH_RANGE selects the set.
+
+================  =====  ==================================================================
+Key               Unit   Meaning
+================  =====  ==================================================================
+f_lo              Hz     LO at which the range was fitted
+gain_db           dB     BBIP - BBIN amplitude over RFP - RFN amplitude, baseband pole taken out
+bandwidth_hz      Hz     baseband pole
+ratio                    readout amplitude over path-capacitor amplitude
+c_rf              F      differential RF-node capacitance
+g_shunt           S      differential shunt conductance
+r_path            ohm    in-band differential resistance of the paths
+r_switch          ohm    path switch resistance (global)
+c_path            F      differential path capacitance, two 8 pF in series, 4e-12 (global)
+compression_v     V      differential pin voltage at which the gain is down 3 dB (global)
+vcm_share                VCM over VDD - VSS (global)
+vcm_tau           s      VCM time constant after EN rises (global)
+================  =====  ==================================================================
+
+``tests/cases/hand_entered_params.txt`` holds hand-entered test values near the transistor
+circuit at typical (5.3 dB of pin-referred gain, a ratio of 1.93, poles of 40 and 45 MHz and about
+200 ohm at f_LO). It serves the tests and stands in for the fitted file until the fit has run.
+
+Pins and faults
+---------------
+
+==========  =========  =====================================================================
+Pin         Type       Use
+==========  =========  =====================================================================
+VDD, VSS    real       VDD - VSS outside 1.08 to 1.32 V gives one ``$error``, discharges the
+                       model and holds every output at 0 V until it returns
+CLKP, CLKN  logic      complementary clock at 2 f_LO
+RFP, RFN    real       a value that is not a finite number is taken as 0, with one warning
+HIGH_RANGE  logic      picks the parameter set. An LO outside 0.6 to 0.9 GHz (low) or 0.9 to
+                       1.2 GHz (high), with 2 % slack, gives one warning once the clock and
+                       range have been steady for four edges
+EN          logic      low discharges the paths and holds every output at VSS. X or Z counts
+                       as low, with one warning
+BBIP to     real       baseband outputs, never X, Z or NaN
+BBQN, VCM
+==========  =========  =====================================================================
+
+Running it from a top level
+---------------------------
+
+The model needs ``timescale 1ps/1fs`` (it sets its own) and a parameter file::
+
+   helder_mixer #(.PARAMS_FILE("helder_params.txt")) mixer (
+       .VDD(vdd), .VSS(vss), .CLKP(clkp), .CLKN(clkn), .RFP(rfp), .RFN(rfn),
+       .HIGH_RANGE(high_range), .EN(en),
+       .BBIP(bbip), .BBIN(bbin), .BBQP(bbqp), .BBQN(bbqn), .VCM(vcm));
+
+``iverilog -g2012 model/helder_mixer.sv top.sv`` and ``vvp a.out +helder_params=PATH``. The RF pins
+should be updated at least once per model step. The model samples them every STEP_PS and
+interpolates linearly in between. Raising STEP_PS to 10 ps moves the gain at 1.2 GHz by 0.004 dB
+and cuts the run time by 40 %.
+
+Testbench and runner
+--------------------
+
+``benches/model_tb.sv`` drives the model from Thevenin sources at the RF pins. It computes each
+tone's pin voltage as Vth Z/(Z + Zth) with the model's own input impedance at the tone, once the
+model has measured the clock, and writes ``time bbip bbin bbqp bbqn vcm rf`` at a fixed step.
+Phasors are peak values referred to cos(2 pi f t) at absolute time t.
+
+==============================  ==============  ===========================================
+Plusarg                         Default         Meaning
+==============================  ==============  ===========================================
+helder_params                                   parameter file
+f_lo                            1e9             LO, the clock runs at 2 f_lo
+high_range, en, clock           1               pin levels, clock 0 holds CLKP low
+en_rise                         0               time (s) at which EN rises, low before
+vdd                             1.2             VDD, with VSS at 0
+f_tone                          1.01e9          tone frequency
+tone_vth_re, tone_vth_im        0               differential Thevenin voltage (V)
+tone_zth_re, tone_zth_im        0               Thevenin impedance (ohm)
+f_blocker, blocker_vth_re, ...  0               a second source the same way, off at 0
+rf_start                        4/f_lo          time (s) at which the sources are applied
+stop, sample                    130e-9, 1e-11   end time and record step (s)
+out                             model_tb.txt    record
+==============================  ==============  ===========================================
+
+It prints ``zin_re``, ``zin_im`` and ``pin_amplitude`` at the tone, the same with the prefix
+``blocker_`` for the blocker, ``lo_zin_re`` and ``lo_zin_im`` at f_LO, and ``lo_frequency``.
+
+``measure/model.py`` holds the bench port as equations (50 ohm source, the coupled-inductor
+transformer of ``benches/common.sp``, solved as a 3 by 3 complex system) and ``run_model``. It gives
+the Thevenin equivalent at RFP-RFN for a source of available voltage va (``thevenin``), and the
+impedance and S11 at the 50 ohm port for a load across RFP-RFN (``port_impedance``,
+``reflection_db``). ``run_model`` compiles the model and testbench once per working folder, waits
+out 12 time constants of the baseband pole, and fits the baseband I and Q tones at
+\|f_tone - f_LO\| over whole IF periods (100 ns at most). It returns gain_db and gain_q_db
+(referred to va), i_amplitude, q_amplitude, iq_phase_deg, pin_amplitude, pin_gain_db, zin, zin_lo
+and lo_frequency. A failed compile or run, a ``$fatal`` or ``$error`` of the model, a truncated or
+garbled record or a value that is not a finite number raises MeasurementError. From the
+shell::
+
+   python3 -m measure.model run --params tests/cases/hand_entered_params.txt --high-range 1 --f-lo 1.2e9 --f-tone 1.21e9
+
+Checks
+------
+
+``make test`` runs ``tests/model_check.sv``, a self-checking Icarus testbench of the model with the
+hand-entered file, through pytest. It drives 10 mV at the pins and checks the I and Q amplitude
+at a 10 MHz IF against gain_db and the pole within 2 % at 1.2 and 0.6 GHz, BBQ leading BBI by
+90 degrees above the LO and lagging below, the ratio of readout_i to path_i, no conversion with
+the clock held, with CLKN equal to CLKP and with CLKN stuck low, zero outputs with EN low and with
+VDD at 1.0 V, and that no output is NaN or infinite. It prints PASS or stops with ``$fatal``. Because
+the outputs are real, X and Z cannot appear on them, and a stand-in model whose BBIP is NaN
+(``tests/cases/broken_mixer.sv``) must make the testbench fail. The pytest tests also compare the
+bench port equations with an ngspice AC run of ``bench_port`` (``tests/cases/bench_port_ac.sp``)
+within 0.1 %, and check the runner on a garbled, incomplete or missing parameter file, a
+truncated record and an output that is NaN. The model's tests took about 20 s of the 25 s that
+``make test`` took.
+
+Sweeps
+------
+
+Each target runs the model with ``MODEL_PARAMS``, by default the fit's file at typical
+(``build/fit/typical/helder_params.txt``) and the hand-entered file until that exists, and writes
+its record even when a point fails.
+
+===================  ========================  ===================================================
+Target               Record                    Contents
+===================  ========================  ===================================================
+bandpass-model       records/bandpass_model    gain against f_tone, f_LO +-150 MHz in 10 MHz steps,
+                                               0.6 GHz low range and 1.2 GHz high range, with
+                                               the peak and the centre (midpoint of the -3 dB
+                                               points, linear in dB between sweep points)
+sweep-port-model     records/port_model        S11 at f_LO and gain at f_LO + 10 MHz for L1 of
+                                               15, 20 and 25 nH, k of 0.95 and 0.98 and c_rf
+                                               scaled by 0.5, 1 and 1.5
+wake-up-model        records/wake_up_model     time from EN rising until VCM stays within 1 %
+linearity-model      records/linearity_model   1 dB compression of the wanted tone and the
+                                               blocker level (f_LO + 80 MHz) that costs it 1 dB,
+                                               1.0 GHz high range
+===================  ========================  ===================================================
+
+``python3 -m measure.model fit-compression --params PATH`` picks compression_v so that the model
+loses 0.11 dB to a -5 dBm blocker at 1.0 GHz, the figure of the transistor desense bench at typical
+(extracted core, clean-clone run at commit 2cf2fe7). On the hand-entered file it gave 2.11 V. The
+fit writes that constant, and the -15 dBm figure is the check.
+
+Results
+-------
+
+These figures come from the model with the hand-entered test values, not from a fit of the
+transistor circuit, so they show what the model does rather than what the macro does. They are
+the records of one run of each target with the committed code.
+
+==========================================  ==================  ==================
+Figure (records/bandpass_model.txt)         Low range, 0.6 GHz  High range, 1.2 GHz
+==========================================  ==================  ==================
+Peak gain (from va)                         11.60 dB            10.84 dB
+Peak offset from f_LO                       +2.0 MHz            -5.9 MHz
+-3 dB points                                566.9, 638.3 MHz    1151.8, 1232.3 MHz
+Centre offset from f_LO                     +2.6 MHz            -8.0 MHz
+==========================================  ==================  ==================
+
+The centre sits above the LO at 0.6 GHz and below it at 1.2 GHz, with the same signs as the
+transistor circuit's centring rows.
+
+At 1.0 GHz, high range, the wanted tone compresses by 1 dB at 5.2 dBm, and a blocker at
+f_LO + 80 MHz costs it 1 dB at 4.8 dBm (records/linearity_model.txt).
+
+=======================  ==================  ======================================
+Blocker                  Model               Transistors (desense bench, extracted
+                                             core, typical, clean-clone run at
+                                             commit 2cf2fe7)
+=======================  ==================  ======================================
+-5 dBm                   0.110 dB (fitted)   0.11 dB
+-15 dBm                  0.011 dB            0.008 dB
+=======================  ==================  ======================================
+
+VCM settles within 1 % 3.68 us after EN rises, which is vcm_tau ln(100) for the hand-entered
+0.8 us (records/wake_up_model.txt).
+
+Over the port sweep (records/port_model.txt), S11 at 0.6 GHz improves with L1 and with c_rf
+(-7.6 dB at 15 nH, k of 0.95 and half c_rf, -15.5 dB at 25 nH, k of 0.95 and 1.5 times c_rf),
+while the gain at 1.2 GHz falls with both (11.2 dB at 15 nH and half c_rf, 8.8 dB at 25 nH and
+1.5 times c_rf).
+
+The step was checked on one point (1.2 GHz, tone 10 MHz above, high range): 10.2558 dB at 2 ps,
+10.2548 dB at 5 ps and 10.2511 dB at 10 ps, in 3.0, 1.3 and 0.8 s of wall time. The wall times
+of the targets on this machine, with the other cores busy, were 117 s for bandpass-model, 58 s
+for sweep-port-model, 8 s for wake-up-model and 36 s for linearity-model. The testbench alone
+runs 130 ns at 1.2 GHz in 1.2 s of vvp.
+
+What the model leaves out
+-------------------------
+
+- The LO path's real edges and duty. Every phase is exactly one clock half period, and \|H\| is
+  computed for a 25 % window, so the gap, the overlap and the duty of the transistor LO path act only
+  through the fitted gain at the fitted LO.
+- Noise of every kind.
+- Harmonics beyond the conversion of the fundamental. The sampler also converts tones near 3 f_LO
+  and 5 f_LO, but nothing there is fitted, and the gain near those harmonics should not be trusted.
+- Port-level impedance at the LO harmonics, and LO leakage to the port. Z is the equation above,
+  valid near f_LO.
+- Nonlinearity other than the envelope compression: no second-order products, no DC offset and no
+  I/Q mismatch.
+- Any baseband load other than the one that the fit was run with.
+
+Design failures
+---------------
+
+Slow first cut in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut took 5.9 s for 130 ns at 1.2 GHz with a 2 ps step. A profile of vvp showed most of
+the time in loads of real variables and in task and system-function calls, each of which costs
+far more than the arithmetic. The step work was gathered into one task, the decays over a whole
+step are kept until the step or range changes, EN, HIGH_RANGE and the supplies are applied only
+when they change, and the testbenches turn each tone as a phasor instead of calling $cos and $sin.
+With the default step raised to 5 ps a run of that length takes about 1.2 s.
+
+Band warning at a change of range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The self-checking testbench switches the clock and HIGH_RANGE together, and the model warned
+that a 1.2 GHz LO was outside the low range, because the period was still measured over edges of
+the old clock. The band is now judged only after four edges with the same range and period.
+
+VCM starting from zero
+~~~~~~~~~~~~~~~~~~~~~~
+
+With EN high from time 0, VCM first rose from 0 V with vcm_tau, so every run sat 0.8 us away from
+its operating point (0.027 V instead of 0.24 V in a 150 ns run). A part enabled from the start now
+begins at its operating point, and only a rising EN starts the wake-up.
