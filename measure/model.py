@@ -122,7 +122,10 @@ def compile_bench(workdir=DEFAULT_WORKDIR, step_ps=None):
     newest = max(source.stat().st_mtime for source in SOURCES)
     if binary.exists() and binary.stat().st_mtime >= newest:
         return binary
-    command = ["iverilog", "-g2012", "-o", str(binary)]
+    # Benches at several corners may share a folder, so each compiles to its own
+    # file and renames it into place.
+    partial = binary.with_name(f"{binary.name}.{os.getpid()}")
+    command = ["iverilog", "-g2012", "-o", str(partial)]
     if step_ps is not None:
         command.append(f"-Pmodel_tb.STEP_PS={step_ps:g}")
     try:
@@ -130,8 +133,9 @@ def compile_bench(workdir=DEFAULT_WORKDIR, step_ps=None):
     except OSError as error:
         raise MeasurementError(f"cannot run iverilog: {error}") from error
     if result.returncode != 0:
-        binary.unlink(missing_ok=True)
+        partial.unlink(missing_ok=True)
         raise MeasurementError(f"iverilog failed on the model:\n{result.stdout}{result.stderr}")
+    os.replace(partial, binary)
     return binary
 
 
