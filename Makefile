@@ -3,7 +3,7 @@ CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings clean \
-	bandpass-model sweep-port-model wake-up-model linearity-model
+	fit bandpass-model sweep-port-model wake-up-model linearity-model
 
 all: test extracted signoff
 
@@ -57,6 +57,13 @@ crossings: extracted
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
 	{ echo "Written by make crossings: lo bench (LO path on the schematic) and core bench, both with the extracted core, at $(CROSSINGS)."; \
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
+
+# MODEL FIT AT TYPICAL
+# The fit bench writes the model's parameter file, which the model sweeps below read.
+fit: extracted
+	$(SIM) fit --corner typical --out build/fit_run
+	mkdir -p build/fit/typical
+	cp build/fit_run/spec/fit/typical/helder_params.txt build/fit/typical/helder_params.txt
 
 # MODEL SWEEPS
 # Each runs the real-number model in Icarus with the parameter file that the fit writes

@@ -30,9 +30,10 @@ EDGES = {
     "fast_cold": {"high": (35, 32, 28), "low": (52, 49, 56)},
 }
 
-# Fitted once to the desensitization of the macro by a -5 dBm blocker at typical
-# (0.11 dB, desense bench on the extracted core), so it is not refitted at each corner.
-COMPRESSION_V = 1.0
+# Fitted once, so it is not refitted at each corner. `python3 -m measure.model fit-compression`
+# on the typical fit matches the model to the macro's 0.11 dB of desensitization by a -5 dBm
+# blocker at typical (desense bench, extracted core, clean-clone run at 2cf2fe7).
+COMPRESSION_V = 1.12
 
 
 def corner_class(vdd, temp):

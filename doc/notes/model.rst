@@ -79,9 +79,13 @@ Input impedance
 
 The differential impedance at RFP-RFN for a tone at f is Z = 1/Y with
 
-   Y = j 2 pi f c_rf + g_shunt + (1 + j (f - f_LO)/bandwidth_hz) / r_path
+   Y = j 2 pi f c_rf + 1 / (r_switch + r_path / (1 + j (f - f_LO)/zin_bandwidth_hz))
 
-where f_LO is the measured LO, or the range's fitted f_lo before the clock has been seen. The RF
+The terminations reach the pins through the switches, so r_path and its pole are the baseband
+impedance seen from the RF side, in series with r_switch and in parallel with the RF-node
+capacitance. The pole of this impedance (11 to 26 MHz over the corners) lies far below the
+baseband pole of the pin-referred gain (76 to 146 MHz), because it is set by the baseband nodes
+together with the path capacitors that they share charge with. f_LO is the measured LO, or the range's fitted f_lo before the clock has been seen. The RF
 pins themselves are ideal voltage inputs. A testbench applies the voltage that its source develops
 across Z, and calls ``dut.input_impedance(f, resistance, reactance)`` for it.
 
@@ -101,8 +105,8 @@ gain_db           dB     BBIP - BBIN amplitude over RFP - RFN amplitude, baseban
 bandwidth_hz      Hz     baseband pole
 ratio                    readout amplitude over path-capacitor amplitude
 c_rf              F      differential RF-node capacitance
-g_shunt           S      differential shunt conductance
-r_path            ohm    in-band differential resistance of the paths
+r_path            ohm    in-band differential resistance of the paths, switch excluded
+zin_bandwidth_hz  Hz     pole of r_path
 r_switch          ohm    path switch resistance (global)
 c_path            F      differential path capacitance, two 8 pF in series, 4e-12 (global)
 compression_v     V      differential pin voltage at which the gain is down 3 dB (global)
@@ -111,8 +115,8 @@ vcm_tau           s      VCM time constant after EN rises (global)
 ================  =====  ==================================================================
 
 ``tests/cases/hand_entered_params.txt`` holds hand-entered test values near the transistor
-circuit at typical (5.3 dB of pin-referred gain, a ratio of 1.93, poles of 40 and 45 MHz and about
-200 ohm at f_LO). It serves the tests and stands in for the fitted file until the fit has run.
+circuit at typical (5.3 dB of pin-referred gain, a ratio of 1.93, baseband poles of 40 and 45 MHz and
+impedance poles of 15 and 20 MHz). It serves the tests and stands in for the fitted file until the fit has run.
 
 Pins and faults
 ---------------
