@@ -226,7 +226,8 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
     smoothing = smoothing_length(f_lo, offsets)
     rf_start = 4 / f_lo
     tau_pole = 1 / (2 * math.pi * params[prefix + "bandwidth_hz"])
-    start = math.ceil((rf_start + 12 * tau_pole) / 1e-9) * 1e-9
+    # The smoothing reaches half its length before the window, which must not see the tone start.
+    start = math.ceil((rf_start + 12 * tau_pole + smoothing / 2) / 1e-9) * 1e-9
     needed = start + window + smoothing / 2 + 1e-9
     stop = needed if stop is None else stop
     plusargs.update({"rf_start": f"{rf_start:.12g}", "stop": f"{stop:.12g}", "sample": SAMPLE})
