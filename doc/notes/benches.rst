@@ -294,3 +294,235 @@ s of CPU. The configuration's value therefore acts only on decks that set no
 reltol of their own. The lo deck keeps 1e-4 in its own line because its
 figures are edge times in ps. None of the new settings has been run at the
 other corners yet.
+
+Simulation time of the lo bench
+-------------------------------
+
+The lo bench runs about 45 decks in a sign-off, more than any other bench,
+and it took about 50 CPU-minutes of the last one. We profiled one run of it
+(typical, 1.2 GHz, high range, clock duty 50 %) in a scratch copy of the deck
+that prints ``rusage all``:
+
+- 775 equations, 7797 time points and 23919 Newton iterations, with no step
+  rejected, in 56 s of CPU.
+- Matrix load, which is the evaluation of about 180 PSP transistors, takes
+  87 % of the time. Factoring takes 8 % and solving 2 %.
+- The 2p step cap sets the time points. The deck simulated 14.75 ns (6 ns of
+  settling and 10.5 LO periods), which is 7375 steps of 2 ps, and the rest are
+  shorter steps after the breakpoints at the clock edges. No step was
+  rejected, so reltol does not act.
+- The extracted core costs nothing measurable. The same run with the
+  schematic core (``--schematic``) has 767 equations and 24135 iterations.
+
+The cost of a run is therefore about three iterations for every 2 ps of
+simulated time. The phases repeat from the start far sooner than the deck
+assumed. A run that recorded from 1.8 ns gave the same duty and gap from
+every LO period from 2.5 ns on (within 0.0002 % and 0.004 ps) at typical
+and at slow_cold.
+
+Each setting below was changed alone in scratch copies of the deck and the
+configuration, and run with::
+
+   signoff sim CONFIG lo --corner typical --at f_lo=1.2e9 --at high_range=1 --at clk_duty=0.5 --at temp=27 --samples 0 -j 1
+
+and again at slow_cold with ``--at temp=-40``, which merges the rows into one
+run at each corner. We accept a setting that moves no duty by more than
+0.02 percentage points, no gap, edge or skew by more than 0.3 ps and the
+power by no more than 0.3 %. A change is the largest over the figures of its
+kind (the duty of each phase with duty_pct, duty_min_pct and duty_max_pct,
+and so on) and over both corners. The skews are compared by magnitude,
+because skew_i_ps and skew_q_ps keep the sign of the larger of the rising and
+falling skews, which are equal within 0.02 ps at slow_cold, and a 4p cap
+flipped the printed sign. The machine carried other work, and the CPU of
+equal runs scattered from 32 to 56 s, so the iterations are given as the
+measure of work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s), typical / slow_cold
+     - Iterations, typical / slow_cold
+     - Duty (%)
+     - Gap (ps)
+     - Edge (ps)
+     - Skew (ps)
+     - Power (%)
+   * - 2p, reltol 1e-4, gear, 6 ns, 10 periods (former)
+     - 56 / 56
+     - 23919 / 23705
+     -
+     -
+     -
+     -
+     -
+   * - reltol 3e-4
+     - 32 / 37
+     - 23640 / 23533
+     - 0.0002
+     - 0.001
+     - 0.021
+     - 0.002
+     - 0.000
+   * - reltol 1e-3
+     - 49 / 51
+     - 23381 / 23353
+     - 0.0002
+     - 0.001
+     - 0.021
+     - 0.002
+     - 0.000
+   * - trapezoidal integration
+     - 49 / 59
+     - 24122 / 23793
+     - 0.0012
+     - 0.010
+     - 0.059
+     - 0.012
+     - 0.011
+   * - step cap 3p
+     - 48 / 42
+     - 19160 / 17107
+     - 0.0046
+     - 0.039
+     - 0.159
+     - 0.014
+     - 0.029
+   * - step cap 4p
+     - 37 / 33
+     - 17043 / 14628
+     - 0.0098
+     - 0.086
+     - 0.435
+     - 0.019
+     - 0.071
+   * - step cap 10p
+     - 44 / 36
+     - 18198 / 14529
+     - 0.0689
+     - 0.529
+     - 0.760
+     - 0.068
+     - 0.062
+   * - t_start 3 ns
+     - 50 / 52
+     - 19052 / 18878
+     - 0.0002
+     - 0.003
+     - 0.002
+     - 0.000
+     - 0.028
+   * - t_start 2 ns
+     - 35 / 39
+     - 17437 / 17276
+     - 0.0003
+     - 0.004
+     - 0.003
+     - 0.000
+     - 0.030
+   * - 5 LO periods
+     - 41 / 42
+     - 17159 / 17005
+     - 0.0001
+     - 0.002
+     - 0.000
+     - 0.000
+     - 0.013
+
+The solver settings save nothing, because the cap holds the step. A larger
+cap saves iterations but shifts the edges, by 0.16 ps at 3p and 0.44 ps at
+4p, beyond the limit. The span is the lever, and shortening it moves no
+figure by more than 0.004 ps. The power moves by up to 0.03 %, because the
+power is integrated over the time points inside the window and its ends fall
+at other points.
+
+The two span settings together (t_start of 3 ns and 5 LO periods, 7.58 ns in
+place of 14.75 ns at 1.2 GHz) were then run on the four rows of each corner
+(clock duty 50, 49.5 and 50.5 %, and 85 C) with
+``signoff sim signoff/helder_mixer.toml lo --corner typical --at f_lo=1.2e9 --at high_range=1 --samples 0 -j 1``,
+at slow_cold in the same way, on two mismatch samples at typical
+(``--at clk_duty=0.5 --at temp=27 --samples 2``) and in the low range at
+0.9 GHz. CPU is the sum over the runs, and the iterations are those of the
+plain run or of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Setting
+     - CPU (s)
+     - Iterations
+     - Duty (%)
+     - Gap (ps)
+     - Edge (ps)
+     - Skew (ps)
+     - Power (%)
+   * - typical, 1.2 GHz, four rows
+     - 3 ns, 5 periods
+     - 102 (248)
+     - 12292 (23919)
+     - 0.0004
+     - 0.003
+     - 0.002
+     - 0.000
+     - 0.042
+   * - slow_cold, 1.2 GHz, four rows
+     - 3 ns, 5 periods
+     - 104 (255)
+     - 12178 (23705)
+     - 0.0004
+     - 0.003
+     - 0.002
+     - 0.000
+     - 0.014
+   * - typical, 1.2 GHz, samples 1 and 2
+     - 3 ns, 5 periods
+     - 66 (118)
+     - 12349, 12415 (24035, 24160)
+     - 0.0004
+     - 0.003
+     - 0.003
+     - 0.000
+     - 0.049
+   * - typical, 0.9 GHz, low range
+     - 3 ns, 5 periods
+     - 35 (71)
+     - 14499 (28125)
+     - 0.0006
+     - 0.007
+     - 0.005
+     - 0.000
+     - 0.019
+   * - typical, 1.2 GHz, four rows
+     - 3 ns, 5 periods, cap 3p
+     - 109 (248)
+     - 9828 (23919)
+     - 0.0034
+     - 0.029
+     - 0.160
+     - 0.017
+     - 0.071
+   * - slow_cold, 1.2 GHz, four rows
+     - 3 ns, 5 periods, cap 3p
+     - 100 (255)
+     - 8783 (23705)
+     - 0.0066
+     - 0.056
+     - 0.157
+     - 0.025
+     - 0.028
+
+The figures of the former deck are in parentheses. The lo deck now settles
+for 3 ns and measures 5 LO periods. Each run takes about 49 % fewer
+iterations, which is about 24 of the 50 CPU-minutes of the bench in a
+sign-off, estimated from these runs and not yet seen in a clean-clone run.
+The 3p cap would save another 20 % of the iterations and stays inside the
+limits, but it shifts every edge by about 0.15 ps, half the allowance, while
+the span alone moves nothing by more than 0.01 ps. We kept the 2p cap.
+
+A divider that fails now fails in a shorter window. At slow_hot and 85 C the
+deck still reads order errors and negative gaps at 1.4 and 1.45 GHz. At
+1.45 GHz the former deck stopped the measurement (G0 lost pulses in 10
+periods), while the new one prints figures that fail every row.
+records/divider_speed.txt and records/crossings.txt were written with the
+former span and have not been run again.
