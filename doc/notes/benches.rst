@@ -311,12 +311,11 @@ that prints ``rusage all``:
   settling and 10.5 LO periods), which is 7375 steps of 2 ps, and the rest are
   shorter steps after the breakpoints at the clock edges. No step was
   rejected, so reltol does not act.
-- The extracted core costs nothing measurable. The same run with the
+- The extracted core adds nothing measurable. The same run with the
   schematic core (``--schematic``) has 767 equations and 24135 iterations.
 
 The cost of a run is therefore about three iterations for every 2 ps of
-simulated time. The phases repeat from the start far sooner than the deck
-assumed. A run that recorded from 1.8 ns gave the same duty and gap from
+simulated time. The phases settle far sooner than the 6 ns allowed. A run that recorded from 1.8 ns gave the same duty and gap from
 every LO period from 2.5 ns on (within 0.0002 % and 0.004 ps) at typical
 and at slow_cold.
 
@@ -332,8 +331,8 @@ power by no more than 0.3 %. A change is the largest over the figures of its
 kind (the duty of each phase with duty_pct, duty_min_pct and duty_max_pct,
 and so on) and over both corners. The skews are compared by magnitude,
 because skew_i_ps and skew_q_ps keep the sign of the larger of the rising and
-falling skews, which are equal within 0.02 ps at slow_cold, and a 4p cap
-flipped the printed sign. The machine carried other work, and the CPU of
+falling skews, and at slow_cold the two are so close that a 4p cap flipped
+the printed sign. The machine carried other work, and the CPU of
 equal runs scattered from 32 to 56 s, so the iterations are given as the
 measure of work.
 
@@ -441,9 +440,10 @@ place of 14.75 ns at 1.2 GHz) were then run on the four rows of each corner
 (clock duty 50, 49.5 and 50.5 %, and 85 C) with
 ``signoff sim signoff/helder_mixer.toml lo --corner typical --at f_lo=1.2e9 --at high_range=1 --samples 0 -j 1``,
 at slow_cold in the same way, on two mismatch samples at typical
-(``--at clk_duty=0.5 --at temp=27 --samples 2``) and in the low range at
-0.9 GHz. CPU is the sum over the runs, and the iterations are those of the
-plain run or of each sample.
+(``--at clk_duty=0.5 --at temp=27 --samples 2``), in the low range at
+0.9 GHz, and on the merged row at fast_cold and slow_hot. CPU is the sum
+over the runs, and the iterations are those of the plain run or of each
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +493,24 @@ plain run or of each sample.
      - 0.005
      - 0.000
      - 0.019
+   * - fast_cold, 1.2 GHz, merged row
+     - 3 ns, 5 periods
+     - 26 (45)
+     - 12886 (25084)
+     - 0.0002
+     - 0.002
+     - 0.001
+     - 0.001
+     - 0.067
+   * - slow_hot, 1.2 GHz, merged row
+     - 3 ns, 5 periods
+     - 26 (43)
+     - 12065 (23461)
+     - 0.0006
+     - 0.006
+     - 0.004
+     - 0.000
+     - 0.012
    * - typical, 1.2 GHz, four rows
      - 3 ns, 5 periods, cap 3p
      - 109 (248)
@@ -526,3 +544,84 @@ deck still reads order errors and negative gaps at 1.4 and 1.45 GHz. At
 periods), while the new one prints figures that fail every row.
 records/divider_speed.txt and records/crossings.txt were written with the
 former span and have not been run again.
+
+The desense deck was studied in the same way, at typical with both blocker
+levels, with
+``signoff sim CONFIG desense --corner typical --at f_lo=1e9 --at high_range=1 --at blocker_dbm=-15 -j 1``
+and again at -5 dBm. Its runs are held by the error control more than by
+the cap. The former deck (10p, reltol 1e-3, gear) takes steps of 7.6 ps on
+average over its 163 ns,
+with about 3.8 iterations for each and some 900 steps rejected in the run
+without the blocker. CPU and iterations cover both runs of the deck (without
+and with the blocker), and a setting must hold gain_db, gain_blocked_db and
+desense_db within 0.005 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Blocker (dBm)
+     - CPU (s)
+     - Iterations
+     - gain_db
+     - gain_blocked_db
+     - desense_db
+     - Largest change (dB)
+   * - 10p, reltol 1e-3, gear (former)
+     - -15
+     - 424
+     - 159742
+     - 10.5415
+     - 10.5335
+     - 0.0080
+     -
+   * - 10p, reltol 1e-3, gear (former)
+     - -5
+     - 424
+     - 159030
+     - 10.5415
+     - 10.4322
+     - 0.1093
+     -
+   * - step cap 20p
+     - -15
+     - 275
+     - 143676
+     - 10.5195
+     - 10.4787
+     - 0.0408
+     - 0.055
+   * - step cap 20p
+     - -5
+     - 266
+     - 145723
+     - 10.5195
+     - 10.4357
+     - 0.0838
+     - 0.026
+   * - trapezoidal integration
+     - -15
+     - 400
+     - 156090
+     - 10.5582
+     - 10.5497
+     - 0.0085
+     - 0.017
+   * - trapezoidal integration
+     - -5
+     - 400
+     - 156058
+     - 10.5582
+     - 10.4484
+     - 0.1098
+     - 0.017
+
+Neither setting holds the figures, and neither saves more than about 10 % of the
+iterations (the lower CPU of the 20p runs is the load of the machine). The
+20p cap moves the desense_db of the -15 dBm row from 0.008 to 0.041 dB, so
+that figure is at the level of the solver's own error. At slow_cold the
+former deck took 385 s at -15 dBm and 378 s at -5 dBm (desense_db 0.041 and
+0.517 dB), and no setting was run there, since none held at typical. The
+desense deck is unchanged. Its settling (50 ns) and its margins (13 ns) serve the
+measurement, as described under Blocker residue read as drift, and were not
+shortened.

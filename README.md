@@ -159,7 +159,7 @@ The clean-clone run of `.ci/run` at commit 2cf2fe7 took 2574 s of wall time on 8
 | noise | 4 | under 1 s each | |
 | core (switch_core configuration) | 4 | 1.6 min | 0.4 min |
 
-The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. Each lo run was held to 2 ps steps over 6 ns of settling and 10.5 LO periods, while its phases repeat from about 2 ns on, and the extracted core adds nothing measurable to its time. The lo deck now settles for 3 ns and measures 5 LO periods, which takes about 49 % fewer iterations per run and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.05 % (study in `doc/notes/benches.rst`). The table above predates that change, which should save about 24 CPU-minutes, and no clean-clone run has been made since.
+The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. Each lo run was held to 2 ps steps over 6 ns of settling and 10.5 LO periods, while its phases repeat from about 2 ns on, and the extracted core adds nothing measurable to its time. The lo deck now settles for 3 ns and measures 5 LO periods, which takes about 49 % fewer iterations per run and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The table above predates that change, which should save about 24 CPU-minutes, and no clean-clone run has been made since.
 
 ## References
 
