@@ -4,9 +4,9 @@ Design review
 The architecture was reviewed before circuit work by reviewers who saw only the
 specification and the architecture. Each finding below was shown with a concrete
 failing case. A second reading of the architecture against the specification added
-the findings numbered S1 to S4. A review of the first circuit, before the
-switch core was drawn, added R1 to R4, whose failing cases were measured on
-the schematic. The figures in the other failing cases are the reviewers' hand
+the findings numbered S1 to S4. A review of the first circuit and of the plan for the drawn core and the
+model, before the switch core was drawn, added R1 to R6. The failing cases of
+R1 to R4 were measured on the schematic. The figures in the other failing cases are the reviewers' hand
 calculations, and the figures in the fix column name their run. The last column names the test or run in this project that covers each
 finding. Rows of the specification are named as in
 its sign-off table, and rows that this project adds are listed in
@@ -92,7 +92,9 @@ its sign-off table, and rows that this project adds are listed in
        fault is aimed at stacking_ratio, where the ratio falls from 1.94 to
        1.30. The model's own check comes with the model and must be aimed at
        the fitted ratio for the same reason.
-     - The ``readout_slip`` fault. The model fault is still open.
+     - The ``readout_slip`` fault, and the ``readout_slip_model`` fault, the
+       same patch aimed at fit_stacking_ratio, the stacking ratio that the
+       model is fitted with (1.30 under the slip at typical, fit bench).
    * - 10
      - The divider has about 190 of 208 ps at slow_hot, so a 3 GHz clock is
        out of reach.
@@ -191,3 +193,24 @@ its sign-off table, and rows that this project adds are listed in
        with the -15 dBm blocker in the full sign-off run), so
        desense_db is held as printed and is not listed in as_printed.
      - The desensitization row at every corner.
+   * - R5
+     - The model bench simulates the whole macro, and a fault aimed at one of
+       its rows reruns it at every corner. Added to a CI of 43 to 45 minutes
+       this takes it past 45 minutes on 8 cores.
+     - serious
+     - The model bench simulates one sideband of the macro in each range, 4.5
+       to 7.5 CPU-minutes a corner. The model's fault is aimed at the short
+       fit bench, about 1 CPU-minute a corner. The lo deck settles for 3 ns
+       and measures 5 LO periods, which halves its Newton iterations and moves
+       no figure by more than 0.01 ps.
+     - The CI wall time that ``.ci/run`` prints. The lo study in the bench
+       notes.
+   * - R6
+     - A signed gain_error_db would read negative whenever the model is low,
+       and a lone maximum met only by being negative fails.
+     - moderate
+     - gain_error_db is the larger magnitude of the two ranges' differences.
+       Each range's model and transistor gains are printed beside it.
+     - model_agreement at every corner (0.05 to 0.22 dB, the model low at
+       every corner). A test of the worst error with the ranges in both
+       orders.
