@@ -2,7 +2,8 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings clean
+.PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
+	sweep-gain-s11 bandpass-transistor lo-phases plots clean
 
 all: test extracted signoff
 
@@ -30,6 +31,61 @@ divider-speed: extracted
 	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 --at temp=85 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
+
+# TYPICAL SWEEPS ON TRANSISTORS
+# The extracted core is built by make extracted when it is missing, and is taken as
+# it stands otherwise, so rerun make extracted after a layout change.
+EXTRACTED := build/extracted/switch_core_merged.spice
+$(EXTRACTED):
+	$(MAKE) extracted
+
+# Each signoff sim leaves its log and exit status beside its run folders. The record
+# keeps every run line, failed runs too, and the target fails once the record is
+# written if a run gave no figures. signoff sim also exits with 1 when a row misses
+# its limit at the sweep's conditions, which the record lists and does not fail.
+sim_into = $(SIM) $(2) --corner typical -j 3 --out build/$(1) > build/$(1).log 2>&1; echo $$? > build/$(1).status
+RECORD := python3 -m measure.record
+
+# GAIN AND S11 AGAINST F_LO
+# A list goes into $(call) through a variable, because call splits its arguments at commas.
+SWEEP_LOW := 0.6e9,0.7e9,0.8e9,0.9e9
+SWEEP_HIGH := 0.9e9,1.0e9,1.1e9,1.2e9
+sweep-gain-s11: $(EXTRACTED)
+	mkdir -p records build/sweep_gain_s11
+	$(call sim_into,sweep_gain_s11/low,conversion s11 --at f_lo=$(SWEEP_LOW) --at high_range=0)
+	$(call sim_into,sweep_gain_s11/high,conversion s11 --at f_lo=$(SWEEP_HIGH) --at high_range=1)
+	$(RECORD) records/sweep_gain_s11.txt --target sweep-gain-s11 --runs conversion=8 --runs s11=8 \
+	  --about "conversion and s11 benches at typical, 0.6 to 0.9 GHz in the low range and 0.9 to 1.2 GHz in the high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  build/sweep_gain_s11/low build/sweep_gain_s11/high
+
+# BANDPASS AROUND F_LO
+# The conversion bench puts the tone at f_lo + f_if and then at f_lo - f_if, so each
+# IF gives two points. Every IF must divide f_lo, because the port tone is fitted over
+# whole periods of the IF window.
+BANDPASS_IF := 10e6,30e6,60e6,100e6,200e6
+bandpass-transistor: $(EXTRACTED)
+	mkdir -p records build/bandpass
+	$(call sim_into,bandpass/low,conversion --at f_lo=0.6e9 --at high_range=0 --at f_if=$(BANDPASS_IF))
+	$(call sim_into,bandpass/high,conversion --at f_lo=1.2e9 --at high_range=1 --at f_if=$(BANDPASS_IF))
+	$(RECORD) records/bandpass_transistor.txt --target bandpass-transistor --runs conversion=10 \
+	  --about "conversion bench at typical, 0.6 GHz in the low range and 1.2 GHz in the high range, tone at f_lo + f_if and f_lo - f_if, extracted switch core with the LO path and bb_bias on the schematic." \
+	  build/bandpass/low build/bandpass/high
+
+# LO PHASES AT THE SWITCH GATES
+# The run folders keep lo.txt, the gate waveforms that doc/lo_phases.png is drawn from.
+# clk_duty and temp are given so that the rows' own clock-duty and 85 C runs are left out.
+lo-phases: $(EXTRACTED)
+	mkdir -p records build/lo_phases
+	$(call sim_into,lo_phases/high,lo --samples 0 --at f_lo=1.2e9 --at high_range=1 --at clk_duty=0.5 --at temp=27)
+	$(call sim_into,lo_phases/low,lo --samples 0 --at f_lo=0.9e9 --at high_range=0 --at clk_duty=0.5 --at temp=27)
+	$(RECORD) records/lo_phases.txt --target lo-phases --runs lo=2 \
+	  --about "lo bench at typical, 1.2 GHz in the high range and 0.9 GHz in the low range, LO path on the schematic with the extracted switch core as its load." \
+	  build/lo_phases/high build/lo_phases/low
+
+# DATASHEET PLOTS
+# Needs matplotlib (requirements-doc.txt), the records above and the lo-phases run folders.
+plots:
+	python3 doc/plots.py
 
 # SWITCH CORE LAYOUT
 # Writes build/gds/switch_core.gds and the committed picture doc/switch_core_layout.png.
