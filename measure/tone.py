@@ -27,9 +27,11 @@ class Tone:
 def whole_periods(frequency, span, what="tone"):
     """Number of whole periods of frequency in span; the window must hold an integer count."""
     count = frequency * span
-    if count < 1 or abs(count - round(count)) > 1e-6 * max(count, 1):
+    periods = round(count)
+    # A one-period window taken as stop minus start can come out a rounding error short.
+    if periods < 1 or abs(count - periods) > 1e-6 * max(count, 1):
         raise MeasurementError(f"{what} at {frequency:g} Hz does not fit the {span * 1e9:g} ns window in whole periods")
-    return int(round(count))
+    return int(periods)
 
 
 def boxcar(time, values, width):

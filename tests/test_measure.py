@@ -72,6 +72,18 @@ def test_window_must_hold_whole_periods():
         fit_tone(time, cosine(time, 1.0, F_IF), F_IF, T_START, T_START + 95e-9)
 
 
+def test_one_period_window_a_rounding_error_short():
+    # 30 ns plus one 60 MHz period, less 30 ns, is 0.9999999999999998 periods
+    frequency = 60e6
+    stop = 30e-9 + 1 / frequency
+    assert frequency * (stop - 30e-9) < 1
+    time = np.arange(0.0, stop + 5e-9, STEP)
+    tone = fit_tone(time, cosine(time, 2.0e-3, frequency), frequency, 30e-9, stop)
+    assert tone.amplitude == pytest.approx(2.0e-3, rel=1e-3)
+    with pytest.raises(MeasurementError, match="whole periods"):
+        fit_tone(time, cosine(time, 2.0e-3, frequency), frequency, 30e-9, 30e-9 + 0.5 / frequency)
+
+
 def test_truncated_waveform_fails():
     time = grid(stop=T_START + 60e-9)
     with pytest.raises(MeasurementError, match="truncated"):

@@ -59,6 +59,17 @@ limit, because the complex sum of two path voltages keeps most of the gain.
 The stacking ratio falls from 1.94 to 1.30, so the fault is aimed at
 stacking_ratio instead.
 
+One-period window read as short
+-------------------------------
+
+The first run of ``make bandpass-transistor`` lost its 60 MHz and 200 MHz
+points. The conversion measurement takes its window as the stop time less
+30 ns, and for one period of 60 MHz that is 0.9999999999999998 periods, which
+the check for whole periods rejected as less than one. The check now rounds
+the count first and then holds it within 1e-6 of a whole number, as it did
+for every longer window. No figure at the 10 MHz IF moved, because the fit
+itself was not changed.
+
 Kit checks
 ----------
 
