@@ -122,7 +122,7 @@ make conversion    # the main job: the conversion bench at typical, 1.0 GHz, hig
 make test          # the tests of the measurement code
 ```
 
-`make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt). `.ci/run` installs the Python packages and make, runs the tests, draws and extracts the core, and then runs `signoff run` on both configurations in `signoff/`: `helder_mixer.toml` (kind models, the whole macro with the extracted core) and `switch_core.toml` (kind analog, the drawn core alone with DRC, LVS and its own bench).
+`make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt). `make sweep-gain-s11`, `make bandpass-transistor` and `make lo-phases` run the typical sweeps of gain and S11 against f_LO, of the bandpass around f_LO and of the LO phases at the switch gates, and write their records in `records/` (described in the notes Typical sweeps on transistors). `make plots` draws the datasheet's plots from those records. It needs matplotlib, which CI does not install, from `requirements-doc.txt`. `.ci/run` installs the Python packages and make, runs the tests, draws and extracts the core, and then runs `signoff run` on both configurations in `signoff/`: `helder_mixer.toml` (kind models, the whole macro with the extracted core) and `switch_core.toml` (kind analog, the drawn core alone with DRC, LVS and its own bench).
 
 The project needs these tools, which come with the machine image and are not installed by the project:
 
