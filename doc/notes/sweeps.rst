@@ -253,9 +253,9 @@ ngspice printed for each run.
      - 567 s
    * - lo-phases
      - 2
-     - 79 s
-     - 92 s
-     - 91 s
+     - 130 s
+     - 143 s
+     - 146 s
    * - plots
      - 
      - 
@@ -263,4 +263,6 @@ ngspice printed for each run.
      - 4 s
 
 A conversion run took 240 to 370 s at the 10 MHz IF and 57 to 150 s at the
-higher IFs, whose window is shorter. An s11 run took 160 to 230 s.
+higher IFs, whose window is shorter. An s11 run took 160 to 230 s. The load
+moves these times by about half: an earlier lo-phases run with the same
+figures took 79 s of analysis time.
