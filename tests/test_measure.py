@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure import conversion, desense, phases, s11
-from measure.tone import fit_tone, phase_difference, require_steady, whole_periods
+from measure.tone import fit_tone, phase_difference, require_steady
 from measure.waveform import MeasurementError, Waveform, read_params, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,10 +72,16 @@ def test_window_must_hold_whole_periods():
         fit_tone(time, cosine(time, 1.0, F_IF), F_IF, T_START, T_START + 95e-9)
 
 
-def test_one_period_window_with_rounding_holds_one_period():
-    assert whole_periods(1e7, 9.999999999999998e-08) == 1
+def test_one_period_window_a_rounding_error_short():
+    # 30 ns plus one 60 MHz period, less 30 ns, is 0.9999999999999998 periods
+    frequency = 60e6
+    stop = 30e-9 + 1 / frequency
+    assert frequency * (stop - 30e-9) < 1
+    time = np.arange(0.0, stop + 5e-9, STEP)
+    tone = fit_tone(time, cosine(time, 2.0e-3, frequency), frequency, 30e-9, stop)
+    assert tone.amplitude == pytest.approx(2.0e-3, rel=1e-3)
     with pytest.raises(MeasurementError, match="whole periods"):
-        whole_periods(1e7, 0.5e-7)
+        fit_tone(time, cosine(time, 2.0e-3, frequency), frequency, 30e-9, 30e-9 + 0.5 / frequency)
 
 
 def test_truncated_waveform_fails():
