@@ -111,7 +111,8 @@ def read_model(path):
     points = {name: [] for name in RANGES}
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if not fields or fields == MODEL_COLUMNS:
+        # The passband summary and the run time follow the points of each range.
+        if not fields or fields == MODEL_COLUMNS or fields[0] in ("passband", "run"):
             continue
         if len(fields) != 4:
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {' '.join(MODEL_COLUMNS)}")
@@ -154,7 +155,8 @@ def bandpass(pyplot):
         axis.legend(fontsize=8)
     title = "Bandpass around f_LO, transistor points from the extracted core, typical, make bandpass-transistor"
     if model:
-        title += "\nmodel curve " + model[1].split(":")[0].replace("Written by ", "from ")
+        generator = model[1].split(" (")[0].replace("Written by ", "")
+        title += f"\nmodel curve from {generator}, real-number model with the typical fit"
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     fig.savefig(DOC / "bandpass.png")
