@@ -238,27 +238,69 @@ loses 0.11 dB to a -5 dBm blocker at 1.0 GHz, the figure of the transistor desen
 (extracted core, clean-clone run at commit 2cf2fe7). On the hand-entered file it gave 2.11 V. The
 fit writes that constant, and the -15 dBm figure is the check.
 
+Fit
+---
+
+The fit bench (``python3 -m measure.fit``, decks ``benches/fit.sp`` and ``benches/fit_probe.sp``)
+simulates the extracted switch core and bb_bias alone at the corner. The gates are driven by
+25 % pulses through a drive resistance, with the 10 to 90 % edges that the lo bench measures at
+that corner (1.2 GHz in the high range, 0.9 GHz in the low range). In the low range one of the
+two equal driver segments drives, so the resistance is twice the high range's. The tone comes
+through the bench port, and sense sources give the current into each RF pin. Each range runs
+twice, with the tone 10 MHz above its LO (one IF period) and 40 MHz above it (two periods), both
+after 30 ns of settling.
+
+- gain_db comes from the ratio of the baseband I amplitude to the RF pin amplitude at the two
+  offsets, which also gives bandwidth_hz as a first-order pole. The 10 MHz figure is referred
+  back to DC with that pole.
+- ratio is the stacking ratio at the 10 MHz offset, measured as in the conversion bench.
+- The impedance at the pins at 10 MHz fixes r_path and zin_bandwidth_hz for a trial c_rf, and c_rf
+  is chosen so that the 40 MHz impedance is matched best. The miss there is printed
+  (zin_far_miss_pct, 0.5 to 9.7 % over the corners).
+- A static copy of the core with G0 high gives r_switch from a 10 uA probe current. A copy with
+  every gate high gives the capacitance that VCM charges and the resistance that it charges
+  through, from its admittance at 100 kHz, and vcm_tau is their product.
+
+The fit takes about 1 CPU-minute at typical. The model bench repeats it, runs the model at the
+conditions of gain_low and gain_high, and simulates the upper sideband of the whole macro at the
+same conditions (``benches/macro.sp``), about 4.5 CPU-minutes at typical and 7.5 at fast_cold in
+all. With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
+model's agreement, refitted from the slipped circuit, cannot see it.
+
+We first wrote the impedance with the pole of the pin-referred gain. The fit then gave a negative
+shunt conductance, because the impedance around the LO falls with a pole of 11 to 26 MHz while
+the gain from the pins has its pole near 100 MHz, so the impedance has a pole of its own. A
+third run with the tone 10 MHz below the LO was tried to fit both sides, with an offset of the
+impedance's centre from the LO as a fourth term. A grid search over c_rf of 0.3 to 1.5 pF and
+centre offsets of -15 to +15 MHz matched the other two offsets at best within 8.3 % (low range)
+and 4.3 % (high range), with both terms at the edge of the grid, so the fit keeps the two offsets above the LO,
+and the model's passband is close to symmetric about the LO where the transistor circuit's is
+not (see below).
+
 Results
 -------
 
-These figures come from the model with the hand-entered test values, not from a fit of the
-transistor circuit, so they show what the model does rather than what the macro does. They are
-the records of one run of each target with the committed code.
+The records come from one run of each target with the parameter file of the fit at typical
+(``make fit``, extracted core).
 
 ==========================================  ==================  ==================
 Figure (records/bandpass_model.txt)         Low range, 0.6 GHz  High range, 1.2 GHz
 ==========================================  ==================  ==================
-Peak gain (from va)                         11.60 dB            10.84 dB
-Peak offset from f_LO                       +2.0 MHz            -5.9 MHz
--3 dB points                                566.9, 638.3 MHz    1151.8, 1232.3 MHz
-Centre offset from f_LO                     +2.6 MHz            -8.0 MHz
+Peak gain (from va)                         12.52 dB            11.08 dB
+Peak offset from f_LO                       -0.4 MHz            -14.0 MHz
+-3 dB points                                564.2, 634.8 MHz    1149.8, 1222.4 MHz
+Centre offset from f_LO                     -0.5 MHz            -13.9 MHz
 ==========================================  ==================  ==================
 
-The centre sits above the LO at 0.6 GHz and below it at 1.2 GHz, with the same signs as the
-transistor circuit's centring rows.
+Above the LO the transistor points of ``make bandpass-transistor`` lie within 0.7 dB of the
+model's curve out to 60 MHz from the LO (doc/bandpass.png). Below it the model reads high, by up
+to 1.2 dB at 0.6 GHz and 1.9 dB at 1.2 GHz. At 10 MHz the transistor circuit reads 0.84 dB more
+above the LO than below at 0.6 GHz, where the model reads 0.05 dB less, and 0.63 dB less at
+1.2 GHz, where the model reads 1.5 dB less. The model's lower side should therefore not be
+trusted closer than about 2 dB.
 
-At 1.0 GHz, high range, the wanted tone compresses by 1 dB at 5.2 dBm, and a blocker at
-f_LO + 80 MHz costs it 1 dB at 4.8 dBm (records/linearity_model.txt).
+At 1.0 GHz, high range, the wanted tone compresses by 1 dB at 1.2 dBm, and a blocker at
+f_LO + 80 MHz costs it 1 dB at 4.8 dBm (records/linearity_model.txt). compression_v is 1.12 V.
 
 =======================  ==================  ======================================
 Blocker                  Model               Transistors (desense bench, extracted
@@ -269,13 +311,15 @@ Blocker                  Model               Transistors (desense bench, extract
 -15 dBm                  0.011 dB            0.008 dB
 =======================  ==================  ======================================
 
-VCM settles within 1 % 3.68 us after EN rises, which is vcm_tau ln(100) for the hand-entered
-0.8 us (records/wake_up_model.txt).
+VCM settles within 1 % 3.14 us after EN rises, which is vcm_tau ln(100) for the fitted 683 ns
+(records/wake_up_model.txt).
 
-Over the port sweep (records/port_model.txt), S11 at 0.6 GHz improves with L1 and with c_rf
-(-7.6 dB at 15 nH, k of 0.95 and half c_rf, -15.5 dB at 25 nH, k of 0.95 and 1.5 times c_rf),
-while the gain at 1.2 GHz falls with both (11.2 dB at 15 nH and half c_rf, 8.8 dB at 25 nH and
-1.5 times c_rf).
+Over the port sweep (records/port_model.txt), the model with the bench's transformer (20 nH,
+k = 0.98) reads S11 of -11.8 dB at 0.6 GHz and -13.0 dB at 1.2 GHz, against -12.4 and -13.0 dB
+from the s11 bench on the extracted core. S11 at 0.6 GHz improves with c_rf (-7.2 dB at 15 nH,
+k of 0.95 and half c_rf, -13.8 dB at 20 nH, k of 0.95 and 1.5 times c_rf), while the gain at
+1.2 GHz falls with L1 and c_rf (11.2 dB at 15 nH and half c_rf, 7.5 dB at 25 nH and 1.5 times
+c_rf).
 
 The step was checked on one point (1.2 GHz, tone 10 MHz above, high range): 10.2558 dB at 2 ps,
 10.2548 dB at 5 ps and 10.2511 dB at 10 ps, in 3.0, 1.3 and 0.8 s of wall time. The wall times

@@ -29,7 +29,7 @@ The core passes the kit's DRC and matches its schematic in LVS, both run by `sig
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN with every failure on the pending list, and the core's configuration ended SIGNOFF PASS (DRC clean, LVS matched, the planted layout fault caught). Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
+The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum over the corners, the real-number model and its agreement with the transistors, and the plots. The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN with every failure on the pending list, and the core's configuration ended SIGNOFF PASS (DRC clean, LVS matched, the planted layout fault caught). Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
 
 | Row | Limit | typical | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -55,7 +55,8 @@ The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (
 | power_high, 1.2 GHz | at most 4.5 mW | 4.35 mW |  | LO path schematic, extracted core as load |
 | power_low, 0.9 GHz | at most 3 mW | 2.45 mW |  | LO path schematic, extracted core as load |
 | noise_figure, estimate (stretch) | at most 7 dB | 6.00 dB | 7.43 dB (slow_hot), missed | extracted core, LTI equivalent |
-| model_agreement | at most 1 dB | no model yet |  |  |
+| model_agreement, model against the whole macro, upper sideband | at most 1 dB | 0.20 dB | 0.22 dB (fast_cold) | model against extracted core, `signoff sim signoff/helder_mixer.toml model` at the four corners |
+| fit_stacking_ratio, the ratio the model is fitted with, 1.2 GHz (own) | at least 1.6 | 1.938 | 1.840 (slow_hot) | extracted core and bb_bias, `signoff sim signoff/helder_mixer.toml fit` at the four corners |
 | quadrature_low and quadrature_high (own) | at most 10 degrees | 0.07 and 0.08 degrees | 0.24 and 0.09 degrees (slow_cold) | extracted core |
 | centring_low, 0.6 GHz (own) | -0.5 to 0.5 dB | 0.84 dB | 0.62 (slow_hot) to 1.10 dB (slow_cold) | extracted core |
 | centring_high, 1.2 GHz (own) | -0.5 to 0.5 dB | -0.63 dB | -0.93 (slow_cold) to -0.40 dB (slow_hot), missed | extracted core |
@@ -70,7 +71,7 @@ The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (
 | lo_duty_min_low_3sigma (own) | at least 22 % | 22.39 % |  | LO path schematic, extracted core as load |
 | lo_duty_max_low_3sigma (own) | at most 25 % | 24.91 % |  | LO path schematic, extracted core as load |
 
-Six rows are missed and listed in `signoff/pending` with their analysis: the three 3-sigma LO rows at 1.2 GHz, whose spread needs a faster LO path than three recorded sizings gave inside the power limit, the crossing of slow transistors, 85 C and high-resistance passives (lo_duty_high_hot_wcs), and the two centring rows, which a fixed RF-node capacitance cannot meet at both ends of the octave. model_agreement waits for the model.
+Six rows are missed and listed in `signoff/pending` with their analysis: the three 3-sigma LO rows at 1.2 GHz, whose spread needs a faster LO path than three recorded sizings gave inside the power limit, the crossing of slow transistors, 85 C and high-resistance passives (lo_duty_high_hot_wcs), and the two centring rows, which a fixed RF-node capacitance cannot meet at both ends of the octave. The model's gain is within 0.22 dB of the whole macro's at every corner, and below it at each. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps, and no run has separated that difference further.
 
 Against the last full run on the schematic with estimated parasitics (before the core was drawn, with the earlier LO sizing), the extracted core reads:
 

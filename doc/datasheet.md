@@ -87,7 +87,7 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes in `doc/note
 | slow_hot | 10.63 / 10.66 | 8.54 / 8.59 | 0.05 |
 | fast_cold | 11.84 / 11.98 | 9.36 / 9.58 | 0.22 |
 
-These gains are of the upper sideband, from `signoff sim signoff/helder_mixer.toml model` at the four corners (extracted core). The model reads low at every corner because the fit drives the switches with ideal 25 % pulses, while the LO path leaves gaps of 8 to 24 ps.
+These gains are of the upper sideband, from `signoff sim signoff/helder_mixer.toml model` at the four corners (extracted core). The model reads low at every corner. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps, and no run has separated that difference further.
 
 The fitted parameters at each corner (fit bench, extracted core and bb_bias on the schematic):
 
