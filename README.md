@@ -164,7 +164,7 @@ The clean-clone run of `.ci/run` at commit 2cf2fe7 took 2574 s of wall time on 8
 | noise | 4 | under 1 s each | |
 | core (switch_core configuration) | 4 | 1.6 min | 0.4 min |
 
-The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. Each lo run was held to 2 ps steps over 6 ns of settling and 10.5 LO periods, while its phases repeat from about 2 ns on, and the extracted core adds nothing measurable to its time. The lo deck now settles for 3 ns and measures 5 LO periods, which takes about 49 % fewer iterations per run and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The table above predates that change, which should save about 24 CPU-minutes, and no clean-clone run has been made since.
+The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. Each lo run was held to 2 ps steps over 6 ns of settling and 10.5 LO periods, while its phases repeat from about 2 ns on, and the extracted core adds nothing measurable to its time. The lo deck now settles for 3 ns and measures 5 LO periods, which takes about 49 % fewer iterations per run and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The table above predates that change, which should save about 24 CPU-minutes, and no clean-clone run has been made since. The model bench, added since, runs the fit, the model and one sideband of the whole macro in each range: 4.5 CPU-minutes at typical, 4.4 at slow_hot, 6.1 at slow_cold and 7.5 at fast_cold (ngspice's analysis time in `signoff sim` runs of the four corners two at a time). The fit bench takes about 1 CPU-minute a corner.
 
 ## References
 

@@ -89,6 +89,8 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes in `doc/note
 
 These gains are of the upper sideband, from `signoff sim signoff/helder_mixer.toml model` at the four corners (extracted core). The model reads low at every corner. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps, and no run has separated that difference further.
 
+Around the LO the model's bandpass follows the transistor points within 0.7 dB above the LO out to 60 MHz, and reads up to 1.9 dB high below it, so its sideband balance is not that of the macro (doc/notes/model.rst).
+
 The fitted parameters at each corner (fit bench, extracted core and bb_bias on the schematic):
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold |
