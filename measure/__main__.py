@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import conversion, desense, phases, s11
-from .waveform import MeasurementError, read_params, read_wrdata
+from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
 
 def run(bench, folder):
@@ -33,14 +33,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
-    try:
-        figures = run(args.bench, args.folder)
-    except MeasurementError as error:
-        print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(args.bench, lambda: run(args.bench, args.folder))
 
 
 if __name__ == "__main__":

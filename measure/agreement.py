@@ -5,7 +5,7 @@ import sys
 
 from . import fit
 from .conversion import sideband
-from .waveform import MeasurementError, read_params, read_wrdata
+from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
 IF_OFFSET = 10e6
 PAV_DBM = -40
@@ -50,15 +50,7 @@ def agreement(folder, vdd, temp):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m measure.agreement").parse_args(argv)
-    try:
-        folder, vdd, temp = fit.environment()
-        figures = agreement(folder, vdd, temp)
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", lambda: agreement(*fit.environment()))
 
 
 if __name__ == "__main__":

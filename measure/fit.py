@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .conversion import sideband
 from .tone import fit_tone
-from .waveform import MeasurementError, read_params, read_wrdata
+from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -228,15 +228,7 @@ def environment():
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m measure.fit").parse_args(argv)
-    try:
-        folder, vdd, temp = environment()
-        _, _, figures = fit(folder, vdd, temp)
-    except MeasurementError as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("fit", lambda: fit(*environment())[2])
 
 
 if __name__ == "__main__":

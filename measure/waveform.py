@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files and bench parameter files."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -85,3 +86,15 @@ def db(ratio):
     if ratio <= 0:
         raise MeasurementError(f"cannot take dB of {ratio}")
     return 20 * math.log10(ratio)
+
+
+def print_figures(bench, measure):
+    """Print the figures of measure() as 'name = number', or the failure; returns the exit status."""
+    try:
+        figures = measure()
+    except MeasurementError as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
