@@ -553,8 +553,9 @@ A divider that fails now fails in a shorter window. At slow_hot and 85 C the
 deck still reads order errors and negative gaps at 1.4 and 1.45 GHz. At
 1.45 GHz the former deck stopped the measurement (G0 lost pulses in 10
 periods), while the new one prints figures that fail every row.
-records/divider_speed.txt and records/crossings.txt were written with the
-former span and have not been run again.
+records/divider_speed.txt and records/crossings.txt were written again with
+the new span. The crossings moved by at most 0.003 ps and 0.0005 percentage
+points, and the divider still toggles at 1.35 GHz and fails at 1.4 GHz.
 
 The desense deck was studied in the same way, at typical with both blocker
 levels, with

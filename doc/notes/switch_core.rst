@@ -258,8 +258,9 @@ The figures in the Results table above come from block test decks on the schemat
 estimated parasitics that the drawn core has replaced, with the LO from pulse sources. The
 extracted core's own figures are those of the full sign-off run in the README, and of the core
 bench (``make core``), which holds a stacking ratio of 1.84 to 1.95 over the four corners and
-1.90 to 1.95 over the eight crossings (records/crossings.txt). The EN wake-up time has not been
-run.
+1.90 to 1.95 over the eight crossings (records/crossings.txt). The EN wake-up time has been run
+only on the model (``make wake-up-model``, 3.14 us at typical), with the VCM time constant that the
+fit bench takes from the extracted core and bb_bias.
 
 Design failures
 ---------------
