@@ -54,7 +54,7 @@ def test_missing_record_fails(tmp_path):
 # WRITING
 
 def test_missed_row_is_listed_and_does_not_fail(tmp_path):
-    folder = sim_folder(tmp_path, "high", "sim_missed_row.log", 1)
+    folder = sim_folder(tmp_path, "high", "sim_missed_row.txt", 1)
     path = tmp_path / "lo_phases.txt"
     assert write_record(path, "lo-phases", "test.", [folder], {"lo": 2}) == []
     record = read_record(path)
@@ -64,7 +64,7 @@ def test_missed_row_is_listed_and_does_not_fail(tmp_path):
 
 
 def test_failed_run_is_kept_and_fails(tmp_path):
-    folder = sim_folder(tmp_path, "low", "sim_failed_run.log", 1)
+    folder = sim_folder(tmp_path, "low", "sim_failed_run.txt", 1)
     path = tmp_path / "bandpass.txt"
     failures = write_record(path, "bandpass-transistor", "test.", [folder], {"conversion": 2})
     assert failures
@@ -78,7 +78,7 @@ def test_failed_run_is_kept_and_fails(tmp_path):
 
 def test_nonzero_status_without_a_reason_fails(tmp_path):
     folder = tmp_path / "quiet"
-    folder.with_suffix(".log").write_text("\n".join((CASES / "sim_missed_row.log").read_text().splitlines()[:2]) + "\n")
+    folder.with_suffix(".log").write_text("\n".join((CASES / "sim_missed_row.txt").read_text().splitlines()[:2]) + "\n")
     folder.with_suffix(".status").write_text("1\n")
     failures = write_record(tmp_path / "record.txt", "lo-phases", "test.", [folder], {"lo": 2})
     assert failures and "no run or row says why" in failures[0]
@@ -91,12 +91,12 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_wrong_run_count_fails_from_the_command_line(tmp_path):
-    folder = sim_folder(tmp_path, "high", "sim_missed_row.log", 0)
+    folder = sim_folder(tmp_path, "high", "sim_missed_row.txt", 0)
     arguments = [str(tmp_path / "record.txt"), "--target", "lo-phases", "--about", "test.", str(folder)]
     assert main(arguments[:5] + ["--runs", "lo=2"] + arguments[5:]) == 0
     assert main(arguments[:5] + ["--runs", "lo=3"] + arguments[5:]) == 1
 
 
 def test_analysis_time_adds_every_run_of_a_deck(tmp_path):
-    folder = sim_folder(tmp_path, "runs", "sim_missed_row.log", 0, analysis=[(100.0, 50.0), (30.0,)])
+    folder = sim_folder(tmp_path, "runs", "sim_missed_row.txt", 0, analysis=[(100.0, 50.0), (30.0,)])
     assert analysis_seconds(folder) == pytest.approx(180.0)
