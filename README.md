@@ -71,7 +71,7 @@ The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum,
 | lo_duty_min_low_3sigma (own) | at least 22 % | 22.39 % |  | LO path schematic, extracted core as load |
 | lo_duty_max_low_3sigma (own) | at most 25 % | 24.91 % |  | LO path schematic, extracted core as load |
 
-Six rows are missed and listed in `signoff/pending` with their analysis: the three 3-sigma LO rows at 1.2 GHz, whose spread needs a faster LO path than three recorded sizings gave inside the power limit, the crossing of slow transistors, 85 C and high-resistance passives (lo_duty_high_hot_wcs), and the two centring rows, which a fixed RF-node capacitance cannot meet at both ends of the octave. The model's gain is within 0.22 dB of the whole macro's at every corner, and below it at each. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps, and no run has separated that difference further.
+Six rows are missed and listed in `signoff/pending` with their analysis: the three 3-sigma LO rows at 1.2 GHz, whose spread needs a faster LO path than three recorded sizings gave inside the power limit, the crossing of slow transistors, 85 C and high-resistance passives (lo_duty_high_hot_wcs), and the two centring rows, which a fixed RF-node capacitance cannot meet at both ends of the octave. The model's gain is within 0.22 dB of the whole macro's at every corner, and below it at each. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps. Against the conversion bench of the sign-off run, the fit's RF pin voltage is 0.11 to 0.37 dB lower and its gain from the pins 0.06 to 0.35 dB higher.
 
 Against the last full run on the schematic with estimated parasitics (before the core was drawn, with the earlier LO sizing), the extracted core reads:
 
