@@ -29,7 +29,7 @@ The core passes the kit's DRC and matches its schematic in LVS, both run by `sig
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum over the corners, the real-number model and its agreement with the transistors, and the plots. The figures below come from the clean-clone run of `.ci/run` at commit 2cf2fe7 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN with every failure on the pending list, and the core's configuration ended SIGNOFF PASS (DRC clean, LVS matched, the planted layout fault caught). Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
+The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum, typical and maximum over the corners, the real-number model and its agreement with the transistors, and the plots. The figures below come from the clean-clone run of `.ci/run` at commit 6eda03b (`signoff run` on both configurations), and every phase agrees with the run at 2cf2fe7, made before the lo deck was shortened, to within 0.01 ps and 0.002 percentage points. (At slow_hot with a 49.5 % clock duty in the low range, two phases sit 0.28 points either side of 23.5 %, so the printed lo_duty_low_clock figure changed from one to the other.) Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN with every failure on the pending list, and the core's configuration ended SIGNOFF PASS (DRC clean, LVS matched, the planted layout fault caught). Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
 
 | Row | Limit | typical | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -55,8 +55,8 @@ The datasheet (`doc/datasheet.md`) gives the characteristics with their minimum,
 | power_high, 1.2 GHz | at most 4.5 mW | 4.35 mW |  | LO path schematic, extracted core as load |
 | power_low, 0.9 GHz | at most 3 mW | 2.45 mW |  | LO path schematic, extracted core as load |
 | noise_figure, estimate (stretch) | at most 7 dB | 6.00 dB | 7.43 dB (slow_hot), missed | extracted core, LTI equivalent |
-| model_agreement, model against the whole macro, upper sideband | at most 1 dB | 0.20 dB | 0.22 dB (fast_cold) | model against extracted core, `signoff sim signoff/helder_mixer.toml model` at the four corners |
-| fit_stacking_ratio, the ratio the model is fitted with, 1.2 GHz (own) | at least 1.6 | 1.938 | 1.840 (slow_hot) | extracted core and bb_bias, `signoff sim signoff/helder_mixer.toml fit` at the four corners |
+| model_agreement, model against the whole macro, upper sideband | at most 1 dB | 0.20 dB | 0.22 dB (fast_cold) | model against extracted core |
+| fit_stacking_ratio, the ratio the model is fitted with, 1.2 GHz (own) | at least 1.6 | 1.938 | 1.840 (slow_hot) | extracted core and bb_bias |
 | quadrature_low and quadrature_high (own) | at most 10 degrees | 0.07 and 0.08 degrees | 0.24 and 0.09 degrees (slow_cold) | extracted core |
 | centring_low, 0.6 GHz (own) | -0.5 to 0.5 dB | 0.84 dB | 0.62 (slow_hot) to 1.10 dB (slow_cold) | extracted core |
 | centring_high, 1.2 GHz (own) | -0.5 to 0.5 dB | -0.63 dB | -0.93 (slow_cold) to -0.40 dB (slow_hot), missed | extracted core |
@@ -153,18 +153,20 @@ Gain is referred to the available voltage of the 50 ohm source, which is half it
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` at commit 2cf2fe7 took 2574 s of wall time on 8 cores, 43 minutes against an aim of 40. The macro's spec check took 1870 s with 7 cores and its two planted faults 685 s, while the core's configuration ran beside it on one core. The CPU times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine (the solver study in `doc/notes/benches.rst` was run at a load of 3 to 8).
+The clean-clone run of `.ci/run` at commit 6eda03b took 2521 s of wall time on 8 cores, 42 minutes against an aim of 45. The macro's spec check took 1898 s with 7 cores and its three planted faults 591 s, run side by side, while the core's configuration ran beside it on one core. The CPU times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine.
 
-| Bench | Decks | CPU in all | One deck at typical |
+| Bench | Runs | CPU in all | One run |
 |---|---|---|---|
-| conversion | 12 | 61 min | 4.6 min at 1.0 GHz (two sideband runs) |
-| s11 | 12 | 39 min | 3.6 min at 1.0 GHz (two tone phases) |
-| desense | 8 | 61 min | 6.6 min at -15 dBm (runs without and with the blocker) |
-| lo | 45 | 50 min | 1.2 min at 1.2 GHz |
+| conversion | 12 | 62 min | about 5 min (two sideband runs) |
+| s11 | 12 | 42 min | about 3.5 min (two tone phases) |
+| desense | 8 | 54 min | about 7 min (runs without and with the blocker) |
+| lo | 45 | 24 min | about 0.5 min |
+| model | 4 | 21 min | 4.2 (slow_hot) to 6.4 min (fast_cold): the fit, the model and one sideband of the whole macro in each range |
+| fit | 4 | 3.3 min | under 1 min |
 | noise | 4 | under 1 s each | |
-| core (switch_core configuration) | 4 | 1.6 min | 0.4 min |
+| core (switch_core configuration) | 4 | 1.4 min | 0.35 min |
 
-The spec check takes about 210 CPU-minutes and the faults about 25 more, so the sign-off is over the 200 CPU-minute aim. The conversion, s11 and desense decks run at a looser reltol than before, and the extracted core is simulated with the fingers of each switch merged. Each lo run was held to 2 ps steps over 6 ns of settling and 10.5 LO periods, while its phases repeat from about 2 ns on, and the extracted core adds nothing measurable to its time. The lo deck now settles for 3 ns and measures 5 LO periods, which takes about 49 % fewer iterations per run and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The table above predates that change, which should save about 24 CPU-minutes, and no clean-clone run has been made since. The model bench, added since, runs the fit, the model and one sideband of the whole macro in each range: 4.5 CPU-minutes at typical, 4.4 at slow_hot, 6.1 at slow_cold and 7.5 at fast_cold (ngspice's analysis time in `signoff sim` runs of the four corners two at a time). The fit bench takes about 1 CPU-minute a corner.
+The spec check takes about 206 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The model bench is listed first in its configuration so that its four corners, each of which runs five simulations in a row, start first.
 
 ## References
 

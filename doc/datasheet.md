@@ -45,7 +45,7 @@ Every figure below holds for these conditions unless its row says otherwise.
 
 ## Characteristics
 
-Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit 92aa3ef. The circuits have not changed since that run.
+Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit 6eda03b.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -87,11 +87,11 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes in `doc/note
 | slow_hot | 10.63 / 10.66 | 8.54 / 8.59 | 0.05 |
 | fast_cold | 11.84 / 11.98 | 9.36 / 9.58 | 0.22 |
 
-These gains are of the upper sideband, from `signoff sim signoff/helder_mixer.toml model` at the four corners (extracted core). The model reads low at every corner. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps. Against the conversion bench of the sign-off run at the same corner, the fit's RF pin voltage is 0.11 to 0.37 dB lower and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancel.
+These gains are of the upper sideband, from the model bench of the sign-off run (extracted core). The model reads low at every corner. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps. Against the conversion bench of the sign-off run at the same corner, the fit's RF pin voltage is 0.11 to 0.37 dB lower and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancel.
 
 Around the LO the model's bandpass follows the transistor points within 0.7 dB above the LO out to 60 MHz, and reads up to 1.9 dB high below it, so its sideband balance is not that of the macro (doc/notes/model.rst).
 
-The fitted parameters at each corner (fit bench, extracted core and bb_bias on the schematic):
+The fitted parameters at each corner (fit bench of the sign-off run, extracted core and bb_bias on the schematic):
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
