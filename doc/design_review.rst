@@ -198,8 +198,8 @@ its sign-off table, and rows that this project adds are listed in
        its rows reruns it at every corner. Added to a CI of 43 to 45 minutes
        this takes it past 45 minutes on 8 cores.
      - serious
-     - The model bench simulates one sideband of the macro in each range, 4.5
-       to 7.5 CPU-minutes a corner. The model's fault is aimed at the short
+     - The model bench simulates one sideband of the macro in each range, 4.2
+       to 6.4 CPU-minutes a corner in the clean-clone run at 6eda03b. The model's fault is aimed at the short
        fit bench, about 1 CPU-minute a corner. The lo deck settles for 3 ns
        and measures 5 LO periods, which halves its Newton iterations and moves
        no figure by more than 0.01 ps.

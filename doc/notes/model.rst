@@ -263,8 +263,8 @@ after 30 ns of settling.
 
 The fit takes about 1 CPU-minute at typical. The model bench repeats it, runs the model at the
 conditions of gain_low and gain_high, and simulates the upper sideband of the whole macro at the
-same conditions (``benches/macro.sp``), about 4.5 CPU-minutes at typical and 7.5 at fast_cold in
-all. With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
+same conditions (``benches/macro.sp``), 4.2 (slow_hot) to 6.4 CPU-minutes (fast_cold) a corner in
+all, in the clean-clone run at 6eda03b. With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
 model's agreement, refitted from the slipped circuit, cannot see it.
 
 We first wrote the impedance with the pole of the pin-referred gain. The fit then gave a negative
@@ -276,6 +276,12 @@ centre offsets of -15 to +15 MHz matched the other two offsets at best within 8.
 and 4.3 % (high range), with both terms at the edge of the grid, so the fit keeps the two offsets above the LO,
 and the model's passband is close to symmetric about the LO where the transistor circuit's is
 not (see below).
+
+The first sweep with the fitted file failed at 20 MHz from the LO in both ranges, with a
+baseline drift of 14 %. The fitted baseband poles (98 and 144 MHz) settle so fast that the
+runner started its window 27 ns in, while the drift measurement averages over 50 ns at that
+offset and so reached back to before the tone began. The window now starts only after the
+tone's start, the pole's settling and half the averaging length have all passed.
 
 Results
 -------
