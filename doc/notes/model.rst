@@ -235,8 +235,8 @@ linearity-model      records/linearity_model   1 dB compression of the wanted to
 
 ``python3 -m measure.model fit-compression --params PATH`` picks compression_v so that the model
 loses 0.11 dB to a -5 dBm blocker at 1.0 GHz, the figure of the transistor desense bench at typical
-(extracted core, clean-clone run at commit 2cf2fe7). On the hand-entered file it gave 2.11 V. The
-fit writes that constant, and the -15 dBm figure is the check.
+(extracted core, clean-clone run at commit 2cf2fe7). On the typical fit it gave 1.12 V, which the
+fit writes as a constant at every corner, and the -15 dBm figure is the check.
 
 Fit
 ---
@@ -329,8 +329,8 @@ c_rf).
 
 The step was checked on one point (1.2 GHz, tone 10 MHz above, high range): 10.2558 dB at 2 ps,
 10.2548 dB at 5 ps and 10.2511 dB at 10 ps, in 3.0, 1.3 and 0.8 s of wall time. The wall times
-of the targets on this machine, with the other cores busy, were 117 s for bandpass-model, 58 s
-for sweep-port-model, 8 s for wake-up-model and 36 s for linearity-model. The testbench alone
+of the targets with the typical fit, with other simulations running, were 63 s for bandpass-model, 40 s for
+sweep-port-model, 8 s for wake-up-model and 31 s for linearity-model (the run times in the records). The testbench alone
 runs 130 ns at 1.2 GHz in 1.2 s of vvp.
 
 What the model leaves out
