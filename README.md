@@ -166,7 +166,7 @@ The clean-clone run of `.ci/run` at commit 6eda03b took 2521 s of wall time on 8
 | noise | 4 | under 1 s each | |
 | core (switch_core configuration) | 4 | 1.4 min | 0.35 min |
 
-The spec check takes about 206 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The model bench is listed first in its configuration so that its four corners, each of which runs five simulations in a row, start first.
+The spec check takes about 206 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (study in `doc/notes/benches.rst`). The model bench runs five simulations in a row at each corner and finishes last, because the runs start in the order of the rows that use them and model_agreement comes late in the locked table.
 
 ## References
 
