@@ -90,9 +90,14 @@ plots:
 
 # SWITCH CORE LAYOUT
 # Writes build/gds/switch_core.gds and the committed picture doc/switch_core_layout.png.
+# The kit's PCell library writes and then deletes its preprocessed modules under fixed names
+# in the temporary folder, so two builds at once (the planted faults build side by side)
+# delete each other's files. Each build gets a temporary folder of its own.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
-	  build/gds/switch_core.gds doc/switch_core_layout.png
+	scratch=$$(mktemp -d) && \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
+	  build/gds/switch_core.gds doc/switch_core_layout.png; \
+	  status=$$?; rm -rf "$$scratch"; exit $$status
 
 # EXTRACTED CORE
 # Magic's netlist of the drawn core with the fingers of each transistor merged into one

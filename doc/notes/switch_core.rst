@@ -324,6 +324,13 @@ stopped each half's lines short of the centre, so the copied gate lines were lef
 failed on the faulted copy. The patch now runs them to the centre line, where the two halves
 join, and the faulted copy passes DRC and LVS.
 
+The slip is planted twice (readout_slip and readout_slip_model), and signoff builds the two
+faulted copies at the same time. In one clean-clone run (at 9e20cfb) the second build failed in
+the kit's PCell library, which writes its preprocessed modules under fixed names in the temporary
+folder and deletes them after loading, so one build deleted a file that the other was about to
+read. ``make layout`` now gives each run a temporary folder of its own (TMPDIR), and two builds
+started together both finish.
+
 Gate load with shield lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
