@@ -38,3 +38,12 @@ CIN BBIN VSS 0.3p
 CQP BBQP VSS 0.3p
 CQN BBQN VSS 0.3p
 .ends bench_load
+
+* switch gate pulse through the driver resistance
+* Each pulse is high for exactly a quarter period at half supply, so neighbours
+* meet with no gap. The real LO path leaves a gap of 7 to 16 ps.
+.subckt bench_phase GATE VSS vhigh=1.2 f_lo=1.2e9 delay=50p rise=44p fall=40p r_out=38
+.param ramp_up={rise/0.8} ramp_down={fall/0.8}
+VPULSE drive VSS pulse(0 {vhigh} {delay} {ramp_up} {ramp_down} {0.25/f_lo-(ramp_up+ramp_down)/2} {1/f_lo})
+ROUT drive GATE {r_out}
+.ends bench_phase

@@ -24,13 +24,6 @@ XENABLE en 0 bench_pin level={vdd}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * GATE PHASES
-* Each pulse is high for exactly a quarter period at half supply, so neighbours
-* meet with no gap. The real LO path leaves a gap of 7 to 16 ps.
-.subckt bench_phase GATE VSS vhigh=1.2 f_lo=1.2e9 delay=50p rise=44p fall=40p r_out=38
-.param ramp_up={rise/0.8} ramp_down={fall/0.8}
-VPULSE drive VSS pulse(0 {vhigh} {delay} {ramp_up} {ramp_down} {0.25/f_lo-(ramp_up+ramp_down)/2} {1/f_lo})
-ROUT drive GATE {r_out}
-.ends bench_phase
 XPHASE0 g0 0 bench_phase vhigh={vdd} f_lo={f_lo} delay=50p rise={edge_rise} fall={edge_fall} r_out={r_drive}
 XPHASE90 g90 0 bench_phase vhigh={vdd} f_lo={f_lo} delay={50p+0.25/f_lo} rise={edge_rise} fall={edge_fall} r_out={r_drive}
 XPHASE180 g180 0 bench_phase vhigh={vdd} f_lo={f_lo} delay={50p+0.5/f_lo} rise={edge_rise} fall={edge_fall} r_out={r_drive}
