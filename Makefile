@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit bandpass-model sweep-port-model wake-up-model linearity-model \
-	sweep-gain-s11 bandpass-transistor lo-phases plots clean
+	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep plots clean
 
 all: test extracted signoff
 
@@ -82,6 +82,40 @@ lo-phases: $(EXTRACTED)
 	$(RECORD) records/lo_phases.txt --target lo-phases --runs lo=2 \
 	  --about "lo bench at typical, 1.2 GHz in the high range and 0.9 GHz in the low range, LO path on the schematic with the extracted switch core as its load." \
 	  build/lo_phases/high build/lo_phases/low
+
+# BANK SIZING
+# Sideband, gain and S11 on transistors at typical, slow_cold and slow_hot, with an ideal
+# capacitance added at each RF pin (c_added) and every bank bit off, for three lengths of
+# the termination R_T. Each length runs from its own copy of bb_bias (sizing/helder_mixer.toml).
+# A point is f_lo:high_range:c_added values, and the points of one length run side by side.
+# Run folders are named in MHz, because the record reads FOLDER.log beside a folder with no dot.
+SIZING_CORNERS := typical,slow_cold,slow_hot
+SIZING_4.5u := 0.6e9:0:1.8e-12,2.4e-12 0.75e9:0:0.9e-12,1.4e-12 0.9e9:0:0.5e-12,0.9e-12 \
+  0.9e9:1:0.5e-12,0.9e-12 1.05e9:1:0.2e-12,0.6e-12 1.2e9:1:0,0.4e-12
+SIZING_4u := 0.6e9:0:2.1e-12 1.2e9:1:0.2e-12
+SIZING_5u := $(SIZING_4u)
+SIZING_RUNS_4.5u := 36
+SIZING_RUNS_4u := 6
+SIZING_RUNS_5u := 6
+sizing-sweep: $(EXTRACTED)
+	$(MAKE) --no-print-directory -j 3 sizing-4.5u sizing-4u sizing-5u
+
+sizing-%:
+	rm -rf build/sizing/$*
+	mkdir -p build/sizing/$* records
+	sed 's/^\(XRT[A-Z]* .*\) l=[0-9.]*u/\1 l=$*/' circuits/bb_bias.sp > build/sizing/$*/bb_bias.sp
+	for point in $(SIZING_$*); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  folder=build/sizing/$*/$$(awk "BEGIN { printf \"%d_mhz_range_%d\", $$1 / 1e6, $$2 }"); \
+	  ( signoff sim sizing/helder_mixer.toml conversion s11 -D length=$* --corner $(SIZING_CORNERS) \
+	    --at f_lo=$$1 --at high_range=$$2 --at c_added=$$3 --at tune_code=0 -j 2 --out $$folder > $$folder.log 2>&1; \
+	    echo $$? > $$folder.status ) & \
+	done; wait
+	$(RECORD) records/bank_sizing_$*.txt --target sizing-sweep \
+	  --runs conversion=$(SIZING_RUNS_$*) --runs s11=$(SIZING_RUNS_$*) \
+	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, extracted switch core with the LO path and bb_bias on the schematic." \
+	  $$(for point in $(SIZING_$*); do set -- $$(echo $$point | tr : ' '); \
+	     awk "BEGIN { printf \"build/sizing/$*/%d_mhz_range_%d\\n\", $$1 / 1e6, $$2 }"; done)
 
 # DATASHEET PLOTS
 # Needs matplotlib (requirements-doc.txt), the records above and the lo-phases run folders.

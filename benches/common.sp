@@ -31,6 +31,19 @@ VLEVEL level VSS {level}
 RLEVEL level PIN 1k
 .ends bench_pin
 
+* RF tuning code against f_lo
+* The bank code that centres the passband, the same at every corner. It follows the
+* capacitance that resonates the RF node, A / f^2 less the node's own, in bank steps.
+.func bank_code(f) {max(0, min(15, floor(6.07e18/(f*f) - 2.97)))}
+
+* tuning pins from a code, each through 1 kohm
+.subckt bench_tune TUNE0 TUNE1 TUNE2 TUNE3 VSS vhigh=1.2 code=0
+XBIT0 TUNE0 VSS bench_pin level={vhigh*(floor(code)-2*floor(code/2))}
+XBIT1 TUNE1 VSS bench_pin level={vhigh*(floor(code/2)-2*floor(code/4))}
+XBIT2 TUNE2 VSS bench_pin level={vhigh*(floor(code/4)-2*floor(code/8))}
+XBIT3 TUNE3 VSS bench_pin level={vhigh*(floor(code/8)-2*floor(code/16))}
+.ends bench_tune
+
 * next-stage load on each baseband node
 .subckt bench_load BBIP BBIN BBQP BBQN VSS
 CIP BBIP VSS 0.3p

@@ -17,10 +17,11 @@ helder-mixer switch core alone, gates driven by the bench
 .csparam supply={vdd}
 
 * CORE AND BIAS
-XDUT rfp rfn g0 g90 g180 g270 bbip bbin bbqp bbqn 0 switch_core
+XDUT rfp rfn g0 g90 g180 g270 bbip bbin bbqp bbqn tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS vdd 0 en bbip bbin bbqp bbqn vcm bb_bias
 VDD vdd 0 {vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={bank_code(f_lo)}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * GATE PHASES

@@ -4,6 +4,7 @@ helder-mixer desensitization by a CW blocker
 
 * CONDITIONS
 .param f_lo=1e9 high_range=1 blocker_dbm=-15
+.param tune_code={bank_code(f_lo)}
 .param f_if=10e6 f_offset=80e6 pav_dbm=-40 blocker_on=0
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param vb={sqrt(100*1e-3*10**(blocker_dbm/10))}
@@ -20,11 +21,12 @@ helder-mixer desensitization by a CW blocker
 .csparam supply={vdd}
 
 * MACRO
-XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+XDUT vdd 0 clkp clkn rfp rfn hr en tune0 tune1 tune2 tune3 bbip bbin bbqp bbqn vcm helder_mixer
 VDD vdd 0 {vdd}
 XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo}
 XRANGE hr 0 bench_pin level={high_range*vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={tune_code}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * PORT

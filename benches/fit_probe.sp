@@ -6,7 +6,7 @@ helder-mixer model fit, switch resistance and VCM time constant
 * SWITCH PROBE
 * A copy of the core and bias at its operating point with G0 high. A small DC current
 * through the bottom-plate switch gives its resistance.
-XCORE_BP rfp_bp rfn_bp vdd 0 0 0 bbip_bp bbin_bp bbqp_bp bbqn_bp 0 switch_core
+XCORE_BP rfp_bp rfn_bp vdd 0 0 0 bbip_bp bbin_bp bbqp_bp bbqn_bp tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS_BP vdd 0 vdd bbip_bp bbin_bp bbqp_bp bbqn_bp vcm_bp bb_bias
 IBP xcore_bp.an0 xcore_bp.ap0 dc 10u
 RRFP_BP rfp_bp 0 1
@@ -16,13 +16,14 @@ RRFN_BP rfn_bp 0 1
 * Every gate high joins all path capacitors to the baseband nodes, as the running LO does
 * over many periods, so the admittance at VCM at 100 kHz gives the capacitance that VCM
 * charges after EN rises and the resistance it charges through.
-XCORE_CM rfp_cm rfn_cm vdd vdd vdd vdd bbip_cm bbin_cm bbqp_cm bbqn_cm 0 switch_core
+XCORE_CM rfp_cm rfn_cm vdd vdd vdd vdd bbip_cm bbin_cm bbqp_cm bbqn_cm tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS_CM vdd 0 vdd bbip_cm bbin_cm bbqp_cm bbqn_cm vcm_cm bb_bias
 RRFP_CM rfp_cm 0 1
 RRFN_CM rfn_cm 0 1
 ICM 0 vcm_cm dc 0 ac 1
 
 VDD vdd 0 {vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code=0
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ helder-mixer LO phases at the switch gates and supply power
 
 * CONDITIONS
 .param f_lo=1.2e9 high_range=1 clk_duty=0.5
+.param tune_code={bank_code(f_lo)}
 * The phases repeat to within 0.005 ps from about 2 ns after the start, so 3 ns of
 * settling and five periods give the figures of 6 ns and ten at half the CPU.
 .param t_start=3n lo_periods=5
@@ -14,11 +15,12 @@ helder-mixer LO phases at the switch gates and supply power
 .csparam supply={vdd}
 
 * MACRO
-XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+XDUT vdd 0 clkp clkn rfp rfn hr en tune0 tune1 tune2 tune3 bbip bbin bbqp bbqn vcm helder_mixer
 VDD vdd 0 {vdd}
 XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo} duty={clk_duty}
 XRANGE hr 0 bench_pin level={high_range*vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={tune_code}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * PORT WITH NO SIGNAL

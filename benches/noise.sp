@@ -14,21 +14,22 @@ helder-mixer noise figure estimate from the LTI equivalent
 * currents through the bottom-plate switch (G0 high), a readout switch (G180 high) and a
 * termination give their resistance, and the core with every gate low gives the RF-node
 * capacitance at f_lo. The probes reach inner nodes by their hierarchical names.
-XCORE_BP rfp_bp rfn_bp vdd 0 0 0 bbip_bp bbin_bp bbqp_bp bbqn_bp 0 switch_core
+XCORE_BP rfp_bp rfn_bp vdd 0 0 0 bbip_bp bbin_bp bbqp_bp bbqn_bp tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS_BP vdd 0 vdd bbip_bp bbin_bp bbqp_bp bbqn_bp vcm_bp bb_bias
 IBP xcore_bp.an0 xcore_bp.ap0 dc 10u
 
-XCORE_RO rfp_ro rfn_ro 0 0 vdd 0 bbip_ro bbin_ro bbqp_ro bbqn_ro 0 switch_core
+XCORE_RO rfp_ro rfn_ro 0 0 vdd 0 bbip_ro bbin_ro bbqp_ro bbqn_ro tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS_RO vdd 0 vdd bbip_ro bbin_ro bbqp_ro bbqn_ro vcm_ro bb_bias
 IRO bbin_ro xcore_ro.ap0 dc 10u
 
-XCORE_OFF rfp_off rfn_off 0 0 0 0 bbip_off bbin_off bbqp_off bbqn_off 0 switch_core
+XCORE_OFF rfp_off rfn_off 0 0 0 0 bbip_off bbin_off bbqp_off bbqn_off tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS_OFF vdd 0 vdd bbip_off bbin_off bbqp_off bbqn_off vcm_off bb_bias
 VOFF_P rfp_off 0 dc 0 ac 0.5
 VOFF_N rfn_off 0 dc 0 ac -0.5
 IRT 0 bbip_off dc 10u
 
 VDD vdd 0 {vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={bank_code(f_lo)}
 
 * LTI EQUIVALENT
 * First reference document, Section IV: the harmonic shunt resistance across the RF nodes,

@@ -4,6 +4,7 @@ helder-mixer S11 at f_lo, two tone phases
 
 * CONDITIONS
 .param f_lo=1e9 high_range=1
+.param tune_code={bank_code(f_lo)}
 .param pav_dbm=-40 tone_phase=0
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param t_start=40n lo_periods=20
@@ -14,17 +15,24 @@ helder-mixer S11 at f_lo, two tone phases
 .csparam supply={vdd}
 
 * MACRO
-XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+XDUT vdd 0 clkp clkn rfp rfn hr en tune0 tune1 tune2 tune3 bbip bbin bbqp bbqn vcm helder_mixer
 VDD vdd 0 {vdd}
 XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo}
 XRANGE hr 0 bench_pin level={high_range*vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={tune_code}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * PORT
 * The tone sits exactly on the LO, so Z_in depends on its phase against the LO.
 VRF source 0 sin(0 {2*va} {f_lo} 0 0 {tone_phase})
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
+
+* SIZING
+* Ideal capacitance at each RF pin, zero but in the bank sizing sweep (make sizing-sweep).
+.param c_added=0
+CADDEDP rfp 0 {c_added}
+CADDEDN rfn 0 {c_added}
 
 * DIVIDER STATE
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0

@@ -1,4 +1,4 @@
-.subckt helder_mixer VDD VSS CLKP CLKN RFP RFN HIGH_RANGE EN BBIP BBIN BBQP BBQN VCM
+.subckt helder_mixer VDD VSS CLKP CLKN RFP RFN HIGH_RANGE EN TUNE0 TUNE1 TUNE2 TUNE3 BBIP BBIN BBQP BBQN VCM
 
 * LO PATH
 XDIVIDER VDD VSS CLKP CLKN PH0 PH90 PH180 PH270 lo_divider
@@ -8,7 +8,7 @@ XDRIVER180 VDD VSS PH180 HIGH_RANGE DRIVE180 lo_driver
 XDRIVER270 VDD VSS PH270 HIGH_RANGE DRIVE270 lo_driver
 
 * CORE AND BIAS
-XCORE RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN VSS switch_core
+XCORE RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN TUNE0 TUNE1 TUNE2 TUNE3 VDD VSS switch_core
 XBIAS VDD VSS EN BBIP BBIN BBQP BBQN VCM bb_bias
 
 * WIRE LOADS

@@ -14,7 +14,8 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/switch_core_layout.png"
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
-METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
+METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
+NWELL = (31, 0)
 METAL3, METAL4, METAL5, TOPMETAL1 = (30, 0), (50, 0), (67, 0), (126, 0)
 
 # PITCHES AND LEVELS (um)
@@ -29,7 +30,31 @@ BB_TRACKS = (15.2, 17.2)     # Metal4 centres of the two baseband lines of each 
 VSS_BAR = 23.9           # lower edge of the substrate bar under the caps
 BLEED_Y = 26.1           # lower edge of the rhigh body
 FINGER = 0.51            # source/drain pitch of the kit's nmos at l = 0.13 um
-RF_CAP = "15.54u"        # side of each RF MIM, two per RF node (one in each half)
+
+# TUNING BANK
+# Sizes of one half bit (bits 0 to 3), as in the schematic.
+BANK_CAP = (7.07, 10.0, 14.14, 20.0)     # MIM side
+BANK_SWITCH = ((6.0, 3), (12.0, 6), (24.0, 12), (48.0, 24))  # nmos width and fingers
+PULL_UP = (0.5, 40.0)    # rhigh width and length
+INVERTER = (1.0, 0.5)    # pmos and nmos width
+BANK_EDGE = -157.7       # inner edge of the bank plates, beside the outer path capacitor
+BANK_FLOOR = 78.6        # lowest plate edge, above the readout capacitor
+BUS_TRACKS = {"VDD": 0.0, "TUNE0": 3.28, "TUNE1": -3.28, "TUNE2": 6.56, "TUNE3": -6.56}  # TopMetal1 centres
+
+
+def bank_slices():
+    # One slice per bit, the largest next to the path capacitors: its left edge and
+    # the width of its Metal5 plate.
+    slices, right = {}, BANK_EDGE
+    for bit in reversed(range(len(BANK_CAP))):
+        width = BANK_CAP[bit] + 1.2
+        slices[bit] = (right - width, width)
+        right -= width + 0.6
+    return slices
+
+
+SLICES = bank_slices()
+BANK_TOP = max(CAP_Y + 73.6, BANK_FLOOR + max(BANK_CAP) + 1.2)  # upper edge of every plate
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -181,22 +206,18 @@ def half(frame, names):
         # baseband lines, equal in length for every node
         for y in BB_TRACKS:
             box(side_frame, METAL4, -169.5, y - 0.5, -4.8, y + 0.5)
-        box(side_frame, METAL1, -214.0, VSS_BAR + 0.11, 0.5, VSS_BAR + 0.89)
+        box(side_frame, METAL1, min(-214.0, SLICES[0][0]), VSS_BAR + 0.11, 0.5, VSS_BAR + 0.89)
 
         # path-capacitor top plates
         box(side_frame, TOPMETAL1, -84.0, CAP_Y + 17.4, -76.0, CAP_Y + 55.4)
         label(side_frame, TOPMETAL1, rf, -120.0, CAP_Y + 36.4)
 
-        # RF capacitor to VSS, top plate joined to the path capacitors
-        size = float(RF_CAP[:-1])
-        pcell(side_frame, "cmim", -165.7 - size, CAP_Y + 73.0 - size, model="cap_cmim", w=RF_CAP, l=RF_CAP)
-        box(side_frame, TOPMETAL1, -166.0, CAP_Y + 73.5 - size, -156.2, CAP_Y + 72.5)
-        box(side_frame, METAL5, -180.0, CAP_Y + 48.4, -170.0, CAP_Y + 73.6 - size)
-
         # readout capacitor, bottom plate tied to the VSS bar
         pcell(side_frame, "cmim", -214.0, CAP_Y, model="cap_cmim", w="48.3u", l="48.3u")
-        box(side_frame, METAL5, -200.0, VSS_BAR - 0.1, -190.0, CAP_Y)
-        stack(side_frame, "Metal1", "Metal5", -195.0, VSS_BAR + 0.5, n=3)
+        # The tap stands clear of the bank's risers, between the two largest bits.
+        tap = SLICES[3][0] - 3.0
+        box(side_frame, METAL5, tap - 5.0, VSS_BAR - 0.1, tap + 5.0, CAP_Y)
+        stack(side_frame, "Metal1", "Metal5", tap, VSS_BAR + 0.5, n=3)
 
     # gate lines joined across the strip at the outer end
     for x, phase in ((-163.0, phase_a), (-165.0, phase_b)):
@@ -218,8 +239,135 @@ def half(frame, names):
     label(upper, METAL1, "VSS", -212.0, VSS_BAR + 0.5)
 
 
+# HALF BIT
+# Plate, switch and pull-up of one bit on one side, drawn in the bit's slice. The
+# switch and the top of the pull-up lie under their own plate, and the pull-up runs
+# down under the readout capacitor. Returns the levels where the gate and pull-up
+# risers end.
+def half_bit(frame, bit, left, width):
+    side_length = BANK_CAP[bit]
+    switch_width, fingers = BANK_SWITCH[bit]
+    height = switch_width / fingers
+    floor = BANK_TOP - width
+    pcell(frame, "cmim", left + 0.6, BANK_TOP - 0.6 - side_length, model="cap_cmim",
+          w=f"{side_length}u", l=f"{side_length}u")
+
+    # switch over its own tap, drains into the plate
+    x = left + 3.4
+    y = floor + 2.4
+    active = 0.3 + FINGER * fingers
+    pcell(frame, "nmos", x, y, model="sg13_lv_nmos", w=f"{switch_width}u", l="0.13u", ng=str(fingers))
+    ring_tap(frame, x - 0.5, floor + 0.8, active + 1.0, 1.0)
+    for strip in range(0, fingers + 1, 2):
+        box(frame, METAL1, x + 0.07 + FINGER * strip, floor + 1.6, x + 0.23 + FINGER * strip, y + 0.1)
+    centre = y + height / 2
+    strip_vias(frame, x, fingers, 1, centre)
+    box(frame, METAL2, x, centre - 0.3, x + active + 1.15, centre + 0.3)
+    stack(frame, "Metal2", "Metal5", x + active + 0.8, centre)
+
+    # tap down to the VSS rail under the readout capacitor
+    box(frame, METAL1, x - 0.4, CAP_Y + 47.6, x + 0.3, floor + 1.6)
+    if -213.5 < x < -166.5:
+        stack(frame, "Metal1", "Metal5", x - 0.05, CAP_Y + 47.9)
+
+    # gate up to its riser
+    edge = y + height + 0.18
+    gate_bar(frame, x, fingers, edge)
+    via1(frame, x + 0.6, edge + 0.18)
+    gate = edge + 1.1
+    box(frame, METAL2, x + 0.4, edge + 0.035, x + 0.8, gate)
+    stack(frame, "Metal2", "Metal3", x + 0.6, gate)
+    box(frame, METAL3, left + 0.7, gate - 0.3, x + 0.95, gate + 0.3)
+
+    # pull-up from the plate down to the inverter's riser
+    riser = left + 2.0
+    resistor_width, length = PULL_UP
+    pcell(frame, "rhigh", riser - resistor_width / 2, centre - 0.2 - length,
+          w=f"{resistor_width}u", l=f"{length}u", b="0")
+    via1(frame, riser, centre)
+    box(frame, METAL2, riser - 0.2, centre - 0.3, x + 0.1, centre + 0.3)
+    bottom = centre - length - 0.4
+    via1(frame, riser, bottom)
+    return gate, bottom
+
+
+# BANK INVERTER
+# pmos over nmos with one poly gate between them, input up to Metal3 and output on
+# Metal2 to the left, x at the left edge of the actives and y at the strip centre
+def inverter(frame, x, riser):
+    pmos_width, nmos_width = INVERTER
+    y = -1.1 - nmos_width
+    pcell(frame, "nmos", x, y, model="sg13_lv_nmos", w=f"{nmos_width}u", l="0.13u", ng="1")
+    pcell(frame, "pmos", x, 0.0, model="sg13_lv_pmos", w=f"{pmos_width}u", l="0.13u", ng="1")
+    box(frame, NWELL, x - 0.31, -0.31, x + 1.24, pmos_width + 1.84)
+    pcell(frame, "ntap1", x, pmos_width + 0.6, w="1.0u", l="1.0u")
+    ring_tap(frame, x, y - 1.6, 1.0, 1.0)
+
+    # gate and input
+    box(frame, POLY, x + 0.24, -0.92, x + 0.57, -0.18)
+    box(frame, CONT, x + 0.325, -0.63, x + 0.485, -0.47)
+    box(frame, METAL1, x + 0.24, -0.70, x + 0.57, -0.40)
+    box(frame, VIA1, x + 0.31, -0.645, x + 0.5, -0.455)
+    box(frame, METAL2, x + 0.205, -0.75, x + 0.605, -0.35)
+    box(frame, VIA2, x + 0.31, -0.645, x + 0.5, -0.455)
+
+    # output
+    box(frame, METAL1, x + 0.58, y, x + 1.25, y + nmos_width)
+    box(frame, METAL1, x + 0.58, 0.0, x + 1.25, pmos_width)
+    box(frame, METAL1, x + 0.9, y, x + 1.25, pmos_width)
+    via1(frame, x + 1.075, pmos_width / 2)
+    box(frame, METAL2, riser - 0.2, pmos_width / 2 - 0.2, x + 1.25, pmos_width / 2 + 0.2)
+
+    # supplies, VSS to the lower substrate bar and VDD up to its bus track
+    box(frame, METAL1, x + 0.07, y - 0.8, x + 0.23, y)
+    box(frame, METAL1, x + 0.08, -VSS_BAR - 0.3, x + 0.92, y - 1.4)
+    box(frame, METAL1, x + 0.07, pmos_width, x + 0.23, pmos_width + 0.8)
+    box(frame, METAL1, x + 0.08, pmos_width + 0.8, x + 2.35, pmos_width + 1.4)
+    box(frame, METAL1, x + 1.65, BUS_TRACKS["VDD"] - 0.35, x + 2.35, pmos_width + 1.4)
+    stack(frame, "Metal1", "TopMetal1", x + 2.0, BUS_TRACKS["VDD"], top_vias=1)
+
+
+# TUNING BANK
+# Half of every bit at this end, on both sides of the strip. The inverters sit on the
+# strip centre under the TopMetal1 bus, which runs to the centre line and meets the
+# bus of the other half there.
+def bank(frame, end):
+    upper = frame
+    lower = frame * db.DCplxTrans(db.DTrans.M0)
+    outer = SLICES[0][0]
+    for bit, (left, width) in SLICES.items():
+        for side_frame, side in ((upper, "P"), (lower, "N")):
+            gate, bottom = half_bit(side_frame, bit, left, width)
+            label(side_frame, METAL5, f"K{side}{bit}{end}", left + width / 2, BANK_TOP - width / 2)
+
+        # TUNE riser from gate to gate, TUNEB riser from pull-up to pull-up
+        box(frame, METAL3, left + 0.7, -gate, left + 1.1, gate)
+        stack(frame, "Metal3", "TopMetal1", left + 0.9, BUS_TRACKS[f"TUNE{bit}"], top_vias=1)
+        box(frame, METAL2, left + 1.8, -bottom - 0.2, left + 2.2, bottom + 0.2)
+        inverter(frame, left + 3.0, left + 2.0)
+        box(frame, METAL3, left + 0.7, -0.75, left + 3.61, -0.35)
+        label(frame, METAL2, f"TUNEB{bit}{end}", left + 2.0, 12.0)
+
+    for name, y in BUS_TRACKS.items():
+        box(frame, TOPMETAL1, outer, y - 0.82, 0.0, y + 0.82)
+        label(frame, TOPMETAL1, name, -100.0, y)
+
+    # A bit that stands beyond the readout capacitor reaches its plate, which is
+    # VSS, through this rail.
+    for side_frame in (upper, lower):
+        box(side_frame, METAL1, outer + 3.0, CAP_Y + 47.6, SLICES[3][0] + 3.7, CAP_Y + 48.2)
+
+    # top plates joined to the outer path capacitor's top plate
+    for side_frame in (upper, lower):
+        box(side_frame, TOPMETAL1, outer + 0.985, BANK_TOP - 2.625, -155.5, BANK_TOP - 0.985)
+        if BANK_TOP > CAP_Y + 73.6:
+            box(side_frame, TOPMETAL1, BANK_EDGE - 1.0, CAP_Y + 71.0, -155.5, BANK_TOP - 0.985)
+
+
 half(db.DCplxTrans(), (0, 180, "BBIP", "BBIN"))
 half(db.DCplxTrans(db.DTrans.M90), (270, 90, "BBQN", "BBQP"))
+bank(db.DCplxTrans(), "I")
+bank(db.DCplxTrans(db.DTrans.M90), "Q")
 
 # CENTRE
 for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):

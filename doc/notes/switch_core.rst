@@ -31,24 +31,22 @@ Sbp (4)            sg13_lv_nmos 40 um / 0.13 um, ng 20    Ron small against the 
 Readout (8)        sg13_lv_nmos 30 um / 0.13 um, ng 15    Ron small against R_T
 CR (4)             cap_cmim 48.3 x 48.3 um, 3.5 pF        droop between refreshes
 Bleed (8)          rhigh 0.5 x 68 um, about 200 kohm      defines the bottom plates at DC
-CRF (4)            cap_cmim 15.54 x 15.54 um, 0.36 pF     RF-node tuning, two on each RF node
 =================  =====================================  =========================================
 
-Every nMOS bulk is VSS, and the gates are driven to VDD by the LO drivers. The bottom-plate
+The RF-node tuning bank is listed under Tuning bank below. Every nMOS bulk is VSS, and the gates are driven to VDD by the LO drivers. The bottom-plate
 nodes are named AP0 to AN270 inside the subcircuit so that benches can probe the path-capacitor
 voltage (for example ``v(xcore.ap0)``).
 
-Each RF node carries two cap_cmim to VSS of 0.36 pF each. The path capacitors in series with
-the bottom-plate parasitics and these MIMs give each RF node about 1.07 pF to VSS, which tunes
-the transformer's magnetising reactance. Their size comes from the extracted core (see RF
-capacitor sizing below).
+Each RF node carries a 4-bit binary-weighted tuning bank to VSS, which tunes the
+transformer's magnetising reactance with the band. The path capacitors in series with the
+bottom-plate parasitics add a fixed part (see RF-node capacitance below).
 
 Layout
 ------
 
 The core is drawn by ``layout/switch_core.py``, which places the kit's PCells one at a time and
 joins them with plain shapes. ``make layout`` writes ``build/gds/switch_core.gds`` and the picture
-``doc/switch_core_layout.png``. The core measures 429.2 x 205.4 um.
+``doc/switch_core_layout.png``. The core measures 431.0 x 205.4 um.
 
 .. image:: ../switch_core_layout.png
 
@@ -58,8 +56,8 @@ The eight path capacitors stand in two rows of four, the RFP row above and the R
 the phases in the order 0, 180, 90, 270 from left to right. The switches sit in a strip between
 the rows (57 um between the Metal5 plates). Each column holds one phase: its bottom-plate switch
 on the strip centre, one readout switch above and one below, and one bleed under each path
-capacitor. The readout and RF capacitors of the I half stand at the left end and those of the Q
-half at the right end.
+capacitor. The readout capacitors and the tuning bank of the I half stand at the left end and
+those of the Q half at the right end.
 
 Matching comes from the symmetry of the drawing and from shared lines:
 
@@ -77,10 +75,11 @@ Matching comes from the symmetry of the drawing and from shared lines:
   length, and each carries one bottom-plate switch and two readout switches.
 - Every switch has its own ptap1 ring. The rings of a column are joined in Metal1 to a
   substrate bar under each capacitor row, and the bars run the full width and reach the bottom
-  plates of the readout and RF capacitors, so there is one VSS.
+  plates of the readout capacitors, so there is one VSS.
 
 Every port is labelled in the top cell, and so are the bottom-plate nodes AP0 to AN270 (on the
-plate tabs in Metal5), so benches can probe them in a layout fault.
+plate tabs in Metal5) and the bank's plate and pull-up nodes (KP0I to KN3Q, TUNEB0I to
+TUNEB3Q), so benches can probe them in a layout fault.
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -91,7 +90,7 @@ as committed (Magic, capacitance only). They are the wiring parasitics in fF, wi
 ==========================  =============  ==========================================
 Net                         To VSS         Largest couplings
 ==========================  =============  ==========================================
-RFP, RFN                    42.2           8.4 to 9.3 to each own bottom plate
+RFP, RFN                    41.5           7.9 to 9.3 to each own bottom plate
 AP0, AN0, AP270, AN270      51.8 to 52.1   6.5 to the twin plate, 6.0 to own BB node
 AP90, AN90, AP180, AN180    50.7 to 50.9   6.5 to the twin plate, 5.9 to own BB node
 BBIP, BBQN                  30.9           17.8 to the other BB node of the half
@@ -99,10 +98,10 @@ BBIN, BBQP                  32.1           17.8 to the other BB node of the half
 G0, G90, G180, G270         29.5 to 30.7   3.8 to 4.0 to the other line of the half
 ==========================  =============  ==========================================
 
-The total wiring load of a gate line is 40.7 to 44.0 fF (G270 the highest, because it lies next
-to a baseband line), and that of a baseband node 66 to 67 fF. The gate-line figures come from the
-extraction after the gate lines were limited to their own half, and the others did not move by
-more than 0.5 fF.
+The total wiring load of a gate line is 44.4 to 46.8 fF, of which 2.0 to 2.8 fF is coupling to
+the TopMetal1 bus of the tuning bank above the strip, and that of a baseband node 66 to 67 fF.
+The RF and gate-line figures come from the extraction with the tuning bank in place, and the
+others from the one before it, from which no other net moved by more than 0.5 fF.
 
 Simulated netlist
 ~~~~~~~~~~~~~~~~~
@@ -116,15 +115,15 @@ junction areas and takes the kit's gate overlap and fringe for its number of fin
 schematic. A conversion sideband at slow_hot and 1.2 GHz took 602 s of CPU with the unmerged
 netlist, about three times the schematic's.
 
-==========================  ==============  ==============
-Core bench, typical         Magic's fingers  Merged fingers
-==========================  ==============  ==============
-ratio                       1.9371          1.9387
-gain_db                     9.482           9.530
-rf_db                       4.066           4.103
-port_db                     -0.195          -0.168
-CPU (s)                     260             34
-==========================  ==============  ==============
+==========================  ================  ==============
+Core bench, typical         Magic's fingers   Merged fingers
+==========================  ================  ==============
+ratio                       1.9371            1.9387
+gain_db                     9.482             9.530
+rf_db                       4.066             4.103
+port_db                     -0.195            -0.168
+CPU (s)                     260               34
+==========================  ================  ==============
 
 Magic's netlist comes from ``signoff extract layout/extract.toml``, a configuration that
 names the layout and no extracted netlist, because the command reads the ``extracted`` key of
@@ -151,19 +150,89 @@ extracted columns come from ``signoff sim signoff/helder_mixer.toml s11 --corner
 Magic also reports eight small floating nets of 9.9 fF each, one under every bleed. They belong
 to the rhigh bodies and are not connected to any device, so that capacitance is left out.
 
-RF capacitor sizing
+RF-node capacitance
 ~~~~~~~~~~~~~~~~~~~
-
-The schematic used to carry 260 fF from each bottom plate to VSS (240 fF of plate parasitic and
-20 fF of wire) and 60 fF of wire on each RF node. Each plate capacitance reaches the RF node
-through its 8.0 pF path capacitor, so the four paths gave 1007 fF and the RF node 1067 fF in all.
 
 In the extracted core a bottom plate sees 74 to 75 fF to AC ground: its capacitance to VSS, to the
 baseband and gate lines, and twice its 6.5 fF to the twin plate, which moves in antiphase. Through
-the path capacitors the four plates give 296 fF and the RF wiring adds 42 fF, so 729 fF per RF
-node is missing. Two cap_cmim of 15.54 um square (365 fF each with the perimeter term) make it up,
-one at each end of the core so that the halves stay mirror images. The figure was checked on a
-second extraction with the final size (1067 fF).
+the path capacitors the four plates give 296 fF and the RF wiring adds 42 fF. An earlier version of
+the core made up the rest of a fixed 1.07 pF per RF node with two cap_cmim of 15.54 um square.
+These have been replaced by the tuning bank, because one fixed value leaves the passband off
+centre at one end of the band (see Passband off centre below).
+
+Tuning bank
+~~~~~~~~~~~
+
+Each RF node has a 4-bit binary-weighted bank to VSS, and every bit is split into two equal
+halves, one at each end of the core. A half bit is a cap_cmim from the RF node (top plate) to its
+plate node K, an nMOS switch from K to VSS driven by TUNE0 to TUNE3, and an rhigh pull-up from K
+to the inverted control. The inverted control (TUNEB0I to TUNEB3Q) comes from a static inverter
+for each bit at each end, supplied from VDD. An off bit's plate is held at VDD, so the switch's
+drain junction stays reverse biased under the RF swing.
+
+=====  =================  =========================  ==================
+Bit    MIM (half bit)     Switch (half bit)          Pull-up
+=====  =================  =========================  ==================
+0      7.07 x 7.07 um     sg13_lv_nmos 6 um, ng 3    rhigh 0.5 x 40 um
+1      10 x 10 um         sg13_lv_nmos 12 um, ng 6   rhigh 0.5 x 40 um
+2      14.14 x 14.14 um   sg13_lv_nmos 24 um, ng 12  rhigh 0.5 x 40 um
+3      20 x 20 um         sg13_lv_nmos 48 um, ng 24  rhigh 0.5 x 40 um
+=====  =================  =========================  ==================
+
+Every transistor of the bank is 0.13 um long, and the inverters use a 1 um pMOS and a 0.5 um nMOS.
+
+Placement and matching:
+
+- The bank takes the place of the old RF capacitors, on the Metal5 level above each readout
+  capacitor. Each bit has its own slice, with bit 3 next to the outer path capacitor and bit 0 at
+  the outer edge, and the plates share one upper edge.
+- Every switch stands under its own plate, so its drain reaches K through one via stack. The
+  pull-up starts under the plate and runs down under the readout capacitor, whose bottom plate
+  (VSS) shields it. The switch taps are tied to that plate.
+- The inverters sit on the strip centre at the outer end, one per bit, each serving the RFP and
+  RFN halves through the same Metal2 riser. A Metal3 riser takes TUNE to both switch gates.
+- TUNE0 to TUNE3 and VDD run the full width of the core as TopMetal1 lines over the strip centre
+  (1.64 um at 3.28 um pitch), labelled in each half.
+- The RFN half is the RFP half mirrored about the strip centre, and the Q end is the I end
+  mirrored about the core's centre line. The top plates of every bit join the outer path
+  capacitor's top plate through one TopMetal1 bar along their upper edge, so each bit has the same
+  RF wiring on both sides and at both ends.
+
+Every size of the bank is a constant at the top of ``layout/switch_core.py`` and the slices are
+placed from them. Copies with the step 20 % smaller, 20 % larger and 44 % larger (MIM sides
+scaled alike, switch widths at 80 um/pF, pull-ups of 34 to 48 um) passed DRC and LVS against
+matching schematics. A larger bank grows the core
+outwards, and plates above 22.9 um would raise its upper edge. Pull-ups between about 7 and
+22 um long would put their lower contact on the VSS rail under the bank, so that range needs a
+different route.
+
+Extracted wiring of the bank: a plate node has 2.5 fF (bit 0) to 11.4 fF (bit 3) to VSS, a
+TUNEB node about 10 fF, and the TUNE lines 119 to 136 fF each.
+
+The bank's capacitance was measured by small-signal analysis at 0.6 GHz in a test deck that is
+not kept in the project: typical corner, 27 C, VDD at 1.2 V, all gates low, each baseband node
+tied to 0.24 V through 1.77 kohm, an AC source on one RF node and the other held at 0 V. The
+capacitance is the imaginary part of the node admittance over omega. The step of a code is the
+change from code 0, and its Q is the imaginary over the real part of that change. The extracted
+figures come from ``make extracted`` on this layout, and the schematic ones from
+``circuits/switch_core.sp``, which has no bank parasitics.
+
+====  =========  ============  ============  ============  ==========  ==========
+Code  RFP (pF)   RFP (pF)      RFN (pF)      Step (fF)     Q of step   Q of step
+      schematic  extracted     extracted     extracted     schematic   extracted
+====  =========  ============  ============  ============  ==========  ==========
+0     0.286      0.660         0.657         0             --          --
+1     0.428      0.799         0.795         138.6         109         82
+2     0.574      0.944         0.941         284.2         49          45
+4     0.863      1.230         1.227         570.0         38          36
+8     1.442      1.801         1.798         1140.8        34          33
+15    2.447      2.783         2.780         2123.2        38          37
+====  =========  ============  ============  ============  ==========  ==========
+
+With the bank's MIMs taken out of the same netlists, RFP reads 0.519 pF extracted and 0.184 pF
+on the schematic, so the bank adds 141 fF (extracted) and 103 fF (schematic) with every bit
+off. The extracted step is 2 % below the schematic's, mostly from the plate parasitic of each
+MIM, which lies in series with it when the bit is on.
 
 Baseband bias
 -------------
@@ -183,7 +252,7 @@ Ports
 ===========  =================================================================
 Block        Ports (in order)
 ===========  =================================================================
-switch_core  RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN VSS
+switch_core  RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN TUNE0 TUNE1 TUNE2 TUNE3 VDD VSS
 bb_bias      VDD VSS EN BBIP BBIN BBQP BBQN VCM
 ===========  =================================================================
 
@@ -299,9 +368,9 @@ Passband off centre
 The conversion bench measures both sidebands, and in the full sign-off run (schematic) the gain
 at f_lo + 10 MHz is 0.58 to 1.14 dB above the gain at f_lo - 10 MHz at 0.6 GHz, and 0.46 to
 0.83 dB below it at 1.2 GHz, against the 0.5 dB that the centring rows hold. The RF-node
-capacitance is fixed, so it leaves the transformer's magnetising susceptance uncancelled at
-0.6 GHz and over-tunes it at 1.2 GHz. No fix is in place. A tuning capacitance switched with the
-range would centre both ends, which changes the architecture and needs its own review first.
+capacitance was fixed, so it left the transformer's magnetising susceptance uncancelled at
+0.6 GHz and over-tuned it at 1.2 GHz. The tuning bank was added for this, and the centring rows
+have not yet been rerun with it.
 
 Contacts too close at the tap ring corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
