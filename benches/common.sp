@@ -32,9 +32,10 @@ RLEVEL level PIN 1k
 .ends bench_pin
 
 * RF tuning code against f_lo
-* The bank code that centres the passband, the same at every corner. It follows the
-* capacitance that resonates the RF node, A / f^2 less the node's own, in bank steps.
-.func bank_code(f) {max(0, min(15, floor(6.07e18/(f*f) - 2.97)))}
+* The bank code that centres the passband, the same at every corner. The sizing sweep
+* centres the passband with 0.870 pF GHz^2 / f^2 - 0.397 pF added to the bare core (typical,
+* R_T 4.5 um), and the extracted bank adds 0.141 pF with every bit off and 0.1415 pF a step.
+.func bank_code(f) {max(0, min(15, floor(6.148e18/(f*f) - 3.25)))}
 
 * tuning pins from a code, each through 1 kohm
 .subckt bench_tune TUNE0 TUNE1 TUNE2 TUNE3 VSS vhigh=1.2 code=0

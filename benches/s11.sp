@@ -7,7 +7,9 @@ helder-mixer S11 at f_lo, two tone phases
 .param tune_code={bank_code(f_lo)}
 .param pav_dbm=-40 tone_phase=0
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
-.param t_start=40n lo_periods=20
+* Ten LO periods read the S11 of twenty to within 0.001 dB (0.6 GHz, typical) for about
+* four fifths of the CPU.
+.param t_start=40n lo_periods=10
 .param t_stop={t_start+lo_periods/f_lo+1/f_lo}
 .csparam f_lo={f_lo}
 .csparam t_start={t_start}

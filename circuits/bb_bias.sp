@@ -11,9 +11,9 @@ XRDN VCM VSS VSS rhigh w=1u l=6.4u b=0 $ 9.6 kohm: VCM at 0.2 VDD, and the disch
 XCVCM VCM VSS cap_cmim w=81.6u l=81.6u $ 10 pF
 
 * TERMINATIONS
-XRTIP BBIP VCM VSS rhigh w=4u l=5u b=0 $ 1.8 kohm: gain at slow_hot against S11 at slow_cold
-XRTIN BBIN VCM VSS rhigh w=4u l=5u b=0
-XRTQP BBQP VCM VSS rhigh w=4u l=5u b=0
-XRTQN BBQN VCM VSS rhigh w=4u l=5u b=0
+XRTIP BBIP VCM VSS rhigh w=4u l=4.5u b=0 $ 1.6 kohm: S11 at slow_cold and 1.2 GHz against gain at slow_hot
+XRTIN BBIN VCM VSS rhigh w=4u l=4.5u b=0
+XRTQP BBQP VCM VSS rhigh w=4u l=4.5u b=0
+XRTQN BBQN VCM VSS rhigh w=4u l=4.5u b=0
 
 .ends bb_bias
