@@ -11,16 +11,19 @@ helder-mixer model fit, switch core and bb_bias alone, gates driven by the bench
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param t_start=30n
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
+.param tune_code={bank_code(f_lo)}
 .csparam f_lo={f_lo}
 .csparam va={va}
 .csparam t_start={t_start}
 .csparam supply={vdd}
+.csparam tune_code={tune_code}
 
 * CORE AND BIAS
-XDUT rfp rfn g0 g90 g180 g270 bbip bbin bbqp bbqn 0 switch_core
+XDUT rfp rfn g0 g90 g180 g270 bbip bbin bbqp bbqn tune0 tune1 tune2 tune3 vdd 0 switch_core
 XBIAS vdd 0 en bbip bbin bbqp bbqn vcm bb_bias
 VDD vdd 0 {vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={tune_code}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * GATE PHASES
@@ -85,5 +88,6 @@ echo "f_lo = $&f_lo" > params.txt
 echo "va = $&va" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "vdd = $&supply" >> params.txt
+echo "tune_code = $&tune_code" >> params.txt
 .endc
 .end

@@ -1,4 +1,4 @@
-helder-mixer conversion gain of the whole macro, upper sideband, for the model's agreement
+helder-mixer conversion gain of the whole macro, both sidebands, for the model's agreement
 .include header.spice
 .include cells.spice
 .include conditions.spice
@@ -7,7 +7,8 @@ helder-mixer conversion gain of the whole macro, upper sideband, for the model's
 
 * CONDITIONS
 * conditions.spice, written by measure/agreement.py, sets f_lo and high_range.
-.param f_if=10e6 pav_dbm=-40
+.param f_if=10e6 pav_dbm=-40 side=1
+.param tune_code={bank_code(f_lo)}
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param t_start=30n if_periods=1
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
@@ -16,18 +17,21 @@ helder-mixer conversion gain of the whole macro, upper sideband, for the model's
 .csparam va={va}
 .csparam t_start={t_start}
 .csparam if_periods={if_periods}
+.csparam tune_code={tune_code}
 .csparam supply={vdd}
 
 * MACRO
-XDUT vdd 0 clkp clkn rfp rfn hr en bbip bbin bbqp bbqn vcm helder_mixer
+XDUT vdd 0 clkp clkn rfp rfn hr en tune0 tune1 tune2 tune3 bbip bbin bbqp bbqn vcm helder_mixer
 VDD vdd 0 {vdd}
 XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo}
 XRANGE hr 0 bench_pin level={high_range*vdd}
 XENABLE en 0 bench_pin level={vdd}
+XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={tune_code}
 XLOAD bbip bbin bbqp bbqn 0 bench_load
 
 * PORT
-VRF source 0 sin(0 {2*va} {f_lo+f_if})
+* The tone is at f_lo + side * f_if, so side = -1 gives the lower sideband.
+VRF source 0 sin(0 {2*va} {f_lo+side*f_if})
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
 * DIVIDER STATE
@@ -41,19 +45,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(port) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.xcore.ap0) v(xdut.xcore.an0) v(xdut.g0)
-run
-let port = v(port)
-let rfp = v(rfp)
-let rfn = v(rfn)
-let ap0 = v(xdut.xcore.ap0)
-let an0 = v(xdut.xcore.an0)
-let bbip = v(bbip)
-let bbin = v(bbin)
-let bbqp = v(bbqp)
-let bbqn = v(bbqn)
-let g0 = v(xdut.g0)
-wrdata upper.txt port rfp rfn ap0 an0 bbip bbin bbqp bbqn g0
-rusage time
+
+set side = 1
+foreach file upper.txt lower.txt
+  alterparam side=$side
+  reset
+  run
+  let port = v(port)
+  let rfp = v(rfp)
+  let rfn = v(rfn)
+  let ap0 = v(xdut.xcore.ap0)
+  let an0 = v(xdut.xcore.an0)
+  let bbip = v(bbip)
+  let bbin = v(bbin)
+  let bbqp = v(bbqp)
+  let bbqn = v(bbqn)
+  let g0 = v(xdut.g0)
+  wrdata $file port rfp rfn ap0 an0 bbip bbin bbqp bbqn g0
+  rusage time
+  set side = -1
+end
 
 echo "f_lo = $&f_lo" > params.txt
 echo "f_if = $&f_if" >> params.txt
@@ -61,5 +72,6 @@ echo "va = $&va" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "if_periods = $&if_periods" >> params.txt
 echo "vdd = $&supply" >> params.txt
+echo "tune_code = $&tune_code" >> params.txt
 .endc
 .end

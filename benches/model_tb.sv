@@ -13,6 +13,7 @@ module model_tb #(
   real en = 1;
   real en_rise = 0;  // s, EN is low before this time
   real clock = 1;
+  real tune_code = 0;
   real vdd = 1.2;
   real f_tone = 1.01e9;
   real tone_vth_re = 0, tone_vth_im = 0, tone_zth_re = 0, tone_zth_im = 0;
@@ -27,6 +28,7 @@ module model_tb #(
   real vdd_pin = 0, vss_pin = 0, rfp = 0, rfn = 0;
   real bbip, bbin, bbqp, bbqn, vcm;
   logic clkp = 0, clkn = 1, range_pin = 0, en_pin = 0;
+  logic [3:0] tune_pins = 0;
 
   helder_mixer #(.STEP_PS(STEP_PS)) dut (
       .VDD(vdd_pin),
@@ -37,6 +39,10 @@ module model_tb #(
       .RFN(rfn),
       .HIGH_RANGE(range_pin),
       .EN(en_pin),
+      .TUNE0(tune_pins[0]),
+      .TUNE1(tune_pins[1]),
+      .TUNE2(tune_pins[2]),
+      .TUNE3(tune_pins[3]),
       .BBIP(bbip),
       .BBIN(bbin),
       .BBQP(bbqp),
@@ -80,6 +86,7 @@ module model_tb #(
     get("en", en);
     get("en_rise", en_rise);
     get("clock", clock);
+    get("tune_code", tune_code);
     get("vdd", vdd);
     get("f_tone", f_tone);
     get("tone_vth_re", tone_vth_re);
@@ -97,11 +104,14 @@ module model_tb #(
     void'($value$plusargs("out=%s", out));
     if (f_lo <= 0 || stop <= 0 || sample <= 0) $fatal(1, "model_tb: f_lo, stop and sample must be positive");
     if (rf_start <= 0) rf_start = 4 / f_lo;
+    if (tune_code != $rtoi(tune_code) || tune_code < 0 || tune_code > 15)
+      $fatal(1, "model_tb: tune_code %g is not a code from 0 to 15", tune_code);
 
     vdd_pin = vdd;
     vss_pin = 0;
     range_pin = high_range != 0;
     en_pin = en != 0 && en_rise <= 0;
+    tune_pins = 4'($rtoi(tune_code));
 
     fd = $fopen(out, "w");
     if (fd == 0) $fatal(1, "model_tb: cannot write %s", out);
@@ -141,6 +151,7 @@ module model_tb #(
                  blocker_im);
     show_impedance("lo_", dut.lo_frequency(), z_re, z_im);
     $display("lo_frequency = %.9g", dut.lo_frequency());
+    $display("c_rf = %.9g", dut.rf_capacitance());
     rf_on = 1;
   end
 

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from .conversion import sideband
+from .model import TOP_CODE
 from .tone import fit_tone
 from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
@@ -131,10 +132,19 @@ def admittance_terms(f_lo, r_switch, impedances):
     return c_rf, r_path, pole, miss(c_rf)
 
 
+def deck_code(params, deck):
+    """Tuning code that a deck applied, from its params.txt."""
+    code = params.get("tune_code")
+    if code is None or code != round(code) or not 0 <= code <= TOP_CODE:
+        raise MeasurementError(f"{deck} printed no tuning code from 0 to {TOP_CODE} (tune_code = {code})")
+    return int(code)
+
+
 def fit_range(folder, name, conditions, r_switch):
     """Run the core deck at both offsets and reduce it to the range's parameters."""
     run_deck(BENCHES / "fit.sp", folder, conditions)
     params = read_params(folder / "params.txt")
+    tune_code = deck_code(params, "fit.sp")
     f_lo = conditions["f_lo"]
     gains, impedances, near = {}, {}, None
     for offset in OFFSETS:
@@ -157,9 +167,11 @@ def fit_range(folder, name, conditions, r_switch):
         "bandwidth_hz": bandwidth,
         "ratio": near["ratio"],
         "c_rf": c_rf,
+        "tune_code": tune_code,
         "r_path": r_path,
         "zin_bandwidth_hz": zin_bandwidth,
     }, {
+        f"{name}_tune_code": tune_code,
         f"{name}_gain_db": 20 * math.log10(dc_gain),
         f"{name}_bandwidth_mhz": bandwidth / 1e6,
         f"{name}_ratio": near["ratio"],
@@ -196,6 +208,20 @@ def probe(folder):
     }
 
 
+def code_step(ranges):
+    """Differential capacitance of one code of the tuning bank, from the two ranges' fits."""
+    low, high = ranges["low"], ranges["high"]
+    if low["tune_code"] == high["tune_code"]:
+        raise MeasurementError(
+            f"both ranges were fitted at tuning code {low['tune_code']}, so the capacitance of a code step is unknown")
+    step = (low["c_rf"] - high["c_rf"]) / (low["tune_code"] - high["tune_code"])
+    if not step > 0:
+        raise MeasurementError(
+            f"the RF-node capacitance does not grow with the tuning code: {high['c_rf'] * 1e15:.1f} fF at code "
+            f"{high['tune_code']} and {low['c_rf'] * 1e15:.1f} fF at code {low['tune_code']}")
+    return step
+
+
 def write_parameters(path, ranges, shared):
     lines = [f"{name}_{key} {value:.9g}" for name, values in ranges.items() for key, value in values.items()]
     lines += [f"{key} {value:.9g}" for key, value in shared.items()]
@@ -212,6 +238,8 @@ def fit(folder, vdd, temp):
         conditions = dict(setting, edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance)
         ranges[name], printed = fit_range(folder / f"fit_{name}", name, conditions, shared["r_switch"])
         figures.update(printed)
+    shared = dict(c_rf_step=code_step(ranges), **shared)
+    figures["c_rf_step_ff"] = shared["c_rf_step"] * 1e15
     write_parameters(folder / "helder_params.txt", ranges, shared)
     return ranges, shared, figures
 

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import os
 import re
@@ -14,6 +15,7 @@ from .waveform import MeasurementError, db, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "helder_mixer.sv", ROOT / "benches" / "model_tb.sv")
+COMMON = ROOT / "benches" / "common.sp"
 DEFAULT_WORKDIR = ROOT / "build" / "model"
 
 PORT_RESISTANCE = 50.0
@@ -21,8 +23,9 @@ WINDOW = 100e-9  # measurement window, whole IF periods
 QUIET = 1e-9  # V, a baseband tone below this is no conversion
 SAMPLE = 20e-12  # record step, far below the LO ripple period
 
-RANGE_KEYS = ("f_lo", "gain_db", "bandwidth_hz", "ratio", "c_rf", "r_path", "zin_bandwidth_hz")
-GLOBAL_KEYS = ("r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau")
+RANGE_KEYS = ("f_lo", "gain_db", "bandwidth_hz", "ratio", "c_rf", "tune_code", "r_path", "zin_bandwidth_hz")
+GLOBAL_KEYS = ("c_rf_step", "r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau")
+TOP_CODE = 15
 PARAMETER_KEYS = tuple(f"{prefix}_{key}" for prefix in ("low", "high") for key in RANGE_KEYS) + GLOBAL_KEYS
 
 
@@ -104,7 +107,46 @@ def read_parameters(path):
     missing = [key for key in PARAMETER_KEYS if key not in values]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    for prefix in ("low_", "high_"):
+        code = values[prefix + "tune_code"]
+        if code != round(code) or not 0 <= code <= TOP_CODE:
+            raise MeasurementError(f"{path}: {prefix}tune_code {code:g} is not a code from 0 to {TOP_CODE}")
     return values
+
+
+# TUNING CODE
+
+@functools.lru_cache(maxsize=None)
+def bank_code(f_lo):
+    """Tuning code that the benches apply at f_lo, evaluated by ngspice from the bench parts."""
+    deck = "\n".join([
+        "bank code",
+        f".include {COMMON}",
+        f".param f_lo={f_lo:.12g}",
+        ".param tune_code={bank_code(f_lo)}",
+        ".csparam tune_code={tune_code}",
+        ".control",
+        'echo "tune_code = $&tune_code"',
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ])
+    with tempfile.TemporaryDirectory(prefix="bank_code_") as folder:
+        (Path(folder) / "bank_code.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "bank_code.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MeasurementError(f"cannot run ngspice for the tuning code: {error}") from error
+    match = re.search(r"^tune_code = (\S+)$", result.stdout, re.MULTILINE)
+    failed = re.search(r"^error", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed or not match:
+        raise MeasurementError(f"ngspice gave no tuning code at {f_lo:g} Hz:\n{result.stdout}{result.stderr}")
+    code = float(match.group(1))
+    if code != round(code) or not 0 <= code <= TOP_CODE:
+        raise MeasurementError(f"tuning code {code:g} at {f_lo:g} Hz is not a code from 0 to {TOP_CODE}")
+    return int(code)
 
 
 def write_parameters(values, path):
@@ -180,12 +222,12 @@ def smoothing_length(f_lo, f_offsets):
 
 def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=None, f_blocker=None,
               l1=20e-9, k=0.98, en=1, clock=1, workdir=DEFAULT_WORKDIR, stop=None, vdd=1.2, step_ps=None,
-              window=WINDOW):
+              window=WINDOW, tune_code=None):
     """Run the model at one tone through the bench port and measure the baseband at |f_tone - f_lo|.
 
     Gains are referred to the available voltage va of the 50 ohm source. The baseband pole's
     settling (12 time constants) is waited out before a window of whole IF periods, as many
-    as fit window.
+    as fit window. The tuning pins take tune_code, or else the benches' code at f_lo.
     """
     params = read_parameters(params_path)
     prefix = "high_" if high_range else "low_"
@@ -195,6 +237,7 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
     periods = max(1, math.floor(f_if * window * (1 + 1e-9)))
     window = periods / f_if
 
+    tune_code = bank_code(f_lo) if tune_code is None else tune_code
     va = available_voltage(pav_dbm)
     tone_vth, tone_zth = thevenin(va, f_tone, l1, k, f_q=f_lo)
     plusargs = {
@@ -203,6 +246,7 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
         "high_range": int(bool(high_range)),
         "en": int(bool(en)),
         "clock": int(bool(clock)),
+        "tune_code": int(tune_code),
         "vdd": vdd,
         "f_tone": f"{f_tone:.12g}",
         "tone_vth_re": f"{tone_vth.real:.12g}",
@@ -233,7 +277,7 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
     plusargs.update({"rf_start": f"{rf_start:.12g}", "stop": f"{stop:.12g}", "sample": SAMPLE})
 
     printed, waveform, warnings = run_bench(plusargs, workdir, step_ps)
-    for name in ("zin_re", "zin_im", "pin_amplitude", "lo_zin_re", "lo_zin_im", "lo_frequency"):
+    for name in ("zin_re", "zin_im", "pin_amplitude", "lo_zin_re", "lo_zin_im", "lo_frequency", "c_rf"):
         if name not in printed:
             raise MeasurementError(f"model run printed no {name}")
         if not math.isfinite(printed[name]):
@@ -264,6 +308,8 @@ def run_model(params_path, high_range, f_lo, f_tone, pav_dbm=-40, blocker_dbm=No
         "zin": complex(printed["zin_re"], printed["zin_im"]),
         "zin_lo": complex(printed["lo_zin_re"], printed["lo_zin_im"]),
         "lo_frequency": printed["lo_frequency"],
+        "tune_code": int(tune_code),
+        "c_rf": printed["c_rf"],
         "vcm": float(np.mean(waveform["vcm"][keep])),
         "f_if": f_if,
         "va": va,
@@ -292,6 +338,8 @@ def main(argv=None):
     single.add_argument("--k", type=float, default=0.98)
     single.add_argument("--en", type=int, choices=(0, 1), default=1)
     single.add_argument("--clock", type=int, choices=(0, 1), default=1)
+    single.add_argument("--tune-code", type=int, choices=range(TOP_CODE + 1),
+                        help="tuning pins, by default the benches' code at f_lo")
 
     for name in ("bandpass", "port", "wake-up", "linearity", "fit-compression"):
         commands.add_parser(name).add_argument("--params", required=True)
@@ -302,7 +350,8 @@ def main(argv=None):
     try:
         if args.command == "run":
             figures = run_model(args.params, args.high_range, args.f_lo, args.f_tone, args.pav_dbm,
-                                args.blocker_dbm, args.f_blocker, args.l1, args.k, args.en, args.clock)
+                                args.blocker_dbm, args.f_blocker, args.l1, args.k, args.en, args.clock,
+                                tune_code=args.tune_code)
             for warning in figures.pop("warnings"):
                 print(warning, file=sys.stderr)
             for name, value in figures.items():

@@ -2,7 +2,8 @@ import math
 import time
 from pathlib import Path
 
-from .model import (DEFAULT_WORKDIR, ROOT, read_parameters, reflection_db, run_bench, run_model, write_parameters)
+from .model import (DEFAULT_WORKDIR, ROOT, bank_code, read_parameters, reflection_db, run_bench, run_model,
+                    write_parameters)
 from .sweep import desensitization_db, first_crossing, passband, settling_time
 from .waveform import MeasurementError
 
@@ -88,7 +89,7 @@ def bandpass(params_path, offsets=None, workdir=DEFAULT_WORKDIR, step_ps=None, w
 # PORT
 
 def port_sweep(params_path, workdir=DEFAULT_WORKDIR):
-    """S11 at f_lo and gain at f_lo + 10 MHz over L1, k and the RF-node capacitance."""
+    """S11 at f_lo and gain at f_lo + 10 MHz over L1, k and the RF-node capacitance at every code."""
     record = Record(header("sweep-port-model", "port", params_path))
     record.add("range f_lo l1 k c_rf_scale s11_db gain_db zin_re zin_im")
     values = read_parameters(params_path)
@@ -96,6 +97,7 @@ def port_sweep(params_path, workdir=DEFAULT_WORKDIR):
     Path(workdir).mkdir(parents=True, exist_ok=True)
     for scale in (0.5, 1.0, 1.5):
         changed = dict(values)
+        changed["c_rf_step"] = values["c_rf_step"] * scale
         for name, _, _ in RANGES:
             changed[f"{name}_c_rf"] = values[f"{name}_c_rf"] * scale
         write_parameters(changed, scaled)
@@ -128,7 +130,7 @@ def wake_up(params_path, f_lo=1.0e9, high_range=1, en_rise=20e-9, workdir=DEFAUL
     try:
         _, waveform, _ = run_bench({
             "helder_params": Path(params_path).resolve(), "f_lo": f_lo, "high_range": high_range,
-            "en_rise": en_rise, "f_tone": f_lo + 10e6, "stop": stop, "sample": 1e-9,
+            "tune_code": bank_code(f_lo), "en_rise": en_rise, "f_tone": f_lo + 10e6, "stop": stop, "sample": 1e-9,
         }, workdir, step_ps)
         delay, final = settling_time(waveform.time, waveform["vcm"], en_rise)
     except MeasurementError as error:

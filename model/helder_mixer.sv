@@ -13,6 +13,10 @@ module helder_mixer #(
     input  real  RFN,
     input  logic HIGH_RANGE,
     input  logic EN,
+    input  logic TUNE0,
+    input  logic TUNE1,
+    input  logic TUNE2,
+    input  logic TUNE3,
     output real  BBIP,
     output real  BBIN,
     output real  BBQP,
@@ -29,13 +33,16 @@ module helder_mixer #(
   localparam real BAND_SLACK = 0.02;
   localparam int LOW = 0;
   localparam int HIGH = 1;
+  localparam int TOP_CODE = 15;
 
   // PARAMETERS
-  localparam int KEY_COUNT = 19;
+  localparam int KEY_COUNT = 22;
   string key_names[KEY_COUNT] = '{
-      "low_f_lo", "low_gain_db", "low_bandwidth_hz", "low_ratio", "low_c_rf", "low_r_path", "low_zin_bandwidth_hz",
-      "high_f_lo", "high_gain_db", "high_bandwidth_hz", "high_ratio", "high_c_rf", "high_r_path", "high_zin_bandwidth_hz",
-      "r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau"
+      "low_f_lo", "low_gain_db", "low_bandwidth_hz", "low_ratio", "low_c_rf", "low_tune_code", "low_r_path",
+      "low_zin_bandwidth_hz",
+      "high_f_lo", "high_gain_db", "high_bandwidth_hz", "high_ratio", "high_c_rf", "high_tune_code", "high_r_path",
+      "high_zin_bandwidth_hz",
+      "c_rf_step", "r_switch", "c_path", "compression_v", "vcm_share", "vcm_tau"
   };
   real key_values[KEY_COUNT];
   bit key_found[KEY_COUNT];
@@ -44,9 +51,11 @@ module helder_mixer #(
   real gain_db[2];  // pin-referred, baseband pole taken out
   real bandwidth_hz[2];
   real ratio[2];  // readout over path-capacitor amplitude
-  real c_rf[2];  // F, differential
+  real c_rf[2];  // F, differential, at the fitted code
+  int tune_code_fit[2];
   real r_path[2];  // ohm, baseband terminations seen at the RF pins
   real zin_bandwidth_hz[2];  // pole of the path impedance
+  real c_rf_step;  // F, differential, one code step of the tuning bank
   real r_switch, c_path, compression_v, vcm_share, vcm_tau;
 
   function int key_index(string name);
@@ -58,8 +67,60 @@ module helder_mixer #(
     return key_values[key_index(name)];
   endfunction
 
+  // $sscanf in Verilator returns -1 once a format runs past the end of the line, so a
+  // count cannot tell a short line from a blank one. Lines are split by hand instead.
+  task automatic split_line(input string line, output string first, output string second, output int count);
+    int start;
+    bit blank;
+    first = "";
+    second = "";
+    count = 0;
+    start = -1;
+    for (int i = 0; i <= line.len(); i++) begin
+      blank = i == line.len() || line[i] <= " ";  // space, tab, CR or LF
+      if (!blank && start < 0) start = i;
+      if (blank && start >= 0) begin
+        if (count == 0) first = line.substr(start, i - 1);
+        if (count == 1) second = line.substr(start, i - 1);
+        count++;
+        start = -1;
+      end
+    end
+  endtask
+
+  // decimal number with an optional exponent
+  function automatic bit is_number(string word);
+    int i, digits, exponent_digits;
+    i = 0;
+    digits = 0;
+    exponent_digits = 0;
+    if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+    while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (i < word.len() && word[i] == ".") begin
+      i++;
+      while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+      i++;
+      if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+      while (i < word.len() && word[i] >= "0" && word[i] <= "9") begin
+        i++;
+        exponent_digits++;
+      end
+      if (exponent_digits == 0) return 0;
+    end
+    return i == word.len();
+  endfunction
+
   task load_parameters();
-    string path, line, key, rest;
+    string path, line, key, text;
     int fd, count, index, number;
     real value;
 
@@ -69,12 +130,13 @@ module helder_mixer #(
     if (fd == 0) $fatal(1, "helder_mixer: cannot open parameter file %s", path);
 
     number = 0;
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       number++;
-      count = $sscanf(line, "%s %f %s", key, value, rest);
-      if (count <= 0) continue;  // blank line
+      split_line(line, key, text, count);
+      if (count == 0) continue;
       if (count != 2) $fatal(1, "helder_mixer: %s:%0d: not a 'key value' line: %s", path, number, line);
-      if (value != value) $fatal(1, "helder_mixer: %s:%0d: %s is not a number", path, number, key);
+      if (!is_number(text)) $fatal(1, "helder_mixer: %s:%0d: %s is not a number", path, number, key);
+      value = text.atoreal();
       index = key_index(key);
       if (index < 0) $fatal(1, "helder_mixer: %s:%0d: unknown key %s", path, number, key);
       if (key_found[index]) $fatal(1, "helder_mixer: %s:%0d: %s given twice", path, number, key);
@@ -93,12 +155,20 @@ module helder_mixer #(
       bandwidth_hz[index] = lookup({prefix, "bandwidth_hz"});
       ratio[index] = lookup({prefix, "ratio"});
       c_rf[index] = lookup({prefix, "c_rf"});
+      tune_code_fit[index] = $rtoi(lookup({prefix, "tune_code"}));
       r_path[index] = lookup({prefix, "r_path"});
       zin_bandwidth_hz[index] = lookup({prefix, "zin_bandwidth_hz"});
       if (f_lo_fit[index] <= 0 || bandwidth_hz[index] <= 0 || ratio[index] <= 0 || c_rf[index] < 0
           || r_path[index] <= 0 || zin_bandwidth_hz[index] <= 0)
         $fatal(1, "helder_mixer: %s: a %s parameter is out of range", path, prefix);
+      if (lookup({prefix, "tune_code"}) != tune_code_fit[index] || tune_code_fit[index] < 0
+          || tune_code_fit[index] > TOP_CODE)
+        $fatal(1, "helder_mixer: %s: %stune_code is not a code from 0 to %0d", path, prefix, TOP_CODE);
     end
+    c_rf_step = lookup("c_rf_step");
+    foreach (c_rf[index])
+      if (c_rf_step < 0 || c_rf[index] - tune_code_fit[index] * c_rf_step < 0)
+        $fatal(1, "helder_mixer: %s: c_rf_step leaves a negative RF capacitance", path);
     r_switch = lookup("r_switch");
     c_path = lookup("c_path");
     compression_v = lookup("compression_v");
@@ -146,6 +216,21 @@ module helder_mixer #(
 
   function real lo_frequency();
     return lo_period > 0 ? 1.0 / lo_period : f_lo_fit[selected_range()];
+  endfunction
+
+  // TUNING BANK
+  // A bit that is X or Z counts as low.
+  function int tune_code();
+    logic [3:0] bits;
+    bits = {TUNE3 === 1'b1, TUNE2 === 1'b1, TUNE1 === 1'b1, TUNE0 === 1'b1};
+    return int'(bits);
+  endfunction
+
+  // differential RF-node capacitance at the present range and code
+  function real rf_capacitance();
+    int index;
+    index = selected_range();
+    return c_rf[index] + (tune_code() - tune_code_fit[index]) * c_rf_step;
   endfunction
 
   always @(CLKP or CLKN) begin
@@ -219,7 +304,8 @@ module helder_mixer #(
   // INPUT IMPEDANCE
   // Differential, at RFP - RFN, for a tone at frequency. The terminations reach the pins
   // through the switches as r_path with its own pole, in parallel with the RF-node capacitance:
-  // Y = j 2 pi f c_rf + 1 / (r_switch + r_path / (1 + j (f - f_lo) / zin_bandwidth_hz))
+  // Y = j 2 pi f c_rf + 1 / (r_switch + r_path / (1 + j (f - f_lo) / zin_bandwidth_hz)),
+  // with c_rf moved by c_rf_step for every code away from the fitted one
   task input_impedance(input real frequency, output real resistance, output real reactance);
     real detuning, path_re, path_im, path_magnitude, conductance, susceptance, magnitude;
     int index;
@@ -229,7 +315,7 @@ module helder_mixer #(
     path_im = -r_path[index] * detuning / (1 + detuning ** 2);
     path_magnitude = path_re ** 2 + path_im ** 2;
     conductance = path_re / path_magnitude;
-    susceptance = 2 * PI * frequency * c_rf[index] - path_im / path_magnitude;
+    susceptance = 2 * PI * frequency * rf_capacitance() - path_im / path_magnitude;
     magnitude = conductance ** 2 + susceptance ** 2;
     resistance = conductance / magnitude;
     reactance = -susceptance / magnitude;
@@ -249,7 +335,7 @@ module helder_mixer #(
   // EN, HIGH_RANGE and the supplies are applied when they change, after the states
   // have been brought up to that time with the old values. Changes at time 0 are
   // picked up by the first step, once a testbench has driven every pin.
-  bit en_warned = 0, range_warned = 0, supply_flagged = 0, started = 0;
+  bit en_warned = 0, range_warned = 0, tune_warned = 0, supply_flagged = 0, started = 0;
   real supply = 0, vss_level = 0;
 
   task apply_pins();
@@ -263,7 +349,7 @@ module helder_mixer #(
 
     vss_level = VSS;
     supply = VDD - vss_level;
-    powered = supply == supply && supply >= SUPPLY_MIN && supply <= SUPPLY_MAX;
+    powered = supply >= SUPPLY_MIN && supply <= SUPPLY_MAX;
     if (!powered && !supply_flagged)
       $error("helder_mixer: VDD - VSS = %g V is outside %g to %g V", supply, SUPPLY_MIN, SUPPLY_MAX);
     supply_flagged = !powered;
@@ -286,6 +372,11 @@ module helder_mixer #(
       $warning("helder_mixer: HIGH_RANGE is %b, taken as low", HIGH_RANGE);
       range_warned = 1;
     end
+    if ((^{TUNE3, TUNE2, TUNE1, TUNE0}) === 1'bx && !tune_warned) begin
+      $warning("helder_mixer: TUNE3 to TUNE0 are %b, an unknown bit is taken as low", {TUNE3, TUNE2, TUNE1, TUNE0});
+      tune_warned = 1;
+    end
+
     new_range = HIGH_RANGE === 1'b1 ? HIGH : LOW;
     if (new_range != range) begin
       range = new_range;
@@ -294,7 +385,7 @@ module helder_mixer #(
     end
   endtask
 
-  always @(EN or HIGH_RANGE or VDD or VSS)
+  always @(EN or HIGH_RANGE or VDD or VSS or TUNE0 or TUNE1 or TUNE2 or TUNE3)
     if ($realtime > 0) begin
       update($realtime * 1e-12);
       apply_pins();
@@ -315,8 +406,9 @@ module helder_mixer #(
     if (!started && now > 0) apply_pins();
 
     // differential RF input
+    // A NaN fails both comparisons. Verilator takes NaN == NaN as true, so that test is not used.
     v_rf_now = RFP - RFN;
-    if (!(v_rf_now == v_rf_now && v_rf_now < 1e30 && v_rf_now > -1e30)) begin
+    if (!(v_rf_now < 1e30 && v_rf_now > -1e30)) begin
       if (!rf_warned) $warning("helder_mixer: RFP - RFN is not a finite number, taken as 0");
       rf_warned = 1;
       v_rf_now = 0.0;

@@ -17,11 +17,14 @@ module model_check;
   localparam real LOW_GAIN_DB = 5.3, LOW_BANDWIDTH = 40e6;
   localparam real HIGH_GAIN_DB = 5.3, HIGH_BANDWIDTH = 45e6;
   localparam real RATIO = 1.93;
+  localparam real LOW_C_RF = 1.2e-12, HIGH_C_RF = 0.3e-12, C_RF_STEP = 75e-15;
+  localparam logic [3:0] LOW_CODE = 13, HIGH_CODE = 1;
 
   // PINS
   real vdd = 1.2, vss = 0, rfp = 0, rfn = 0;
   real bbip, bbin, bbqp, bbqn, vcm;
   logic clkp = 0, clkn = 1, high_range = 1, en = 1;
+  logic [3:0] tune = HIGH_CODE;
 
   helder_mixer dut (
       .VDD(vdd),
@@ -32,6 +35,10 @@ module model_check;
       .RFN(rfn),
       .HIGH_RANGE(high_range),
       .EN(en),
+      .TUNE0(tune[0]),
+      .TUNE1(tune[1]),
+      .TUNE2(tune[2]),
+      .TUNE3(tune[3]),
       .BBIP(bbip),
       .BBIN(bbin),
       .BBQP(bbqp),
@@ -109,9 +116,10 @@ module model_check;
   // OUTPUT GUARD
   // The outputs are real, so a broken model shows as NaN or infinity rather than X or Z.
   // A NaN stays in the model's states once it appears, so every fourth step is enough.
+  // It fails both comparisons, while Verilator takes NaN == NaN as true.
   int bad_outputs = 0;
   function bit invalid(real value);
-    return !(value == value) || value > 1e30 || value < -1e30;
+    return !(value < 1e30 && value > -1e30);
   endfunction
   initial begin
     #(STEP / 4);
@@ -186,6 +194,10 @@ module model_check;
     end
   endtask
 
+  function automatic real magnitude(real value);
+    return value < 0 ? -value : value;
+  endfunction
+
   function automatic real wrap(real angle);
     while (angle > 180) angle -= 360;
     while (angle <= -180) angle += 360;
@@ -196,6 +208,7 @@ module model_check;
     f_lo = lo;
     clock_mode = mode;
     high_range = range;
+    tune = range ? HIGH_CODE : LOW_CODE;
     f_tone = lo + offset;
     tone_amplitude = AMPLITUDE;
     tone_changed = 1;
@@ -207,35 +220,52 @@ module model_check;
     return AMPLITUDE * 10 ** (gain_db / 20) / $sqrt(1 + (F_IF / bandwidth) ** 2);
   endfunction
 
+  task automatic check_capacitance(bit range, logic [3:0] code, real expected_c_rf);
+    real seen;
+    high_range = range;
+    tune = code;
+    #(STEP);
+    seen = dut.rf_capacitance();
+    check(magnitude(seen / expected_c_rf - 1) < 1e-6,
+          $sformatf("%s range, code %0d: RF capacitance %.4g pF against %.4g pF", range ? "high" : "low", code,
+                    seen * 1e12, expected_c_rf * 1e12));
+  endtask
+
   // CASES
   initial begin
     real target, ratio_seen;
 
+    // RF capacitance against the tuning code
+    check_capacitance(1, HIGH_CODE, HIGH_C_RF);
+    check_capacitance(1, 15, HIGH_C_RF + (15 - HIGH_CODE) * C_RF_STEP);
+    check_capacitance(0, LOW_CODE, LOW_C_RF);
+    check_capacitance(0, 0, LOW_C_RF - LOW_CODE * C_RF_STEP);
+
     // upper sideband, high range
     run_tone(1.2e9, 1, F_IF, 1);
     target = expected(HIGH_GAIN_DB, HIGH_BANDWIDTH);
-    check($abs(amplitude_i / target - 1) < 0.02,
+    check(magnitude(amplitude_i / target - 1) < 0.02,
           $sformatf("1.2 GHz, tone 10 MHz above: BBI %.4g mV against %.4g mV", amplitude_i * 1e3, target * 1e3));
-    check($abs(amplitude_q / target - 1) < 0.02,
+    check(magnitude(amplitude_q / target - 1) < 0.02,
           $sformatf("1.2 GHz, tone 10 MHz above: BBQ %.4g mV against %.4g mV", amplitude_q * 1e3, target * 1e3));
-    check($abs(wrap(phase_q - phase_i - 90)) < 2,
+    check(magnitude(wrap(phase_q - phase_i - 90)) < 2,
           $sformatf("1.2 GHz, tone 10 MHz above: BBQ leads BBI by %.2f degrees", wrap(phase_q - phase_i)));
     ratio_seen = dut.readout_i / dut.path_i;
-    check($abs(ratio_seen / RATIO - 1) < 1e-6, $sformatf("readout over path-capacitor amplitude %.4f", ratio_seen));
+    check(magnitude(ratio_seen / RATIO - 1) < 1e-6, $sformatf("readout over path-capacitor amplitude %.4f", ratio_seen));
 
     // lower sideband, high range
     run_tone(1.2e9, 1, -F_IF, 1);
-    check($abs(amplitude_i / target - 1) < 0.02,
+    check(magnitude(amplitude_i / target - 1) < 0.02,
           $sformatf("1.2 GHz, tone 10 MHz below: BBI %.4g mV against %.4g mV", amplitude_i * 1e3, target * 1e3));
-    check($abs(wrap(phase_q - phase_i + 90)) < 2,
+    check(magnitude(wrap(phase_q - phase_i + 90)) < 2,
           $sformatf("1.2 GHz, tone 10 MHz below: BBQ leads BBI by %.2f degrees", wrap(phase_q - phase_i)));
 
     // upper sideband, low range
     run_tone(0.6e9, 0, F_IF, 1);
     target = expected(LOW_GAIN_DB, LOW_BANDWIDTH);
-    check($abs(amplitude_i / target - 1) < 0.02,
+    check(magnitude(amplitude_i / target - 1) < 0.02,
           $sformatf("0.6 GHz, tone 10 MHz above: BBI %.4g mV against %.4g mV", amplitude_i * 1e3, target * 1e3));
-    check($abs(wrap(phase_q - phase_i - 90)) < 2,
+    check(magnitude(wrap(phase_q - phase_i - 90)) < 2,
           $sformatf("0.6 GHz, tone 10 MHz above: BBQ leads BBI by %.2f degrees", wrap(phase_q - phase_i)));
 
     // no clock
@@ -272,8 +302,7 @@ module model_check;
     if (failures == 0) begin
       $display("PASS");
       $finish;
-    end
-    $fatal(1, "FAIL: %0d checks failed", failures);
+    end else $fatal(1, "FAIL: %0d checks failed", failures);
   end
 
 endmodule

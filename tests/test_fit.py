@@ -3,7 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from measure import agreement, fit
+from pathlib import Path
+
+from measure import agreement, fit, model
 from measure.waveform import MeasurementError, Waveform
 
 
@@ -74,6 +76,38 @@ def test_parameter_file_has_every_key(tmp_path):
     fit.write_parameters(tmp_path / "params.txt", ranges, {"r_switch": 26.8})
     lines = (tmp_path / "params.txt").read_text().splitlines()
     assert lines == ["low_f_lo 600000000", "low_gain_db 5.4", "high_f_lo 1.2e+09", "high_gain_db 5.43", "r_switch 26.8"]
+
+
+# TUNING CODE
+def test_code_step_from_the_two_ranges():
+    ranges = {"low": {"tune_code": 13, "c_rf": 1.2e-12}, "high": {"tune_code": 1, "c_rf": 0.3e-12}}
+    assert fit.code_step(ranges) == pytest.approx(75e-15, rel=1e-9)
+
+
+def test_code_step_needs_two_codes():
+    ranges = {"low": {"tune_code": 4, "c_rf": 1.2e-12}, "high": {"tune_code": 4, "c_rf": 0.3e-12}}
+    with pytest.raises(MeasurementError, match="both ranges"):
+        fit.code_step(ranges)
+
+
+def test_code_step_must_add_capacitance():
+    ranges = {"low": {"tune_code": 13, "c_rf": 0.3e-12}, "high": {"tune_code": 1, "c_rf": 1.2e-12}}
+    with pytest.raises(MeasurementError, match="does not grow"):
+        fit.code_step(ranges)
+
+
+@pytest.mark.parametrize("params", [{}, {"tune_code": 2.5}, {"tune_code": 16.0}, {"tune_code": -1.0}])
+def test_deck_code_must_be_a_code(params):
+    with pytest.raises(MeasurementError, match="tuning code"):
+        fit.deck_code(params, "fit.sp")
+
+
+def test_fitted_file_reads_back(tmp_path):
+    values = model.read_parameters(Path(__file__).parent / "cases" / "hand_entered_params.txt")
+    ranges = {name: {key: values[f"{name}_{key}"] for key in model.RANGE_KEYS} for name in ("low", "high")}
+    shared = {key: values[key] for key in model.GLOBAL_KEYS}
+    fit.write_parameters(tmp_path / "params.txt", ranges, shared)
+    assert model.read_parameters(tmp_path / "params.txt") == values
 
 
 def test_fit_needs_the_signoff_environment(monkeypatch):

@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -6,13 +7,14 @@ import numpy as np
 import pytest
 
 from measure import model
-from measure.model import (available_voltage, port_impedance, read_parameters, reflection_db, run_bench, run_model,
-                           thevenin)
+from measure.model import (available_voltage, bank_code, port_impedance, read_parameters, reflection_db, run_bench,
+                           run_model, thevenin)
 from measure.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 PARAMS = CASES / "hand_entered_params.txt"
+CHECK = ROOT / "tests" / "model_check.sv"
 
 # values of the hand-entered parameter file
 HIGH_GAIN_DB = 5.3
@@ -97,6 +99,14 @@ def test_model_stops_on_a_missing_key(tmp_path):
         run_bench({"helder_params": tmp_path / "params.txt", "stop": 1e-9}, workdir=tmp_path)
 
 
+def test_fractional_tuning_code_fails(tmp_path):
+    (tmp_path / "params.txt").write_text(PARAMS.read_text().replace("high_tune_code 1\n", "high_tune_code 1.5\n"))
+    with pytest.raises(MeasurementError, match="high_tune_code"):
+        read_parameters(tmp_path / "params.txt")
+    with pytest.raises(MeasurementError, match="tune_code is not a code"):
+        run_bench({"helder_params": tmp_path / "params.txt", "stop": 1e-9}, workdir=tmp_path)
+
+
 def test_model_stops_on_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError, match="cannot open"):
         run_bench({"helder_params": tmp_path / "none.txt", "stop": 1e-9}, workdir=tmp_path)
@@ -140,14 +150,24 @@ def test_lower_sideband_lags(workdir):
     assert figures["iq_phase_deg"] == pytest.approx(-90.0, abs=1.0)
 
 
-def test_input_impedance_follows_its_equation(workdir):
-    figures = run_model(PARAMS, 1, 1.2e9, 1.21e9, workdir=workdir)
+@pytest.mark.parametrize("code", [None, 0, 15])
+def test_input_impedance_follows_its_equation(workdir, code):
+    figures = run_model(PARAMS, 1, 1.2e9, 1.21e9, workdir=workdir, tune_code=code)
     values = read_parameters(PARAMS)
+    c_rf = values["high_c_rf"] + (figures["tune_code"] - values["high_tune_code"]) * values["c_rf_step"]
+    assert figures["c_rf"] == pytest.approx(c_rf, rel=1e-9)
     for frequency, measured in ((1.21e9, figures["zin"]), (figures["lo_frequency"], figures["zin_lo"])):
         detuning = (frequency - figures["lo_frequency"]) / values["high_zin_bandwidth_hz"]
-        admittance = (2j * math.pi * frequency * values["high_c_rf"]
+        admittance = (2j * math.pi * frequency * c_rf
                       + 1 / (values["r_switch"] + values["high_r_path"] / (1 + 1j * detuning)))
         assert measured == pytest.approx(1 / admittance, rel=1e-6)
+
+
+def test_bank_code_comes_from_the_bench_parts():
+    high, low = bank_code(1.2e9), bank_code(0.6e9)
+    assert isinstance(high, int) and 0 <= high <= 15
+    # a lower LO needs more capacitance
+    assert low > high
 
 
 def test_step_does_not_move_the_gain(workdir):
@@ -173,31 +193,65 @@ def test_tone_on_the_lo_fails(workdir):
         run_model(PARAMS, 1, 1.2e9, 1.2e9, workdir=workdir)
 
 
-# SELF-CHECKING ICARUS BENCH
+# SELF-CHECKING BENCH
+# tests/model_check.sv runs in each simulator that the model supports. A missing simulator
+# fails its tests rather than skipping them.
 
-def run_check(tmp_path, model_source, *plusargs):
-    binary = tmp_path / "check.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model_source),
-                               str(ROOT / "tests" / "model_check.sv")], capture_output=True, text=True)
+def build_icarus(folder, model_source):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    binary = folder / "check.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model_source), str(CHECK)],
+                              capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    return subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=300)
+    return ["vvp", "-n", str(binary)]
 
 
-def test_model_check_bench_passes(tmp_path):
-    result = run_check(tmp_path, ROOT / "model" / "helder_mixer.sv", f"+helder_params={PARAMS}")
+def build_verilator(folder, model_source):
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    # -O0 halves the build, most of which is Verilator's own runtime.
+    compiled = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-CFLAGS", "-O0",
+                               "-Wno-ZERODLY", "--top-module", "model_check", "--Mdir", str(folder / "obj_dir"),
+                               "-o", "check", str(model_source), str(CHECK)],
+                              capture_output=True, text=True, timeout=600)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    # A Verilator run stops at its first $error, and the bench provokes one on purpose.
+    return [str(folder / "obj_dir" / "check"), "+verilator+error+limit+2"]
+
+
+BUILDERS = {"icarus": build_icarus, "verilator": build_verilator}
+
+
+@pytest.fixture(scope="module", params=sorted(BUILDERS))
+def check_bench(request, tmp_path_factory):
+    return BUILDERS[request.param](tmp_path_factory.mktemp(f"check_{request.param}"), ROOT / "model" / "helder_mixer.sv")
+
+
+@pytest.fixture(params=sorted(BUILDERS))
+def broken_check_bench(request, tmp_path):
+    return BUILDERS[request.param](tmp_path, CASES / "broken_mixer.sv")
+
+
+def run_check(command, *plusargs):
+    return subprocess.run([*command, *plusargs], capture_output=True, text=True, timeout=300)
+
+
+def test_model_check_bench_passes(check_bench):
+    result = run_check(check_bench, f"+helder_params={PARAMS}")
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "PASS" in result.stdout.splitlines()
     assert "FAIL" not in result.stdout
 
 
-def test_model_check_bench_fails_on_an_output_that_is_not_a_number(tmp_path):
-    result = run_check(tmp_path, CASES / "broken_mixer.sv")
+def test_model_check_bench_fails_on_an_output_that_is_not_a_number(broken_check_bench):
+    result = run_check(broken_check_bench)
     assert result.returncode != 0
     assert "output samples not a finite number" in result.stdout
+    assert "PASS" not in result.stdout.splitlines()
 
 
-def test_model_check_bench_fails_without_parameters(tmp_path):
-    result = run_check(tmp_path, ROOT / "model" / "helder_mixer.sv")
+def test_model_check_bench_fails_without_parameters(check_bench):
+    result = run_check(check_bench)
     assert result.returncode != 0
     assert "PASS" not in result.stdout

@@ -4,7 +4,8 @@ Real-number model
 ``model/helder_mixer.sv`` is a real-number SystemVerilog model of the whole macro for the
 microcontroller's top-level simulations. It has the pins of ``circuits/helder_mixer.sp`` in the
 same order, takes its gain, baseband bandwidth, stacking ratio and input impedance for each range
-from a parameter file, and runs in Icarus Verilog 13 (``iverilog -g2012``). The parameter file is
+from a parameter file, and runs in Icarus Verilog 13 (``iverilog -g2012``) and in Verilator 5.046
+(``verilator --binary --timing``). The parameter file is
 written by the fit from block simulations at one corner. Every state is updated in closed form
 over its step, so the figures do not depend on the step (5 ps by default).
 
@@ -79,7 +80,11 @@ Input impedance
 
 The differential impedance at RFP-RFN for a tone at f is Z = 1/Y with
 
-   Y = j 2 pi f c_rf + 1 / (r_switch + r_path / (1 + j (f - f_LO)/zin_bandwidth_hz))
+   Y = j 2 pi f C + 1 / (r_switch + r_path / (1 + j (f - f_LO)/zin_bandwidth_hz))
+
+   C = c_rf + (code - tune_code) c_rf_step
+
+where code is the value on TUNE3 to TUNE0 and c_rf and tune_code belong to the selected range.
 
 The terminations reach the pins through the switches, so r_path and its pole are the baseband
 impedance seen from the RF side, in series with r_switch and in parallel with the RF-node
@@ -104,9 +109,11 @@ f_lo              Hz     LO at which the range was fitted
 gain_db           dB     BBIP - BBIN amplitude over RFP - RFN amplitude, baseband pole taken out
 bandwidth_hz      Hz     baseband pole
 ratio                    readout amplitude over path-capacitor amplitude
-c_rf              F      differential RF-node capacitance
+c_rf              F      differential RF-node capacitance at tune_code
+tune_code                tuning code of the fit, an integer from 0 to 15
 r_path            ohm    in-band differential resistance of the paths, switch excluded
 zin_bandwidth_hz  Hz     pole of r_path
+c_rf_step         F      differential capacitance of one code of the tuning bank (global)
 r_switch          ohm    path switch resistance (global)
 c_path            F      differential path capacitance, two 8 pF in series, 4e-12 (global)
 compression_v     V      differential pin voltage at which the gain is down 3 dB (global)
@@ -115,8 +122,9 @@ vcm_tau           s      VCM time constant after EN rises (global)
 ================  =====  ==================================================================
 
 ``tests/cases/hand_entered_params.txt`` holds hand-entered test values near the transistor
-circuit at typical (5.3 dB of pin-referred gain, a ratio of 1.93, baseband poles of 40 and 45 MHz and
-impedance poles of 15 and 20 MHz). It serves the tests and stands in for the fitted file until the fit has run.
+circuit at typical (5.3 dB of pin-referred gain, a ratio of 1.93, baseband poles of 40 and 45 MHz,
+impedance poles of 15 and 20 MHz, and 1.2 pF at code 13 and 0.3 pF at code 1 with 75 fF a code).
+It serves the tests and stands in for the fitted file until the fit has run.
 
 Pins and faults
 ---------------
@@ -133,9 +141,50 @@ HIGH_RANGE  logic      picks the parameter set. An LO outside 0.6 to 0.9 GHz (lo
                        range have been steady for four edges
 EN          logic      low discharges the paths and holds every output at VSS. X or Z counts
                        as low, with one warning
+TUNE0 to    logic      tuning code, TUNE0 the LSB. It sets the RF-node capacitance of the
+TUNE3                  input impedance only. An X or Z bit counts as low, with one warning
 BBIP to     real       baseband outputs, never X, Z or NaN
 BBQN, VCM
 ==========  =========  =====================================================================
+
+Tuning pins and Verilator
+-------------------------
+
+The bank switches capacitance from RFP and RFN to VSS, so in the model the code moves the RF-node
+capacitance of the input impedance and nothing else. Gain, poles and ratio stay those of the range.
+In the schematic run at typical (working tree over c83a8d2) the fit ran the low range at code 13
+and the high range at code 1, with 1.309 and 0.287 pF, so one code is 85.2 fF. That is 10 fF more
+than the bank's MIM capacitors alone, so c_rf_step also carries whatever else differs between the
+two ranges' fits. The model bench in the same run read
+
+================  ==============  ==============
+Figure            Low, 0.6 GHz    High, 1.2 GHz
+================  ==============  ==============
+Model, upper      11.090 dB       11.732 dB
+Macro, upper      11.203 dB       11.850 dB
+Model, lower      11.864 dB       12.095 dB
+Macro, lower      11.021 dB       11.463 dB
+================  ==============  ==============
+
+so gain_error_db was 0.12 dB and gain_error_lower_db 0.84 dB, as the model's lower side is known
+to read high (see Results).
+
+Verilator 5.032 and 5.046 build the model without a warning at their default lint. They differ
+from Icarus in ways that the model and its testbench had to avoid:
+
+- ``$sscanf`` returns -1 once its format runs past the end of the line, so the reader splits each
+  line itself and checks the number's form before ``atoreal``.
+- NaN == NaN is true, so a finite value is tested as -1e30 < x < 1e30.
+- ``$abs`` does not exist.
+- ``$error`` stops the run. The self-checking testbench raises one on purpose, so it runs with
+  ``+verilator+error+limit+2``, and a top level that must ride through a supply fault needs the
+  same.
+- ``$finish`` returns to the caller, so a failure branch after it must be an ``else``.
+- A comment whose first word is verilator is read as a pragma.
+
+The testbench is built with ``--binary --timing -Wno-ZERODLY``, because its clock delays are
+computed at run time. With ``-CFLAGS -O0`` the build takes about 10 s and the 1.1 us run 1.4 s.
+At Verilator's default -Os the build takes 21 s and the run 0.15 s, against 5.9 s in vvp.
 
 Running it from a top level
 ---------------------------
@@ -145,9 +194,12 @@ The model needs ``timescale 1ps/1fs`` (it sets its own) and a parameter file::
    helder_mixer #(.PARAMS_FILE("helder_params.txt")) mixer (
        .VDD(vdd), .VSS(vss), .CLKP(clkp), .CLKN(clkn), .RFP(rfp), .RFN(rfn),
        .HIGH_RANGE(high_range), .EN(en),
+       .TUNE0(tune[0]), .TUNE1(tune[1]), .TUNE2(tune[2]), .TUNE3(tune[3]),
        .BBIP(bbip), .BBIN(bbin), .BBQP(bbqp), .BBQN(bbqn), .VCM(vcm));
 
-``iverilog -g2012 model/helder_mixer.sv top.sv`` and ``vvp a.out +helder_params=PATH``. The RF pins
+In Icarus, ``iverilog -g2012 model/helder_mixer.sv top.sv`` and ``vvp a.out +helder_params=PATH``.
+In Verilator, ``verilator --binary --timing model/helder_mixer.sv top.sv --top-module top`` and
+``obj_dir/Vtop +helder_params=PATH``. The RF pins
 should be updated at least once per model step. The model samples them every STEP_PS and
 interpolates linearly in between. Raising STEP_PS to 10 ps moves the gain at 1.2 GHz by 0.004 dB
 and cuts the run time by 40 %.
@@ -166,6 +218,7 @@ Plusarg                         Default         Meaning
 helder_params                                   parameter file
 f_lo                            1e9             LO, the clock runs at 2 f_lo
 high_range, en, clock           1               pin levels, clock 0 holds CLKP low
+tune_code                       0               code on TUNE3 to TUNE0
 en_rise                         0               time (s) at which EN rises, low before
 vdd                             1.2             VDD, with VSS at 0
 f_tone                          1.01e9          tone frequency
@@ -178,44 +231,51 @@ out                             model_tb.txt    record
 ==============================  ==============  ===========================================
 
 It prints ``zin_re``, ``zin_im`` and ``pin_amplitude`` at the tone, the same with the prefix
-``blocker_`` for the blocker, ``lo_zin_re`` and ``lo_zin_im`` at f_LO, and ``lo_frequency``.
+``blocker_`` for the blocker, ``lo_zin_re`` and ``lo_zin_im`` at f_LO, ``lo_frequency``, and
+``c_rf``, the model's RF-node capacitance at the applied code.
 
 ``measure/model.py`` holds the bench port as equations (50 ohm source, the coupled-inductor
-transformer of ``benches/common.sp``, solved as a 3 by 3 complex system) and ``run_model``. It gives
-the Thevenin equivalent at RFP-RFN for a source of available voltage va (``thevenin``), and the
-impedance and S11 at the 50 ohm port for a load across RFP-RFN (``port_impedance``,
+transformer of ``benches/common.sp``, solved as a 3 by 3 complex system) and ``run_model``. It
+gives the Thevenin equivalent at RFP-RFN for a source of available voltage va (``thevenin``), and
+the impedance and S11 at the 50 ohm port for a load across RFP-RFN (``port_impedance``,
 ``reflection_db``). ``run_model`` compiles the model and testbench once per working folder, waits
 out 12 time constants of the baseband pole, and fits the baseband I and Q tones at
-\|f_tone - f_LO\| over whole IF periods (100 ns at most). It returns gain_db and gain_q_db
-(referred to va), i_amplitude, q_amplitude, iq_phase_deg, pin_amplitude, pin_gain_db, zin, zin_lo
-and lo_frequency. A failed compile or run, a ``$fatal`` or ``$error`` of the model, a truncated or
-garbled record or a value that is not a finite number raises MeasurementError. From the
-shell::
+\|f_tone - f_LO\| over whole IF periods (100 ns at most). It returns gain_db and gain_q_db (referred to va),
+i_amplitude, q_amplitude, iq_phase_deg, pin_amplitude, pin_gain_db, zin, zin_lo, lo_frequency,
+tune_code and c_rf. The tuning pins take the code that is passed, or else the code that the benches
+apply at f_LO. ``bank_code`` evaluates that code with ngspice from the bank_code function of
+``benches/common.sp``, so the formula lives in one place. A failed compile or run, a ``$fatal`` or
+``$error`` of the model, a truncated or garbled record or a value that is not a finite number
+raises MeasurementError. From the shell::
 
    python3 -m measure.model run --params tests/cases/hand_entered_params.txt --high-range 1 --f-lo 1.2e9 --f-tone 1.21e9
 
 Checks
 ------
 
-``make test`` runs ``tests/model_check.sv``, a self-checking Icarus testbench of the model with the
-hand-entered file, through pytest. It drives 10 mV at the pins and checks the I and Q amplitude
-at a 10 MHz IF against gain_db and the pole within 2 % at 1.2 and 0.6 GHz, BBQ leading BBI by
-90 degrees above the LO and lagging below, the ratio of readout_i to path_i, no conversion with
-the clock held, with CLKN equal to CLKP and with CLKN stuck low, zero outputs with EN low and with
-VDD at 1.0 V, and that no output is NaN or infinite. It prints PASS or stops with ``$fatal``. Because
-the outputs are real, X and Z cannot appear on them, and a stand-in model whose BBIP is NaN
-(``tests/cases/broken_mixer.sv``) must make the testbench fail. The pytest tests also compare the
-bench port equations with an ngspice AC run of ``bench_port`` (``tests/cases/bench_port_ac.sp``)
-within 0.1 %, and check the runner on a garbled, incomplete or missing parameter file, a
-truncated record and an output that is NaN. The model's tests took about 20 s of the 25 s that
-``make test`` took.
+``make test`` runs ``tests/model_check.sv``, a self-checking testbench of the model with the
+hand-entered file, in Icarus and in Verilator through pytest. A simulator that is missing fails its
+tests. The testbench checks the RF-node capacitance at the fitted code and two other codes in each
+range against the file. It drives 10 mV at the pins and checks the I and Q amplitude at a 10 MHz IF
+against gain_db and the pole within 2 % at 1.2 and 0.6 GHz, BBQ leading BBI by 90 degrees above the
+LO and lagging below, the ratio of readout_i to path_i, no conversion with the clock held, with
+CLKN equal to CLKP and with CLKN stuck low, zero outputs with EN low and with VDD at 1.0 V, and
+that no output is NaN or infinite. It prints PASS or stops with ``$fatal``. Because the outputs are
+real, X and Z cannot appear on them, and a stand-in model whose BBIP is NaN
+(``tests/cases/broken_mixer.sv``) must make the testbench fail in both simulators. The pytest tests
+also compare the bench port equations with an ngspice AC run of ``bench_port``
+(``tests/cases/bench_port_ac.sp``) within 0.1 %, and check the runner on a garbled, incomplete or
+missing parameter file, a truncated record and an output that is NaN. The model's tests took about
+42 s of the 60 s that ``make test`` took, with two Verilator builds of about 12 s each among them.
 
 Sweeps
 ------
 
 Each target runs the model with ``MODEL_PARAMS``, by default the fit's file at typical
 (``build/fit/typical/helder_params.txt``) and the hand-entered file until that exists, and writes
-its record even when a point fails.
+its record even when a point fails. Every point sets the tuning pins to the code that the benches
+apply at its LO. A fitted file without tuning keys is refused, so ``make fit`` must be run again
+after the tuning bank was added.
 
 ===================  ========================  ===================================================
 Target               Record                    Contents
@@ -226,7 +286,7 @@ bandpass-model       records/bandpass_model    gain against f_tone, f_LO +-150 M
                                                points, linear in dB between sweep points)
 sweep-port-model     records/port_model        S11 at f_LO and gain at f_LO + 10 MHz for L1 of
                                                15, 20 and 25 nH, k of 0.95 and 0.98 and c_rf
-                                               scaled by 0.5, 1 and 1.5
+                                               and c_rf_step scaled by 0.5, 1 and 1.5
 wake-up-model        records/wake_up_model     time from EN rising until VCM stays within 1 %
 linearity-model      records/linearity_model   1 dB compression of the wanted tone and the
                                                blocker level (f_LO + 80 MHz) that costs it 1 dB,
@@ -246,9 +306,10 @@ simulates the extracted switch core and bb_bias alone at the corner. The gates a
 25 % pulses through a drive resistance, with the 10 to 90 % edges that the lo bench measures at
 that corner (1.2 GHz in the high range, 0.9 GHz in the low range). In the low range one of the
 two equal driver segments drives, so the resistance is twice the high range's. The tone comes
-through the bench port, and sense sources give the current into each RF pin. Each range runs
-twice, with the tone 10 MHz above its LO (one IF period) and 40 MHz above it (two periods), both
-after 30 ns of settling.
+through the bench port, and sense sources give the current into each RF pin. The tuning pins
+carry the code that bank_code of the bench parts gives at the range's LO, and the deck prints it.
+Each range runs twice, with the tone 10 MHz above its LO (one IF period) and 40 MHz above it (two
+periods), both after 30 ns of settling.
 
 - gain_db comes from the ratio of the baseband I amplitude to the RF pin amplitude at the two
   offsets, which also gives bandwidth_hz as a first-order pole. The 10 MHz figure is referred
@@ -257,14 +318,22 @@ after 30 ns of settling.
 - The impedance at the pins at 10 MHz fixes r_path and zin_bandwidth_hz for a trial c_rf, and c_rf
   is chosen so that the 40 MHz impedance is matched best. The miss there is printed
   (zin_far_miss_pct, 0.5 to 9.7 % over the corners).
+- tune_code is the code that the deck applied, and c_rf_step is the difference of the two
+  ranges' c_rf over the difference of their codes. The fit stops when both ranges use one code,
+  or when c_rf does not grow with the code.
 - A static copy of the core with G0 high gives r_switch from a 10 uA probe current. A copy with
   every gate high gives the capacitance that VCM charges and the resistance that it charges
   through, from its admittance at 100 kHz, and vcm_tau is their product.
 
-The fit takes about 1 CPU-minute at typical. The model bench repeats it, runs the model at the
-conditions of gain_low and gain_high, and simulates the upper sideband of the whole macro at the
-same conditions (``benches/macro.sp``), 4.2 (slow_hot) to 6.4 CPU-minutes (fast_cold) a corner in
-all, in the clean-clone run at 6eda03b. With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
+The fit takes about 1 CPU-minute at typical. The model bench repeats it, simulates both sidebands
+of the whole macro at the conditions of gain_low and gain_high (``benches/macro.sp``), and runs the
+model at the same conditions with the code that the macro deck applied. It prints gain_error_db for
+the upper sideband, which model_agreement holds, and gain_error_lower_db for the tone 10 MHz below
+the LO, which no row holds. With the upper sideband alone the bench took 4.2 (slow_hot) to 6.4
+CPU-minutes (fast_cold) a corner in the clean-clone run at 6eda03b. At typical on the schematic,
+with the tuning bank, it took 5.7 CPU-minutes with the upper sideband alone and 9.6 with both (user
+and system time of ``signoff sim ... model --corner typical --schematic``, working tree over
+c83a8d2). With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
 model's agreement, refitted from the slipped circuit, cannot see it.
 
 We first wrote the impedance with the pole of the pin-referred gain. The fit then gave a negative

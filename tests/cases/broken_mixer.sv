@@ -12,6 +12,10 @@ module helder_mixer #(
     input  real  RFN,
     input  logic HIGH_RANGE,
     input  logic EN,
+    input  logic TUNE0,
+    input  logic TUNE1,
+    input  logic TUNE2,
+    input  logic TUNE3,
     output real  BBIP,
     output real  BBIN,
     output real  BBQP,
@@ -29,6 +33,10 @@ module helder_mixer #(
 
   function real lo_frequency();
     return 1e9;
+  endfunction
+
+  function real rf_capacitance();
+    return 0.3e-12;
   endfunction
 
   always #(STEP_PS) begin
