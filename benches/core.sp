@@ -34,7 +34,7 @@ XPHASE270 g270 0 bench_phase vhigh={vdd} f_lo={f_lo} delay={50p+0.75/f_lo} rise=
 VRF source 0 sin(0 {2*va} {f_lo+f_if})
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 10p {t_stop} {t_start-2/f_lo}
 
 .control

@@ -38,7 +38,7 @@ XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 10p {t_stop} {t_start-t_margin}
 
 .control

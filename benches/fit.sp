@@ -39,7 +39,7 @@ XPORT source port rfp_port rfn_port 0 bench_port f_q={f_lo}
 VSENSEP rfp_port rfp 0
 VSENSEN rfn_port rfn 0
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 10p {t_stop} {t_start-2/f_lo}
 
 .control

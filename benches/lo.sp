@@ -31,7 +31,7 @@ XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
 * The 2p step cap, not reltol, sets the time points. A 3p cap moves the edges by 0.16 ps.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 2p {t_stop} {t_start-0.25/f_lo}
 
 .control

@@ -37,7 +37,7 @@ XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 * DIVIDER STATE
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 10p {t_stop} {t_start-2/f_lo}
 
 .control

@@ -41,7 +41,7 @@ CADDEDN rfn 0 {c_added}
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
 * S11 moved by 0.08 dB at 1e-3, so the deck stops at 3e-4.
-.options method=gear reltol=3e-4
+.options method=gear reltol=3e-4 klu
 .tran 10p {t_stop} {t_start-1/f_lo}
 
 .control
