@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit bandpass-model sweep-port-model wake-up-model linearity-model \
-	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep plots clean
+	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean
 
 all: test extracted signoff
 
@@ -116,6 +116,22 @@ sizing-%:
 	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, extracted switch core with the LO path and bb_bias on the schematic." \
 	  $$(for point in $(SIZING_$*); do set -- $$(echo $$point | tr : ' '); \
 	     awk "BEGIN { printf \"build/sizing/$*/%d_mhz_range_%d\\n\", $$1 / 1e6, $$2 }"; done)
+
+# TUNING BANK CASES
+# The bank at its 1.0 GHz code under a -5 dBm blocker at f_lo + 80 MHz, and the code
+# stepped while the LO runs, at typical, slow_cold and slow_hot (cases/helder_mixer.toml).
+# BANK_CORE=--schematic runs the switch core's schematic in place of the extracted core.
+BANK_CORE ?=
+BANK_CORNERS := typical,slow_cold,slow_hot
+bank_case = signoff sim cases/helder_mixer.toml $(2) --corner $(BANK_CORNERS) $(BANK_CORE) -j 1 \
+  --out build/bank_cases/$(1) > build/bank_cases/$(1).log 2>&1; echo $$? > build/bank_cases/$(1).status
+bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
+	rm -rf build/bank_cases
+	mkdir -p records build/bank_cases
+	( $(call bank_case,blocker,bank_blocker) ) & ( $(call bank_case,stepping,bank_stepping) ) & wait
+	$(RECORD) records/bank_cases.txt --target bank-cases --runs bank_blocker=3 --runs bank_stepping=3 \
+	  --about "bank_blocker and bank_stepping benches at typical, slow_cold and slow_hot, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,extracted switch core with the LO path and bb_bias on the schematic)." \
+	  build/bank_cases/blocker build/bank_cases/stepping
 
 # DATASHEET PLOTS
 # Needs matplotlib (requirements-doc.txt), the records above and the lo-phases run folders.

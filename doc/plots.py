@@ -4,6 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.model import TOP_CODE, bank_code  # noqa: E402
 from measure.record import read_record  # noqa: E402
 from measure.waveform import MeasurementError, read_params, read_wrdata  # noqa: E402
 
@@ -11,11 +12,12 @@ RECORDS = ROOT / "records"
 DOC = ROOT / "doc"
 LO_RUNS = ROOT / "build" / "lo_phases" / "high" / "spec" / "lo"
 RANGES = {"low": 0.6e9, "high": 1.2e9}  # f_lo of the bandpass runs
+SWEEP_RANGES = (("low range", 0), ("high range", 1))
 MODEL_COLUMNS = ["range", "f_lo", "f_tone", "gain_db"]
 
 
-def figure(pyplot, rows=1, columns=1, **options):
-    return pyplot.subplots(rows, columns, figsize=(8, 5), dpi=100, **options)
+def figure(pyplot, rows=1, columns=1, height=5, **options):
+    return pyplot.subplots(rows, columns, figsize=(8, height), dpi=100, **options)
 
 
 def usable(runs, what):
@@ -33,33 +35,76 @@ def typical_only(record, path):
         raise MeasurementError(f"{path}: runs at {', '.join(sorted(corners))}, the plot is titled typical")
 
 
-# GAIN AND S11 AGAINST F_LO
+# GAIN, S11 AND SIDEBAND AGAINST F_LO
 
-def gain_s11(pyplot):
-    path = RECORDS / "sweep_gain_s11.txt"
+def applied_code(run, path, codes):
+    """Tuning code of a run, from the record when it holds one and otherwise from bank_code of the bench parts."""
+    for source in (run.conditions, run.figures):
+        if "tune_code" in source:
+            code = source["tune_code"]
+            if code != round(code) or not 0 <= code <= TOP_CODE:
+                raise MeasurementError(f"{path}: {run.label()} has tune_code {code:g}, not a code from 0 to {TOP_CODE}")
+            return int(code)
+    f_lo = run.conditions["f_lo"]
+    if f_lo not in codes:
+        codes[f_lo] = bank_code(f_lo)
+    return codes[f_lo]
+
+
+def figure_of(run, name, path):
+    try:
+        return run.figures[name]
+    except KeyError:
+        raise MeasurementError(f"{path}: {run.label()} gives no {name}") from None
+
+
+def sweep_points(path):
+    """Conversion points (f_lo, code, gain_db, sideband_db) and s11 points (f_lo, code, s11_db) of each range."""
     record = read_record(path)
     typical_only(record, path)
-    fig, (gain_axis, s11_axis) = figure(pyplot, 2, 1, sharex=True)
-    for high_range, name, marker in ((0, "low range", "o"), (1, "high range", "s")):
-        conversion = sorted(usable(record.select("conversion", high_range=high_range), path.name),
-                            key=lambda run: run.conditions["f_lo"])
-        s11 = sorted(usable(record.select("s11", high_range=high_range), path.name),
-                     key=lambda run: run.conditions["f_lo"])
+    codes = {}
+    points = {}
+    for name, high_range in SWEEP_RANGES:
+        conversion, s11 = (sorted(usable(record.select(bench, high_range=high_range), path.name),
+                                  key=lambda run: run.conditions["f_lo"])
+                           for bench in ("conversion", "s11"))
         if not conversion or not s11:
             raise MeasurementError(f"{path}: no conversion or s11 run in the {name}")
-        gain_axis.plot([run.conditions["f_lo"] / 1e9 for run in conversion],
-                       [run.figures["gain_db"] for run in conversion], marker=marker, label=name)
-        s11_axis.plot([run.conditions["f_lo"] / 1e9 for run in s11],
-                      [run.figures["s11_db"] for run in s11], marker=marker, label=name)
+        points[name] = (
+            [(run.conditions["f_lo"], applied_code(run, path, codes), figure_of(run, "gain_db", path),
+              figure_of(run, "sideband_db", path)) for run in conversion],
+            [(run.conditions["f_lo"], applied_code(run, path, codes), figure_of(run, "s11_db", path)) for run in s11],
+        )
+    return points
+
+
+def gain_s11(pyplot):
+    points = sweep_points(RECORDS / "sweep_gain_s11.txt")
+    fig, (gain_axis, s11_axis, sideband_axis) = figure(pyplot, 3, 1, height=7.5, sharex=True)
+    for (name, (conversion, s11)), marker, offset in zip(points.items(), ("o", "s"), (-13, 6)):
+        f_conversion = [f_lo / 1e9 for f_lo, *_ in conversion]
+        gain_axis.plot(f_conversion, [gain for *_, gain, _ in conversion], marker=marker, label=name)
+        s11_axis.plot([f_lo / 1e9 for f_lo, *_ in s11], [value for *_, value in s11], marker=marker, label=name)
+        line, = sideband_axis.plot(f_conversion, [sideband for *_, sideband in conversion], marker=marker, label=name)
+        # The two ranges share 0.9 GHz, so the low range's codes go below its points.
+        for f_lo, code, _, sideband in conversion:
+            sideband_axis.annotate(str(code), (f_lo / 1e9, sideband), xytext=(0, offset), textcoords="offset points",
+                                   ha="center", fontsize=8, color=line.get_color())
     gain_axis.axhline(7, color="grey", linestyle="--", label="limit, at least 7 dB")
     s11_axis.axhline(-7, color="grey", linestyle="--", label="limit, at most -7 dB")
-    gain_axis.set_ylabel("gain, smaller sideband (dB)")
+    for level in (-0.5, 0.5):
+        sideband_axis.axhline(level, color="grey", linestyle="--",
+                              label="centring rows, -0.5 to 0.5 dB (own)" if level > 0 else None)
+    gain_axis.set_ylabel("gain, smaller\nsideband (dB)")
     s11_axis.set_ylabel("S11 (dB)")
-    s11_axis.set_xlabel("f_LO (GHz)")
-    gain_axis.set_title("Conversion gain at 10 MHz IF and S11, extracted core, typical, make sweep-gain-s11", fontsize=10)
-    for axis in (gain_axis, s11_axis):
+    sideband_axis.set_ylabel("upper minus\nlower (dB)")
+    sideband_axis.set_xlabel("f_LO (GHz), with the tuning code printed at each sideband point")
+    gain_axis.set_title("Gain, S11 and sideband balance at 10 MHz IF, bank at the code of each f_LO,\n"
+                        "extracted core, typical, make sweep-gain-s11", fontsize=10)
+    for axis in (gain_axis, s11_axis, sideband_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
+    sideband_axis.margins(y=0.25)
     fig.tight_layout()
     fig.savefig(DOC / "gain_s11_vs_lo.png")
     pyplot.close(fig)
