@@ -170,11 +170,12 @@ crossings: extracted
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # MODEL FIT AT TYPICAL
-# The fit bench writes the model's parameter file, which the model sweeps below read.
+# The model bench runs the whole fit and writes the model's parameter file, which the model
+# sweeps below read. The sign-off's fit bench runs only the part that gives the stacking ratio.
 fit: extracted
-	$(SIM) fit --corner typical --out build/fit_run
+	$(SIM) model --corner typical --out build/fit_run
 	mkdir -p build/fit/typical
-	cp build/fit_run/spec/fit/typical/helder_params.txt build/fit/typical/helder_params.txt
+	cp build/fit_run/spec/model/typical/helder_params.txt build/fit/typical/helder_params.txt
 
 # MODEL SWEEPS
 # Each runs the real-number model in Icarus with the parameter file that the fit writes

@@ -7,7 +7,7 @@ helder-mixer conversion gain, both sidebands
 .param tune_code={bank_code(f_lo)}
 .param f_if=10e6 pav_dbm=-40 side=1
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
-.param t_start=30n if_periods=1
+.param t_start=25n if_periods=1
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
 .csparam f_lo={f_lo}
 .csparam f_if={f_if}
@@ -40,10 +40,12 @@ CADDEDN rfn 0 {c_added}
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
-* Keep the 10p step cap, because a 50p cap moved rf_db and cap_db by 0.06 dB.
+* 25 ns of settling and a 20p step cap read every figure within 0.01 dB of 30 ns and 10p
+* (0.6 GHz at typical and slow_cold, 1.2 GHz at slow_hot). 20 ns moved the sideband by
+* 0.03 dB, and a 50p cap moved rf_db and cap_db by 0.06 dB.
 * KLU prints the figures of Sparse to the last digit for about a tenth less CPU.
 .options method=gear reltol=1e-3 klu
-.tran 10p {t_stop} {t_start-2/f_lo}
+.tran 20p {t_stop} {t_start-2/f_lo}
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ helder-mixer model fit, switch core and bb_bias alone, gates driven by the bench
 .include common.sp
 
 * CONDITIONS
-* conditions.spice, written by measure/fit.py for the corner, sets f_lo, high_range and the
-* gate edges and drive resistance of the lo bench in that range.
+* conditions.spice, written by measure/fit.py for the corner, sets f_lo, high_range, the
+* gate edges and drive resistance of the lo bench in that range, and how many IF offsets to run.
 .param f_if=10e6 pav_dbm=-40 if_periods=1
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param t_start=30n
@@ -17,6 +17,7 @@ helder-mixer model fit, switch core and bb_bias alone, gates driven by the bench
 .csparam t_start={t_start}
 .csparam supply={vdd}
 .csparam tune_code={tune_code}
+.csparam offsets={offsets}
 
 * CORE AND BIAS
 XDUT rfp rfn g0 g90 g180 g270 bbip bbin bbqp bbqn tune0 tune1 tune2 tune3 vdd 0 switch_core
@@ -65,24 +66,27 @@ let g0 = v(g0)
 wrdata if10.txt port rfp rfn ip in ap0 an0 bbip bbin bbqp bbqn g0
 rusage time
 
-alterparam f_if=40e6
-alterparam if_periods=2
-reset
-run
-let port = v(port)
-let rfp = v(rfp)
-let rfn = v(rfn)
-let ip = i(vsensep)
-let in = i(vsensen)
-let ap0 = v(xdut.ap0)
-let an0 = v(xdut.an0)
-let bbip = v(bbip)
-let bbin = v(bbin)
-let bbqp = v(bbqp)
-let bbqn = v(bbqn)
-let g0 = v(g0)
-wrdata if40.txt port rfp rfn ip in ap0 an0 bbip bbin bbqp bbqn g0
-rusage time
+* The stacking ratio alone needs only the first.
+if $&offsets > 1
+  alterparam f_if=40e6
+  alterparam if_periods=2
+  reset
+  run
+  let port = v(port)
+  let rfp = v(rfp)
+  let rfn = v(rfn)
+  let ip = i(vsensep)
+  let in = i(vsensen)
+  let ap0 = v(xdut.ap0)
+  let an0 = v(xdut.an0)
+  let bbip = v(bbip)
+  let bbin = v(bbin)
+  let bbqp = v(bbqp)
+  let bbqn = v(bbqn)
+  let g0 = v(g0)
+  wrdata if40.txt port rfp rfn ip in ap0 an0 bbip bbin bbqp bbqn g0
+  rusage time
+end
 
 echo "f_lo = $&f_lo" > params.txt
 echo "va = $&va" >> params.txt

@@ -10,7 +10,7 @@ helder-mixer conversion gain of the whole macro, both sidebands, for the model's
 .param f_if=10e6 pav_dbm=-40 side=1
 .param tune_code={bank_code(f_lo)}
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
-.param t_start=30n if_periods=1
+.param t_start=25n if_periods=1
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
 .csparam f_lo={f_lo}
 .csparam f_if={f_if}
@@ -38,7 +38,7 @@ XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 .ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
 
 .options method=gear reltol=1e-3 klu
-.tran 10p {t_stop} {t_start-2/f_lo}
+.tran 20p {t_stop} {t_start-2/f_lo}
 
 .control
 set num_threads=1

@@ -235,13 +235,26 @@ def fit(folder, vdd, temp):
     ranges = {}
     for name, setting in RANGES.items():
         rise, fall, resistance = edges[name]
-        conditions = dict(setting, edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance)
+        conditions = dict(setting, edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance, offsets=2)
         ranges[name], printed = fit_range(folder / f"fit_{name}", name, conditions, shared["r_switch"])
         figures.update(printed)
     shared = dict(c_rf_step=code_step(ranges), **shared)
     figures["c_rf_step_ff"] = shared["c_rf_step"] * 1e15
     write_parameters(folder / "helder_params.txt", ranges, shared)
     return ranges, shared, figures
+
+
+def ratio(folder, vdd, temp):
+    """Stacking ratio of the high range alone, from the first offset of the fit's run."""
+    rise, fall, resistance = EDGES[corner_class(vdd, temp)]["high"]
+    conditions = dict(RANGES["high"], edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance, offsets=1)
+    run_folder = folder / "fit_high"
+    run_deck(BENCHES / "fit.sp", run_folder, conditions)
+    params = read_params(run_folder / "params.txt")
+    tune_code = deck_code(params, "fit.sp")
+    waveform = read_wrdata(run_folder / f"if{int(OFFSETS[0] / 1e6)}.txt")
+    figures = sideband(waveform, dict(params, f_if=OFFSETS[0], if_periods=1), +1)
+    return {"high_tune_code": tune_code, "high_ratio": figures["ratio"], "high_core_gain_db": figures["gain_i_db"]}
 
 
 def environment():
@@ -255,7 +268,11 @@ def environment():
 
 
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m measure.fit").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m measure.fit")
+    parser.add_argument("--ratio", action="store_true", help="only the stacking ratio of the high range")
+    args = parser.parse_args(argv)
+    if args.ratio:
+        return print_figures("fit", lambda: ratio(*environment()))
     return print_figures("fit", lambda: fit(*environment())[2])
 
 
