@@ -49,73 +49,68 @@ XRBN90 AN90 BBQP VSS rhigh w=0.5u l=68u b=0
 * TUNING BANK
 * Binary-weighted, with half of every bit at each end of the core. An off bit's plate is
 * pulled to VDD through rhigh from the inverted pin, so the drain junction stays reverse
-* biased under the RF swing, and an on bit draws no current through it.
+* biased under the RF swing, and an on bit draws no current through it. One inverter a bit
+* serves both ends.
+
+* INVERTED PINS
+XMINVP0 TUNEB0 TUNE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ static, drives only the pull-ups
+XMINVN0 TUNEB0 TUNE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMINVP1 TUNEB1 TUNE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINVN1 TUNEB1 TUNE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMINVP2 TUNEB2 TUNE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINVN2 TUNEB2 TUNE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMINVP3 TUNEB3 TUNE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMINVN3 TUNEB3 TUNE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * I END
-XMINVP0I TUNEB0I TUNE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ static, drives only the pull-ups
-XMINVN0I TUNEB0I TUNE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP1I TUNEB1I TUNE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN1I TUNEB1I TUNE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP2I TUNEB2I TUNE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN2I TUNEB2I TUNE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP3I TUNEB3I TUNE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN3I TUNEB3I TUNE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCKP0I RFP KP0I cap_cmim w=7.07u l=7.07u $ 75 fF, half of the 0.15 pF step
 XMKP0I KP0I TUNE0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ 80 um/pF: Q of 30 at 0.6 GHz
-XRKP0I KP0I TUNEB0I VSS rhigh w=0.5u l=40u b=0 $ 110 kohm
+XRKP0I KP0I TUNEB0 VSS rhigh w=0.5u l=40u b=0 $ 110 kohm
 XCKP1I RFP KP1I cap_cmim w=10u l=10u
 XMKP1I KP1I TUNE1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XRKP1I KP1I TUNEB1I VSS rhigh w=0.5u l=40u b=0
+XRKP1I KP1I TUNEB1 VSS rhigh w=0.5u l=40u b=0
 XCKP2I RFP KP2I cap_cmim w=14.14u l=14.14u
 XMKP2I KP2I TUNE2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XRKP2I KP2I TUNEB2I VSS rhigh w=0.5u l=40u b=0
+XRKP2I KP2I TUNEB2 VSS rhigh w=0.5u l=40u b=0
 XCKP3I RFP KP3I cap_cmim w=20u l=20u
 XMKP3I KP3I TUNE3 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=24
-XRKP3I KP3I TUNEB3I VSS rhigh w=0.5u l=40u b=0
+XRKP3I KP3I TUNEB3 VSS rhigh w=0.5u l=40u b=0
 XCKN0I RFN KN0I cap_cmim w=7.07u l=7.07u
 XMKN0I KN0I TUNE0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRKN0I KN0I TUNEB0I VSS rhigh w=0.5u l=40u b=0
+XRKN0I KN0I TUNEB0 VSS rhigh w=0.5u l=40u b=0
 XCKN1I RFN KN1I cap_cmim w=10u l=10u
 XMKN1I KN1I TUNE1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XRKN1I KN1I TUNEB1I VSS rhigh w=0.5u l=40u b=0
+XRKN1I KN1I TUNEB1 VSS rhigh w=0.5u l=40u b=0
 XCKN2I RFN KN2I cap_cmim w=14.14u l=14.14u
 XMKN2I KN2I TUNE2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XRKN2I KN2I TUNEB2I VSS rhigh w=0.5u l=40u b=0
+XRKN2I KN2I TUNEB2 VSS rhigh w=0.5u l=40u b=0
 XCKN3I RFN KN3I cap_cmim w=20u l=20u
 XMKN3I KN3I TUNE3 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=24
-XRKN3I KN3I TUNEB3I VSS rhigh w=0.5u l=40u b=0
+XRKN3I KN3I TUNEB3 VSS rhigh w=0.5u l=40u b=0
 
 * Q END
-XMINVP0Q TUNEB0Q TUNE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN0Q TUNEB0Q TUNE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP1Q TUNEB1Q TUNE1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN1Q TUNEB1Q TUNE1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP2Q TUNEB2Q TUNE2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN2Q TUNEB2Q TUNE2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMINVP3Q TUNEB3Q TUNE3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMINVN3Q TUNEB3Q TUNE3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCKP0Q RFP KP0Q cap_cmim w=7.07u l=7.07u
 XMKP0Q KP0Q TUNE0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRKP0Q KP0Q TUNEB0Q VSS rhigh w=0.5u l=40u b=0
+XRKP0Q KP0Q TUNEB0 VSS rhigh w=0.5u l=40u b=0
 XCKP1Q RFP KP1Q cap_cmim w=10u l=10u
 XMKP1Q KP1Q TUNE1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XRKP1Q KP1Q TUNEB1Q VSS rhigh w=0.5u l=40u b=0
+XRKP1Q KP1Q TUNEB1 VSS rhigh w=0.5u l=40u b=0
 XCKP2Q RFP KP2Q cap_cmim w=14.14u l=14.14u
 XMKP2Q KP2Q TUNE2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XRKP2Q KP2Q TUNEB2Q VSS rhigh w=0.5u l=40u b=0
+XRKP2Q KP2Q TUNEB2 VSS rhigh w=0.5u l=40u b=0
 XCKP3Q RFP KP3Q cap_cmim w=20u l=20u
 XMKP3Q KP3Q TUNE3 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=24
-XRKP3Q KP3Q TUNEB3Q VSS rhigh w=0.5u l=40u b=0
+XRKP3Q KP3Q TUNEB3 VSS rhigh w=0.5u l=40u b=0
 XCKN0Q RFN KN0Q cap_cmim w=7.07u l=7.07u
 XMKN0Q KN0Q TUNE0 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3
-XRKN0Q KN0Q TUNEB0Q VSS rhigh w=0.5u l=40u b=0
+XRKN0Q KN0Q TUNEB0 VSS rhigh w=0.5u l=40u b=0
 XCKN1Q RFN KN1Q cap_cmim w=10u l=10u
 XMKN1Q KN1Q TUNE1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XRKN1Q KN1Q TUNEB1Q VSS rhigh w=0.5u l=40u b=0
+XRKN1Q KN1Q TUNEB1 VSS rhigh w=0.5u l=40u b=0
 XCKN2Q RFN KN2Q cap_cmim w=14.14u l=14.14u
 XMKN2Q KN2Q TUNE2 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=12
-XRKN2Q KN2Q TUNEB2Q VSS rhigh w=0.5u l=40u b=0
+XRKN2Q KN2Q TUNEB2 VSS rhigh w=0.5u l=40u b=0
 XCKN3Q RFN KN3Q cap_cmim w=20u l=20u
 XMKN3Q KN3Q TUNE3 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=24
-XRKN3Q KN3Q TUNEB3Q VSS rhigh w=0.5u l=40u b=0
+XRKN3Q KN3Q TUNEB3 VSS rhigh w=0.5u l=40u b=0
 .ends switch_core

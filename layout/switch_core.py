@@ -40,6 +40,8 @@ INVERTER = (1.0, 0.5)    # pmos and nmos width
 BANK_EDGE = -157.7       # inner edge of the bank plates, beside the outer path capacitor
 BANK_FLOOR = 78.6        # lowest plate edge, above the readout capacitor
 BUS_TRACKS = {"VDD": 0.0, "TUNE0": 3.28, "TUNE1": -3.28, "TUNE2": 6.56, "TUNE3": -6.56}  # TopMetal1 centres
+INVERTED_TRACKS = (2.2, 2.65, -2.2, -2.65)  # Metal4 centres of TUNEB0 to TUNEB3
+INVERTED_TAPS = (2.2, 3.3, -2.2, -3.3)  # via stacks on the TUNEB risers, clear of the inner track
 
 
 def bank_slices():
@@ -328,9 +330,8 @@ def inverter(frame, x, riser):
 
 
 # TUNING BANK
-# Half of every bit at this end, on both sides of the strip. The inverters sit on the
-# strip centre under the TopMetal1 bus, which runs to the centre line and meets the
-# bus of the other half there.
+# Half of every bit at this end, on both sides of the strip. The TopMetal1 bus runs to
+# the centre line and meets the bus of the other half there.
 def bank(frame, end):
     upper = frame
     lower = frame * db.DCplxTrans(db.DTrans.M0)
@@ -344,9 +345,9 @@ def bank(frame, end):
         box(frame, METAL3, left + 0.7, -gate, left + 1.1, gate)
         stack(frame, "Metal3", "TopMetal1", left + 0.9, BUS_TRACKS[f"TUNE{bit}"], top_vias=1)
         box(frame, METAL2, left + 1.8, -bottom - 0.2, left + 2.2, bottom + 0.2)
-        inverter(frame, left + 3.0, left + 2.0)
-        box(frame, METAL3, left + 0.7, -0.75, left + 3.61, -0.35)
-        label(frame, METAL2, f"TUNEB{bit}{end}", left + 2.0, 12.0)
+        stack(frame, "Metal2", "Metal4", left + 2.0, INVERTED_TAPS[bit])
+        track, tap = sorted((INVERTED_TRACKS[bit], INVERTED_TAPS[bit]))
+        box(frame, METAL4, left + 1.9, track - 0.1, left + 2.1, tap + 0.1)
 
     for name, y in BUS_TRACKS.items():
         box(frame, TOPMETAL1, outer, y - 0.82, 0.0, y + 0.82)
@@ -368,6 +369,16 @@ half(db.DCplxTrans(), (0, 180, "BBIP", "BBIN"))
 half(db.DCplxTrans(db.DTrans.M90), (270, 90, "BBQN", "BBQP"))
 bank(db.DCplxTrans(), "I")
 bank(db.DCplxTrans(db.DTrans.M90), "Q")
+
+# INVERTED PINS
+# One inverter a bit, on the strip centre at the I end, where the bank has room for it.
+# TUNEB is static and carries no RF, so the Q end loses nothing in matching.
+for bit, (left, width) in SLICES.items():
+    inverter(db.DCplxTrans(), left + 3.0, left + 2.0)
+    box(db.DCplxTrans(), METAL3, left + 0.7, -0.75, left + 3.61, -0.35)
+    y = INVERTED_TRACKS[bit]
+    box(db.DCplxTrans(), METAL4, left + 2.0, y - 0.1, -left - 2.0, y + 0.1)
+    label(db.DCplxTrans(), METAL4, f"TUNEB{bit}", -100.0, y)
 
 # CENTRE
 for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):

@@ -637,3 +637,36 @@ former deck took 385 s at -15 dBm and 378 s at -5 dBm (desense_db 0.041 and
 desense deck is unchanged. Its settling (50 ns) and its margins (13 ns) serve the
 measurement, as described under Blocker residue read as drift, and were not
 shortened.
+
+CPU with the tuning bank
+------------------------
+
+The bank added 16 switches, 8 inverters and 16 rhigh pull-ups to the core,
+and every macro deck evaluates them at each Newton iteration. On a 60 ns
+stretch of the conversion deck at typical (one run at a time, ``rusage all``)
+the matrix load time grew from 30 s to 51 s for about the same 31,000 to
+33,000 iterations, and the first full sign-off run with the bank and the
+centring rows at 0.9 GHz took about 200 CPU-minutes for the macro's spec
+and faults alone. We then changed one setting at a time and compared each
+figure with that run:
+
+- KLU in place of Sparse 1.3 in every transient deck. The conversion bench
+  at 1.2 GHz, typical, printed every figure to the last digit for 9 % less
+  CPU (253 s against 277 s).
+- 25 ns of settling and a 20p step cap in the conversion and model decks.
+  gain_db, sideband_db and ratio moved by at most 0.008 dB (0.6 GHz at
+  typical and slow_cold, 1.2 GHz at slow_hot). 20 ns had moved the sideband
+  by 0.03 dB in an earlier trial, so it was not taken.
+- Ten LO periods in the s11 bench in place of twenty. S11 moved by 0.0003 dB
+  at 0.6 GHz, typical. 30 ns of settling in place of 40 ns moved s11_1200
+  at slow_cold by 0.09 dB and was not taken.
+- 40 ns of settling and a 20p step cap in the desense bench. The -15 dBm
+  figure at typical fell from 0.009 to -0.002 dB, and the -5 dBm run at
+  slow_cold failed its 5 % drift check, so the desense deck is unchanged.
+- The fit bench of the sign-off runs only the high range's first offset,
+  which gives fit_stacking_ratio (1.9312 at typical, as in the whole fit),
+  because the model bench runs the whole fit at every corner anyway. This
+  takes the fit bench and the readout_slip_model fault from about 90 s to
+  about 35 s a corner.
+- One inverter a bit serves both ends of the bank, eight transistors fewer,
+  which took a 60 ns stretch of the conversion deck from 54.8 s to 51.5 s.

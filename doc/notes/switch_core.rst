@@ -78,8 +78,8 @@ Matching comes from the symmetry of the drawing and from shared lines:
   plates of the readout capacitors, so there is one VSS.
 
 Every port is labelled in the top cell, and so are the bottom-plate nodes AP0 to AN270 (on the
-plate tabs in Metal5) and the bank's plate and pull-up nodes (KP0I to KN3Q, TUNEB0I to
-TUNEB3Q), so benches can probe them in a layout fault.
+plate tabs in Metal5) and the bank's plate and pull-up nodes (KP0I to KN3Q, TUNEB0 to
+TUNEB3), so benches can probe them in a layout fault.
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -98,8 +98,9 @@ BBIN, BBQP                  32.1           17.8 to the other BB node of the half
 G0, G90, G180, G270         29.5 to 30.7   3.8 to 4.0 to the other line of the half
 ==========================  =============  ==========================================
 
-The total wiring load of a gate line is 44.4 to 46.8 fF, of which 2.0 to 2.8 fF is coupling to
-the TopMetal1 bus of the tuning bank above the strip, and that of a baseband node 66 to 67 fF.
+The total wiring load of a gate line is 44.7 to 48.2 fF, of which 2.0 to 2.8 fF is coupling to
+the TopMetal1 bus of the tuning bank above the strip and 0.3 (G270) to 1.6 fF (G0) to the TUNEB
+lines, and that of a baseband node 66 to 68 fF.
 The RF and gate-line figures come from the extraction with the tuning bank in place, and the
 others from the one before it, from which no other net moved by more than 0.5 fF.
 
@@ -163,12 +164,12 @@ centre at one end of the band (see Passband off centre below).
 Tuning bank
 ~~~~~~~~~~~
 
-Each RF node has a 4-bit binary-weighted bank to VSS, and every bit is split into two equal
-halves, one at each end of the core. A half bit is a cap_cmim from the RF node (top plate) to its
-plate node K, an nMOS switch from K to VSS driven by TUNE0 to TUNE3, and an rhigh pull-up from K
-to the inverted control. The inverted control (TUNEB0I to TUNEB3Q) comes from a static inverter
-for each bit at each end, supplied from VDD. An off bit's plate is held at VDD, so the switch's
-drain junction stays reverse biased under the RF swing.
+Each RF node has a 4-bit binary-weighted bank to VSS, and every bit is split into two equal halves,
+one at each end of the core. A half bit is a cap_cmim from the RF node (top plate) to its plate
+node K, an nMOS switch from K to VSS driven by TUNE0 to TUNE3, and an rhigh pull-up from K to the
+inverted control. The inverted control (TUNEB0 to TUNEB3) comes from one static inverter per bit,
+supplied from VDD, which drives the four pull-ups of that bit at both ends. An off bit's plate is
+held at VDD, so the switch's drain junction stays reverse biased under the RF swing.
 
 =====  =================  =========================  ==================
 Bit    MIM (half bit)     Switch (half bit)          Pull-up
@@ -189,8 +190,13 @@ Placement and matching:
 - Every switch stands under its own plate, so its drain reaches K through one via stack. The
   pull-up starts under the plate and runs down under the readout capacitor, whose bottom plate
   (VSS) shields it. The switch taps are tied to that plate.
-- The inverters sit on the strip centre at the outer end, one per bit, each serving the RFP and
-  RFN halves through the same Metal2 riser. A Metal3 riser takes TUNE to both switch gates.
+- The four inverters sit on the strip centre at the I end. TUNEB carries no RF, so the Q end
+  loses nothing in matching by having none. At each end a Metal2 riser joins the RFP and RFN
+  pull-ups of a bit, and a Metal4 line (0.2 um) under the TopMetal1 bus joins the two risers
+  across the core. A Metal3 riser takes TUNE to both switch gates.
+- The TUNEB lines lie 2.2 and 2.65 um from the strip centre, as close to it as the bottom-plate
+  switches' via stacks allow, to keep them away from the gate lines. They pass under every
+  bottom-plate tab, which adds 1.1 fF to each bottom plate, the same for all eight.
 - TUNE0 to TUNE3 and VDD run the full width of the core as TopMetal1 lines over the strip centre
   (1.64 um at 3.28 um pitch), labelled in each half.
 - The RFN half is the RFP half mirrored about the strip centre, and the Q end is the I end
@@ -207,7 +213,8 @@ outwards, and plates above 22.9 um would raise its upper edge. Pull-ups between 
 different route.
 
 Extracted wiring of the bank: a plate node has 2.5 fF (bit 0) to 11.4 fF (bit 3) to VSS, a
-TUNEB node about 10 fF, and the TUNE lines 119 to 136 fF each.
+TUNEB line 110 fF (bit 3) to 128 fF (bit 1), mostly to the TUNEB line beside it, and the TUNE
+lines 120 to 139 fF each.
 
 The bank's capacitance was measured by small-signal analysis at 0.6 GHz in a test deck that is
 not kept in the project: typical corner, 27 C, VDD at 1.2 V, all gates low, each baseband node
