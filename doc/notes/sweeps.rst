@@ -45,15 +45,16 @@ which CI does not install.
 Gain and S11 against f_LO
 -------------------------
 
-From ``make sweep-gain-s11`` (extracted core, typical). Gain is the smaller
-sideband of the differential I output at a 10 MHz IF, and the centring is the
-upper sideband less the lower one.
+From ``make sweep-gain-s11`` (extracted core, typical, tuning bank at the code of
+each f_LO, commit 2a89952). Gain is the smaller sideband of the differential I
+output at a 10 MHz IF, and the centring is the upper sideband less the lower one.
 
 .. list-table::
    :header-rows: 1
 
    * - f_LO (GHz)
      - Range
+     - Code
      - Gain (dB)
      - Centring (dB)
      - Stacking ratio
@@ -61,70 +62,99 @@ upper sideband less the lower one.
      - Z_in (ohm)
    * - 0.6
      - low
-     - 11.48
-     - 0.84
-     - 1.925
-     - -12.41
-     - 75.7 + j16.1
+     - 13
+     - 10.51
+     - -0.02
+     - 1.915
+     - -16.15
+     - 53.7 - j15.9
    * - 0.7
      - low
-     - 11.45
-     - 0.50
-     - 1.926
-     - -13.18
-     - 78.1 - j0.5
+     - 9
+     - 10.57
+     - -0.06
+     - 1.917
+     - -15.47
+     - 57.3 - j16.8
    * - 0.8
      - low
-     - 11.34
-     - 0.21
-     - 1.927
-     - -13.23
-     - 73.9 - j13.0
+     - 6
+     - 10.70
+     - -0.05
+     - 1.917
+     - -14.75
+     - 61.5 - j17.2
    * - 0.9
      - low
-     - 11.12
-     - -0.05
-     - 1.928
-     - -12.86
-     - 67.6 - j20.7
+     - 4
+     - 10.71
+     - -0.06
+     - 1.919
+     - -14.00
+     - 64.7 - j17.9
    * - 0.9
      - high
-     - 10.98
-     - -0.09
-     - 1.936
-     - -14.64
-     - 64.3 - j15.9
+     - 4
+     - 10.59
+     - -0.10
+     - 1.927
+     - -15.89
+     - 61.5 - j13.9
    * - 1.0
      - high
-     - 10.54
-     - -0.30
-     - 1.936
-     - -14.11
-     - 59.4 - j19.8
+     - 2
+     - 10.78
+     - -0.02
+     - 1.928
+     - -14.84
+     - 67.4 - j12.4
    * - 1.1
      - high
-     - 10.11
-     - -0.48
-     - 1.937
-     - -13.57
-     - 55.1 - j21.9
+     - 1
+     - 10.82
+     - -0.01
+     - 1.928
+     - -13.93
+     - 70.5 - j13.3
    * - 1.2
      - high
-     - 9.72
-     - -0.63
-     - 1.936
-     - -13.00
-     - 51.3 - j23.2
+     - 1
+     - 10.56
+     - -0.15
+     - 1.928
+     - -13.58
+     - 67.8 - j17.5
 
 .. image:: ../gain_s11_vs_lo.png
 
-The gain falls by 1.8 dB over the octave and stays at least 2.7 dB above the
-specification's 7 dB at typical. The passband centre crosses the LO near
-0.9 GHz, which agrees with the centring rows on the pending list. At 0.9 GHz
-the high range gives 0.14 dB less gain and 1.8 dB better S11 than the low
-range. The range pin changes only the drivers, so the difference comes from
-the gate waveforms. The lo-phases runs below give rising edges of 47.7 ps in
-the high range (at 1.2 GHz) and 73.1 ps in the low range (at 0.9 GHz).
+With the bank the gain stays between 10.51 and 10.82 dB over the octave, where
+the fixed RF-node capacitance had let it fall from 11.48 to 9.72 dB, and the
+centring stays between -0.15 and -0.01 dB at every point. S11 is -13.6 dB or
+better at typical. At 0.9 GHz the high range gives 0.12 dB less gain and 1.9 dB
+better S11 than the low range with the same code. The range pin changes only
+the drivers, so the difference comes from the gate waveforms. The lo-phases
+runs below give rising edges of 47.7 ps in the high range (at 1.2 GHz) and
+73.1 ps in the low range (at 0.9 GHz). The record made before the bank is in
+the repository's history (commit c83a8d2).
+
+Bank sizing
+-----------
+
+From ``make sizing-sweep`` (extracted core with the fixed RF capacitors
+removed and no bank, commit c83a8d2 with those capacitors taken out, typical,
+slow_cold and slow_hot). An ideal capacitance was added at each RF pin and the
+termination R_T drawn 4, 4.5 and 5 um long, one record for each length
+(``records/bank_sizing_*.txt``). The capacitance that centres the passband at
+typical with R_T at 4.5 um fits 0.870 pF GHz^2 / f_LO^2 - 0.397 pF within
+0.02 pF at every point, and slow_cold and slow_hot need no more than 0.07 pF
+more or less. The datasheet gives the table per corner and the code that
+follows from it, and the notes Switch core and baseband bias give the choice
+of R_T.
+
+The first run of the target wrote no record. Its run folders were named from
+f_LO in scientific notation (f0.6e9_r0), and the record writer finds each
+folder's log by replacing the part after the last dot, so it looked for
+``f0.log``. The folders are now named in MHz (600_mhz_range_0).
 
 Bandpass around f_LO
 --------------------

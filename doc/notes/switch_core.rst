@@ -247,11 +247,24 @@ Baseband bias
 An rhigh divider (38 kohm over 9.6 kohm) sets VCM at 0.2 VDD behind a pMOS header. EN is inverted
 inside the block, so EN high turns the header on. With EN low, VCM and the baseband nodes fall to
 VSS through the lower resistor. VCM is decoupled by 10 pF of cap_cmim. Four rhigh terminations
-R_T (4 x 5 um, 1.77 kohm typical) tie the baseband nodes to VCM. Every rhigh bulk is VSS.
+R_T (4 um wide, 4.5 um long, about 1.6 kohm typical) tie the baseband nodes to VCM. Every rhigh
+bulk is VSS.
 
-R_T is higher than the 1.3 kohm first planned. With the RF-node capacitance set by the core
-itself, the match has margin at slow_cold, and the extra resistance buys about 1 dB of gain at
-slow_hot.
+R_T was drawn 5 um long (1.77 kohm) while the RF-node capacitance was fixed. With the tuning bank
+it was chosen from ``make sizing-sweep``, which ran the termination at 4, 4.5 and 5 um with the
+passband centred by an ideal capacitance at each RF pin (extracted core without the bank):
+
+===========================================================  ================  ================  ================
+Point                                                        R_T 4 um          4.5 um            5 um
+===========================================================  ================  ================  ================
+0.6 GHz, 2.1 pF added: gain slow_hot / S11 slow_cold (dB)    8.63 / -10.96     9.06 / -10.30     9.49 / -9.99
+1.2 GHz, 0.2 pF added: gain slow_hot / S11 slow_cold (dB)    8.57 / -8.49      8.97 / -7.89      9.53 / -7.59
+===========================================================  ================  ================  ================
+
+The 4.5 um figures are interpolated between the two added capacitances of that record. 5 um
+leaves s11_1200 at slow_cold with 0.6 dB of margin, and 4 um costs about 0.9 dB of gain at
+slow_hot against 5 um, so 4.5 um was taken. In the sign-off run with the bank, s11_1200 at
+slow_cold reads -8.59 dB and gain_high at slow_hot 8.86 dB.
 
 Ports
 -----
@@ -372,12 +385,15 @@ extracted core must be checked against this estimate.
 Passband off centre
 ~~~~~~~~~~~~~~~~~~~
 
-The conversion bench measures both sidebands, and in the full sign-off run (schematic) the gain
-at f_lo + 10 MHz is 0.58 to 1.14 dB above the gain at f_lo - 10 MHz at 0.6 GHz, and 0.46 to
-0.83 dB below it at 1.2 GHz, against the 0.5 dB that the centring rows hold. The RF-node
-capacitance was fixed, so it left the transformer's magnetising susceptance uncancelled at
-0.6 GHz and over-tuned it at 1.2 GHz. The tuning bank was added for this, and the centring rows
-have not yet been rerun with it.
+With a fixed RF-node capacitance the gain at f_lo + 10 MHz was 0.58 to 1.14 dB above the gain at
+f_lo - 10 MHz at 0.6 GHz, and 0.46 to 0.83 dB below it at 1.2 GHz (full sign-off run on the
+schematic, before the core was drawn), against the 0.5 dB that the centring rows hold. The fixed
+capacitance left the transformer's magnetising susceptance uncancelled at 0.6 GHz and over-tuned
+it at 1.2 GHz. The tuning bank replaced that capacitance. A first bank sized on the bare core's
+wiring alone would have left 0.6 GHz about 1 pF short, because the switches and plates add their
+own capacitance and the passband centres where the port reactance is not zero. The bank was sized
+from a transistor sweep instead (``make sizing-sweep``), and in the first sign-off run with it the
+four centring rows read -0.20 to 0.07 dB over the corners.
 
 Contacts too close at the tap ring corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
