@@ -5,7 +5,10 @@ The architecture was reviewed before circuit work by reviewers who saw only the
 specification and the architecture. Each finding below was shown with a concrete
 failing case. A second reading of the architecture against the specification added
 the findings numbered S1 to S4. A review of the first circuit and of the plan for the drawn core and the
-model, before the switch core was drawn, added R1 to R6. The failing cases of
+model, before the switch core was drawn, added R1 to R6. A review of the plan for
+the RF tuning bank and for CI on a two-core machine added T1 to T3, whose failing
+case T3 was checked by transistor runs of the macro with an ideal capacitor at the
+RF pins. The failing cases of
 R1 to R4 were measured on the schematic. The figures in the other failing cases are the reviewers' hand
 calculations, and the figures in the fix column name their run. The last column names the test or run in this project that covers each
 finding. Rows of the specification are named as in
@@ -124,11 +127,11 @@ its sign-off table, and rows that this project adds are listed in
      - serious
      - The conversion bench runs both sidebands. gain_db is the smaller of
        the two, and sideband_db (upper minus lower) is held within 0.5 dB.
-     - gain_low and gain_high, and the centring_low and centring_high rows.
-       Both centring rows miss (1.14 dB at 0.6 GHz and -0.83 dB at 1.2 GHz,
-       slow_cold, schematic) and stand on the pending list. A tuning
-       capacitance switched with the range would centre both ends, and that
-       change to the architecture waits for its own review.
+     - gain_low and gain_high, and the centring rows. With the fixed RF-node
+       capacitance the two centring rows missed (1.14 dB at 0.6 GHz and
+       -0.83 dB at 1.2 GHz, slow_cold, schematic). The tuning bank (T3) now
+       centres the passband, and the rows are held at 0.6 GHz, at 0.9 GHz in
+       both ranges and at 1.2 GHz.
    * - S3
      - PH0 and PH180 last one half of the clock and PH90 and PH270 the
        other, so the clock duty sets the phase duty directly. A 45 % clock
@@ -157,7 +160,8 @@ its sign-off table, and rows that this project adds are listed in
        re-centres the gap, for 0.20 mW at 1.2 GHz (schematic). The 0.9 GHz
        rows now hold. After three recorded sizings the 1.2 GHz rows still
        miss (gap -0.14 ps, shortest high time 21.92 %, longest 25.53 %, lo
-       bench with the extracted core) and stand on the pending list.
+       bench with the extracted core, clean-clone run at 6eda03b) and stand
+       on the pending list.
      - The lo_gap_*_3sigma, lo_duty_min_*_3sigma and lo_duty_max_*_3sigma
        rows (statistic 3sigma over the 10 samples, both ranges).
    * - R2
@@ -181,8 +185,9 @@ its sign-off table, and rows that this project adds are listed in
      - serious
      - Two cap_cmim of 15.54 um square on each RF node, sized from the
        extraction so that the effective RF-node capacitance is again
-       1067 fF. On the extracted core s11_600 at slow_cold reads -8.03 dB
-       and gain_high at slow_hot 8.59 dB (full sign-off run).
+       1067 fF. On the extracted core s11_600 at slow_cold read -8.03 dB
+       and gain_high at slow_hot 8.59 dB (clean-clone run at 6eda03b). The
+       tuning bank (T3) has since taken the place of these capacitors.
      - s11_600, s11_1000, s11_1200 and gain_high at every corner, on the
        extracted core.
    * - R4
@@ -190,7 +195,7 @@ its sign-off table, and rows that this project adds are listed in
        being negative fails.
      - moderate
      - On the extracted core every corner reads above zero (0.004 to 0.041 dB
-       with the -15 dBm blocker in the full sign-off run), so
+       with the -15 dBm blocker in the clean-clone run at 6eda03b), so
        desense_db is held as printed and is not listed in as_printed.
      - The desensitization row at every corner.
    * - R5
@@ -198,9 +203,11 @@ its sign-off table, and rows that this project adds are listed in
        its rows reruns it at every corner. Added to a CI of 43 to 45 minutes
        this takes it past 45 minutes on 8 cores.
      - serious
-     - The model bench simulates one sideband of the macro in each range, 4.2
-       to 6.4 CPU-minutes a corner in the clean-clone run at 6eda03b. The model's fault is aimed at the short
-       fit bench, about 1 CPU-minute a corner. The lo deck settles for 3 ns
+     - The model bench simulated one sideband of the macro in each range, 4.2
+       to 6.4 CPU-minutes a corner in the clean-clone run at 6eda03b. It now
+       simulates both, to print the lower sideband's error as well. The
+       model's fault is aimed at the short fit bench, which runs only the
+       high range's first offset. The lo deck settles for 3 ns
        and measures 5 LO periods, which halves its Newton iterations and moves
        no figure by more than 0.01 ps.
      - The CI wall time that ``.ci/run`` prints. The lo study in the bench
@@ -212,5 +219,52 @@ its sign-off table, and rows that this project adds are listed in
      - gain_error_db is the larger magnitude of the two ranges' differences.
        Each range's model and transistor gains are printed beside it.
      - model_agreement at every corner (0.05 to 0.22 dB, the model low at
-       every corner). A test of the worst error with the ranges in both
-       orders.
+       every corner, clean-clone run at 6eda03b). A test of the worst error
+       with the ranges in both orders.
+   * - T1
+     - Two tones at f_LO + 10 MHz and f_LO - 10 MHz in one run, separated in
+       I + jQ, give each sideband the mean of the I and Q gains and not the
+       gain of differential I. With Q 3 dB low at slow_hot the function row
+       reads 7.98 dB and passes where one tone per run reads 6.35 dB and
+       fails, and a BBQP/BBQN swap exchanges the sidebands unseen.
+     - serious
+     - Not adopted. Every bench keeps one tone per run, and the CPU is
+       saved elsewhere (T2).
+     - The conversion bench, whose gain_iq_db is the smaller of the I and Q
+       gains of one tone. The measurement tests with I and Q swapped in sign
+       and order.
+   * - T2
+     - The savings planned for a two-core CI reached about 190 CPU-minutes
+       against the 193 that the clean-clone run measured, before the bank and
+       the centring rows at 0.9 GHz were added, and a macro job count of
+       nproc - 1 runs serially on two cores.
+     - serious
+     - The readout slip is aimed at stacking_ratio_core on the core bench.
+       The macro gets nproc - 1 jobs and never fewer than two. The transient
+       decks use KLU, which printed the conversion figures of Sparse to the
+       last digit for 9 % less CPU, and the s11 bench measures ten LO
+       periods (within 0.001 dB of twenty). A settling of 20 ns in the
+       conversion bench and of 30 ns in the desense bench was tried and
+       rejected (0.03 dB and 0.09 dB moved). The first sign-off run with the bank took about 200
+       CPU-minutes for the macro alone, and the clean-clone run of ``.ci/run`` at c1651a0,
+       with these savings and one inverter a bit in the bank, took 168 CPU-minutes in all
+       (1554 s on 8 cores).
+     - The CPU time that ``.ci/run`` prints. The CPU table in the README.
+   * - T3
+     - A bank sized on the bare core's 0.34 pF of wiring would leave 0.6 GHz
+       short by about 1 pF and 1.2 GHz over by about two steps. With the
+       core's RF capacitors removed, s11_1200 reads -6.81 dB at slow_cold.
+     - moderate
+     - The bank was sized from transistor runs (``make sizing-sweep``, ideal
+       capacitance at each RF pin of the core without the bank, records
+       ``records/bank_sizing_*.txt``). With R_T drawn 4.5 um the passband
+       centres with 0.870 pF GHz^2 / f_LO^2 - 0.397 pF added at typical, and
+       slow_cold and slow_hot centre within 0.07 pF of it. R_T drawn 5 um
+       leaves s11_1200 at -7.59 dB at slow_cold, and 4 um reads 0.86 dB less
+       gain than 5 um at slow_hot (0.6 GHz). The bank has four bits of 0.1415 pF per side and
+       0.141 pF with every bit off (extracted), and the code table follows
+       from both.
+     - The centring rows at 0.6 GHz, at 0.9 GHz in both ranges and at
+       1.2 GHz at every corner, the s11 rows at every corner. In the clean-clone run at c1651a0 the
+       centring rows read -0.20 to 0.07 dB over the corners, and the worst S11
+       is -8.60 dB (s11_1200, slow_cold).

@@ -356,45 +356,46 @@ Results
 -------
 
 The records come from one run of each target with the parameter file of the fit at typical
-(``make fit``, extracted core).
+(``make fit`` at commit 2a89952, extracted core with the tuning bank at the code of each range's
+fit frequency).
 
 ==========================================  ==================  ==================
 Figure (records/bandpass_model.txt)         Low range, 0.6 GHz  High range, 1.2 GHz
 ==========================================  ==================  ==================
-Peak gain (from va)                         12.52 dB            11.08 dB
-Peak offset from f_LO                       -0.4 MHz            -14.0 MHz
--3 dB points                                564.2, 634.8 MHz    1149.8, 1222.4 MHz
-Centre offset from f_LO                     -0.5 MHz            -13.9 MHz
+Peak gain (from va)                         11.34 dB            11.42 dB
+Peak offset from f_LO                       -9.2 MHz            -7.9 MHz
+-3 dB points                                553.6, 628.3 MHz    1157.5, 1226.3 MHz
+Centre offset from f_LO                     -9.0 MHz            -8.1 MHz
 ==========================================  ==================  ==================
 
-Above the LO the transistor points of ``make bandpass-transistor`` lie within 0.7 dB of the
-model's curve out to 60 MHz from the LO (doc/bandpass.png). Below it the model reads high, by up
-to 1.2 dB at 0.6 GHz and 1.9 dB at 1.2 GHz. At 10 MHz the transistor circuit reads 0.84 dB more
-above the LO than below at 0.6 GHz, where the model reads 0.05 dB less, and 0.63 dB less at
-1.2 GHz, where the model reads 1.5 dB less. The model's lower side should therefore not be
-trusted closer than about 2 dB.
+With the bank the model's passband sits about 8 to 9 MHz below the LO in both ranges, where the
+transistor conversion bench reads the two sidebands within 0.2 dB of each other at every corner.
+The model's lower side reads high, as it did before the bank (by up to 1.9 dB at 1.2 GHz in the
+bandpass records made then), and the model bench now prints that error as gain_error_lower_db.
+The model's lower side should therefore not be trusted closer than about 1 to 2 dB.
 
-At 1.0 GHz, high range, the wanted tone compresses by 1 dB at 1.2 dBm, and a blocker at
-f_LO + 80 MHz costs it 1 dB at 4.8 dBm (records/linearity_model.txt). compression_v is 1.12 V.
+At 1.0 GHz, high range, the wanted tone compresses by 1 dB at 0.7 dBm, and a blocker at
+f_LO + 80 MHz costs it 1 dB at 4.5 dBm (records/linearity_model.txt). compression_v is 1.12 V,
+fitted before the bank.
 
 =======================  ==================  ======================================
 Blocker                  Model               Transistors (desense bench, extracted
                                              core, typical, clean-clone run at
-                                             commit 2cf2fe7)
+                                             commit 2cf2fe7, fixed RF capacitance)
 =======================  ==================  ======================================
--5 dBm                   0.110 dB (fitted)   0.11 dB
--15 dBm                  0.011 dB            0.008 dB
+-5 dBm                   0.120 dB            0.11 dB
+-15 dBm                  0.012 dB            0.008 dB
 =======================  ==================  ======================================
 
-VCM settles within 1 % 3.14 us after EN rises, which is vcm_tau ln(100) for the fitted 683 ns
-(records/wake_up_model.txt).
+VCM settles within 1 % 3.15 us after EN rises, which is vcm_tau ln(100) for the fitted time
+constant (records/wake_up_model.txt).
 
 Over the port sweep (records/port_model.txt), the model with the bench's transformer (20 nH,
-k = 0.98) reads S11 of -11.8 dB at 0.6 GHz and -13.0 dB at 1.2 GHz, against -12.4 and -13.0 dB
-from the s11 bench on the extracted core. S11 at 0.6 GHz improves with c_rf (-7.2 dB at 15 nH,
-k of 0.95 and half c_rf, -13.8 dB at 20 nH, k of 0.95 and 1.5 times c_rf), while the gain at
-1.2 GHz falls with L1 and c_rf (11.2 dB at 15 nH and half c_rf, 7.5 dB at 25 nH and 1.5 times
-c_rf).
+k = 0.98) and the fitted c_rf reads S11 of -14.8 dB at 0.6 GHz and -13.6 dB at 1.2 GHz, against
+-16.1 and -13.6 dB from the s11 bench at typical (``make sweep-gain-s11``, extracted core). S11 at
+0.6 GHz ranges from -9.1 dB (25 nH, k of 0.98, 1.5 times c_rf) to -20.1 dB (15 nH, k of 0.95),
+and the gain at 1.2 GHz falls with L1 and c_rf (11.5 dB at 15 nH and half c_rf, 8.9 dB at 25 nH
+and 1.5 times c_rf).
 
 The step was checked on one point (1.2 GHz, tone 10 MHz above, high range): 10.2558 dB at 2 ps,
 10.2548 dB at 5 ps and 10.2511 dB at 10 ps, in 3.0, 1.3 and 0.8 s of wall time. The wall times

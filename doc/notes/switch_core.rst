@@ -263,8 +263,8 @@ Point                                                        R_T 4 um          4
 
 The 4.5 um figures are interpolated between the two added capacitances of that record. 5 um
 leaves s11_1200 at slow_cold with 0.6 dB of margin, and 4 um costs about 0.9 dB of gain at
-slow_hot against 5 um, so 4.5 um was taken. In the sign-off run with the bank, s11_1200 at
-slow_cold reads -8.59 dB and gain_high at slow_hot 8.86 dB.
+slow_hot against 5 um, so 4.5 um was taken. In the clean-clone run at c1651a0, with the bank,
+s11_1200 at slow_cold reads -8.60 dB and gain_high at slow_hot 8.85 dB.
 
 Ports
 -----
@@ -392,7 +392,7 @@ capacitance left the transformer's magnetising susceptance uncancelled at 0.6 GH
 it at 1.2 GHz. The tuning bank replaced that capacitance. A first bank sized on the bare core's
 wiring alone would have left 0.6 GHz about 1 pF short, because the switches and plates add their
 own capacitance and the passband centres where the port reactance is not zero. The bank was sized
-from a transistor sweep instead (``make sizing-sweep``), and in the first sign-off run with it the
+from a transistor sweep instead (``make sizing-sweep``), and in the clean-clone run at c1651a0 the
 four centring rows read -0.20 to 0.07 dB over the corners.
 
 Contacts too close at the tap ring corners

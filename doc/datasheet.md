@@ -1,12 +1,12 @@
 # helder-mixer datasheet
 
-helder-mixer is the receive front end of a sub-GHz wireless microcontroller on IHP SG13G2. It is a fully passive, differential 4-path bottom-plate N-path filter/mixer. A 1:2 transformer on the board steps the 50 ohm antenna up to a 200 ohm differential source at RFP and RFN. Each bottom plate is read during the opposite LO phase, when it sits at twice its own sampled voltage, so the baseband is nearly doubled with no active stage. The only supply current is the dynamic current of the LO path and about 25 uA of bias. The macro gives 8.6 to 12.1 dB of conversion gain from the 50 ohm port over the LO range of 0.6 to 1.2 GHz and every corner.
+helder-mixer is the receive front end of a sub-GHz wireless microcontroller on IHP SG13G2. It is a fully passive, differential 4-path bottom-plate N-path filter/mixer. A 1:2 transformer on the board steps the 50 ohm antenna up to a 200 ohm differential source at RFP and RFN. Each bottom plate is read during the opposite LO phase, when it sits at twice its own sampled voltage, so the baseband is nearly doubled with no active stage. The only supply current is the dynamic current of the LO path and about 25 uA of bias. A four-bit capacitor bank on RFP and RFN, set from f_LO on the static pins TUNE0 to TUNE3, keeps the passband centred on the LO over the octave. The macro gives 8.9 to 11.6 dB of conversion gain from the 50 ohm port at the sign-off points from 0.6 to 1.2 GHz and every corner.
 
 ## Block diagram
 
 ```
  50 ohm port ── 1:2 transformer ── RFP/RFN ── switch_core ── BBIP BBIN BBQP BBQN ── bb_bias (R_T to VCM, EN)
-   (board)      (Q 20, CT to VSS)                 │ G0 G90 G180 G270
+   (board)      (Q 20, CT to VSS)                 │ G0 G90 G180 G270, TUNE0..TUNE3
  CLKP/CLKN (2 f_LO) ── lo_divider ── PH0..PH270 (25 %) ── 4 x lo_driver (HIGH_RANGE)
 ```
 
@@ -14,10 +14,12 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
 |---|---|
 | lo_divider | static CMOS divide-by-two with latches that write both storage nodes at once, four 25 % phase gates |
 | lo_driver | two tapered segments, the second enabled by HIGH_RANGE (four instances) |
-| switch_core | eight 8 pF path capacitors, four bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, RF-node capacitors. Drawn, 429.2 x 205.4 um |
-| bb_bias | rhigh divider for VCM at 0.2 VDD with an EN header, 10 pF decoupling, four terminations R_T |
+| switch_core | eight 8 pF path capacitors, four bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, a four-bit binary-weighted tuning bank from each RF node to VSS. Drawn, 431.0 x 205.4 um |
+| bb_bias | rhigh divider for VCM at 0.2 VDD with an EN header, 10 pF decoupling, four terminations R_T (about 1.6 kohm at typical) |
 
 ## Pins
+
+The top level's ports are in the order VDD VSS CLKP CLKN RFP RFN HIGH_RANGE EN TUNE0 TUNE1 TUNE2 TUNE3 BBIP BBIN BBQP BBQN VCM.
 
 | Pin | Direction | Level and use |
 |---|---|---|
@@ -25,9 +27,51 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
 | CLKP, CLKN | input | rail-to-rail complementary clock at 2 f_LO, CLKP high for 49.5 to 50.5 % of the period at half supply |
 | HIGH_RANGE | input, static | 1 for an LO of 0.9 to 1.2 GHz, 0 for 0.6 to 0.9 GHz |
 | EN | input, static | 1 for operation. With EN low, VCM and the baseband nodes rest at VSS |
+| TUNE0 to TUNE3 | input, static | tuning code of the RF bank at CMOS levels, TUNE0 the LSB, from the table in Tuning code |
 | RFP, RFN | analog input | secondary of a 1:2 transformer whose centre tap is at VSS |
 | BBIP, BBIN, BBQP, BBQN | analog output | I and Q baseband, BBQ leading BBI by 90 degrees for a tone above the LO, at most 0.3 pF each |
 | VCM | analog output | baseband common mode, 0.2 VDD |
+
+## Tuning code
+
+Each RF node carries a binary-weighted bank to VSS. A high TUNE bit switches its capacitor to VSS, and a low bit leaves its plate held at VDD. In the extracted core at typical, the bank adds 0.141 pF per side with all bits off and 0.1415 pF per side for each step of the code.
+
+The code is chosen from f_LO alone and is the same at all corners and in both ranges (at 0.9 GHz both ranges take code 4). It is
+
+code = floor(6.148 GHz^2 / f_LO^2 - 3.25), limited to 0 to 15,
+
+which is the function bank_code that every testbench applies. Over the band it gives:
+
+| f_LO (MHz) | Code | TUNE3..TUNE0 | Bank capacitance per side (pF) |
+|---|---|---|---|
+| 600.0 to 615.1 | 13 | 1101 | 1.98 |
+| 615.1 to 634.9 | 12 | 1100 | 1.84 |
+| 634.9 to 656.8 | 11 | 1011 | 1.70 |
+| 656.8 to 681.2 | 10 | 1010 | 1.56 |
+| 681.2 to 708.4 | 9 | 1001 | 1.41 |
+| 708.4 to 739.2 | 8 | 1000 | 1.27 |
+| 739.2 to 774.5 | 7 | 0111 | 1.13 |
+| 774.5 to 815.3 | 6 | 0110 | 0.99 |
+| 815.3 to 863.3 | 5 | 0101 | 0.85 |
+| 863.3 to 920.9 | 4 | 0100 | 0.71 |
+| 920.9 to 991.8 | 3 | 0011 | 0.57 |
+| 991.8 to 1082.1 | 2 | 0010 | 0.42 |
+| 1082.1 to 1200.0 | 1 | 0001 | 0.28 |
+
+The boundaries are rounded to 0.1 MHz, and at an exact boundary the larger code holds. Codes 0, 14 and 15 are not used from 0.6 to 1.2 GHz.
+
+The function comes from the bank sizing sweep (`make sizing-sweep`), which ran the conversion and s11 benches on the extracted core without the bank, with an ideal capacitance added at each RF pin and R_T drawn 4.5 um long. At typical the passband was centred by 0.870 pF GHz^2 / f_LO^2 - 0.397 pF per side. The code rounds that capacitance, less the bank's 0.141 pF with all bits off, to a whole number of steps, rounding up from 0.45 of a step. The capacitance that centres the passband at slow_cold and slow_hot lies within 0.07 pF (half a step) of the typical one at each point of the sweep, so one table serves every corner.
+
+| f_LO (GHz), range | typical (pF) | slow_cold (pF) | slow_hot (pF) | Sideband change per step (dB) |
+|---|---|---|---|---|
+| 0.6, low | 2.02 | 2.01 | 1.95 | 0.06 to 0.11 |
+| 0.75, low | 1.17 | 1.19 | 1.15 | 0.08 to 0.15 |
+| 0.9, low | 0.70 | 0.73 | 0.70 | 0.10 to 0.19 |
+| 0.9, high | 0.65 | 0.70 | 0.66 | 0.09 to 0.18 |
+| 1.05, high | 0.38 | 0.43 | 0.40 | 0.11 to 0.22 |
+| 1.2, high | 0.21 | 0.24 | 0.22 | 0.13 to 0.26 |
+
+The capacitances are the zero crossing of the upper less the lower sideband, interpolated linearly between the two added capacitances of each point in the record of the 4.5 um termination. The last column is the slope between those two points over the three corners, times one step.
 
 ## Conditions
 
@@ -41,70 +85,116 @@ Every figure below holds for these conditions unless its row says otherwise.
 | Source | 50 ohm port, transformer of L1 = 20 nH per winding, k = 0.98, Q = 20 at f_LO |
 | Wanted tone | -40 dBm available at f_LO + 10 MHz (and f_LO - 10 MHz), gain referred to half the source's open-circuit voltage |
 | Clock | 2 f_LO through 100 ohm with 40 ps edges |
+| Tuning code | the code of f_LO from Tuning code |
 | Load | 0.3 pF on each baseband node |
 
 ## Characteristics
 
-Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit 6eda03b.
+Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core with its tuning bank, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit c1651a0.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, smaller sideband | 0.6 GHz, low range | 10.04 | 11.48 | 12.06 | dB | extracted core, sign-off run |
-| Conversion gain, smaller sideband | 1.2 GHz, high range | 8.59 | 9.72 | 10.29 | dB | extracted core, sign-off run |
-| Conversion gain, smaller of I and Q | 1.0 GHz, high range | 9.35 | 10.54 | 11.26 | dB | extracted core, sign-off run |
-| Stacking ratio | 1.2 GHz, high range | 1.822 | 1.936 | 1.950 | V/V | extracted core, sign-off run |
-| S11 | 0.6 GHz, low range | -14.95 | -12.41 | -8.03 | dB | extracted core, sign-off run |
-| S11 | 1.0 GHz, high range | -17.06 | -14.11 | -9.03 | dB | extracted core, sign-off run |
-| S11 | 1.2 GHz, high range | -15.75 | -13.00 | -8.83 | dB | extracted core, sign-off run |
-| Upper minus lower sideband | 0.6 GHz, low range | 0.62 | 0.84 | 1.10 | dB | extracted core, sign-off run |
-| Upper minus lower sideband | 1.2 GHz, high range | -0.93 | -0.63 | -0.40 | dB | extracted core, sign-off run |
-| I/Q phase error | 0.6 and 1.2 GHz | | 0.08 | 0.24 | deg | extracted core, sign-off run |
-| Desensitization, -15 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.004 | 0.008 | 0.041 | dB | extracted core, sign-off run |
-| Desensitization, -5 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.046 | 0.109 | 0.517 | dB | extracted core, sign-off run |
-| LO phase high time, phase furthest from 23.5 % | 1.2 GHz, high range | 23.02 | 23.67 | 23.98 | % | LO path schematic, sign-off run |
-| Gap between phases | 1.2 GHz, high range | 8.3 | 10.9 | 16.0 | ps | LO path schematic, sign-off run |
-| LO phase high time, phase furthest from 23.5 % | 0.9 GHz, low range | 22.81 | 23.74 | 24.05 | % | LO path schematic, sign-off run |
-| Gap between phases | 0.9 GHz, low range | 10.3 | 13.6 | 23.6 | ps | LO path schematic, sign-off run |
-| Supply power | 1.2 GHz, high range | | 4.35 | | mW | LO path schematic, sign-off run |
-| Supply power | 0.9 GHz, low range | | 2.45 | | mW | LO path schematic, sign-off run |
-| DSB noise figure, estimate from .noise on the LTI equivalent | 1.0 GHz, high range | 5.13 | 6.00 | 7.43 | dB | extracted core, sign-off run |
-| Input 1 dB compression, wanted tone | 1.0 GHz, high range, typical | | 1.2 | | dBm | model, `make linearity-model` |
-| Blocker at f_LO + 80 MHz for 1 dB of desensitization | 1.0 GHz, high range, typical | | 4.8 | | dBm | model, `make linearity-model` |
-| RF -3 dB bandwidth | 0.6 GHz, low range, typical | | 70.5 | | MHz | model, `make bandpass-model` |
-| RF -3 dB bandwidth | 1.2 GHz, high range, typical | | 72.7 | | MHz | model, `make bandpass-model` |
-| EN wake-up, VCM within 1 % | EN rising with the clock running | 1.89 | 3.15 | 4.94 | us | model, fitted VCM time constant of each corner times ln 100 |
+| Conversion gain, smaller sideband | 0.6 GHz, low range | 9.19 | 10.51 | 11.19 | dB | extracted core, sign-off run |
+| Conversion gain, smaller sideband | 1.2 GHz, high range | 8.85 | 10.55 | 11.30 | dB | extracted core, sign-off run |
+| Conversion gain, smaller of I and Q | 1.0 GHz, high range | 9.19 | 10.77 | 11.56 | dB | extracted core, sign-off run |
+| Stacking ratio | 1.2 GHz, high range | 1.804 | 1.928 | 1.944 | V/V | extracted core, sign-off run |
+| Stacking ratio, core and bb_bias alone | 1.2 GHz, 25 % gate pulses | 1.827 | 1.932 | 1.944 | V/V | extracted core, sign-off run (core bench) |
+| S11 | 0.6 GHz, low range | -19.30 | -16.12 | -10.86 | dB | extracted core, sign-off run |
+| S11 | 1.0 GHz, high range | -18.25 | -14.85 | -9.15 | dB | extracted core, sign-off run |
+| S11 | 1.2 GHz, high range | -16.90 | -13.59 | -8.60 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.6 GHz, low range | -0.20 | -0.03 | 0.07 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.9 GHz, low range | -0.17 | -0.06 | -0.01 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.9 GHz, high range | -0.18 | -0.10 | -0.04 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 1.2 GHz, high range | -0.18 | -0.15 | -0.08 | dB | extracted core, sign-off run |
+| I/Q phase error | 0.6 and 1.2 GHz | | 0.08 | 0.19 | deg | extracted core, sign-off run |
+| Desensitization, -15 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.005 | 0.009 | 0.042 | dB | extracted core, sign-off run |
+| Desensitization, -5 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.063 | 0.127 | 0.530 | dB | extracted core, sign-off run |
+| LO phase high time, phase furthest from 23.5 % | 1.2 GHz, high range | 23.04 | 23.68 | 23.99 | % | LO path schematic, sign-off run |
+| Gap between phases | 1.2 GHz, high range | 8.3 | 10.8 | 16.0 | ps | LO path schematic, sign-off run |
+| LO phase high time, phase furthest from 23.5 % | 0.9 GHz, low range | 22.82 | 23.75 | 24.05 | % | LO path schematic, sign-off run |
+| Gap between phases | 0.9 GHz, low range | 10.3 | 13.6 | 23.8 | ps | LO path schematic, sign-off run |
+| Supply power | 1.2 GHz, high range | | 4.37 | | mW | LO path schematic, sign-off run |
+| Supply power | 0.9 GHz, low range | | 2.47 | | mW | LO path schematic, sign-off run |
+| DSB noise figure, estimate from .noise on the LTI equivalent | 1.0 GHz, high range | 5.01 | 5.85 | 7.41 | dB | extracted core, sign-off run |
+| Input 1 dB compression, wanted tone | 1.0 GHz, high range, typical | | 0.7 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 |
+| Blocker at f_LO + 80 MHz for 1 dB of desensitization | 1.0 GHz, high range, typical | | 4.5 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 |
+| RF -3 dB bandwidth | 0.6 GHz, low range, typical | | 74.6 | | MHz | model, `make bandpass-model` on the typical fit of commit 2a89952 |
+| RF -3 dB bandwidth | 1.2 GHz, high range, typical | | 68.8 | | MHz | model, `make bandpass-model` on the typical fit of commit 2a89952 |
+| EN wake-up, VCM within 1 % | EN rising with the clock running | 1.89 | 3.15 | 4.95 | us | model, fitted VCM time constant of each corner times ln 100 |
 
-The 3-sigma figures of the LO timing over the 10 fixed-seed mismatch samples at typical are in the README. At 1.2 GHz they miss the specification (gap -0.14 ps, shortest high time 21.92 %, longest 25.53 %), and at 0.9 GHz they hold (0.20 ps, 22.39 %, 24.91 %).
+The LO path is also held at the edges of the clock duty, in phase order and under mismatch. These rows are the project's own, except the four mismatch rows, which are the specification's.
+
+| Row | Conditions | Figure | Limit |
+|---|---|---|---|
+| lo_order_high, lo_order_low | 1.2 GHz high range, 0.9 GHz low range, every corner | 0 phases out of order | no phase out of order |
+| lo_duty_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 22.26 (slow_cold) to 24.24 % (fast_cold) | 22 to 25 % |
+| lo_gap_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 8.3 ps (fast_cold) | at least 0 ps |
+| lo_duty_low_clock | clock duty 49.5 and 50.5 %, 0.9 GHz | 22.54 (slow_cold) to 24.30 % (fast_cold) | 22 to 25 % |
+| lo_gap_low_clock | clock duty 49.5 and 50.5 %, 0.9 GHz | 10.3 ps (fast_cold) | at least 0 ps |
+| lo_duty_high_hot_wcs | slow_cold at 85 C, 1.2 GHz | 21.99 % | 22 to 25 % |
+| lo_duty_high_mismatch, lo_gap_high_mismatch | 10 samples at typical, 1.2 GHz | 22.59 to 24.91 %, 2.2 to 10.3 ps | 22 to 25 %, at least 0 ps |
+| lo_duty_low_mismatch, lo_gap_low_mismatch | 10 samples at typical, 0.9 GHz | 22.61 to 24.51 %, 5.6 to 12.3 ps | 22 to 25 %, at least 0 ps |
+| lo_gap_high_3sigma, lo_duty_min_high_3sigma, lo_duty_max_high_3sigma | mean less or plus 3 sigma of the 10 samples, 1.2 GHz | -0.65 ps, 21.97 %, 25.59 % | at least 0 ps, at least 22 %, at most 25 % |
+| lo_gap_low_3sigma, lo_duty_min_low_3sigma, lo_duty_max_low_3sigma | mean less or plus 3 sigma of the 10 samples, 0.9 GHz | 0.78 ps, 22.43 %, 24.94 % | at least 0 ps, at least 22 %, at most 25 % |
+
+Every figure of this table comes from the lo bench of the sign-off run (LO path schematic, extracted core as load).
+
+The loss terms that the conversion bench prints at 1.2 GHz in the high range, referred to the available voltage of the source (sign-off run, extracted core):
+
+| Term | typical | slow_hot |
+|---|---|---|
+| port voltage (port_db) | 0.82 dB | 1.01 dB |
+| differential RF voltage (rf_db) | 5.37 dB | 5.48 dB |
+| path-capacitor amplitude (cap_db) | 4.84 dB | 3.73 dB |
+| stacking ratio | 1.928 | 1.804 |
+| baseband I, upper sideband | 10.55 dB | 8.85 dB |
+| baseband I, lower sideband | 10.70 dB | 8.94 dB |
 
 ## Model
 
-The real-number SystemVerilog model (`model/helder_mixer.sv`, notes in `doc/notes/model.rst`) serves top-level simulations. It has the macro's pins and takes the parameters of each range from a parameter file that the fit bench writes at a corner. The fit simulates the extracted switch core and bb_bias alone, with its gates driven by 25 % pulses that have the LO path's edges at that corner, through the bench port. The model bench then compares the model's gain with the whole macro on transistors at the conditions of the two gain rows. Its error stays within 0.22 dB, against the specification's 1 dB.
+The real-number SystemVerilog model (`model/helder_mixer.sv`, notes Real-number model) serves top-level simulations. It has the macro's pins, TUNE0 to TUNE3 included, and takes the parameters of each range from a parameter file that the fit writes at a corner (`make fit` at typical). The code on the TUNE pins moves the model's RF-node capacitance by the fitted capacitance of one step, and its gain and baseband pole stay those of the fit. The fit simulates the extracted switch core and bb_bias alone, with the bank at the code of each range's LO (13 at 0.6 GHz, 1 at 1.2 GHz) and its gates driven by 25 % pulses that have the LO path's edges at that corner, through the bench port. The model bench then compares the model's gain with the whole macro on transistors at the conditions of the two gain rows, with the code that the macro deck applied. Its error stays within 0.21 dB, against the specification's 1 dB.
 
-| Corner | Low range, model / transistors (dB) | High range, model / transistors (dB) | gain_error_db |
-|---|---|---|---|
-| typical | 12.18 / 12.32 | 9.52 / 9.72 | 0.20 |
-| slow_cold | 13.06 / 13.15 | 10.14 / 10.29 | 0.15 |
-| slow_hot | 10.63 / 10.66 | 8.54 / 8.59 | 0.05 |
-| fast_cold | 11.84 / 11.98 | 9.36 / 9.58 | 0.22 |
+| Corner | Low range, model / transistors (dB) | High range, model / transistors (dB) | gain_error_db | gain_error_lower_db |
+|---|---|---|---|---|
+| typical | 10.37 / 10.51 | 10.37 / 10.55 | 0.18 | 0.81 |
+| slow_cold | 11.06 / 11.19 | 11.23 / 11.30 | 0.14 | 1.15 |
+| slow_hot | 9.18 / 9.22 | 8.88 / 8.85 | 0.04 | 0.69 |
+| fast_cold | 10.20 / 10.33 | 10.04 / 10.25 | 0.21 | 0.70 |
 
-These gains are of the upper sideband, from the model bench of the sign-off run (extracted core). The model reads low at every corner. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves gaps of 8 to 24 ps. Against the conversion bench of the sign-off run at the same corner, the fit's RF pin voltage is 0.11 to 0.37 dB lower and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancel.
+These gains are of the upper sideband, from the model bench of the sign-off run (extracted core). model_agreement holds gain_error_db. gain_error_lower_db is the same error with the tone 10 MHz below the LO, and no row holds it. It is larger than the upper sideband's at every corner, because the model reads high below the LO (next paragraph), and it can pass 1 dB. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves a gap between the phases. In the clean-clone run at 6eda03b, before the tuning bank, the fit's RF pin voltage was 0.11 to 0.37 dB lower than the conversion bench's at the same corner and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancelled.
 
-Around the LO the model's bandpass follows the transistor points within 0.7 dB above the LO out to 60 MHz, and reads up to 1.9 dB high below it, so its sideband balance is not that of the macro (doc/notes/model.rst).
+Around the LO the model's bandpass followed the transistor points within 0.7 dB above the LO out to 60 MHz and read up to 1.9 dB high below it, in the bandpass records made before the tuning bank, so its sideband balance is not that of the macro (notes Real-number model).
 
-The fitted parameters at each corner (fit bench of the sign-off run, extracted core and bb_bias on the schematic):
+The fitted parameters at each corner (the fit that the model bench runs in the sign-off run, extracted core and bb_bias on the schematic):
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Pin-referred gain, low / high range (dB) | 5.38 / 5.43 | 5.14 / 5.16 | 4.03 / 4.10 | 5.57 / 5.69 |
-| Baseband pole of that gain, low / high (MHz) | 97.9 / 144.4 | 75.6 / 98.0 | 93.1 / 127.6 | 100.1 / 146.5 |
-| Stacking ratio, low / high | 1.925 / 1.938 | 1.922 / 1.925 | 1.830 / 1.840 | 1.929 / 1.949 |
-| Input impedance at f_LO + 10 MHz, low range (ohm) | 95.4 - j144.4 | 78.0 - j172.0 | 113.7 - j141.3 | 103.7 - j130.7 |
-| Input impedance at f_LO + 10 MHz, high range (ohm) | 59.6 - j109.2 | 42.5 - j123.6 | 68.0 - j115.2 | 69.0 - j100.9 |
-| Impedance pole, low / high (MHz) | 17.7 / 20.1 | 10.7 / 11.6 | 24.9 / 25.5 | 22.9 / 26.2 |
+| Pin-referred gain, low / high range (dB) | 5.20 / 5.39 | 5.00 / 5.04 | 3.83 / 3.86 | 5.40 / 5.68 |
+| Baseband pole of that gain, low / high (MHz) | 106.8 / 131.9 | 86.9 / 84.7 | 106.1 / 114.6 | 106.5 / 140.0 |
+| Stacking ratio, low / high | 1.916 / 1.931 | 1.914 / 1.916 | 1.813 / 1.823 | 1.920 / 1.943 |
+| RF-node capacitance, low (code 13) / high (code 1) (pF) | 1.515 / 0.497 | 1.515 / 0.478 | 1.434 / 0.503 | 1.475 / 0.496 |
+| Capacitance of one step (fF) | 84.8 | 86.4 | 77.6 | 81.5 |
+| Input impedance at f_LO + 10 MHz, low range (ohm) | 57.2 - j105.3 | 44.2 - j117.1 | 67.8 - j109.3 | 64.5 - j99.9 |
+| Input impedance at f_LO + 10 MHz, high range (ohm) | 85.2 - j124.6 | 69.4 - j153.2 | 96.9 - j124.4 | 91.6 - j109.6 |
+| Impedance pole, low / high (MHz) | 22.9 / 19.5 | 14.2 / 11.6 | 30.0 / 27.1 | 29.2 / 25.3 |
 | Switch resistance (ohm) | 26.8 | 42.5 | 42.0 | 19.4 |
-| VCM time constant (ns) | 683 | 1073 | 409 | 542 |
+| VCM time constant (ns) | 684 | 1076 | 410 | 542 |
 
-The input impedance is differential, at RFP-RFN, and includes the RF-node capacitance. The fitted stacking ratio at 1.2 GHz is also held to the specification's 1.6 (the row fit_stacking_ratio), so a slip of the readout switches, which the model's agreement cannot see, still fails.
+The input impedance and the RF-node capacitance are differential, at RFP-RFN. The fitted stacking ratio at 1.2 GHz is also held to the specification's 1.6 (the row fit_stacking_ratio, 1.823 at slow_hot and 1.931 at typical), so a slip of the readout switches, which the model's agreement cannot see, still fails.
+
+## Tuning bank in operation
+
+Two cases of the bank are recorded by `make bank-cases` (records/bank_cases.txt, extracted core with the LO path and bb_bias on the schematic, 1.0 GHz in the high range, code 2, before the two ends of the bank shared one inverter a bit).
+
+| Case | typical | slow_cold | slow_hot |
+|---|---|---|---|
+| -5 dBm blocker at f_LO + 80 MHz: desensitization (dB) | 0.13 | 0.53 | 0.45 |
+| Off bits' plates, lowest to highest (V) | 1.10 to 1.32 | 0.94 to 1.25 | 0.95 to 1.24 |
+| On bit's plates, lowest to highest (mV) | -19 to 26 | -23 to 31 | -23 to 30 |
+| Code stepped 2 to 3, 3 to 0 and 0 to 2: time for I to settle within 1 % (ns) | 6.0, 14.4, 12.4 | 10.8, 21.0, 18.4 | 3.1, 10.8, 9.6 |
+| Largest jump of the I common mode at a step (mV) | 4.0 | 6.1 | 3.9 |
+
+Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so its drain junction stays reverse biased and its switch off (gate-source at most 14 mV). The off switch's gate-drain voltage reaches 1.32 V at typical, VDD plus the RF swing, and was not run at fast_cold, where the supply is 1.32 V. While the code steps the divider keeps its phase order and the LO phases move by at most 0.3 ps. Code 0 reads 0.6 to 1.0 dB more gain than code 2 for the tone 10 MHz above the LO at 1.0 GHz. The code table centres the passband rather than peaking the upper sideband, and the lower sideband was not run at code 0.
 
 ## Plots
 
@@ -112,9 +202,9 @@ The bandpass response of the model around the LO in both ranges, with transistor
 
 ![bandpass response](bandpass.png)
 
-Conversion gain and S11 against the LO, both ranges:
+Conversion gain, S11 and the upper less the lower sideband against the LO in both ranges, with the tuning code of each point:
 
-![gain and S11 against the LO](gain_s11_vs_lo.png)
+![gain, S11 and sideband against the LO](gain_s11_vs_lo.png)
 
 The LO phases at the switch gates, 1.2 GHz, high range, typical:
 
@@ -122,7 +212,11 @@ The LO phases at the switch gates, 1.2 GHz, high range, typical:
 
 ## Layout
 
-The switch core is drawn by `layout/switch_core.py` from the kit's PCells and measures 429.2 x 205.4 um (88158 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images. It passes DRC with no error and matches its schematic in LVS (the sign-off of `signoff/switch_core.toml`).
+The switch core is drawn by `layout/switch_core.py` from the kit's PCells and measures 431.0 x 205.4 um (88532 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images.
+
+The tuning bank is split in two, with half of every bit at each end of the core on the Metal5 level above the readout capacitors. Each bit has its own slice, bit 3 next to the outer path capacitor and bit 0 at the outer edge, and the RFN half mirrors the RFP half about the strip centre. Each bit's switch stands under its own capacitor. One inverter a bit, on the strip centre at the I end, drives the plate pull-ups of that bit at both ends through a Metal4 line under the TUNE bus. TUNE0 to TUNE3 and VDD run the full width of the core on TopMetal1 over the strip centre. The notes Switch core and baseband bias (section Tuning bank) give the sizes and the extracted capacitance of each code.
+
+The core is checked by the sign-off of the core's configuration, which gave DRC PASS (no violation) and LVS PASS (88 devices and 16 ports match) in the sign-off run.
 
 ![switch core layout](switch_core_layout.png)
 
@@ -131,6 +225,7 @@ The switch core is drawn by `layout/switch_core.py` from the kit's PCells and me
 These rows of the specification or of the project are missed and stand in `signoff/pending`:
 
 - The 3-sigma LO timing at 1.2 GHz (figures above), after three recorded sizings of the LO path.
-- The high time at ss, 1.08 V, 85 C with the passives at wcs, 21.97 % against 22 %.
-- The centring of the passband on the LO, 1.10 dB at 0.6 GHz and -0.93 dB at 1.2 GHz against 0.5 dB, because a fixed RF-node capacitance cannot tune the transformer at both ends of the octave.
-- The noise figure estimate, 7.43 dB at slow_hot against the stretch goal of 7 dB.
+- The high time at ss, 1.08 V, 85 C with the passives at wcs, 21.99 % against 22 %.
+- The noise figure estimate, 7.41 dB at slow_hot against the stretch goal of 7 dB.
+
+The tuning code is a function of f_LO alone. It does not follow the corner, and its steps are 0.1415 pF, so the centring keeps an error of up to about half a step plus the spread between corners (see Tuning code). The earlier core, with a fixed RF-node capacitance, missed the centring at both ends of the octave, and the bank was added for this.
