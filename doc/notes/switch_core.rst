@@ -395,6 +395,22 @@ own capacitance and the passband centres where the port reactance is not zero. T
 from a transistor sweep instead (``make sizing-sweep``), and in the clean-clone run at c1651a0 the
 four centring rows read -0.20 to 0.07 dB over the corners.
 
+Bank switches drawn off grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A trial of a bank 44 % larger gave switch widths such as 69.1 um on 32 fingers. The kit's
+transistor cell then drew each finger 2.159 um wide, off the 10 nm grid, and the devices came out
+broken. A bank switch's width over its fingers must be a multiple of 10 nm (69.12 um on 32
+fingers, for example).
+
+TUNEB via stacks against the next line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the two ends of the bank were given one inverter a bit, the first layout failed the Metal4
+spacing rule, because the via stacks of TUNEB1 and TUNEB3 touched the neighbouring TUNEB lines,
+which run 0.45 um apart. Those stacks were moved outward along their risers and joined to their
+lines by a short Metal4 jog.
+
 Contacts too close at the tap ring corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
