@@ -119,18 +119,18 @@ sizing-%:
 
 # TUNING BANK CASES
 # The bank at its 1.0 GHz code under a -5 dBm blocker at f_lo + 80 MHz, and the code
-# stepped while the LO runs, at typical, slow_cold and slow_hot (cases/helder_mixer.toml).
+# stepped while the LO runs, at the four sign-off corners (cases/helder_mixer.toml).
 # BANK_CORE=--schematic runs the switch core's schematic in place of the extracted core.
 BANK_CORE ?=
-BANK_CORNERS := typical,slow_cold,slow_hot
+BANK_CORNERS := typical,slow_cold,slow_hot,fast_cold
 bank_case = signoff sim cases/helder_mixer.toml $(2) --corner $(BANK_CORNERS) $(BANK_CORE) -j 1 \
   --out build/bank_cases/$(1) > build/bank_cases/$(1).log 2>&1; echo $$? > build/bank_cases/$(1).status
 bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
 	rm -rf build/bank_cases
 	mkdir -p records build/bank_cases
 	( $(call bank_case,blocker,bank_blocker) ) & ( $(call bank_case,stepping,bank_stepping) ) & wait
-	$(RECORD) records/bank_cases.txt --target bank-cases --runs bank_blocker=3 --runs bank_stepping=3 \
-	  --about "bank_blocker and bank_stepping benches at typical, slow_cold and slow_hot, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,extracted switch core with the LO path and bb_bias on the schematic)." \
+	$(RECORD) records/bank_cases.txt --target bank-cases --runs bank_blocker=4 --runs bank_stepping=4 \
+	  --about "bank_blocker and bank_stepping benches at typical, slow_cold, slow_hot and fast_cold, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,extracted switch core with the LO path and bb_bias on the schematic)." \
 	  build/bank_cases/blocker build/bank_cases/stepping
 
 # DATASHEET PLOTS

@@ -133,8 +133,8 @@ centring stays between -0.15 and -0.01 dB at every point. S11 is -13.6 dB or
 better at typical. At 0.9 GHz the high range gives 0.12 dB less gain and 1.9 dB
 better S11 than the low range with the same code. The range pin changes only
 the drivers, so the difference comes from the gate waveforms. The lo-phases
-runs below give rising edges of 47.7 ps in the high range (at 1.2 GHz) and
-73.1 ps in the low range (at 0.9 GHz). The record made before the bank is in
+runs below give rising edges of 48.2 ps in the high range (at 1.2 GHz) and
+74.3 ps in the low range (at 0.9 GHz). The record made before the bank is in
 the repository's history (commit c83a8d2).
 
 Bank sizing
@@ -159,12 +159,12 @@ folder's log by replacing the part after the last dot, so it looked for
 Bandpass around f_LO
 --------------------
 
-From ``make bandpass-transistor`` (extracted core, typical). Each run puts the
-tone at f_LO + f_IF and then at f_LO - f_IF, so each IF gives two points of the
-gain to the differential I output. The bench's IF is a deck parameter, set by
-``--at f_if``, and every IF divides f_LO so that the port tone fits the
-one-period window in whole periods. The 10 MHz points repeat the figures of
-the gain sweep exactly.
+From ``make bandpass-transistor`` (extracted core with the tuning bank at the
+code of f_LO, typical, commit d9636f9). Each run puts the tone at f_LO + f_IF
+and then at f_LO - f_IF, so each IF gives two points of the gain to the
+differential I output. The bench's IF is a deck parameter, set by ``--at f_if``,
+and every IF divides f_LO so that the port tone fits the one-period window in
+whole periods.
 
 .. list-table::
    :header-rows: 1
@@ -175,58 +175,61 @@ the gain sweep exactly.
      - Gain at f_LO - f_IF (dB)
    * - 0.6
      - 10
-     - 12.32
-     - 11.48
+     - 10.51
+     - 10.53
    * - 0.6
      - 30
-     - 10.26
-     - 8.81
+     - 8.47
+     - 8.54
    * - 0.6
      - 60
-     - 6.22
-     - 5.12
+     - 4.90
+     - 5.07
    * - 0.6
      - 100
-     - 2.18
-     - 1.57
+     - 1.22
+     - 1.51
    * - 0.6
      - 200
-     - -3.76
-     - -3.69
+     - -4.48
+     - -3.84
    * - 1.2
      - 10
-     - 9.72
-     - 10.35
+     - 10.54
+     - 10.70
    * - 1.2
      - 30
-     - 7.39
-     - 8.57
+     - 8.19
+     - 8.47
    * - 1.2
      - 60
-     - 3.86
-     - 4.92
+     - 4.41
+     - 4.66
    * - 1.2
      - 100
-     - 0.32
-     - 1.11
+     - 0.68
+     - 0.89
    * - 1.2
      - 200
-     - -5.16
-     - -4.59
+     - -4.95
+     - -4.72
 
 .. image:: ../bandpass.png
 
-The response peaks within 10 MHz of the LO in both ranges. Its centre sits
-above the LO at 0.6 GHz and below it at 1.2 GHz, as the centring figures of
-the gain sweep show. The gain is 2 to 3.5 dB below the peak at 30 MHz from
-the LO and 15 to 16 dB below it at 200 MHz. The model's curve is drawn from
-``records/bandpass_model.txt`` when that record is present.
+With the bank the two sides of the response lie within 0.3 dB of each other
+out to 100 MHz from the LO in both ranges, where the fixed RF-node capacitance
+had put the centre above the LO at 0.6 GHz and below it at 1.2 GHz (by 0.8 to
+1.5 dB at 30 MHz). The gain is about 2 dB below its 10 MHz value at 30 MHz from
+the LO and 14.5 to 15.5 dB below it at 200 MHz. The model's curve, from
+``records/bandpass_model.txt``, peaks about 8 to 9 MHz below the LO, so the
+model is not centred as the macro is (notes Real-number model).
 
 LO phases at the switch gates
 -----------------------------
 
-From ``make lo-phases`` (LO path on the schematic, extracted core as its
-load, typical). The run at 1.2 GHz keeps the gate waveforms for the plot.
+From ``make lo-phases`` (LO path on the schematic, extracted core with the
+tuning bank as its load, typical, commit d9636f9). The run at 1.2 GHz keeps the
+gate waveforms for the plot.
 
 .. list-table::
    :header-rows: 1
@@ -240,18 +243,18 @@ load, typical). The run at 1.2 GHz keeps the gate waveforms for the plot.
      - Power (mW)
    * - 1.2
      - high
-     - 23.66 to 23.67
+     - 23.67 to 23.68
      - 10.85
-     - 47.7
-     - 44.5
-     - 4.35
+     - 48.2
+     - 45.4
+     - 4.37
    * - 0.9
      - low
-     - 23.73 to 23.74
-     - 13.60
-     - 73.1
-     - 66.2
-     - 2.45
+     - 23.74 to 23.75
+     - 13.65
+     - 74.3
+     - 67.3
+     - 2.47
 
 .. image:: ../lo_phases.png
 

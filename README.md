@@ -80,7 +80,7 @@ Against the macro with the fixed RF capacitance (clean-clone run at 6eda03b), th
 
 The rows marked missed stand in `signoff/pending` with their analysis. The three 3-sigma LO rows at 1.2 GHz need a faster LO path than three recorded sizings gave inside the power limit. lo_duty_high_hot_wcs is the crossing of slow transistors, 85 C and high-resistance passives. The noise figure is a stretch row and gates nothing. The quadrature, clock-duty, phase-order and 0.9 GHz 3-sigma rows, the fitted stacking ratio and the loss terms of the conversion bench are in the datasheet.
 
-The crossings of process, supply, temperature and passives were recorded before the tuning bank was added, in `records/crossings.txt` (`make crossings`). There the core bench held a stacking ratio of 1.90 to 1.95 at all eight crossings, and the lo bench met every row except the high time at ss, 1.08 V, 85 C with the passives at wcs (21.97 %), which is kept as the row lo_duty_high_hot_wcs.
+The crossings of process, supply, temperature and passives are recorded in `records/crossings.txt` (`make crossings`, with the tuning bank, commit d9636f9). The core bench holds a stacking ratio of 1.89 to 1.95 at all eight crossings, and the lo bench meets every row except the high time at ss, 1.08 V, 85 C with the passives at wcs (21.99 %), which is kept as the row lo_duty_high_hot_wcs.
 
 ## Pins
 

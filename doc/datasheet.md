@@ -163,7 +163,7 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes Real-number 
 
 These gains are of the upper sideband, from the model bench of the sign-off run (extracted core). model_agreement holds gain_error_db. gain_error_lower_db is the same error with the tone 10 MHz below the LO, and no row holds it. It is larger than the upper sideband's at every corner, because the model reads high below the LO (next paragraph), and it can pass 1 dB. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves a gap between the phases. In the clean-clone run at 6eda03b, before the tuning bank, the fit's RF pin voltage was 0.11 to 0.37 dB lower than the conversion bench's at the same corner and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancelled.
 
-Around the LO the model's bandpass followed the transistor points within 0.7 dB above the LO out to 60 MHz and read up to 1.9 dB high below it, in the bandpass records made before the tuning bank, so its sideband balance is not that of the macro (notes Real-number model).
+With the bank, the transistor points of `make bandpass-transistor` lie within 0.3 dB of each other on the two sides of the LO out to 100 MHz, while the model's curve peaks 8 to 9 MHz below the LO (doc/bandpass.png). Before the bank the model read up to 1.9 dB high below the LO. Its sideband balance is not that of the macro (notes Real-number model).
 
 The fitted parameters at each corner (the fit that the model bench runs in the sign-off run, extracted core and bb_bias on the schematic):
 
