@@ -106,7 +106,9 @@ make test          # the tests of the measurement code
 
 `make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt).
 
-`make sizing-sweep` is the sweep that the tuning bank was sized from. It runs the conversion and s11 benches at typical, slow_cold and slow_hot with all bank bits off and an ideal capacitance added at each RF pin, for R_T drawn 4, 4.5 and 5 um long, and writes `records/bank_sizing_4u.txt`, `records/bank_sizing_4.5u.txt` and `records/bank_sizing_5u.txt`. The recorded run took about 11 CPU-hours of ngspice analysis time (the status lines of the three records), and CI does not run it.
+`make sizing-sweep` is the sweep that the tuning bank was sized from. It runs the conversion and s11 benches at typical, slow_cold and slow_hot with all bank bits off and an ideal capacitance added at each RF pin, for R_T drawn 4, 4.5 and 5 um long, and writes `records/bank_sizing_4u.txt`, `records/bank_sizing_4.5u.txt` and `records/bank_sizing_5u.txt`. Its runs add up to about 11 hours of ngspice analysis time, measured while the machine carried about twice as many jobs as cores (the status lines of the three records), and CI does not run it.
+
+`make bank-cases` runs the bank at its 1.0 GHz code under a -5 dBm blocker at f_LO + 80 MHz, and with the code stepped while the LO runs, at the four sign-off corners (`cases/helder_mixer.toml`), and writes `records/bank_cases.txt`. The datasheet's section Tuning bank in operation gives its figures.
 
 The real-number model of the macro (`model/helder_mixer.sv`, described in the notes Real-number model) takes its parameters from the fit bench, and `make fit` writes them for the typical corner. `make bandpass-model`, `make sweep-port-model`, `make wake-up-model` and `make linearity-model` run the model with that file and write their records in `records/`. `make sweep-gain-s11`, `make bandpass-transistor` and `make lo-phases` run the typical sweeps of gain, S11 and sideband balance against f_LO, of the bandpass around f_LO and of the LO phases at the switch gates on transistors, and write their records in `records/` (described in the notes Typical sweeps on transistors). `make plots` draws the datasheet's plots from those records. It needs matplotlib, which CI does not install, from `requirements-doc.txt`.
 

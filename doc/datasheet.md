@@ -184,17 +184,19 @@ The input impedance and the RF-node capacitance are differential, at RFP-RFN. Th
 
 ## Tuning bank in operation
 
-Two cases of the bank are recorded by `make bank-cases` (records/bank_cases.txt, extracted core with the LO path and bb_bias on the schematic, 1.0 GHz in the high range, code 2, before the two ends of the bank shared one inverter a bit).
+Two cases of the bank are recorded by `make bank-cases` (records/bank_cases.txt, extracted core with the LO path and bb_bias on the schematic, 1.0 GHz in the high range, code 2, commit 7c888f6).
 
-| Case | typical | slow_cold | slow_hot |
-|---|---|---|---|
-| -5 dBm blocker at f_LO + 80 MHz: desensitization (dB) | 0.13 | 0.53 | 0.45 |
-| Off bits' plates, lowest to highest (V) | 1.10 to 1.32 | 0.94 to 1.25 | 0.95 to 1.24 |
-| On bit's plates, lowest to highest (mV) | -19 to 26 | -23 to 31 | -23 to 30 |
-| Code stepped 2 to 3, 3 to 0 and 0 to 2: time for I to settle within 1 % (ns) | 6.0, 14.4, 12.4 | 10.8, 21.0, 18.4 | 3.1, 10.8, 9.6 |
-| Largest jump of the I common mode at a step (mV) | 4.0 | 6.1 | 3.9 |
+| Case | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| -5 dBm blocker at f_LO + 80 MHz: desensitization (dB) | 0.13 | 0.53 | 0.45 | 0.06 |
+| Off bits' plates, lowest to highest (V) | 1.10 to 1.32 | 0.94 to 1.25 | 0.95 to 1.24 | 1.22 to 1.43 |
+| On bit's plates, lowest to highest (mV) | -19 to 26 | -23 to 31 | -22 to 30 | -16 to 24 |
+| Off switch, largest gate-drain voltage (V) | 1.32 | 1.25 | 1.24 | 1.43 |
+| Code stepped 2 to 3, 3 to 0 and 0 to 2: time for I to settle within 1 % (ns) | 6.0, 14.7, 12.3 | 10.7, 21.1, 18.4 | 3.4, 11.1, 9.6 | 5.1, 11.4, 9.6 |
+| Largest jump of the I common mode at a step (mV) | 3.9 | 6.1 | 3.9 | 0.3 |
+| LO phase order errors, largest phase shift after a step (ps) | 0, 0.28 | 0, 0.13 | 0, 0.13 | 0, 0.76 |
 
-Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so its drain junction stays reverse biased and its switch off (gate-source at most 14 mV). The off switch's gate-drain voltage reaches 1.32 V at typical, VDD plus the RF swing, and was not run at fast_cold, where the supply is 1.32 V. While the code steps the divider keeps its phase order and the LO phases move by at most 0.3 ps. Code 0 reads 0.6 to 1.0 dB more gain than code 2 for the tone 10 MHz above the LO at 1.0 GHz. The code table centres the passband rather than peaking the upper sideband, and the lower sideband was not run at code 0.
+Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so its drain junction stays reverse biased and its switch off (gate-source at most 16 mV). The off switch's gate-drain voltage is VDD plus the RF swing, 1.43 V at fast_cold with its 1.32 V supply. That figure has not been compared with the kit's voltage rating of sg13_lv_nmos. While the code steps the divider keeps its phase order. Code 0 reads 0.4 to 0.7 dB more gain than code 2 for the tone 10 MHz above the LO at 1.0 GHz. The code table centres the passband rather than peaking the upper sideband, and the lower sideband was not run at code 0.
 
 ## Plots
 
