@@ -4,7 +4,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.model import TOP_CODE, bank_code  # noqa: E402
+from measure.model import bank_code, tuning_code  # noqa: E402
 from measure.record import read_record  # noqa: E402
 from measure.waveform import MeasurementError, read_params, read_wrdata  # noqa: E402
 
@@ -41,10 +41,7 @@ def applied_code(run, path, codes):
     """Tuning code of a run, from the record when it holds one and otherwise from bank_code of the bench parts."""
     for source in (run.conditions, run.figures):
         if "tune_code" in source:
-            code = source["tune_code"]
-            if code != round(code) or not 0 <= code <= TOP_CODE:
-                raise MeasurementError(f"{path}: {run.label()} has tune_code {code:g}, not a code from 0 to {TOP_CODE}")
-            return int(code)
+            return tuning_code(source["tune_code"], f"{path}: the tune_code of {run.label()}")
     f_lo = run.conditions["f_lo"]
     if f_lo not in codes:
         codes[f_lo] = bank_code(f_lo)

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .conversion import sideband
-from .model import TOP_CODE
+from .model import tuning_code
 from .tone import fit_tone
 from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
@@ -134,10 +134,7 @@ def admittance_terms(f_lo, r_switch, impedances):
 
 def deck_code(params, deck):
     """Tuning code that a deck applied, from its params.txt."""
-    code = params.get("tune_code")
-    if code is None or code != round(code) or not 0 <= code <= TOP_CODE:
-        raise MeasurementError(f"{deck} printed no tuning code from 0 to {TOP_CODE} (tune_code = {code})")
-    return int(code)
+    return tuning_code(params.get("tune_code"), f"the tuning code that {deck} printed")
 
 
 def fit_range(folder, name, conditions, r_switch):

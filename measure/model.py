@@ -108,10 +108,15 @@ def read_parameters(path):
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
     for prefix in ("low_", "high_"):
-        code = values[prefix + "tune_code"]
-        if code != round(code) or not 0 <= code <= TOP_CODE:
-            raise MeasurementError(f"{path}: {prefix}tune_code {code:g} is not a code from 0 to {TOP_CODE}")
+        tuning_code(values[prefix + "tune_code"], f"{path}: {prefix}tune_code")
     return values
+
+
+def tuning_code(value, what):
+    """A tuning code as an integer; anything else fails and names where it came from."""
+    if value is None or value != round(value) or not 0 <= value <= TOP_CODE:
+        raise MeasurementError(f"{what} ({value}) is not a code from 0 to {TOP_CODE}")
+    return int(value)
 
 
 # TUNING CODE
@@ -143,10 +148,7 @@ def bank_code(f_lo):
     failed = re.search(r"^error", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE)
     if result.returncode != 0 or failed or not match:
         raise MeasurementError(f"ngspice gave no tuning code at {f_lo:g} Hz:\n{result.stdout}{result.stderr}")
-    code = float(match.group(1))
-    if code != round(code) or not 0 <= code <= TOP_CODE:
-        raise MeasurementError(f"tuning code {code:g} at {f_lo:g} Hz is not a code from 0 to {TOP_CODE}")
-    return int(code)
+    return tuning_code(float(match.group(1)), f"the tuning code at {f_lo:g} Hz")
 
 
 def write_parameters(values, path):
