@@ -34,7 +34,7 @@ The top level's ports are in the order VDD VSS CLKP CLKN RFP RFN HIGH_RANGE EN T
 
 ## Tuning code
 
-Each RF node carries a binary-weighted bank to VSS. A high TUNE bit switches its capacitor to VSS, and a low bit leaves its plate held at VDD. In the extracted core at typical, the bank adds 0.141 pF per side with all bits off and 0.1415 pF per side for each step of the code.
+Each RF node carries a binary-weighted bank to VSS. A high TUNE bit switches its capacitor to VSS, and a low bit leaves its plate held at VDD. In the extracted core at typical, the bank adds 0.141 pF per side with all bits off and 0.1415 pF per side for each step of the code (small-signal run at 0.6 GHz on the extraction of the core before the two ends shared one inverter a bit, notes Switch core and baseband bias, section Tuning bank).
 
 The code is chosen from f_LO alone and is the same at all corners and in both ranges (at 0.9 GHz both ranges take code 4). It is
 
