@@ -670,3 +670,10 @@ figure with that run:
   about 35 s a corner.
 - One inverter a bit serves both ends of the bank, eight transistors fewer,
   which took a 60 ns stretch of the conversion deck from 54.8 s to 51.5 s.
+
+CPU line of .ci/run read as zero
+--------------------------------
+
+The first version of the CPU line piped bash's ``times`` into awk and printed 0 s, because a
+builtin in a pipe runs in a subshell that has no children. ``.ci/run`` now writes ``times`` to a
+file in its own shell and reads that file.
