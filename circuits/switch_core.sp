@@ -12,20 +12,20 @@ XCP270 RFP AP270 cap_cmim w=73u l=73u
 XCN270 RFN AN270 cap_cmim w=73u l=73u
 
 * BOTTOM-PLATE SWITCHES
-XSBP0 AP0 G0 AN0 VSS sg13_lv_nmos w=40u l=0.13u ng=20 $ 40u: Ron small against the 200 ohm source
-XSBP90 AP90 G90 AN90 VSS sg13_lv_nmos w=40u l=0.13u ng=20
-XSBP180 AP180 G180 AN180 VSS sg13_lv_nmos w=40u l=0.13u ng=20
-XSBP270 AP270 G270 AN270 VSS sg13_lv_nmos w=40u l=0.13u ng=20
+XSBP0 AP0 G0 AN0 VSS sg13_lv_nmos w=26u l=0.13u ng=13 $ 26u: Ron still small against the 200 ohm source, cut for LO power
+XSBP90 AP90 G90 AN90 VSS sg13_lv_nmos w=26u l=0.13u ng=13
+XSBP180 AP180 G180 AN180 VSS sg13_lv_nmos w=26u l=0.13u ng=13
+XSBP270 AP270 G270 AN270 VSS sg13_lv_nmos w=26u l=0.13u ng=13
 
 * READOUT SWITCHES
-XSROP180 AP180 G0 BBIP VSS sg13_lv_nmos w=30u l=0.13u ng=15 $ 30u: Ron small against R_T, for the stacking ratio
-XSRON180 AN180 G0 BBIN VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSROP270 AP270 G90 BBQP VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSRON270 AN270 G90 BBQN VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSROP0 AP0 G180 BBIN VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSRON0 AN0 G180 BBIP VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSROP90 AP90 G270 BBQN VSS sg13_lv_nmos w=30u l=0.13u ng=15
-XSRON90 AN90 G270 BBQP VSS sg13_lv_nmos w=30u l=0.13u ng=15
+XSROP180 AP180 G0 BBIP VSS sg13_lv_nmos w=20u l=0.13u ng=10 $ 20u: Ron still small against R_T, cut for LO power
+XSRON180 AN180 G0 BBIN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSROP270 AP270 G90 BBQP VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSRON270 AN270 G90 BBQN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSROP0 AP0 G180 BBIN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSRON0 AN0 G180 BBIP VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSROP90 AP90 G270 BBQN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XSRON90 AN90 G270 BBQP VSS sg13_lv_nmos w=20u l=0.13u ng=10
 
 * READOUT CAPACITORS
 XCRBBIP BBIP VSS cap_cmim w=48.3u l=48.3u $ 3.5 pF: droop between refreshes against charge sharing

@@ -17,6 +17,7 @@ POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
 NWELL = (31, 0)
 METAL3, METAL4, METAL5, TOPMETAL1 = (30, 0), (50, 0), (67, 0), (126, 0)
+TOPMETAL2 = (134, 0)
 
 # PITCHES AND LEVELS (um)
 # Column frame: x from the column's left edge, y from the strip centre towards the caps.
@@ -24,12 +25,27 @@ COLUMN = 80.0            # column pitch, one phase per column
 CAP_Y = 29.1             # lower edge of the path-capacitor MIM
 TAB = (4.0, 11.0)        # Metal5 tab from each bottom plate into the strip
 SWITCH_X = 14.0          # left active edge of every switch
+BOTTOM_PLATE_SWITCH = (26.0, 13)  # nmos width and fingers, as in the schematic
+READOUT_SWITCH = (20.0, 10)
 READOUT_Y = 21.1         # lower active edge of the readout switch
-GATE_TRACKS = (4.95, 7.45, 9.95, 12.45)  # Metal3 centres of G0, G90, G180 and G270
+# Each Q line lies one track further out than its I twin, because the readout slip
+# fault needs all four tracks in each half.
+GATE_TRACKS = {0: 4.95, 270: 7.45, 180: 9.95, 90: 12.45}  # Metal3 centres by phase
+GATE_WIDTH = 1.2         # Metal3 gate lines, 2.5 um from the next track
 BB_TRACKS = (15.2, 17.2)     # Metal4 centres of the two baseband lines of each half
 VSS_BAR = 23.9           # lower edge of the substrate bar under the caps
 BLEED_Y = 26.1           # lower edge of the rhigh body
 FINGER = 0.51            # source/drain pitch of the kit's nmos at l = 0.13 um
+
+# GATE CHANNEL
+# The gate lines leave through a channel on the centre line to the lower edge, where
+# the LO path is placed. The rows are mirror images, so either edge gives the same
+# wiring, and the upper edge stays free for the RF feed.
+CHANNEL = 14.0           # distance of each half from the centre line
+CHANNEL_LINES = (4.5, 9.0)  # TopMetal2 centres of the inner and outer gate line of a half
+CHANNEL_WALL = 13.5      # TopMetal2 VSS walls, with a VSS shield on the centre line
+CHANNEL_TOP = 16.5       # riser via stacks, below the strip centre
+EDGE = CAP_Y + 73.6      # upper and lower edges of the core
 
 # TUNING BANK
 # Sizes of one half bit (bits 0 to 3), as in the schematic.
@@ -56,6 +72,30 @@ def bank_slices():
 
 
 SLICES = bank_slices()
+HALVES = ((0, 180, "BBIP", "BBIN"), (270, 90, "BBQN", "BBQP"))  # outer and inner column of each
+
+
+def gate_risers():
+    # The outer column's phase takes the inner channel line.
+    return {phase: CHANNEL - CHANNEL_LINES[index] for names in HALVES for index, phase in enumerate(names[:2])}
+
+
+def gate_line_starts():
+    # Each line starts past its farthest gate tap (the bottom-plate switch of the outer
+    # column, or its readout switches), and the shorter ones start further out, so that
+    # the four lines have the same length from the channel.
+    taps = {names[0]: -2 * COLUMN + 19.0 for names in HALVES}
+    taps.update({names[1]: -2 * COLUMN + 15.0 for names in HALVES})
+
+    def length(phase, start):
+        return 2 * (RISERS[phase] - start) + GATE_TRACKS[phase] + CHANNEL_TOP
+
+    longest = max(length(phase, tap - 0.5) for phase, tap in taps.items())
+    return {phase: round(RISERS[phase] - (longest - GATE_TRACKS[phase] - CHANNEL_TOP) / 2, 3) for phase in taps}
+
+
+RISERS = gate_risers()
+LINE_STARTS = gate_line_starts()
 BANK_TOP = max(CAP_Y + 73.6, BANK_FLOOR + max(BANK_CAP) + 1.2)  # upper edge of every plate
 
 layout = db.Layout()
@@ -121,52 +161,62 @@ def ring_side(frame, x, y1, y2):
     box(frame, METAL1, x + 0.08, y1 - 0.3, x + 0.92, y2 + 0.3)
 
 
+def ring_right(fingers):
+    return SWITCH_X + 0.9 + FINGER * fingers
+
+
 # BOTTOM-PLATE SWITCH
 # Drawn once per column across both sides: source (upper bar) on AP, drain (lower bar) on AN.
 def bottom_plate_switch(frame):
-    pcell(frame, "nmos", SWITCH_X, -1.0, model="sg13_lv_nmos", w="40u", l="0.13u", ng="20")
-    strip_vias(frame, SWITCH_X, 20, 0, 0.6)
-    strip_vias(frame, SWITCH_X, 20, 1, -0.6)
+    width, fingers = BOTTOM_PLATE_SWITCH
+    pcell(frame, "nmos", SWITCH_X, -1.0, model="sg13_lv_nmos", w=f"{width}u", l="0.13u", ng=str(fingers))
+    strip_vias(frame, SWITCH_X, fingers, 0, 0.6)
+    strip_vias(frame, SWITCH_X, fingers, 1, -0.6)
     ring_side(frame, 12.4, -2.2, 2.2)
-    ring_side(frame, 25.1, -2.2, 2.2)
+    ring_side(frame, ring_right(fingers), -2.2, 2.2)
 
 
 # ONE SIDE OF A COLUMN
 # Bottom plate, its readout switch and bleed, and the taps to the shared lines.
 # The lower side is the same drawing mirrored about the strip centre.
 def side(frame, sbp_gate, readout_gate, baseband):
-    # sbp_gate and readout_gate index GATE_TRACKS, baseband indexes BB_TRACKS
+    # sbp_gate and readout_gate are phases, baseband indexes BB_TRACKS
+    sbp_fingers = BOTTOM_PLATE_SWITCH[1]
+    readout_width, readout_fingers = READOUT_SWITCH
+    readout_ring = ring_right(readout_fingers)
     pcell(frame, "cmim", 3.5, CAP_Y, model="cap_cmim", w="73u", l="73u")
     box(frame, METAL5, TAB[0], 0.79, TAB[1], CAP_Y)
 
     # bottom-plate switch gate and plate
-    gate_bar(frame, SWITCH_X, 20, 1.18)
+    gate_bar(frame, SWITCH_X, sbp_fingers, 1.18)
     via1(frame, 19.0, 1.36)
     box(frame, METAL2, 18.8, 1.215, 19.2, GATE_TRACKS[sbp_gate])
     stack(frame, "Metal2", "Metal3", 19.0, GATE_TRACKS[sbp_gate])
     box(frame, METAL2, 6.9, 0.3, SWITCH_X + 0.1, 0.9)
     stack(frame, "Metal2", "Metal5", 7.5, 1.3, n=3)
-    ring_tap(frame, 12.4, 2.2, 13.7, 1.0)
-    box(frame, METAL1, 22.55, 2.5, 23.55, READOUT_Y - 2.0)
+    ring_tap(frame, 12.4, 2.2, ring_right(sbp_fingers) - 11.4, 1.0)
+    box(frame, METAL1, readout_ring, 2.5, readout_ring + 1.0, READOUT_Y - 2.0)
 
     # readout switch
-    pcell(frame, "nmos", SWITCH_X, READOUT_Y, model="sg13_lv_nmos", w="30u", l="0.13u", ng="15")
-    strip_vias(frame, SWITCH_X, 15, 0, READOUT_Y + 1.45)
-    strip_vias(frame, SWITCH_X, 15, 1, READOUT_Y + 0.55)
-    gate_bar(frame, SWITCH_X, 15, READOUT_Y - 0.18, away=-1)
+    pcell(frame, "nmos", SWITCH_X, READOUT_Y, model="sg13_lv_nmos", w=f"{readout_width}u", l="0.13u",
+          ng=str(readout_fingers))
+    strip_vias(frame, SWITCH_X, readout_fingers, 0, READOUT_Y + 1.45)
+    strip_vias(frame, SWITCH_X, readout_fingers, 1, READOUT_Y + 0.55)
+    gate_bar(frame, SWITCH_X, readout_fingers, READOUT_Y - 0.18, away=-1)
     box(frame, METAL2, 6.9, READOUT_Y + 1.15, SWITCH_X + 0.1, READOUT_Y + 1.75)
     stack(frame, "Metal2", "Metal5", 7.5, READOUT_Y + 1.45, n=3)
-    ring_tap(frame, 12.4, READOUT_Y - 2.4, 11.15, 1.0)
+    ring_tap(frame, 12.4, READOUT_Y - 2.4, readout_ring - 11.4, 1.0)
     ring_side(frame, 12.4, READOUT_Y - 1.4, VSS_BAR)
-    ring_side(frame, 22.55, READOUT_Y - 1.4, VSS_BAR)
+    ring_side(frame, readout_ring, READOUT_Y - 1.4, VSS_BAR)
     ring_tap(frame, 0.5, VSS_BAR, 79.0, 1.0)
 
     # readout gate and drain to the shared lines
     via1(frame, 15.0, READOUT_Y - 0.36)
     box(frame, METAL2, 14.8, GATE_TRACKS[readout_gate], 15.2, READOUT_Y - 0.215)
     stack(frame, "Metal2", "Metal3", 15.0, GATE_TRACKS[readout_gate])
-    box(frame, METAL2, 20.8, BB_TRACKS[baseband], 21.2, READOUT_Y + 0.55)
-    stack(frame, "Metal2", "Metal4", 21.0, BB_TRACKS[baseband])
+    drain = readout_ring - 1.55
+    box(frame, METAL2, drain - 0.2, BB_TRACKS[baseband], drain + 0.2, READOUT_Y + 0.55)
+    stack(frame, "Metal2", "Metal4", drain, BB_TRACKS[baseband])
 
     # bleed from the plate to the same baseband line
     pcell(frame, "rhigh", 74.5, BLEED_Y, rotation=90, w="0.5u", l="68u", b="0")
@@ -179,8 +229,8 @@ def side(frame, sbp_gate, readout_gate, baseband):
 
 # COLUMN
 def column(frame, phase, basebands):
-    sbp_gate = phase // 90
-    readout_gate = (phase + 180) % 360 // 90
+    sbp_gate = phase
+    readout_gate = (phase + 180) % 360
     bottom_plate_switch(frame)
     upper, lower = db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)
     for mirror, baseband, plate in ((upper, basebands[0], "AP"), (lower, basebands[1], "AN")):
@@ -200,15 +250,15 @@ def half(frame, names):
 
     # gate lines of the two phases of this half, on both sides of the strip
     for phase in (phase_a, phase_b):
-        y = GATE_TRACKS[phase // 90]
-        box(upper, METAL3, -165.5, y - 0.3, -4.8, y + 0.3)
-        box(lower, METAL3, -165.5, y - 0.3, -4.8, y + 0.3)
+        y = GATE_TRACKS[phase]
+        box(upper, METAL3, LINE_STARTS[phase], y - GATE_WIDTH / 2, RISERS[phase] + 0.6, y + GATE_WIDTH / 2)
+        box(lower, METAL3, LINE_STARTS[phase], y - GATE_WIDTH / 2, RISERS[phase] + 0.6, y + GATE_WIDTH / 2)
 
     for side_frame, rf in ((upper, "RFP"), (lower, "RFN")):
         # baseband lines, equal in length for every node
         for y in BB_TRACKS:
             box(side_frame, METAL4, -169.5, y - 0.5, -4.8, y + 0.5)
-        box(side_frame, METAL1, min(-214.0, SLICES[0][0]), VSS_BAR + 0.11, 0.5, VSS_BAR + 0.89)
+        box(side_frame, METAL1, min(-214.0, SLICES[0][0]), VSS_BAR + 0.11, CHANNEL + 0.5, VSS_BAR + 0.89)
 
         # path-capacitor top plates
         box(side_frame, TOPMETAL1, -84.0, CAP_Y + 17.4, -76.0, CAP_Y + 55.4)
@@ -221,13 +271,16 @@ def half(frame, names):
         box(side_frame, METAL5, tap - 5.0, VSS_BAR - 0.1, tap + 5.0, CAP_Y)
         stack(side_frame, "Metal1", "Metal5", tap, VSS_BAR + 0.5, n=3)
 
-    # gate lines joined across the strip at the outer end
-    for x, phase in ((-163.0, phase_a), (-165.0, phase_b)):
-        y = GATE_TRACKS[phase // 90]
-        box(frame, METAL2, x - 0.3, -y, x + 0.3, y)
-        stack(upper, "Metal2", "Metal3", x, y)
-        stack(lower, "Metal2", "Metal3", x, y)
-        label(frame, METAL3, f"G{phase}", x, y)
+    # risers across the strip and gate lines down the channel, port at the mouth
+    for phase in (phase_a, phase_b):
+        x, y = RISERS[phase], GATE_TRACKS[phase]
+        box(frame, METAL2, x - 0.5, -CHANNEL_TOP, x + 0.5, y)
+        stack(upper, "Metal2", "Metal3", x, y, n=3)
+        stack(lower, "Metal2", "Metal3", x, y, n=3)
+        pcell(frame, "via_stack", x, -CHANNEL_TOP, b_layer="Metal2", t_layer="TopMetal2", vn_columns=3,
+              vn_rows=10, vt1_columns=2, vt1_rows=5, vt2_columns=1, vt2_rows=4)
+        box(frame, TOPMETAL2, x - 1.0, -EDGE, x + 1.0, -CHANNEL_TOP + 3.9)
+        label(frame, TOPMETAL2, f"G{phase}", x, -EDGE + 1.0)
 
     # baseband lines joined and taken up to their readout capacitors
     for x, track, cap_frame, far_frame in ((-167.0, 0, upper, lower), (-169.0, 1, lower, upper)):
@@ -350,7 +403,7 @@ def bank(frame, end):
         box(frame, METAL4, left + 1.9, track - 0.1, left + 2.1, tap + 0.1)
 
     for name, y in BUS_TRACKS.items():
-        box(frame, TOPMETAL1, outer, y - 0.82, 0.0, y + 0.82)
+        box(frame, TOPMETAL1, outer, y - 0.82, CHANNEL, y + 0.82)
         label(frame, TOPMETAL1, name, -100.0, y)
 
     # A bit that stands beyond the readout capacitor reaches its plate, which is
@@ -365,24 +418,35 @@ def bank(frame, end):
             box(side_frame, TOPMETAL1, BANK_EDGE - 1.0, CAP_Y + 71.0, -155.5, BANK_TOP - 0.985)
 
 
-half(db.DCplxTrans(), (0, 180, "BBIP", "BBIN"))
-half(db.DCplxTrans(db.DTrans.M90), (270, 90, "BBQN", "BBQP"))
-bank(db.DCplxTrans(), "I")
-bank(db.DCplxTrans(db.DTrans.M90), "Q")
+I_FRAME = db.DCplxTrans(1, 0, False, -CHANNEL, 0)
+Q_FRAME = db.DCplxTrans(1, 0, False, CHANNEL, 0) * db.DCplxTrans(db.DTrans.M90)
+half(I_FRAME, HALVES[0])
+half(Q_FRAME, HALVES[1])
+bank(I_FRAME, "I")
+bank(Q_FRAME, "Q")
 
 # INVERTED PINS
 # One inverter a bit, on the strip centre at the I end, where the bank has room for it.
 # TUNEB is static and carries no RF, so the Q end loses nothing in matching.
 for bit, (left, width) in SLICES.items():
-    inverter(db.DCplxTrans(), left + 3.0, left + 2.0)
-    box(db.DCplxTrans(), METAL3, left + 0.7, -0.75, left + 3.61, -0.35)
+    inverter(I_FRAME, left + 3.0, left + 2.0)
+    box(I_FRAME, METAL3, left + 0.7, -0.75, left + 3.61, -0.35)
     y = INVERTED_TRACKS[bit]
-    box(db.DCplxTrans(), METAL4, left + 2.0, y - 0.1, -left - 2.0, y + 0.1)
-    label(db.DCplxTrans(), METAL4, f"TUNEB{bit}", -100.0, y)
+    box(I_FRAME, METAL4, left + 2.0, y - 0.1, 2 * CHANNEL - left - 2.0, y + 0.1)
+    label(I_FRAME, METAL4, f"TUNEB{bit}", -100.0, y)
 
-# CENTRE
+# CHANNEL
+# VSS lines on the centre line and at both walls, in both rows. Each gate line then has
+# its own half's other line on one side and VSS on the other, and the plates beside the
+# channel see the same wiring in both rows.
 for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):
-    box(mirror, TOPMETAL1, -4.0, CAP_Y + 17.4, 4.0, CAP_Y + 55.4)
+    for x in (-CHANNEL_WALL, 0.0, CHANNEL_WALL):
+        box(mirror, TOPMETAL2, x - 1.0, -EDGE, x + 1.0, -CHANNEL_TOP + 3.9)
+        pcell(mirror, "via_stack", x, -VSS_BAR - 0.5, b_layer="Metal1", t_layer="TopMetal2",
+              vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1)
+
+    # path-capacitor top plates joined across the channel
+    box(mirror, TOPMETAL1, -CHANNEL - 4.0, CAP_Y + 33.4, CHANNEL + 4.0, CAP_Y + 39.4)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
