@@ -27,11 +27,32 @@ G270       AP90, AN90             BBQN, BBQP
 Device             Size                                   Reason
 =================  =====================================  =========================================
 CP, CN (8)         cap_cmim 73 x 73 um, 8.0 pF            about twice CR, for the stacking ratio
-Sbp (4)            sg13_lv_nmos 40 um / 0.13 um, ng 20    Ron small against the 200 ohm source
-Readout (8)        sg13_lv_nmos 30 um / 0.13 um, ng 15    Ron small against R_T
+Sbp (4)            sg13_lv_nmos 26 um / 0.13 um, ng 13    Ron small against the 200 ohm source
+Readout (8)        sg13_lv_nmos 20 um / 0.13 um, ng 10    Ron small against R_T
 CR (4)             cap_cmim 48.3 x 48.3 um, 3.5 pF        droop between refreshes
 Bleed (8)          rhigh 0.5 x 68 um, about 200 kohm      defines the bottom plates at DC
 =================  =====================================  =========================================
+
+The switches were cut from 40 um (bottom plate) and 30 um (readout) to save LO power, and the
+gain margin that the tuning bank returned pays for the cut. Schematic runs that are not kept in
+the project put its cost at slow_hot and 1.2 GHz at 0.38 dB of gain, with the stacking ratio
+going from 1.82 to 1.74, and s11 at slow_cold and 1.2 GHz went from -7.43 to -6.71 dB on the
+schematic. The extracted core read -8.60 dB there before the cut, and the macro's rows have not
+been run again on the extracted core since.
+
+The core's own row, from ``signoff run signoff/switch_core.toml -j 1`` at commit 464efb4
+(extracted core, core bench at 1.2 GHz, SIGNOFF PASS), with the clean-clone run at c1651a0
+before the cut:
+
+====================  ===========  =========  ========  =========
+stacking_ratio_core   typical      slow_cold  slow_hot  fast_cold
+====================  ===========  =========  ========  =========
+Before the cut        1.932                   1.827
+26 um and 20 um       1.902        1.883      1.760     1.921
+====================  ===========  =========  ========  =========
+
+The limit is 1.6. With the readout slip planted the same run read 1.08 (slow_hot) to 1.28
+(fast_cold).
 
 The RF-node tuning bank is listed under Tuning bank below. Every nMOS bulk is VSS, and the gates are driven to VDD by the LO drivers. The bottom-plate
 nodes are named AP0 to AN270 inside the subcircuit so that benches can probe the path-capacitor
@@ -46,7 +67,7 @@ Layout
 
 The core is drawn by ``layout/switch_core.py``, which places the kit's PCells one at a time and
 joins them with plain shapes. ``make layout`` writes ``build/gds/switch_core.gds`` and the picture
-``doc/switch_core_layout.png``. The core measures 431.0 x 205.4 um.
+``doc/switch_core_layout.png``. The core measures 459.0 x 205.4 um (94283 um^2).
 
 .. image:: ../switch_core_layout.png
 
@@ -57,7 +78,8 @@ the phases in the order 0, 180, 90, 270 from left to right. The switches sit in 
 the rows (57 um between the Metal5 plates). Each column holds one phase: its bottom-plate switch
 on the strip centre, one readout switch above and one below, and one bleed under each path
 capacitor. The readout capacitors and the tuning bank of the I half stand at the left end and
-those of the Q half at the right end.
+those of the Q half at the right end. The two halves stand 28 um apart, and the gap between
+their inner capacitors is the gate channel.
 
 Matching comes from the symmetry of the drawing and from shared lines:
 
@@ -70,16 +92,75 @@ Matching comes from the symmetry of the drawing and from shared lines:
   Metal4 baseband lines above and two below the switches, all 165 um long. The stubs to the
   inner line are one track (2 um) longer than those to the outer one.
 - Each half carries the gate lines of its own two phases (G0 and G180 in the I half, G90 and
-  G270 in the Q half) on Metal3, 0.6 um wide, above and below the switches. The two lines of a
-  phase are joined at the outer end, where the port is labelled. All four lines have the same
-  length, and each carries one bottom-plate switch and two readout switches.
+  G270 in the Q half) on Metal3, 1.2 um wide, above and below the switches. Each carries one
+  bottom-plate switch and two readout switches. The gate lines are described under Gate
+  channel below.
 - Every switch has its own ptap1 ring. The rings of a column are joined in Metal1 to a
   substrate bar under each capacitor row, and the bars run the full width and reach the bottom
   plates of the readout capacitors, so there is one VSS.
 
 Every port is labelled in the top cell, and so are the bottom-plate nodes AP0 to AN270 (on the
 plate tabs in Metal5) and the bank's plate and pull-up nodes (KP0I to KN3Q, TUNEB0 to
-TUNEB3), so benches can probe them in a layout fault.
+TUNEB3), so benches can probe them in a layout fault. RFP, RFN, the baseband ports, TUNE0 to
+TUNE3, VDD and VSS are where they were before the channel was opened, and G0 to G270 are
+labelled on TopMetal2 at the channel mouth.
+
+Gate channel
+~~~~~~~~~~~~
+
+The four gate lines leave the core together on its centre line, through the channel between the
+I and Q capacitor columns, to the lower edge. The LO path (one divider and four drivers) is to be
+placed beside the core at the mouth of the channel. The rows are mirror images, so either edge
+gives the same wiring, and the upper edge stays free for the RF feed.
+
+- At the inner end of each half, a Metal2 riser (1 um wide) joins the upper and lower Metal3
+  lines of a phase across the strip through 3 x 3 Via2 arrays, and drops to a via stack below the
+  strip (16.5 um under its centre).
+- From the stack, the line runs down the channel on TopMetal2, 2 um wide and 86.2 um long, to the
+  mouth at the lower edge. The stack has 30 vias on each level from Via2 to Via4, 10 TopVia1 and
+  4 TopVia2.
+- The channel holds, from left to right: VSS, G0, G180, VSS, G90, G270, VSS, at 4.5 um pitch
+  (2.5 um gaps). The outer VSS lines are the channel walls and the middle one is a shield on the
+  centre line, all on TopMetal2 and tied to the substrate bar. Each gate line thus has the other
+  line of its own half on one side (the opposite phase, whose edges never coincide with its own)
+  and VSS on the other.
+- The same three VSS lines are drawn in the upper channel, so the plates beside the channel see
+  the same wiring in both rows.
+- The RF top plates of the two halves are joined across the channel by a TopMetal1 bar 6 um
+  wide, to keep the gate lines' overlap with RFN small.
+- The inner line of each half serves the phase of the outer column (G0, G270), whose farthest tap
+  is its bottom-plate switch. The shorter lines start further out beyond their last tap, so all
+  four have the same length from the mouth (329.95 um of riser and strip line on top of the
+  channel line).
+
+The Q half is the mirror of the I half except for the Metal3 tracks, since the readout slip
+fault must be able to draw all four lines through each half. Each Q line lies one track (2.5 um)
+further from the strip centre than its I twin (G0 4.95 um, G270 7.45 um, G180 9.95 um, G90
+12.45 um), so each Q riser is 2.5 um longer than that of its I twin.
+
+Path from the mouth to the farthest gate tap of each line, and resistance from the mouth, from the
+kit's typical sheet and via resistances in its Magic extraction rules
+(``libs.tech/magic/ihp-sg13g2-extract.tech`` in the PDK):
+TopMetal2 0.011 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm a Via2 to Via4, 2.2 ohm a TopVia1
+and 1.1 ohm a TopVia2. The resistance is taken along the nearer line to each switch's gate tap, so
+a bottom-plate switch, which is reached from both lines, reads a little high. The tap's own
+stack, Via1 and poly are left out.
+
+=====  ==========================================  ============  ==============  ================
+Line   Farthest tap, path from the mouth           Path (um)     To farthest     To the average
+                                                                 tap (ohm)       of three (ohm)
+=====  ==========================================  ============  ==============  ================
+G0     SBP0 via the lower line                     248.3         14.9            11.5
+G270   SBP270 via the lower line                   245.8         14.7            11.4
+G180   XSROP0 via the upper line                   262.7         16.2            13.0
+G90    XSROP270 via the upper line                 265.2         16.4            12.9
+=====  ==========================================  ============  ==============  ================
+
+The paths are made of the TopMetal2 line (86.2 um, 2 um), the Metal2 riser (16.5 um plus or minus
+the track, 1 um) and the Metal3 line (150 to 150.5 um, 1.2 um). Of the resistance, 0.5 ohm is in
+the TopMetal2 line, 1.4 ohm in its via stack and 1.0 ohm in each riser join, and the rest is in the
+Metal3 lines. The top level's RG0 to RG270 stand for this resistance and should be about 12 ohm
+(11.4 to 13.0 ohm).
 
 Extracted capacitance
 ~~~~~~~~~~~~~~~~~~~~~
@@ -90,26 +171,45 @@ as committed (Magic, capacitance only). They are the wiring parasitics in fF, wi
 ==========================  =============  ==========================================
 Net                         To VSS         Largest couplings
 ==========================  =============  ==========================================
-RFP, RFN                    41.5           7.9 to 9.3 to each own bottom plate
-AP0, AN0, AP270, AN270      51.8 to 52.1   6.5 to the twin plate, 6.0 to own BB node
-AP90, AN90, AP180, AN180    50.7 to 50.9   6.5 to the twin plate, 5.9 to own BB node
-BBIP, BBQN                  30.9           17.8 to the other BB node of the half
-BBIN, BBQP                  32.1           17.8 to the other BB node of the half
-G0, G90, G180, G270         29.5 to 30.7   3.8 to 4.0 to the other line of the half
+RFP, RFN                    51.4 to 51.8   7.9 to 8.1 to each own bottom plate
+AP0, AN0, AP270, AN270      51.4           4.6 to the twin plate, 4.4 to own BB node
+AP90, AN90, AP180, AN180    52.0           4.6 to the twin plate, 4.3 to own BB node
+BBIP, BBQN                  30.2 to 31.0   17.8 to the other BB node of the half
+BBIN, BBQP                  30.8           17.8 to the other BB node of the half
+G0, G90, G180, G270         36.1 to 36.8   9.9 to the other line of the half
 ==========================  =============  ==========================================
 
-The total wiring load of a gate line is 44.7 to 48.2 fF, of which 2.0 to 2.8 fF is coupling to
-the TopMetal1 bus of the tuning bank above the strip and 0.3 (G270) to 1.6 fF (G0) to the TUNEB
-lines, and that of a baseband node 66 to 68 fF.
-The RF and gate-line figures come from the extraction with the tuning bank in place, and the
-others from the one before it, from which no other net moved by more than 0.5 fF.
+The total wiring load of a gate line is 56.6 (G180) to 63.1 fF (G0), and that of a baseband node
+62 to 64 fF. Most of the spread between the gate lines is coupling to the TopMetal1 bus of the
+tuning bank over the strip centre, 8.7 fF for G0 on the innermost track down to 1.5 fF for G90
+on the outermost. Each gate line has 0.45 to 0.49 fF to RFN, where it passes under the bar
+across the channel, and nothing to RFP. The VSS walls of the channel add about 10 fF from each RF
+node to VSS. An AP plate and its AN twin differ by less than 0.1 fF.
+
+The totals of the gate lines are the sums of the wiring capacitances on each net in
+``build/extracted/switch_core_merged.spice`` (``make extracted``). At commit 59c87ed, before the
+switches were narrowed and the channel was opened, the same extraction gave the first column:
+
+=====  ========================  ===========================
+Line   Ports at the outer ends   Channel on the centre line
+=====  ========================  ===========================
+G0     48.2 fF                   63.1 fF
+G90    45.9 fF                   56.8 fF
+G180   44.7 fF                   56.6 fF
+G270   45.1 fF                   58.5 fF
+=====  ========================  ===========================
+
+The channel adds 86.2 um of TopMetal2 and a 21 to 29 um riser to each line, and the wider
+Metal3 lines add 5 to 8 fF (see Gate lines too resistive from the centre below). In return the
+four ports, which stood about 330 um apart at the outer ends, now lie within 18 um of each other.
 
 Simulated netlist
 ~~~~~~~~~~~~~~~~~
 
-Magic writes every finger of a switch as a device of its own, 200 devices for the twelve in the
-schematic. The benches would then spend most of their time in the core. On the core bench at
-typical (``make core``), one run took 260 s of CPU with that netlist and 34 s with the fingers
+Magic writes every finger of a switch as a device of its own, 132 devices for the twelve in the
+schematic (200 before the switches were narrowed). The benches would then spend most of their
+time in the core. On the core bench at typical (``make core``), with the earlier 40 um and 30 um
+switches, one run took 260 s of CPU with that netlist and 34 s with the fingers
 of each switch merged into one device (``make extracted``, which runs ``layout/merge_fingers.py``
 on Magic's netlist and keeps every wiring capacitance). The merged device keeps the drawn
 junction areas and takes the kit's gate overlap and fringe for its number of fingers, as in the
@@ -346,8 +446,9 @@ Not yet run
 The figures in the Results table above come from block test decks on the schematic with the
 estimated parasitics that the drawn core has replaced, with the LO from pulse sources. The
 extracted core's own figures are those of the full sign-off run in the README, and of the core
-bench (``make core``), which holds a stacking ratio of 1.84 to 1.95 over the four corners and
-1.90 to 1.95 over the eight crossings (records/crossings.txt). The EN wake-up time has been run
+bench (``make core``), which holds a stacking ratio of 1.76 to 1.92 over the four corners with
+the narrower switches (above). The eight crossings gave 1.90 to 1.95 with the earlier switches
+(records/crossings.txt) and have not been run again. The EN wake-up time has been run
 only on the model (``make wake-up-model``, 3.14 us at typical), with the VCM time constant that the
 fit bench takes from the extracted core and bb_bias.
 
@@ -426,11 +527,11 @@ The readout slip fault moves every readout switch to a gate of the other half. O
 the layout ran all four gate lines across the full width so that the fault could be drawn, which
 raised the wiring of each gate line to 66 to 73 fF. At 1.2 GHz and 1.2 V the extra 25 to 30 fF
 on four lines costs about 0.2 mW of LO power, for the fault's sake alone. Each half now carries
-only its own two gate lines (40.7 to 44.0 fF), and the fault's patch draws all four lines through
-both halves, as a designer making that slip would have to. The first version of that patch
-stopped each half's lines short of the centre, so the copied gate lines were left open and LVS
-failed on the faulted copy. The patch now runs them to the centre line, where the two halves
-join, and the faulted copy passes DRC and LVS.
+only its own two gate lines (40.7 to 44.0 fF at that time), and the fault's patch draws all four
+lines through both halves, as a designer making that slip would have to. The first version of
+that patch stopped each half's lines short of the centre, so the copied gate lines were left open
+and LVS failed on the faulted copy. The patch now runs them across the gate channel to the centre
+line, where the two halves join, and the faulted copy passes DRC and LVS.
 
 The slip is planted twice (readout_slip and readout_slip_model), and signoff builds the two
 faulted copies at the same time. In one clean-clone run (at 9e20cfb) the second build failed in
@@ -446,4 +547,18 @@ With the lines at full width and 1 um apart, adjacent gate lines coupled by 27 f
 lines had 44 fF to VSS against 26 fF for the inner ones. VSS lines between the gate lines equalised
 them but raised every gate line to 134 fF. We kept no shields and widened the spacing instead
 (0.6 um lines at 2.5 um pitch), which gave 66 to 73 fF per line with 14 fF between neighbours
-at full width.
+at full width. The strip still has no shields. In the gate channel each line has one VSS line
+beside it, because there the alternative is unequal neighbours for the inner and outer lines.
+
+Gate lines too resistive from the centre
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first layout with the gate channel kept the Metal3 lines 0.6 um wide and joined each phase's
+two lines with a 0.6 um riser and 2 x 2 Via2 arrays. Fed from the centre, the farthest switch of
+each line is 150 um along a single Metal3 line, and the resistance from the mouth came to 22 to
+25 ohm to the average switch and 28 to 31 ohm to the farthest (computed from the sheet and via
+resistances above, with 16 vias a level in the channel stack). With the ports at the outer
+ends, the far switches had been near the port. The lines were widened to 1.2 um, the risers to 1 um with 3 x 3 arrays, and the channel stack
+given 30 vias a level, which gives 11.4 to 13.0 ohm to the average switch. Lines of 2 um would
+give 8.5 to 9.4 ohm but added 11 to 14 fF to every line in a trial extraction, against 5 to 8 fF
+for 1.2 um. The RC delay is matched between the four lines either way.

@@ -24,7 +24,7 @@ The transformer's magnetising inductance resonates with the capacitance at RFP a
 
 ## Layout
 
-The switch core is drawn by one KLayout script from the kit's PCells, and `make layout` writes `build/gds/switch_core.gds` and the picture below. The core measures 431.0 x 205.4 um (88532 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images, so every phase and both sides see the same wiring. The tuning bank stands at both ends of the core above the readout capacitors, and TUNE0 to TUNE3 run the full width over the switch strip. The placement, the matching and the extracted capacitance of each net are described in the notes Switch core and baseband bias (sections Layout and Tuning bank).
+The switch core is drawn by one KLayout script from the kit's PCells, and `make layout` writes `build/gds/switch_core.gds` and the picture below. The core measures 459.0 x 205.4 um (94283 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images, so every phase and both sides see the same wiring. The gate lines G0 to G270 leave the core together through a channel on its centre line, between the I and Q capacitor columns, and their ports lie side by side on TopMetal2 at the middle of the lower edge, where the LO path is to be placed. The tuning bank stands at both ends of the core above the readout capacitors, and TUNE0 to TUNE3 run the full width over the switch strip. The placement, the matching and the extracted capacitance of each net are described in the notes Switch core and baseband bias (sections Layout, Gate channel and Tuning bank).
 
 ![switch core layout](doc/switch_core_layout.png)
 

@@ -14,7 +14,7 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
 |---|---|
 | lo_divider | static CMOS divide-by-two with latches that write both storage nodes at once, four 25 % phase gates |
 | lo_driver | two tapered segments, the second enabled by HIGH_RANGE (four instances) |
-| switch_core | eight 8 pF path capacitors, four bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, a four-bit binary-weighted tuning bank from each RF node to VSS. Drawn, 431.0 x 205.4 um |
+| switch_core | eight 8 pF path capacitors, four bottom-plate switches, eight readout switches on the opposite phase, four 3.5 pF readout capacitors, a four-bit binary-weighted tuning bank from each RF node to VSS. Drawn, 459.0 x 205.4 um |
 | bb_bias | rhigh divider for VCM at 0.2 VDD with an EN header, 10 pF decoupling, four terminations R_T (about 1.6 kohm at typical) |
 
 ## Pins
@@ -214,7 +214,7 @@ The LO phases at the switch gates, 1.2 GHz, high range, typical:
 
 ## Layout
 
-The switch core is drawn by `layout/switch_core.py` from the kit's PCells and measures 431.0 x 205.4 um (88532 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images.
+The switch core is drawn by `layout/switch_core.py` from the kit's PCells and measures 459.0 x 205.4 um (94283 um^2). The RFP path capacitors form the upper row and the RFN ones the lower row, with the switches in a strip between them and the I and Q halves drawn as mirror images. The gate lines G0 to G270 leave through a channel on the core's centre line, and their ports lie side by side at the middle of the lower edge, where the LO path is placed.
 
 The tuning bank is split in two, with half of every bit at each end of the core on the Metal5 level above the readout capacitors. Each bit has its own slice, bit 3 next to the outer path capacitor and bit 0 at the outer edge, and the RFN half mirrors the RFP half about the strip centre. Each bit's switch stands under its own capacitor. One inverter a bit, on the strip centre at the I end, drives the plate pull-ups of that bit at both ends through a Metal4 line under the TUNE bus. TUNE0 to TUNE3 and VDD run the full width of the core on TopMetal1 over the strip centre. The notes Switch core and baseband bias (section Tuning bank) give the sizes and the extracted capacitance of each code.
 
