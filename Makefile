@@ -182,7 +182,7 @@ fit: extracted
 # at typical, or with the hand-entered test values until that file exists. A record is
 # written even when a point fails, and the target then fails.
 MODEL_PARAMS ?= $(firstword $(wildcard build/fit/typical/helder_params.txt) tests/cases/hand_entered_params.txt)
-MODEL := python3 -m measure.model
+MODEL := python3 -m measure.model_command
 
 # BANDPASS ON THE MODEL
 # Gain against tone frequency, f_lo +-150 MHz, at 0.6 GHz (low range) and 1.2 GHz (high range).

@@ -31,7 +31,7 @@ EDGES = {
     "fast_cold": {"high": (35, 32, 28), "low": (52, 49, 56)},
 }
 
-# Fitted once, so it is not refitted at each corner. `python3 -m measure.model fit-compression`
+# Fitted once, so it is not refitted at each corner. `python3 -m measure.model_command fit-compression`
 # on the typical fit matches the model to the macro's 0.11 dB of desensitization by a -5 dBm
 # blocker at typical (desense bench, extracted core, clean-clone run at 2cf2fe7).
 COMPRESSION_V = 1.12

@@ -25,7 +25,7 @@ def describe(params_path):
 
 
 def header(target, command, params_path):
-    return (f"Written by make {target} (python3 -m measure.model {command}) from the real-number model "
+    return (f"Written by make {target} (python3 -m measure.model_command {command}) from the real-number model "
             f"with the parameter file {describe(params_path)}.")
 
 
@@ -208,7 +208,7 @@ def linearity(params_path, workdir=DEFAULT_WORKDIR):
         model_figure = f"{at[level]:.4f}" if level in at else "missing"
         record.add(f"against {level} {model_figure} {transistor}")
     record.add(f"compression_v = {values['compression_v']:.4g} V. The constant was fitted to one transistor figure: "
-               "python3 -m measure.model fit-compression chooses it so that the model loses 0.11 dB to a -5 dBm "
+               "python3 -m measure.model_command fit-compression chooses it so that the model loses 0.11 dB to a -5 dBm "
                "blocker, as the transistors do, so the -15 dBm row is the check.")
     return record
 

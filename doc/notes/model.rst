@@ -248,7 +248,7 @@ apply at f_LO. ``bank_code`` evaluates that code with ngspice from the bank_code
 ``$error`` of the model, a truncated or garbled record or a value that is not a finite number
 raises MeasurementError. From the shell::
 
-   python3 -m measure.model run --params tests/cases/hand_entered_params.txt --high-range 1 --f-lo 1.2e9 --f-tone 1.21e9
+   python3 -m measure.model_command run --params tests/cases/hand_entered_params.txt --high-range 1 --f-lo 1.2e9 --f-tone 1.21e9
 
 Checks
 ------
@@ -293,7 +293,7 @@ linearity-model      records/linearity_model   1 dB compression of the wanted to
                                                1.0 GHz high range
 ===================  ========================  ===================================================
 
-``python3 -m measure.model fit-compression --params PATH`` picks compression_v so that the model
+``python3 -m measure.model_command fit-compression --params PATH`` picks compression_v so that the model
 loses 0.11 dB to a -5 dBm blocker at 1.0 GHz, the figure of the transistor desense bench at typical
 (extracted core, clean-clone run at commit 2cf2fe7). On the typical fit it gave 1.12 V, which the
 fit writes as a constant at every corner, and the -15 dBm figure is the check.
