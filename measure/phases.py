@@ -106,19 +106,36 @@ def edge_times(time, values, low, high, direction):
     return np.array(result)
 
 
-def skew(time, true, complement, level):
-    """Worst difference between a node's crossing and its complement's opposite crossing."""
-    worst = 0.0
-    for direction in (+1, -1):
-        mine = crossings(time, true, level, direction)
-        theirs = crossings(time, complement, level, -direction)
-        for crossing in mine:
-            if theirs.size == 0:
-                raise MeasurementError("complement never crosses half supply")
-            difference = crossing - theirs[np.argmin(np.abs(theirs - crossing))]
-            if abs(difference) > abs(worst):
-                worst = difference
-    return worst
+def paired_skew(time, true, complement, level, period, direction, names):
+    """True node's crossing minus its complement's opposite crossing in the same transition.
+
+    Only edges of the true node at least a quarter period inside the window are paired,
+    so that the complement's edge of each transition is in the window too.
+    """
+    mine = crossings(time, true, level, direction)
+    theirs = crossings(time, complement, level, -direction)
+    mine = mine[(mine >= time[0] + period / 4) & (mine <= time[-1] - period / 4)]
+    true_name, complement_name = names
+    edge, opposite = ("rise", "fall") if direction > 0 else ("fall", "rise")
+    if mine.size == 0:
+        raise MeasurementError(f"{true_name} has no {edge} inside the window")
+    differences = []
+    for crossing in mine:
+        nearest = theirs[np.argmin(np.abs(theirs - crossing))] if theirs.size else None
+        if nearest is None or abs(nearest - crossing) >= period / 4:
+            raise MeasurementError(
+                f"no {opposite} of {complement_name} within a quarter period of the {true_name} {edge} "
+                f"at {crossing * 1e9:.3f} ns")
+        differences.append(crossing - nearest)
+    differences = np.array(differences)
+    return float(differences[np.argmax(np.abs(differences))])
+
+
+def skews(time, true, complement, level, period, names):
+    """Rise and fall skews of a complementary pair, positive when the true node crosses late."""
+    rise = paired_skew(time, true, complement, level, period, +1, names)
+    fall = paired_skew(time, true, complement, level, period, -1, names)
+    return rise, fall
 
 
 def measure(waveform, params):
@@ -168,10 +185,17 @@ def measure(waveform, params):
     figures["edge_rise_ps"] = 1e12 * float(rise_edges.max())
     figures["edge_fall_ps"] = 1e12 * float(fall_edges.max())
 
-    if all(name in waveform.columns for name in ("lo_i", "lo_ib", "lo_q", "lo_qb")):
-        _, i, ib, q, qb = window(waveform.time, start, stop, *(waveform[name] for name in ("lo_i", "lo_ib", "lo_q", "lo_qb")))
-        figures["skew_i_ps"] = 1e12 * skew(time, i, ib, half)
-        figures["skew_q_ps"] = 1e12 * skew(time, q, qb, half)
+    divider = ("lo_i", "lo_ib", "lo_q", "lo_qb")
+    present = [name for name in divider if name in waveform.columns]
+    if present and len(present) < len(divider):
+        raise MeasurementError(f"the run holds {', '.join(present)} but not every divider output {', '.join(divider)}")
+    if present:
+        _, i, ib, q, qb = window(waveform.time, start, stop, *(waveform[name] for name in divider))
+        for name, true, complement in (("i", i, ib), ("q", q, qb)):
+            rise, fall = skews(time, true, complement, half, period, (name.upper(), name.upper() + "B"))
+            figures[f"skew_{name}_rise_ps"] = 1e12 * rise
+            figures[f"skew_{name}_fall_ps"] = 1e12 * fall
+            figures[f"skew_{name}_ps"] = 1e12 * max(abs(rise), abs(fall))
 
     figures["power_mw"] = 1e3 * power(waveform, params, start, stop)
     return figures

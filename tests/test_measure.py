@@ -325,22 +325,65 @@ def test_edges_take_the_slowest_phase(slow_phase):
     assert figures["edge_fall_ps"] == pytest.approx(64.0, abs=1.5)
 
 
-@pytest.mark.parametrize("shift, other", [(4e-12, -2e-12), (-2e-12, 4e-12)])
-def test_skew_takes_the_worse_edge(shift, other):
-    run = lo_run()
-    time = run.time
+def pulse_wave(time, rise_at, high_time, edge=40e-12):
+    """Trapezoid at F_LO that crosses half swing upward at rise_at and downward high_time later."""
     period = 1 / F_LO
-    near_rise = ((time + period / 4) % period) < period / 2
-    true = 1.2 * np.clip(np.sin(2 * math.pi * F_LO * time) * 20 + 0.5, 0, 1)
-    # the complement crosses shift late at the rising edges of true and other late at the falling ones
-    delayed = np.where(near_rise, time - shift, time - other)
-    complement = 1.2 - 1.2 * np.clip(np.sin(2 * math.pi * F_LO * delayed) * 20 + 0.5, 0, 1)
-    for name in ("lo_i", "lo_q"):
-        run.columns[name] = true
-    for name in ("lo_ib", "lo_qb"):
-        run.columns[name] = complement
-    figures = phases.measure(run, LO_PARAMS)
-    assert figures["skew_i_ps"] == pytest.approx(-4.0, abs=0.3)
+    position = (time - rise_at + period / 4) % period - period / 4
+    return 1.2 * np.minimum(np.clip(position / edge + 0.5, 0, 1), np.clip((high_time - position) / edge + 0.5, 0, 1))
+
+
+def divider_run(rise_skew, fall_skew, q_skews=None, quarter=0.0):
+    """I high for half a period from 0; IB falls rise_skew before each I rise and rises fall_skew before each I fall."""
+    run = lo_run()
+    period = 1 / F_LO
+    for true, complement, (rise, fall), delay in (("lo_i", "lo_ib", (rise_skew, fall_skew), quarter),
+                                                  ("lo_q", "lo_qb", q_skews or (rise_skew, fall_skew), period / 4)):
+        run.columns[true] = pulse_wave(run.time, delay, period / 2)
+        run.columns[complement] = pulse_wave(run.time, delay + period / 2 - fall, period / 2 - rise + fall)
+    return run
+
+
+@pytest.mark.parametrize("rise_skew, fall_skew", [(4e-12, -2e-12), (-2e-12, 4e-12), (3e-12, 6e-12), (-6e-12, -3e-12)])
+def test_skew_on_fixed_edge_pairs(rise_skew, fall_skew):
+    figures = phases.measure(divider_run(rise_skew, fall_skew, q_skews=(fall_skew, rise_skew)), LO_PARAMS)
+    assert figures["skew_i_rise_ps"] == pytest.approx(1e12 * rise_skew, abs=0.05)
+    assert figures["skew_i_fall_ps"] == pytest.approx(1e12 * fall_skew, abs=0.05)
+    assert figures["skew_q_rise_ps"] == pytest.approx(1e12 * fall_skew, abs=0.05)
+    assert figures["skew_q_fall_ps"] == pytest.approx(1e12 * rise_skew, abs=0.05)
+    worst = 1e12 * max(abs(rise_skew), abs(fall_skew))
+    assert figures["skew_i_ps"] == pytest.approx(worst, abs=0.05)
+    assert figures["skew_q_ps"] == pytest.approx(worst, abs=0.05)
+
+
+def test_skew_sign_holds_between_equal_runs():
+    # The rise and fall skews are equal and opposite to within 0.01 ps, in one order and then the
+    # other. Taking the larger of the two with its sign gave +5.76 ps in one run and -5.76 ps in the next.
+    first = phases.measure(divider_run(5.76e-12, -5.75e-12), LO_PARAMS)
+    second = phases.measure(divider_run(5.75e-12, -5.76e-12), LO_PARAMS)
+    for figures in (first, second):
+        assert figures["skew_i_rise_ps"] > 5.7
+        assert figures["skew_i_fall_ps"] < -5.7
+        assert figures["skew_q_rise_ps"] == pytest.approx(figures["skew_i_rise_ps"], abs=0.01)
+        assert figures["skew_q_fall_ps"] == pytest.approx(figures["skew_i_fall_ps"], abs=0.01)
+    assert first["skew_i_ps"] == pytest.approx(second["skew_i_ps"], abs=0.02)
+    assert first["skew_q_ps"] == pytest.approx(5.76, abs=0.05)
+
+
+def test_skew_fails_on_a_missing_complement_edge():
+    run = divider_run(2e-12, -2e-12)
+    period = 1 / F_LO
+    # IB stays high through the I rise at 5 periods
+    held = (run.time > 4.6 * period) & (run.time < 5.4 * period)
+    run.columns["lo_ib"] = np.where(held, 1.2, run.columns["lo_ib"])
+    with pytest.raises(MeasurementError, match="IB"):
+        phases.measure(run, LO_PARAMS)
+
+
+def test_skew_fails_without_every_divider_output():
+    run = divider_run(2e-12, -2e-12)
+    del run.columns["lo_qb"]
+    with pytest.raises(MeasurementError, match="divider output"):
+        phases.measure(run, LO_PARAMS)
 
 
 def test_reversed_phase_order_is_counted():
