@@ -3,7 +3,7 @@ CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
-	fit bandpass-model sweep-port-model wake-up-model linearity-model \
+	fit gate-edges bandpass-model sweep-port-model wake-up-model linearity-model \
 	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean
 
 all: test extracted signoff
@@ -82,6 +82,24 @@ lo-phases: $(EXTRACTED)
 	$(RECORD) records/lo_phases.txt --target lo-phases --runs lo=2 \
 	  --about "lo bench at typical, 1.2 GHz in the high range and 0.9 GHz in the low range, LO path on the schematic with the extracted switch core as its load." \
 	  build/lo_phases/high build/lo_phases/low
+
+# GATE EDGES OF THE CORE BENCH
+# The lo bench at 1.2 GHz in the high range at the four sign-off corners, each at its own
+# temperature, so that the rows' clock-duty and 85 C runs are left out. benches/gate_edges.sp,
+# which the core bench includes, is written from the record. Rerun after any change to the LO path.
+GATE_EDGE_CORNERS := typical:27 slow_cold:-40 slow_hot:85 fast_cold:-40
+gate-edges: $(EXTRACTED)
+	rm -rf build/gate_edges
+	mkdir -p records build/gate_edges
+	for point in $(GATE_EDGE_CORNERS); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  $(SIM) lo --corner $$1 --samples 0 --at f_lo=1.2e9 --at high_range=1 --at clk_duty=0.5 --at temp=$$2 -j 1 \
+	    --out build/gate_edges/$$1 > build/gate_edges/$$1.log 2>&1; echo $$? > build/gate_edges/$$1.status; \
+	done
+	$(RECORD) records/gate_edges.txt --target gate-edges --runs lo=4 \
+	  --about "lo bench at typical, slow_cold, slow_hot and fast_cold, 1.2 GHz, high range, LO path on the schematic with the extracted switch core as its load." \
+	  $(foreach point,$(GATE_EDGE_CORNERS),build/gate_edges/$(firstword $(subst :, ,$(point))))
+	python3 -m measure.gate_edges records/gate_edges.txt benches/gate_edges.sp
 
 # BANK SIZING
 # Sideband, gain and S11 on transistors at typical, slow_cold and slow_hot, with an ideal

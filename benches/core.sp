@@ -1,6 +1,7 @@
 helder-mixer switch core alone, gates driven by the bench
 .include circuits/bb_bias.sp
 .include benches/common.sp
+.include benches/gate_edges.sp
 
 * CONDITIONS
 .param f_lo=1.2e9
@@ -8,7 +9,7 @@ helder-mixer switch core alone, gates driven by the bench
 .param va={sqrt(100*1e-3*10**(pav_dbm/10))}
 .param t_start=30n if_periods=1
 .param t_stop={t_start+if_periods/f_if+2/f_lo}
-.param edge_rise=44p edge_fall=40p r_drive=38
+.param edge_rise=1p edge_fall=1p r_drive=1  $ set from the gate-edge table below
 .csparam f_lo={f_lo}
 .csparam f_if={f_if}
 .csparam va={va}
@@ -42,24 +43,42 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Gate edges and driver resistance of the lo bench at each corner, 1.2 GHz, high range.
-* The corners differ in supply, and the two slow ones in temperature.
-if $&supply < 1.1
-  if $temp < 0
-    alterparam edge_rise=57p
-    alterparam edge_fall=55p
-    alterparam r_drive=48
+* GATE EDGES
+* The lo bench's edges and drive resistance at each sign-off corner, 1.2 GHz, high range, are
+* picked by the supply and, at 1.08 V, by the temperature. A corner at any other supply stops the
+* run with no figures, since no class holds its edges.
+let matched = 0
+if abs($&supply - 1.2) < 0.005
+  let matched = 1
+  let edge_rise_used = edges_typical_rise
+  let edge_fall_used = edges_typical_fall
+  let r_drive_used = edges_typical_drive
+end
+if abs($&supply - 1.08) < 0.005
+  let matched = 1
+  if $temp < 20
+    let edge_rise_used = edges_slow_cold_rise
+    let edge_fall_used = edges_slow_cold_fall
+    let r_drive_used = edges_slow_cold_drive
   else
-    alterparam edge_rise=62p
-    alterparam edge_fall=58p
-    alterparam r_drive=55
+    let edge_rise_used = edges_slow_hot_rise
+    let edge_fall_used = edges_slow_hot_fall
+    let r_drive_used = edges_slow_hot_drive
   end
 end
-if $&supply > 1.3
-  alterparam edge_rise=32p
-  alterparam edge_fall=29p
-  alterparam r_drive=28
+if abs($&supply - 1.32) < 0.005
+  let matched = 1
+  let edge_rise_used = edges_fast_cold_rise
+  let edge_fall_used = edges_fast_cold_fall
+  let r_drive_used = edges_fast_cold_drive
 end
+if matched = 0
+  echo "error: no gate-edge class for a supply of $&supply V"
+  quit 1
+end
+alterparam edge_rise=$&edge_rise_used
+alterparam edge_fall=$&edge_fall_used
+alterparam r_drive=$&r_drive_used
 reset
 
 save v(port) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(xdut.ap0) v(xdut.an0) v(g0)
@@ -83,5 +102,8 @@ echo "va = $&va" >> params.txt
 echo "t_start = $&t_start" >> params.txt
 echo "if_periods = $&if_periods" >> params.txt
 echo "vdd = $&supply" >> params.txt
+echo "edge_rise = $&edge_rise_used" >> params.txt
+echo "edge_fall = $&edge_fall_used" >> params.txt
+echo "r_drive = $&r_drive_used" >> params.txt
 .endc
 .end

@@ -36,8 +36,8 @@ def worst_error(gains):
     return max(abs(model - transistor) for model, transistor in gains.values())
 
 
-def agreement(folder, vdd, temp):
-    fit.fit(folder, vdd, temp)
+def agreement(folder):
+    _, _, fitted = fit.fit(folder)
     params_path = folder / "helder_params.txt"
     upper_gains, lower_gains, figures = {}, {}, {}
     for name, setting in fit.RANGES.items():
@@ -54,6 +54,7 @@ def agreement(folder, vdd, temp):
         figures[f"{name}_model_lower_db"] = model_lower
         figures[f"{name}_transistor_lower_db"] = transistor_lower
         figures[f"{name}_difference_lower_db"] = model_lower - transistor_lower
+    figures.update({name: value for name, value in fitted.items() if "_edge_" in name or "_r_drive_" in name})
     figures["gain_error_db"] = worst_error(upper_gains)
     figures["gain_error_lower_db"] = worst_error(lower_gains)
     return figures
@@ -61,7 +62,7 @@ def agreement(folder, vdd, temp):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m measure.agreement").parse_args(argv)
-    return print_figures("model", lambda: agreement(*fit.environment()))
+    return print_figures("model", lambda: agreement(fit.environment()))
 
 
 if __name__ == "__main__":

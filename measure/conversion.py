@@ -64,7 +64,10 @@ def measure(upper, lower, params):
 
 
 def core(upper, params):
-    """The core bench runs the upper sideband only."""
+    """The core bench runs the upper sideband only, with the gate edges that its table gave."""
+    missing = [name for name in ("edge_rise", "edge_fall", "r_drive") if name not in params]
+    if missing:
+        raise MeasurementError(f"the core deck printed no {', '.join(missing)}")
     high = sideband(upper, params, +1)
     return {
         "ratio": high["ratio"],
@@ -75,6 +78,9 @@ def core(upper, params):
         "port_db": high["port_db"],
         "iq_phase_deg": high["iq_phase_deg"],
         "drift_pct": high["drift_pct"],
+        "edge_rise_ps": 1e12 * params["edge_rise"],
+        "edge_fall_ps": 1e12 * params["edge_fall"],
+        "r_drive_ohm": params["r_drive"],
     }
 
 

@@ -8,28 +8,19 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import phases
 from .conversion import sideband
+from .gate_edges import drive_resistance
 from .model import tuning_code
 from .tone import fit_tone
 from .waveform import MeasurementError, print_figures, read_params, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+LO_DECK = BENCHES / "lo.sp"
 
 RANGES = {"low": {"high_range": 0, "f_lo": 0.6e9}, "high": {"high_range": 1, "f_lo": 1.2e9}}
 OFFSETS = (10e6, 40e6)
-
-# GATE DRIVE
-# Edge times (10 to 90 %, ps) at the switch gates from the lo bench at each sign-off corner
-# (clean-clone run at 2cf2fe7, extracted core): 1.2 GHz in the high range and 0.9 GHz in the
-# low range. The high-range drive resistance is the core bench's. One of the two equal driver
-# segments drives in the low range, so its resistance is twice that.
-EDGES = {
-    "typical": {"high": (48, 45, 38), "low": (73, 66, 76)},
-    "slow_cold": {"high": (61, 64, 48), "low": (97, 92, 96)},
-    "slow_hot": {"high": (66, 66, 55), "low": (105, 98, 110)},
-    "fast_cold": {"high": (35, 32, 28), "low": (52, 49, 56)},
-}
 
 # Fitted once, so it is not refitted at each corner. `python3 -m measure.model_command fit-compression`
 # on the typical fit matches the model to the macro's 0.11 dB of desensitization by a -5 dBm
@@ -37,17 +28,12 @@ EDGES = {
 COMPRESSION_V = 1.12
 
 
-def corner_class(vdd, temp):
-    """Sign-off corner whose gate edges apply, from the supply and temperature."""
-    if vdd < 1.14:
-        return "slow_cold" if temp < 20 else "slow_hot"
-    if vdd > 1.26:
-        return "fast_cold"
-    return "typical"
+def run_deck(deck, folder, conditions, text=None):
+    """Run one fit deck in its own folder beside the sign-off header and netlist.
 
-
-def run_deck(deck, folder, conditions):
-    """Run one fit deck in its own folder beside the sign-off header and netlist."""
+    With text, that text is written into the folder as the deck and the conditions are
+    included after its own parameters, which they then override.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
         source = os.environ.get(variable)
@@ -59,11 +45,62 @@ def run_deck(deck, folder, conditions):
         target.symlink_to(Path(source).resolve())
     (folder / "conditions.spice").write_text(
         "".join(f".param {name}={value:.6g}\n" for name, value in conditions.items()))
+    if text is not None:
+        deck = folder / deck.name
+        deck.write_text(text)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0 or any(line.lower().startswith("error") for line in text.splitlines()):
         raise MeasurementError(f"{deck.name} failed in {folder} (exit {result.returncode}); see run.log")
+
+
+# GATE EDGES
+# The lo bench's own deck, with its includes taken from the project and the sign-off header
+# and netlist put in front, so that the fit sees the edges of whatever LO path it is given.
+def lo_deck_text():
+    lines = LO_DECK.read_text().splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise MeasurementError(f"{LO_DECK.name} has no title line")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {ROOT / words[1]}"
+        body.append(line)
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise MeasurementError(f"{LO_DECK.name} has no .end line")
+    body.insert(ends[-1], ".include conditions.spice")
+    return "\n".join([lines[0], ".include header.spice", ".include cells.spice"] + body) + "\n"
+
+
+def gate_edges(folder, name):
+    """Worst rising and falling gate edges (s) of the LO path at the range's LO, and its drive resistance."""
+    setting = RANGES[name]
+    conditions = dict(setting, clk_duty=0.5)
+    run_deck(LO_DECK, folder, conditions, lo_deck_text())
+    params = read_params(folder / "params.txt")
+    if abs(params.get("f_lo", 0) - setting["f_lo"]) > 1e-6 * setting["f_lo"]:
+        raise MeasurementError(f"the LO run printed f_lo = {params.get('f_lo')}, not {setting['f_lo']:g}")
+    figures = phases.measure(read_wrdata(folder / "lo.txt"), params)
+    rise, fall = figures["edge_rise_ps"], figures["edge_fall_ps"]
+    return rise, fall, {
+        f"{name}_edge_rise_ps": rise,
+        f"{name}_edge_fall_ps": fall,
+        f"{name}_lo_duty_pct": figures["duty_pct"],
+        f"{name}_lo_gap_ps": figures["gap_ps"],
+    }
+
+
+def drive(edges):
+    """Gate conditions of each range; the low range's resistance is twice the high range's."""
+    if "high" not in edges:
+        raise MeasurementError("the drive resistance needs the high range's edges")
+    high_resistance = drive_resistance(edges["high"][0])
+    resistances = {"high": high_resistance, "low": 2 * high_resistance}
+    return {name: dict(edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistances[name])
+            for name, (rise, fall) in edges.items()}
 
 
 def impedance(waveform, frequency, start, stop):
@@ -225,14 +262,20 @@ def write_parameters(path, ranges, shared):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def fit(folder, vdd, temp):
+def fit(folder):
     """Fit both ranges and the shared terms; returns the parameters and the printed figures."""
-    edges = EDGES[corner_class(vdd, temp)]
-    shared, figures = probe(folder / "fit_probe")
+    figures, edges = {}, {}
+    for name in RANGES:
+        rise, fall, printed = gate_edges(folder / f"lo_{name}", name)
+        edges[name] = (rise, fall)
+        figures.update(printed)
+    gates = drive(edges)
+    figures.update({f"{name}_r_drive_ohm": gate["r_drive"] for name, gate in gates.items()})
+    shared, printed = probe(folder / "fit_probe")
+    figures.update(printed)
     ranges = {}
     for name, setting in RANGES.items():
-        rise, fall, resistance = edges[name]
-        conditions = dict(setting, edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance, offsets=2)
+        conditions = dict(setting, offsets=2, **gates[name])
         ranges[name], printed = fit_range(folder / f"fit_{name}", name, conditions, shared["r_switch"])
         figures.update(printed)
     shared = dict(c_rf_step=code_step(ranges), **shared)
@@ -241,27 +284,26 @@ def fit(folder, vdd, temp):
     return ranges, shared, figures
 
 
-def ratio(folder, vdd, temp):
+def ratio(folder):
     """Stacking ratio of the high range alone, from the first offset of the fit's run."""
-    rise, fall, resistance = EDGES[corner_class(vdd, temp)]["high"]
-    conditions = dict(RANGES["high"], edge_rise=rise * 1e-12, edge_fall=fall * 1e-12, r_drive=resistance, offsets=1)
+    rise, fall, figures = gate_edges(folder / "lo_high", "high")
+    gate = drive({"high": (rise, fall)})["high"]
+    conditions = dict(RANGES["high"], offsets=1, **gate)
     run_folder = folder / "fit_high"
     run_deck(BENCHES / "fit.sp", run_folder, conditions)
     params = read_params(run_folder / "params.txt")
     tune_code = deck_code(params, "fit.sp")
     waveform = read_wrdata(run_folder / f"if{int(OFFSETS[0] / 1e6)}.txt")
-    figures = sideband(waveform, dict(params, f_if=OFFSETS[0], if_periods=1), +1)
-    return {"high_tune_code": tune_code, "high_ratio": figures["ratio"], "high_core_gain_db": figures["gain_i_db"]}
+    sideband_figures = sideband(waveform, dict(params, f_if=OFFSETS[0], if_periods=1), +1)
+    return dict(figures, high_r_drive_ohm=gate["r_drive"], high_tune_code=tune_code,
+                high_ratio=sideband_figures["ratio"], high_core_gain_db=sideband_figures["gain_i_db"])
 
 
 def environment():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set; the fit runs under signoff")
-    try:
-        return Path(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"corner supply or temperature missing: {error}") from error
+    return Path(folder)
 
 
 def main(argv=None):
@@ -269,8 +311,8 @@ def main(argv=None):
     parser.add_argument("--ratio", action="store_true", help="only the stacking ratio of the high range")
     args = parser.parse_args(argv)
     if args.ratio:
-        return print_figures("fit", lambda: ratio(*environment()))
-    return print_figures("fit", lambda: fit(*environment())[2])
+        return print_figures("fit", lambda: ratio(environment()))
+    return print_figures("fit", lambda: fit(environment())[2])
 
 
 if __name__ == "__main__":

@@ -64,11 +64,84 @@ def test_impedance_sign_of_the_reactance():
 
 
 # CORNERS AND FILES
-def test_corner_class_by_supply_and_temperature():
-    assert fit.corner_class(1.2, 27) == "typical"
-    assert fit.corner_class(1.08, -40) == "slow_cold"
-    assert fit.corner_class(1.08, 85) == "slow_hot"
-    assert fit.corner_class(1.32, -40) == "fast_cold"
+# GATE EDGES
+def test_lo_deck_is_the_lo_bench_under_the_signoff_header():
+    text = fit.lo_deck_text()
+    lines = text.splitlines()
+    own = fit.LO_DECK.read_text().splitlines()
+    assert lines[0] == own[0]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    includes = [line.split()[1] for line in lines[3:] if line.lower().startswith(".include")]
+    assert includes[-1] == "conditions.spice"
+    for path in includes[:-1]:
+        assert Path(path).is_absolute() and Path(path).is_file(), path
+    last_param = max(index for index, line in enumerate(lines) if line.startswith(".param"))
+    conditions = lines.index(".include conditions.spice")
+    assert last_param < conditions < len(lines) - 1
+    assert lines[-1].lower() == ".end"
+
+
+@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
+def test_drive_takes_the_high_range_resistance_twice_in_the_low_range(order):
+    measured = {"high": (48.0, 45.0), "low": (73.0, 66.0)}
+    gates = fit.drive({name: measured[name] for name in order})
+    assert gates["high"]["r_drive"] == pytest.approx(0.79 * 48.0)
+    assert gates["low"]["r_drive"] == pytest.approx(2 * 0.79 * 48.0)
+    assert gates["high"]["edge_rise"] == pytest.approx(48e-12)
+    assert gates["high"]["edge_fall"] == pytest.approx(45e-12)
+    assert gates["low"]["edge_rise"] == pytest.approx(73e-12)
+    assert gates["low"]["edge_fall"] == pytest.approx(66e-12)
+
+
+def test_drive_needs_the_high_range():
+    with pytest.raises(MeasurementError):
+        fit.drive({"low": (73.0, 66.0)})
+
+
+def gate_wave(time, start, high, rise, fall, period, vdd=1.2):
+    """Phase with linear edges of full length rise and fall, crossing half supply at start and start + high."""
+    position = (time - start + period / 4) % period - period / 4
+    return vdd * np.minimum(np.clip(position / rise + 0.5, 0, 1), np.clip((high - position) / fall + 0.5, 0, 1))
+
+
+def fake_lo_run(f_lo, rise, fall, printed_f_lo=None, write_waveform=True):
+    def run(deck, folder, conditions, text=None):
+        assert conditions["f_lo"] == f_lo and text is not None
+        folder.mkdir(parents=True, exist_ok=True)
+        period = 1 / f_lo
+        time = np.arange(0, 3e-9 + 5.5 * period, 1e-12)
+        columns = [gate_wave(time, slot * period / 4 + 0.2e-9, 0.235 * period, rise, fall, period) for slot in range(4)]
+        columns.append(np.full_like(time, -1e-3))
+        if write_waveform:
+            rows = np.column_stack([time] + columns)
+            header = "time g0 g90 g180 g270 ivdd"
+            np.savetxt(folder / "lo.txt", rows, header=header, comments="")
+        (folder / "params.txt").write_text(
+            f"f_lo = {printed_f_lo or f_lo}\nt_start = 3e-09\nlo_periods = 5\nvdd = 1.2\n")
+    return run
+
+
+@pytest.mark.parametrize("rise, fall", [(60e-12, 40e-12), (40e-12, 60e-12)])
+def test_gate_edges_from_the_lo_run(tmp_path, monkeypatch, rise, fall):
+    monkeypatch.setattr(fit, "run_deck", fake_lo_run(1.2e9, rise, fall))
+    found_rise, found_fall, figures = fit.gate_edges(tmp_path, "high")
+    # a linear edge spends 80 % of its length between 10 and 90 %
+    assert found_rise == pytest.approx(0.8 * rise * 1e12, abs=0.5)
+    assert found_fall == pytest.approx(0.8 * fall * 1e12, abs=0.5)
+    assert figures["high_edge_rise_ps"] == found_rise
+    assert figures["high_edge_fall_ps"] == found_fall
+
+
+def test_gate_edges_need_the_range_lo(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "run_deck", fake_lo_run(0.6e9, 60e-12, 40e-12, printed_f_lo=1.2e9))
+    with pytest.raises(MeasurementError, match="f_lo"):
+        fit.gate_edges(tmp_path, "low")
+
+
+def test_gate_edges_need_the_waveform(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "run_deck", fake_lo_run(1.2e9, 60e-12, 40e-12, write_waveform=False))
+    with pytest.raises(MeasurementError, match="lo.txt"):
+        fit.gate_edges(tmp_path, "high")
 
 
 def test_parameter_file_has_every_key(tmp_path):

@@ -156,18 +156,31 @@ def test_conversion_gain_ratio_and_terms():
     assert figures["sideband_db"] == pytest.approx(0.0, abs=0.01)
 
 
+CORE_PARAMS = dict(PARAMS, edge_rise=48.2e-12, edge_fall=45.4e-12, r_drive=38.1)
+
+
 def test_core_ratio_and_gain():
-    figures = conversion.core(conversion_run(+1, gain_i=2.2, gain_q=2.5), PARAMS)
+    figures = conversion.core(conversion_run(+1, gain_i=2.2, gain_q=2.5), CORE_PARAMS)
     assert figures["ratio"] == pytest.approx(1.8, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.2), abs=0.01)
     assert figures["gain_q_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert figures["edge_rise_ps"] == pytest.approx(48.2)
+    assert figures["edge_fall_ps"] == pytest.approx(45.4)
+    assert figures["r_drive_ohm"] == pytest.approx(38.1)
+
+
+def test_core_needs_its_gate_edges():
+    params = dict(CORE_PARAMS)
+    del params["edge_fall"]
+    with pytest.raises(MeasurementError, match="edge_fall"):
+        conversion.core(conversion_run(+1), params)
 
 
 def test_stuck_gate_fails_core():
     upper = conversion_run(+1)
     upper.columns["g0"] = np.zeros_like(upper.time)
     with pytest.raises(MeasurementError):
-        conversion.core(upper, PARAMS)
+        conversion.core(upper, CORE_PARAMS)
 
 
 @pytest.mark.parametrize("upper_gain, lower_gain", [(2.5, 2.0), (2.0, 2.5)])
