@@ -341,9 +341,9 @@ run at each corner. We accept a setting that moves no duty by more than
 power by no more than 0.3 %. A change is the largest over the figures of its
 kind (the duty of each phase with duty_pct, duty_min_pct and duty_max_pct,
 and so on) and over both corners. The skews are compared by magnitude,
-because skew_i_ps and skew_q_ps keep the sign of the larger of the rising and
+because skew_i_ps and skew_q_ps then kept the sign of the larger of the rising and
 falling skews, and at slow_cold the two are so close that a 4p cap flipped
-the printed sign. The machine carried other work, and the CPU of
+the printed sign (see Skews on fixed edge pairs for the present measurement). The machine carried other work, and the CPU of
 equal runs scattered from 32 to 56 s, so the iterations are given as the
 measure of work.
 
@@ -677,3 +677,105 @@ CPU line of .ci/run read as zero
 The first version of the CPU line piped bash's ``times`` into awk and printed 0 s, because a
 builtin in a pipe runs in a subshell that has no children. ``.ci/run`` now writes ``times`` to a
 file in its own shell and reads that file.
+
+Skews on fixed edge pairs
+-------------------------
+
+The lo bench reads the divider outputs I, IB, Q and QB at half supply. Each
+skew pairs an edge of the true node with the opposite edge of its complement
+in the same divider transition, which must lie within a quarter LO period of
+it. A skew is the true node's crossing minus the complement's, so a positive
+skew means that the true node crosses late. Over the five measured periods
+each figure keeps the pair of largest magnitude with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Edges
+   * - skew_i_rise_ps
+     - I rising against IB falling
+   * - skew_i_fall_ps
+     - I falling against IB rising
+   * - skew_q_rise_ps, skew_q_fall_ps
+     - the same for Q and QB
+   * - skew_i_ps, skew_q_ps
+     - the larger magnitude of the rise and fall skews, never negative
+
+An edge of a true node with no complement edge within a quarter period fails
+the measurement, and so does a run that holds some of the four divider
+outputs but not all.
+
+The former measurement paired each crossing with the nearest opposite
+crossing and kept the largest difference with its sign. The rise and fall
+skews of this divider are close to equal and opposite, so the printed sign
+followed whichever was larger by a few femtoseconds. records/crossings.txt
+holds such rows, for example fs_hot with skew_i_ps of +8.43 ps against
+skew_q_ps of -8.43 ps while the four phases are alike. With the fixed pairs,
+the lo bench at typical, 1.2 GHz, high range (``make gate-edges`` at commit
+5d8c15b, extracted core) prints a rise skew of +5.76 ps and a fall skew of
+-5.76 ps for I and for Q alike. Records written before commit e25ed7a hold
+the former signed skew_i_ps and skew_q_ps.
+
+Gate edges of the fit and core benches
+--------------------------------------
+
+The fit and the core bench drive the switch gates from 25 % pulse sources
+(bench_phase in the bench parts) through a drive resistance, with the gate
+edges of the LO path at the same corner. These edges were once copied into
+both benches from an lo run, and would have gone stale without any check
+failing after a change to the LO path. They now come from simulations.
+
+- The fit (``python3 -m measure.fit``) first runs the lo bench's own deck,
+  with its includes taken from the project and the sign-off header and
+  netlist in front, at the fit's corner and at the LO of each range
+  (1.2 GHz high range, 0.6 GHz low range, both with the deck's 3 ns of
+  settling and five periods). The fit bench runs the high range only. The
+  worst 10 to 90 % rising and falling edges at the switch gates are measured
+  as in the lo bench and printed as high_edge_rise_ps, high_edge_fall_ps and
+  the same for low. The fit bench therefore lists lo_divider and lo_driver
+  among its cells.
+- The drive resistance is not simulated. The former tables held fixed
+  estimates (38 ohm at typical, 28 to 55 ohm over the corners, twice that in
+  the low range) with no derivation in the notes or the history, at about
+  0.8 ohm per ps of rising edge. It is now 0.79 ohm per ps of the high
+  range's measured rising edge, which gives 38 ohm at typical, and twice that
+  in the low range, where one of the two equal driver segments drives. The
+  fit prints it as high_r_drive_ohm and low_r_drive_ohm.
+- The core bench's configuration holds only the switch core, so the bench
+  cannot run the LO path. It includes ``benches/gate_edges.sp``, which
+  ``make gate-edges`` writes from ``records/gate_edges.txt``, the lo bench
+  at the four sign-off corners at 1.2 GHz in the high range. The deck picks
+  the corner by its supply (1.2, 1.08 or 1.32 V within 5 mV) and, at 1.08 V,
+  by a temperature below or above 20 C. Any other supply stops the run with
+  an error. The crossing corners at 1.2 V take the typical edges. The bench
+  prints the edges it used as edge_rise_ps, edge_fall_ps and r_drive_ohm.
+  ``tests/test_gate_edges.py`` fails when the table and the record disagree,
+  so ``make gate-edges`` must be run after every change to the LO path.
+
+Both benches were run at typical before and after the change, with
+``signoff sim signoff/switch_core.toml core --corner typical -j 1`` and
+``signoff sim signoff/helder_mixer.toml fit --corner typical -j 1`` (the
+extracted core, LO path and bb_bias on the schematic, commit 59c87ed against
+5d8c15b). The core bench with the former typical values (44 ps, 40 ps,
+38 ohm) put into the generated table gave exactly the figures of the former
+deck, so the remaining change comes from the edges of the present LO path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typical
+     - Former
+     - From the LO path
+   * - core edges, rise / fall (ps) and drive (ohm)
+     - 44 / 40, 38
+     - 48.21 / 45.35, 38.09
+   * - core ratio
+     - 1.9321
+     - 1.9307
+   * - core gain_db
+     - 10.391
+     - 10.420
+   * - fit high_ratio (fit_stacking_ratio)
+     - 1.9312
+     - 1.9310

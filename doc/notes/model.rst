@@ -303,9 +303,12 @@ Fit
 
 The fit bench (``python3 -m measure.fit``, decks ``benches/fit.sp`` and ``benches/fit_probe.sp``)
 simulates the extracted switch core and bb_bias alone at the corner. The gates are driven by
-25 % pulses through a drive resistance, with the 10 to 90 % edges that the lo bench measures at
-that corner (1.2 GHz in the high range, 0.9 GHz in the low range). In the low range one of the
-two equal driver segments drives, so the resistance is twice the high range's. The tone comes
+25 % pulses through a drive resistance, with the worst 10 to 90 % edges at the switch gates that
+the fit measures first, in a run of the lo bench's deck at the same corner and at the range's LO
+(1.2 GHz in the high range, 0.6 GHz in the low range). The drive resistance is an estimate of
+0.79 ohm per ps of the high range's rising edge, twice that in the low range, where one of the two
+equal driver segments drives (notes Testbenches and measurement, section Gate edges of the fit and
+core benches). The fit prints the edges and resistances it used. The tone comes
 through the bench port, and sense sources give the current into each RF pin. The tuning pins
 carry the code that bank_code of the bench parts gives at the range's LO, and the deck prints it.
 Each range runs twice, with the tone 10 MHz above its LO (one IF period) and 40 MHz above it (two
@@ -325,7 +328,8 @@ periods), both after 30 ns of settling.
   every gate high gives the capacitance that VCM charges and the resistance that it charges
   through, from its admittance at 100 kHz, and vcm_tau is their product.
 
-The fit takes about 1 CPU-minute at typical. The model bench repeats it, simulates both sidebands
+The fit takes about 1.5 CPU-minutes at typical, of which the two LO runs take about 40 s. The
+model bench repeats it, simulates both sidebands
 of the whole macro at the conditions of gain_low and gain_high (``benches/macro.sp``), and runs the
 model at the same conditions with the code that the macro deck applied. It prints gain_error_db for
 the upper sideband, which model_agreement holds, and gain_error_lower_db for the tone 10 MHz below
@@ -335,6 +339,45 @@ with the tuning bank, it took 5.7 CPU-minutes with the upper sideband alone and 
 and system time of ``signoff sim ... model --corner typical --schematic``, working tree over
 c83a8d2). With the readout slip planted the fit's ratio at 1.2 GHz reads 1.30 at typical, while the
 model's agreement, refitted from the slipped circuit, cannot see it.
+
+The fit once took its edges from a table copied from an lo run at commit 2cf2fe7, with the
+low range's edges taken at 0.9 GHz. We ran the model bench and the fit bench at typical before
+and after the fit took its edges from the LO path (``signoff sim signoff/helder_mixer.toml model
+--corner typical -j 1`` and the same for fit, extracted core, commit 59c87ed against 5d8c15b). The
+machine carried other work at a load of 6 to 7 on 8 cores, so the CPU of equal work scattered by
+up to 30 %, and the analysis times of the LO runs are the measure of what was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typical
+     - Table
+     - LO path
+   * - high range rise / fall (ps), drive (ohm)
+     - 48 / 45, 38
+     - 48.21 / 45.35, 38.09
+   * - low range rise / fall (ps), drive (ohm)
+     - 73 / 66, 76
+     - 74.27 / 67.14, 76.17
+   * - fit bench high_ratio
+     - 1.9312
+     - 1.9310
+   * - model bench gain_error_db (dB)
+     - 0.1793
+     - 0.1775
+   * - fit bench, user CPU and wall time (s)
+     - 27.8, 28.9
+     - 52.6 to 58.7, 53.3 to 60.1
+   * - model bench, user CPU and wall time (s)
+     - 458.7, 467.9
+     - 404.8, 406.7
+   * - LO runs, ngspice analysis time (s)
+     -
+     - 14.5 to 31.2 (1.2 GHz), 25.8 (0.6 GHz)
+
+The LO runs add about 40 s of analysis to the model bench and 20 to 30 s to the fit bench at each
+corner, and the fit bench runs again at every corner under the readout_slip_model fault, which
+comes to about 6 CPU-minutes over a sign-off, estimated from these runs at typical only.
 
 We first wrote the impedance with the pole of the pin-referred gain. The fit then gave a negative
 shunt conductance, because the impedance around the LO falls with a pole of 11 to 26 MHz while

@@ -130,7 +130,7 @@ Every bench is a plain ngspice deck in `benches/` that simulates the whole macro
 | conversion | tone at f_LO + 10 MHz and then at f_LO - 10 MHz, -40 dBm available | gain_db (the smaller sideband, differential I), gain_iq_db, ratio, sideband_db (upper less lower), iq_error_deg, and the loss terms port_db, rf_db and cap_db |
 | s11 | tone exactly at f_LO, at two tone phases, over ten LO periods | s11_db (the worse phase) |
 | desense | wanted tone with and without a CW blocker at f_LO + 80 MHz | desense_db |
-| core | the drawn core alone at 1.2 GHz with bb_bias, its gates driven by 25 % pulses through the drivers' output resistance, with the gate edges that the lo bench measures at the same corner | ratio, gain_db |
+| core | the drawn core alone at 1.2 GHz with bb_bias, its gates driven by 25 % pulses through the drivers' output resistance, with the gate edges that the lo bench measures at the same corner (`benches/gate_edges.sp`, written by `make gate-edges`) | ratio, gain_db, and the edges it used (edge_rise_ps, edge_fall_ps, r_drive_ohm) |
 | lo | no RF, clock only | duty_pct (the phase furthest from 23.5 %), gap_ps, order_errors, edge times, skews, power_mw |
 | noise | LTI equivalent with harmonic shunt resistance, element values probed from the blocks at the same corner | nf_db, an estimate from .noise |
 
