@@ -76,7 +76,7 @@ def lo_deck_text():
 
 
 def gate_edges(folder, name):
-    """Worst rising and falling gate edges (s) of the LO path at the range's LO, and its drive resistance."""
+    """Worst rising and falling 10 to 90 % gate edges (ps) of the LO path at the range's LO, and the figures to print."""
     setting = RANGES[name]
     conditions = dict(setting, clk_duty=0.5)
     run_deck(LO_DECK, folder, conditions, lo_deck_text())
