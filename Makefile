@@ -4,7 +4,8 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit bandpass-model sweep-port-model wake-up-model linearity-model \
-	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean
+	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean \
+	linearity-transistor intermod-transistor harmonics-transistor lo-leakage-transistor mismatch-transistor
 
 all: test extracted signoff
 
@@ -132,6 +133,74 @@ bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
 	$(RECORD) records/bank_cases.txt --target bank-cases --runs bank_blocker=4 --runs bank_stepping=4 \
 	  --about "bank_blocker and bank_stepping benches at typical, slow_cold, slow_hot and fast_cold, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,extracted switch core with the LO path and bb_bias on the schematic)." \
 	  build/bank_cases/blocker build/bank_cases/stepping
+
+# TRANSISTOR CHARACTERISATION AT 1.0 GHZ, HIGH RANGE
+# Each target runs at typical on the extracted core, uses at most two cores, rebuilds its
+# record from scratch and then adds the derived figures to it. CI runs none of them.
+char_into = $(SIM) $(2) --corner typical -j $(3) --out build/char/$(1) > build/char/$(1).log 2>&1; \
+  echo $$? > build/char/$(1).status
+CHAR_AT := --at f_lo=1e9 --at high_range=1
+DERIVE := python3 -m measure.characterise
+
+# COMPRESSION AND BLOCKER DESENSITIZATION
+# The conversion bench at five wanted levels (-40 dBm is the small-signal reference) and
+# the desense bench at four blocker levels, side by side on one core each.
+COMPRESSION_DBM := -40,-6,-4,-2,0
+BLOCKER_DBM := -5,-1,1,3
+linearity-transistor: $(EXTRACTED)
+	rm -rf build/char/linearity
+	mkdir -p records build/char/linearity
+	( $(call char_into,linearity/compression,conversion $(CHAR_AT) --at pav_dbm=$(COMPRESSION_DBM),1) ) & \
+	( $(call char_into,linearity/desense,desense $(CHAR_AT) --at blocker_dbm=$(BLOCKER_DBM),1) ) & wait
+	$(RECORD) records/linearity_transistor.txt --target linearity-transistor --runs conversion=5 --runs desense=4 \
+	  --about "conversion bench at wanted levels $(COMPRESSION_DBM) dBm and desense bench with a CW blocker at f_lo + 80 MHz of $(BLOCKER_DBM) dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  build/char/linearity/compression build/char/linearity/desense
+	$(DERIVE) linearity records/linearity_transistor.txt
+
+# OUT-OF-BAND INTERMODULATION
+# Two tones at f_lo + 80 MHz and f_lo + 150 MHz, whose product 2 f1 - f2 falls on the 10 MHz
+# IF, at three levels each. Each run first takes the in-band gain with one tone at -40 dBm.
+TWO_TONE_DBM := -10,-5,0
+intermod-transistor: $(EXTRACTED)
+	rm -rf build/char/intermod
+	mkdir -p records build/char/intermod
+	$(call char_into,intermod/two_tone,two_tone $(CHAR_AT) --at pav_dbm=$(TWO_TONE_DBM),2)
+	$(RECORD) records/intermod_transistor.txt --target intermod-transistor --runs two_tone=3 \
+	  --about "two_tone bench, tones at f_lo + 80 MHz and f_lo + 150 MHz of $(TWO_TONE_DBM) dBm each, product at f_lo + 10 MHz referred to the input by the gain at -40 dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  build/char/intermod/two_tone
+	$(DERIVE) intermod records/intermod_transistor.txt
+
+# HARMONIC RESPONSE
+# One run of three transients: the tone at f_lo, 3 f_lo and 5 f_lo, each plus 10 MHz.
+harmonics-transistor: $(EXTRACTED)
+	rm -rf build/char/harmonics
+	mkdir -p records build/char/harmonics
+	$(call char_into,harmonics/harmonic,harmonic $(CHAR_AT),1)
+	$(RECORD) records/harmonics_transistor.txt --target harmonics-transistor --runs harmonic=1 \
+	  --about "harmonic bench, -40 dBm at f_lo + 10 MHz, 3 f_lo + 10 MHz and 5 f_lo + 10 MHz, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic. The board transformer of the bench parts is lumped with its Q fitted at f_lo, and the responses at 3 and 5 f_lo include that model's behaviour there." \
+	  build/char/harmonics/harmonic
+
+# LO LEAKAGE AT THE PORT
+lo-leakage-transistor: $(EXTRACTED)
+	rm -rf build/char/leakage
+	mkdir -p records build/char/leakage
+	$(call char_into,leakage/lo_leakage,lo_leakage $(CHAR_AT),1)
+	$(RECORD) records/lo_leakage_transistor.txt --target lo-leakage-transistor --runs lo_leakage=1 \
+	  --about "lo_leakage bench, no RF, power into the 50 ohm source at f_lo and 2 f_lo over 50 LO periods, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  build/char/leakage/lo_leakage
+
+# IMAGE REJECTION AND DC OFFSET UNDER MISMATCH
+# The conversion deck on the 10 mismatch samples at typical, with the seeds that signoff
+# fixes when no --seed is given.
+MISMATCH_SAMPLES := 10
+mismatch-transistor: $(EXTRACTED)
+	rm -rf build/char/mismatch
+	mkdir -p records build/char/mismatch
+	$(call char_into,mismatch/image,image $(CHAR_AT) --samples $(MISMATCH_SAMPLES),2)
+	$(RECORD) records/mismatch_transistor.txt --target mismatch-transistor --runs image=$(MISMATCH_SAMPLES) \
+	  --about "conversion deck with the image measurement on $(MISMATCH_SAMPLES) fixed-seed mismatch samples at typical, -40 dBm at f_lo + 10 MHz and f_lo - 10 MHz, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic. The kit centres every rhigh mismatch sample one sigma off nominal." \
+	  build/char/mismatch/image
+	$(DERIVE) mismatch records/mismatch_transistor.txt
 
 # DATASHEET PLOTS
 # Needs matplotlib (requirements-doc.txt), the records above and the lo-phases run folders.

@@ -9,10 +9,13 @@ from pathlib import Path
 from .waveform import MeasurementError
 
 RUN = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[a-z][a-z0-9_]*)(?P<conditions>(?: [a-z][a-z0-9_]*=[^ :,]+)*): (?P<text>.*)$")
+SAMPLES = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<corner>[a-z][a-z0-9_]*)(?P<conditions>(?: [a-z][a-z0-9_]*=[^ :,]+)*) mismatch: ")
+FIGURE = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)$")
 ROW = re.compile(r"^row (?P<name>[a-z][a-z0-9_]*), (?P<verdict>met|missed)\b")
 STATUS = re.compile(r"^(?:FAILED |signoff sim into \S+ exited with \d+, )")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 HEADER = "Written by make "
+DERIVED = "derived "  # figures computed from the run lines above, added after the record is written
 
 
 @dataclass
@@ -37,6 +40,7 @@ class Record:
     header: str
     runs: list = field(default_factory=list)
     folders: list = field(default_factory=list)  # one status line for each signoff sim
+    derived: list = field(default_factory=list)
 
     @property
     def failures(self):
@@ -103,6 +107,9 @@ def read_record(path):
         if STATUS.match(line):
             record.folders.append(line)
             continue
+        if line.startswith(DERIVED):
+            record.derived.append(line[len(DERIVED):])
+            continue
         run = parse_run(line, where)
         if run is None:
             raise MeasurementError(f"{where}: not a run or status line: {line!r}")
@@ -123,6 +130,36 @@ def analysis_seconds(folder):
     return total
 
 
+def sample_lines(folder, match):
+    """One run line for each mismatch sample, from the figures that its post script printed.
+
+    signoff sim prints only the spread of a bench's figures over the samples, so each
+    sample's figures are read from post.log in its run folder.
+    """
+    conditions = match["conditions"]
+    stem = match["corner"] + "".join("_" + item.replace("=", "_") for item in conditions.split()) + "_sample_"
+    samples = []
+    for run_folder in (Path(folder) / "spec" / match["bench"]).glob(stem + "*"):
+        number = run_folder.name[len(stem):]
+        if number.isdigit():
+            samples.append((int(number), run_folder / "post.log"))
+
+    lines = []
+    for number, post in sorted(samples):
+        head = f"{match['bench']} {match['corner']}{conditions} sample={number}: "
+        try:
+            printed = [line for line in post.read_text(errors="replace").splitlines() if line.strip()]
+        except OSError as error:
+            lines.append(head + f"no figures, {error}")
+            continue
+        figures = [FIGURE.match(line) for line in printed]
+        if not printed or not all(figures) or parse_figures(", ".join(f"{m['name']}={m['value']}" for m in figures)) is None:
+            lines.append(head + f"no figures, {post} holds other lines")
+            continue
+        lines.append(head + ", ".join(f"{m['name']}={m['value']}" for m in figures))
+    return lines
+
+
 def summarise(folder, benches):
     """Run lines of one signoff sim, and its status line (FAILED when it cannot be trusted)."""
     folder = Path(folder)
@@ -138,6 +175,10 @@ def summarise(folder, benches):
 
     runs, missed, other_rows = [], [], []
     for number, line in enumerate(lines, 1):
+        samples = SAMPLES.match(line)
+        if samples and samples["bench"] in benches:
+            runs.extend((text, parse_run(text, f"{log}:{number}")) for text in sample_lines(folder, samples))
+            continue
         run = parse_run(line, f"{log}:{number}")
         if run is not None and run.bench in benches:
             runs.append((line, run))

@@ -100,3 +100,45 @@ def test_wrong_run_count_fails_from_the_command_line(tmp_path):
 def test_analysis_time_adds_every_run_of_a_deck(tmp_path):
     folder = sim_folder(tmp_path, "runs", "sim_missed_row.txt", 0, analysis=[(100.0, 50.0), (30.0,)])
     assert analysis_seconds(folder) == pytest.approx(180.0)
+
+
+# MISMATCH SAMPLES
+
+def sample_folder(tmp_path, posts):
+    """A signoff sim of the image bench on mismatch samples, each with the post.log given."""
+    folder = sim_folder(tmp_path, "image", "sim_samples.txt", 0)
+    for number, text in posts.items():
+        run = folder / "spec" / "image" / f"typical_f_lo_1000000000.0_high_range_1.0_sample_{number}"
+        run.mkdir(parents=True)
+        if text is not None:
+            run.joinpath("post.log").write_text(text)
+    return folder
+
+
+def test_each_sample_gets_its_own_run_line(tmp_path):
+    folder = sample_folder(tmp_path, {2: "image_rejection_db = 36.2\ndc_i_mv = -0.04\n",
+                                      10: "image_rejection_db = 43.6\ndc_i_mv = -0.12\n",
+                                      1: "image_rejection_db = 43.9\ndc_i_mv = -0.01\n"})
+    path = tmp_path / "mismatch.txt"
+    assert write_record(path, "mismatch-transistor", "test.", [folder], {"image": 3}) == []
+    record = read_record(path)
+    assert [run.conditions["sample"] for run in record.runs] == [1, 2, 10]
+    assert [run.figures["dc_i_mv"] for run in record.runs] == [-0.01, -0.04, -0.12]
+    assert record.runs[1].figures["image_rejection_db"] == 36.2
+
+
+@pytest.mark.parametrize("text", [None, "", "image: measurement failed: BBIP - BBIN: the bench has not settled\n",
+                                  "image_rejection_db = 36.2\ndc_i_mv = nan-ish\n"])
+def test_sample_without_figures_fails(tmp_path, text):
+    folder = sample_folder(tmp_path, {1: "image_rejection_db = 43.9\n", 2: text})
+    path = tmp_path / "mismatch.txt"
+    failures = write_record(path, "mismatch-transistor", "test.", [folder], {"image": 2})
+    assert any("runs without figures: image typical" in line for line in failures)
+    assert any("2 image runs expected, 1 gave" in line for line in failures)
+    assert [run.failed for run in read_record(path).runs] == [False, True]
+
+
+def test_samples_summary_without_run_folders_fails(tmp_path):
+    folder = sample_folder(tmp_path, {})
+    failures = write_record(tmp_path / "mismatch.txt", "mismatch-transistor", "test.", [folder], {"image": 10})
+    assert any("10 image runs expected, 0 gave" in line for line in failures)

@@ -110,7 +110,7 @@ make test          # the tests of the measurement code
 
 `make bank-cases` runs the bank at its 1.0 GHz code under a -5 dBm blocker at f_LO + 80 MHz, and with the code stepped while the LO runs, at the four sign-off corners (`cases/helder_mixer.toml`), and writes `records/bank_cases.txt`. The datasheet's section Tuning bank in operation gives its figures.
 
-The real-number model of the macro (`model/helder_mixer.sv`, described in the notes Real-number model) takes its parameters from the fit bench, and `make fit` writes them for the typical corner. `make bandpass-model`, `make sweep-port-model`, `make wake-up-model` and `make linearity-model` run the model with that file and write their records in `records/`. `make sweep-gain-s11`, `make bandpass-transistor` and `make lo-phases` run the typical sweeps of gain, S11 and sideband balance against f_LO, of the bandpass around f_LO and of the LO phases at the switch gates on transistors, and write their records in `records/` (described in the notes Typical sweeps on transistors). `make plots` draws the datasheet's plots from those records. It needs matplotlib, which CI does not install, from `requirements-doc.txt`.
+The real-number model of the macro (`model/helder_mixer.sv`, described in the notes Real-number model) takes its parameters from the fit bench, and `make fit` writes them for the typical corner. `make bandpass-model`, `make sweep-port-model`, `make wake-up-model` and `make linearity-model` run the model with that file and write their records in `records/`. `make sweep-gain-s11`, `make bandpass-transistor` and `make lo-phases` run the typical sweeps of gain, S11 and sideband balance against f_LO, of the bandpass around f_LO and of the LO phases at the switch gates on transistors, and write their records in `records/` (described in the notes Typical sweeps on transistors). `make linearity-transistor`, `make intermod-transistor`, `make harmonics-transistor`, `make lo-leakage-transistor` and `make mismatch-transistor` characterise the macro on transistors at typical, 1.0 GHz in the high range: compression and blocker desensitization, out-of-band IIP3, the response at 3 and 5 f_LO, LO leakage at the port, and image rejection and baseband DC offset over the 10 mismatch samples. Each writes its record in `records/` with the figures derived from its runs, CI runs none of them, and the datasheet's section Linearity and harmonic response gives their figures. `make plots` draws the datasheet's plots from those records. It needs matplotlib, which CI does not install, from `requirements-doc.txt`.
 
 `.ci/run` installs the Python packages, make, Icarus Verilog and Verilator, runs the tests, draws and extracts the core, and then runs `signoff run` on both configurations in `signoff/`: `helder_mixer.toml` (kind models, the whole macro with the extracted core) and `switch_core.toml` (kind analog, the drawn core alone with DRC, LVS, its own bench and the readout slip aimed at stacking_ratio_core). Its last lines give the wall time and the CPU time of the whole job (`ci cpu time`, user and system time of the script and every child process).
 
