@@ -145,6 +145,8 @@ DERIVE := python3 -m measure.characterise
 # COMPRESSION AND BLOCKER DESENSITIZATION
 # The conversion bench at five wanted levels (-40 dBm is the small-signal reference) and
 # the desense bench at four blocker levels, side by side on one core each.
+# The levels stand around the 1 dB points of a first run 4 dB apart (-2.6 and 1.3 dBm).
+# 2049 s of ngspice analysis time at commit 59c87ed.
 COMPRESSION_DBM := -40,-6,-4,-2,0
 BLOCKER_DBM := -5,-1,1,3
 linearity-transistor: $(EXTRACTED)
@@ -160,6 +162,7 @@ linearity-transistor: $(EXTRACTED)
 # OUT-OF-BAND INTERMODULATION
 # Two tones at f_lo + 80 MHz and f_lo + 150 MHz, whose product 2 f1 - f2 falls on the 10 MHz
 # IF, at three levels each. Each run first takes the in-band gain with one tone at -40 dBm.
+# 491 s of ngspice analysis time at commit 59c87ed.
 TWO_TONE_DBM := -10,-5,0
 intermod-transistor: $(EXTRACTED)
 	rm -rf build/char/intermod
@@ -172,6 +175,7 @@ intermod-transistor: $(EXTRACTED)
 
 # HARMONIC RESPONSE
 # One run of three transients: the tone at f_lo, 3 f_lo and 5 f_lo, each plus 10 MHz.
+# 252 s of ngspice analysis time at commit 59c87ed.
 harmonics-transistor: $(EXTRACTED)
 	rm -rf build/char/harmonics
 	mkdir -p records build/char/harmonics
@@ -181,6 +185,7 @@ harmonics-transistor: $(EXTRACTED)
 	  build/char/harmonics/harmonic
 
 # LO LEAKAGE AT THE PORT
+# 61 s of ngspice analysis time at commit 59c87ed.
 lo-leakage-transistor: $(EXTRACTED)
 	rm -rf build/char/leakage
 	mkdir -p records build/char/leakage
@@ -191,7 +196,7 @@ lo-leakage-transistor: $(EXTRACTED)
 
 # IMAGE REJECTION AND DC OFFSET UNDER MISMATCH
 # The conversion deck on the 10 mismatch samples at typical, with the seeds that signoff
-# fixes when no --seed is given.
+# fixes when no --seed is given. 1810 s of ngspice analysis time at commit 59c87ed.
 MISMATCH_SAMPLES := 10
 mismatch-transistor: $(EXTRACTED)
 	rm -rf build/char/mismatch

@@ -258,6 +258,207 @@ gate waveforms for the plot.
 
 .. image:: ../lo_phases.png
 
+Characterisation at 1.0 GHz
+---------------------------
+
+Five targets characterise the macro beyond its sign-off rows, at typical,
+1.0 GHz in the high range (tuning code 2), with the netlist of the sweeps
+above. Each runs ``signoff sim`` on at most two cores, writes its record
+through ``python3 -m measure.record``, and then appends the figures derived
+from its runs as lines that start with ``derived``
+(``python3 -m measure.characterise``). The benches two_tone, harmonic,
+lo_leakage and image are declared in the macro's configuration without a row,
+so the sign-off never runs them, and CI runs none of the targets. The figures
+below are first figures on the circuits and layout of commit 59c87ed and will
+move with the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bench and runs
+     - Figures
+     - Record
+   * - linearity-transistor
+     - conversion at -40, -6, -4, -2 and 0 dBm, desense with the blocker at -5, -1, 1 and 3 dBm
+     - input 1 dB compression of the wanted tone, blocker level for 1 dB of desensitization
+     - records/linearity_transistor.txt
+   * - intermod-transistor
+     - two_tone at -10, -5 and 0 dBm a tone
+     - out-of-band IIP3 and the slope of the product
+     - records/intermod_transistor.txt
+   * - harmonics-transistor
+     - harmonic, one run
+     - response at 3 f_LO + 10 MHz and 5 f_LO + 10 MHz against f_LO + 10 MHz
+     - records/harmonics_transistor.txt
+   * - lo-leakage-transistor
+     - lo_leakage, one run
+     - LO power into the 50 ohm source at f_LO and 2 f_LO
+     - records/lo_leakage_transistor.txt
+   * - mismatch-transistor
+     - image (the conversion deck), 10 mismatch samples
+     - image rejection, differential DC offset of I and Q
+     - records/mismatch_transistor.txt
+
+The runs are set up as follows:
+
+- Compression is the gain of the tone at f_LO + 10 MHz (``gain_upper_db``)
+  against its gain at -40 dBm. Desensitization is the desense bench's own
+  figure. Each 1 dB point is interpolated linearly, in dB against dBm, between
+  the two levels on either side of 1 dB.
+- The two_tone deck puts its tones at f_LO + 80 MHz and f_LO + 150 MHz. The
+  product 2 f1 - f2 falls on the 10 MHz IF, and the 100 ns window holds whole
+  periods of the IF, of both tones and of their difference, where a pair at 85
+  and 160 MHz would need a 200 ns window. Each run first applies the wanted
+  tone alone at -40 dBm, and that gain refers the product to the input. The
+  product, the tones, their difference and a straight baseline are fitted
+  together, after the desense deck's 50 ns of settling. The product's input
+  level is fitted against the tone level, and the IIP3 is extrapolated to
+  where that line meets the tone level.
+- The harmonic deck applies -40 dBm at f_LO, 3 f_LO and 5 f_LO, each plus
+  10 MHz, one tone a run, with a 10 ps step cap so that the 5 f_LO tone gets
+  20 steps a period. The figure is the larger of the I and Q responses against
+  the tone at f_LO + 10 MHz. The board transformer of the bench parts is a
+  lumped coupled-inductor model whose series resistance gives Q = 20 at f_LO,
+  so its Q is 60 at 3 f_LO and 100 at 5 f_LO with the coupling unchanged. The
+  harmonic responses include that model's behaviour at 3 and 5 f_LO, not that
+  of a real transformer.
+- The lo_leakage deck applies no RF and fits the port voltage at f_LO and
+  2 f_LO over 50 LO periods after the conversion deck's 25 ns of settling. The
+  power is the one delivered to the 50 ohm source resistance.
+- The image bench runs the conversion deck with its own measurement. For
+  ``--samples 10`` signoff switches the kit's MOS, resistor, capacitor and HBT
+  libraries to their mismatch sections and sets ngspice's seed to the sample
+  number (``.option seed=1`` to ``seed=10`` in the run decks). The targets give
+  no ``--seed``, so every rerun draws the same samples. signoff sim prints
+  only the spread over the samples, so the record writer reads each sample's
+  figures from the ``post.log`` of its run folder.
+- Image rejection compares the wanted tone with its image in the complex
+  baseband BBIP - BBIN + j (BBQP - BBQN). BBQ leads BBI for a tone above the
+  LO, so the tone at f_LO + 10 MHz lands at -10 MHz in that sum and its image
+  at +10 MHz, and the other way round for the tone at f_LO - 10 MHz. The
+  figure of a sample is the worse of the two tones. The DC offset is the mean
+  of each differential baseband over the 100 ns window (one IF period) of the
+  run at f_LO + 10 MHz.
+- The kit's resistor mismatch library centres every rhigh sample one standard
+  deviation off nominal, and shifts all resistors of one size alike. R_T and
+  the VCM divider are rhigh, so every sample runs with R_T off its nominal
+  value. The image rejection depends on R_T through the baseband pole of each
+  path, and the DC offset through the termination of each node, so both
+  figures carry that shift in their mean. Their spread comes from the
+  differences between devices.
+
+The results at commit 59c87ed (typical, 1.0 GHz, high range, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wanted tone (dBm)
+     - Gain at f_LO + 10 MHz (dB)
+     - Drop (dB)
+     - Stacking ratio
+     - Path capacitor, cap_db (dB)
+   * - -40
+     - 10.77
+     - 0.00
+     - 1.927
+     - 5.07
+   * - -6
+     - 10.48
+     - 0.29
+     - 1.837
+     - 5.19
+   * - -4
+     - 10.18
+     - 0.60
+     - 1.748
+     - 5.33
+   * - -2
+     - 9.65
+     - 1.12
+     - 1.604
+     - 5.54
+   * - 0
+     - 8.96
+     - 1.81
+     - 1.456
+     - 5.70
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocker at f_LO + 80 MHz (dBm)
+     - Desensitization (dB)
+     - Bottom-plate swing (mV)
+   * - -5
+     - 0.13
+     - 195
+   * - -1
+     - 0.40
+     - 306
+   * - 1
+     - 0.77
+     - 387
+   * - 3
+     - 1.47
+     - 491
+
+The 1 dB points are interpolated at -2.46 dBm for the wanted tone (between
+-4 and -2 dBm) and at 1.66 dBm for the blocker (between 1 and 3 dBm), against
+0.71 and 4.46 dBm from the model. The model reads 3.2 and 2.8 dB optimistic,
+because its compression constant was fitted to the 0.11 dB at -5 dBm alone,
+where the curve is still flat. A first run of the target at -40, -6, -2, 2
+and 6 dBm and at -5, 0, 4 and 8 dBm (typical, same circuits, record not kept)
+gave -2.59 and 1.34 dBm from points 4 dB apart, and the levels of the target
+were placed around those points. The compression is in
+the stacking. From -40 to -2 dBm the amplitude across the path capacitor rises
+by 0.5 dB while the stacking ratio falls from 1.927 to 1.604.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tones (dBm each)
+     - Product, input-referred (dBm)
+     - IIP3 for a slope of 3 (dBm)
+     - Tone at f_LO + 80 MHz against the wanted gain (dB)
+   * - -10
+     - -70.41
+     - 20.2
+     - -8.03
+   * - -5
+     - -54.77
+     - 19.9
+     - -8.12
+   * - 0
+     - -38.54
+     - 19.3
+     - -8.50
+
+The product rises 3.19 dB a dB over the three levels, and the line fitted
+through them meets the tone level at 17.7 dBm, which is the IIP3 that the
+datasheet gives. It is an extrapolation, 2 to 2.5 dB below what a slope of 3
+gives at each level.
+
+The tone at 3 f_LO + 10 MHz gives -9.35 dB and the one at 5 f_LO + 10 MHz
+-17.02 dB against the tone at f_LO + 10 MHz, in both I and Q. The third
+harmonic's response lands on the image side (BBQ lags BBI by 90.1 degrees) and
+the fifth's on the wanted side, as a 4-phase mixer does. The third is 0.2 dB
+above the ideal 1/3 of 25 % phases, and the fifth is 3.0 dB below its ideal
+1/5, since the RF nodes and the transformer model filter at 5 GHz.
+
+With no RF, the port carries -89.0 dBm at f_LO (11.2 uV) and -103.5 dBm at
+2 f_LO (2.1 uV). RFP - RFN carries 28 uV at f_LO and the common mode of RFP and
+RFN 21 uV at 2 f_LO, which the centre-tapped transformer keeps from the port.
+The 2 f_LO figure is near ngspice's voltage tolerance of 1 uV and gives the
+order of magnitude only. Both come from the nominal circuit.
+
+Over the 10 mismatch samples the image rejection is 36.1 to 45.9 dB (mean
+41.6 dB, sigma 3.6 dB), and the worst sample's worse tone is the one at
+f_LO - 10 MHz. The differential DC offset is -0.118 to 0.018 mV in I (mean
+-0.05 mV, sigma 0.05 mV) and -0.010 to 0.174 mV in Q (mean 0.09 mV, sigma
+0.05 mV), so part of it is systematic. The nominal circuit's offset was not
+run.
+
 Run time
 --------
 
@@ -294,8 +495,35 @@ ngspice printed for each run.
      - 
      - 4 s
      - 4 s
+   * - linearity-transistor
+     - 9
+     - 2049 s
+     - 2079 s
+     - 1096 s
+   * - intermod-transistor
+     - 3
+     - 491 s
+     - 500 s
+     - 350 s
+   * - harmonics-transistor
+     - 1
+     - 252 s
+     - 259 s
+     - 259 s
+   * - lo-leakage-transistor
+     - 1
+     - 61 s
+     - 66 s
+     - 66 s
+   * - mismatch-transistor
+     - 10
+     - 1810 s
+     - 1840 s
+     - 927 s
 
 A conversion run took 240 to 370 s at the 10 MHz IF and 57 to 150 s at the
-higher IFs, whose window is shorter. An s11 run took 160 to 230 s. The load
-moves these times by about half: an earlier lo-phases run with the same
-figures took 79 s of analysis time.
+higher IFs, whose window is shorter. An s11 run took 160 to 230 s. The
+characterisation targets use two cores at most, and their conversion,
+desense, two_tone and harmonic runs took 150 to 290 s each. The load moves
+these times by about half: an earlier lo-phases run with the same figures took
+79 s of analysis time.

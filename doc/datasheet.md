@@ -116,8 +116,8 @@ Minimum and maximum are taken over the four corners. The Source column says whet
 | Supply power | 1.2 GHz, high range | | 4.37 | | mW | LO path schematic, sign-off run |
 | Supply power | 0.9 GHz, low range | | 2.47 | | mW | LO path schematic, sign-off run |
 | DSB noise figure, estimate from .noise on the LTI equivalent | 1.0 GHz, high range | 5.01 | 5.85 | 7.41 | dB | extracted core, sign-off run |
-| Input 1 dB compression, wanted tone | 1.0 GHz, high range, typical | | 0.7 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 |
-| Blocker at f_LO + 80 MHz for 1 dB of desensitization | 1.0 GHz, high range, typical | | 4.5 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 |
+| Input 1 dB compression, wanted tone | 1.0 GHz, high range, typical | | 0.7 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 (transistors in Linearity and harmonic response) |
+| Blocker at f_LO + 80 MHz for 1 dB of desensitization | 1.0 GHz, high range, typical | | 4.5 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 (transistors in Linearity and harmonic response) |
 | RF -3 dB bandwidth | 0.6 GHz, low range, typical | | 74.6 | | MHz | model, `make bandpass-model` on the typical fit of commit 2a89952 |
 | RF -3 dB bandwidth | 1.2 GHz, high range, typical | | 68.8 | | MHz | model, `make bandpass-model` on the typical fit of commit 2a89952 |
 | EN wake-up, VCM within 1 % | EN rising with the clock running | 1.89 | 3.15 | 4.95 | us | model, fitted VCM time constant of each corner times ln 100 |
@@ -197,6 +197,34 @@ Two cases of the bank are recorded by `make bank-cases` (records/bank_cases.txt,
 | LO phase order errors, largest phase shift after a step (ps) | 0, 0.28 | 0, 0.13 | 0, 0.13 | 0, 0.76 |
 
 Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so its drain junction stays reverse biased and its switch off (gate-source at most 16 mV). The off switch's gate-drain voltage is VDD plus the RF swing, 1.43 V at fast_cold with its 1.32 V supply. That figure has not been compared with the kit's voltage rating of sg13_lv_nmos. While the code steps the divider keeps its phase order. Code 0 reads 0.4 to 0.7 dB more gain than code 2 for the tone 10 MHz above the LO at 1.0 GHz. The code table centres the passband rather than peaking the upper sideband, and the lower sideband was not run at code 0.
+
+## Linearity and harmonic response
+
+These are first figures on transistors. Every row comes from the make target in its Run column, run at typical, 1.0 GHz in the high range (code 2), on the circuits and layout of commit 59c87ed, with the extracted core and the LO path and bb_bias on the schematic. Each target's record in `records/` holds every run and the derived figures, and the figures will move with the design. The notes Typical sweeps on transistors (section Characterisation at 1.0 GHz) describe the runs. The model's figures come from `make linearity-model` on the typical fit of commit 2a89952, whose compression constant was fitted to the 0.11 dB that the transistors lose to a -5 dBm blocker.
+
+| Parameter | Conditions | Transistors | Model | Unit | Run |
+|---|---|---|---|---|---|
+| Input 1 dB compression, wanted tone at f_LO + 10 MHz | interpolated between -4 and -2 dBm | -2.46 | 0.71 | dBm | `make linearity-transistor` |
+| Blocker at f_LO + 80 MHz for 1 dB of desensitization | interpolated between 1 and 3 dBm | 1.66 | 4.46 | dBm | `make linearity-transistor` |
+| Out-of-band IIP3, tones at f_LO + 80 and f_LO + 150 MHz | extrapolated from the product's fitted slope of 3.19 at -10, -5 and 0 dBm a tone | 17.7 | | dBm | `make intermod-transistor` |
+| Out-of-band IIP3, same tones, slope of 3 assumed | from each level alone, -10 / -5 / 0 dBm a tone | 20.2 / 19.9 / 19.3 | | dBm | `make intermod-transistor` |
+| Response at 3 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -9.35 | | dB | `make harmonics-transistor` |
+| Response at 5 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -17.02 | | dB | `make harmonics-transistor` |
+| LO leakage into the 50 ohm port at f_LO | no RF, high range | -89.0 | | dBm | `make lo-leakage-transistor` |
+| LO leakage into the 50 ohm port at 2 f_LO | no RF, high range | -103.5 | | dBm | `make lo-leakage-transistor` |
+| Image rejection, worst of 10 mismatch samples | worse of the tones at f_LO + 10 MHz and f_LO - 10 MHz | 36.1 (36.1 to 45.9, sigma 3.6) | | dB | `make mismatch-transistor` |
+| Differential DC offset of I, largest of 10 samples | mean over one IF period | -0.118 (-0.118 to 0.018, sigma 0.046) | | mV | `make mismatch-transistor` |
+| Differential DC offset of Q, largest of 10 samples | mean over one IF period | 0.174 (-0.010 to 0.174, sigma 0.049) | | mV | `make mismatch-transistor` |
+
+The model reads 3.2 dB optimistic for the compression and 2.8 dB for the blocker, because its compression constant was fitted at -5 dBm, where the loss is still small. On transistors the compression is in the stacking. From -40 to -2 dBm the wanted tone's amplitude across the path capacitor rises by 0.5 dB while the stacking ratio falls from 1.927 to 1.604. The transistor desensitization at -5 dBm is the sign-off's 0.13 dB, and it reaches 0.40 dB at -1 dBm, 0.77 dB at 1 dBm and 1.47 dB at 3 dBm.
+
+The IIP3 is an extrapolation. The product rises 3.19 dB for each dB of the two tones over the three levels, so the fitted line meets the tone level 2 to 2.5 dB below the intercepts that a slope of 3 gives at each level. The two tones reach the baseband 8.0 and 13.0 dB below the wanted tone's gain at -10 dBm.
+
+The board transformer of the testbench is a lumped coupled-inductor model whose Q is fitted at f_LO, and the harmonic responses include that model's behaviour at 3 and 5 f_LO. The third harmonic's response lands on the image side (BBQ lags BBI) and the fifth's on the wanted side, as a 4-phase mixer with 25 % phases gives. The third is within 0.2 dB of the ideal 1/3 of such a mixer, while the fifth is 3 dB below its ideal 1/5, as the RF nodes' capacitance and the transformer model filter at 5 GHz.
+
+The leakage at 2 f_LO is a port voltage of 2.1 uV, near the simulator's voltage tolerance of 1 uV, and is the order of magnitude only. Both leakage figures come from the nominal circuit (no mismatch).
+
+The mismatch samples run with the kit's mismatch libraries, whose resistor part centres every rhigh sample one standard deviation off nominal. R_T is rhigh, so the image rejection (through the baseband pole of each path) and the DC offset are taken with R_T shifted in every sample. The DC offset of Q has a mean of 0.09 mV against a sigma of 0.05 mV, and that of I -0.05 mV against 0.05 mV, so part of the offset is systematic. The nominal circuit's offset was not run.
 
 ## Plots
 
