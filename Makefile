@@ -140,6 +140,7 @@ bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
 char_into = $(SIM) $(2) --corner typical -j $(3) --out build/char/$(1) > build/char/$(1).log 2>&1; \
   echo $$? > build/char/$(1).status
 CHAR_AT := --at f_lo=1e9 --at high_range=1
+CHAR_COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits layout benches measure || echo ' with local changes')
 DERIVE := python3 -m measure.characterise
 
 # COMPRESSION AND BLOCKER DESENSITIZATION
@@ -155,7 +156,7 @@ linearity-transistor: $(EXTRACTED)
 	( $(call char_into,linearity/compression,conversion $(CHAR_AT) --at pav_dbm=$(COMPRESSION_DBM),1) ) & \
 	( $(call char_into,linearity/desense,desense $(CHAR_AT) --at blocker_dbm=$(BLOCKER_DBM),1) ) & wait
 	$(RECORD) records/linearity_transistor.txt --target linearity-transistor --runs conversion=5 --runs desense=4 \
-	  --about "conversion bench at wanted levels $(COMPRESSION_DBM) dBm and desense bench with a CW blocker at f_lo + 80 MHz of $(BLOCKER_DBM) dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "conversion bench at wanted levels $(COMPRESSION_DBM) dBm and desense bench with a CW blocker at f_lo + 80 MHz of $(BLOCKER_DBM) dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
 	  build/char/linearity/compression build/char/linearity/desense
 	$(DERIVE) linearity records/linearity_transistor.txt
 
@@ -169,7 +170,7 @@ intermod-transistor: $(EXTRACTED)
 	mkdir -p records build/char/intermod
 	$(call char_into,intermod/two_tone,two_tone $(CHAR_AT) --at pav_dbm=$(TWO_TONE_DBM),2)
 	$(RECORD) records/intermod_transistor.txt --target intermod-transistor --runs two_tone=3 \
-	  --about "two_tone bench, tones at f_lo + 80 MHz and f_lo + 150 MHz of $(TWO_TONE_DBM) dBm each, product at f_lo + 10 MHz referred to the input by the gain at -40 dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "two_tone bench, tones at f_lo + 80 MHz and f_lo + 150 MHz of $(TWO_TONE_DBM) dBm each, product at f_lo + 10 MHz referred to the input by the gain at -40 dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
 	  build/char/intermod/two_tone
 	$(DERIVE) intermod records/intermod_transistor.txt
 
@@ -181,7 +182,7 @@ harmonics-transistor: $(EXTRACTED)
 	mkdir -p records build/char/harmonics
 	$(call char_into,harmonics/harmonic,harmonic $(CHAR_AT),1)
 	$(RECORD) records/harmonics_transistor.txt --target harmonics-transistor --runs harmonic=1 \
-	  --about "harmonic bench, -40 dBm at f_lo + 10 MHz, 3 f_lo + 10 MHz and 5 f_lo + 10 MHz, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic. The board transformer of the bench parts is lumped with its Q fitted at f_lo, and the responses at 3 and 5 f_lo include that model's behaviour there." \
+	  --about "harmonic bench, -40 dBm at f_lo + 10 MHz, 3 f_lo + 10 MHz and 5 f_lo + 10 MHz, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT). The board transformer of the bench parts is lumped with its Q fitted at f_lo, and the responses at 3 and 5 f_lo include that model's behaviour there." \
 	  build/char/harmonics/harmonic
 
 # LO LEAKAGE AT THE PORT
@@ -191,7 +192,7 @@ lo-leakage-transistor: $(EXTRACTED)
 	mkdir -p records build/char/leakage
 	$(call char_into,leakage/lo_leakage,lo_leakage $(CHAR_AT),1)
 	$(RECORD) records/lo_leakage_transistor.txt --target lo-leakage-transistor --runs lo_leakage=1 \
-	  --about "lo_leakage bench, no RF, power into the 50 ohm source at f_lo and 2 f_lo over 50 LO periods, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "lo_leakage bench, no RF, power into the 50 ohm source at f_lo and 2 f_lo over 50 LO periods, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
 	  build/char/leakage/lo_leakage
 
 # IMAGE REJECTION AND DC OFFSET UNDER MISMATCH
@@ -203,7 +204,7 @@ mismatch-transistor: $(EXTRACTED)
 	mkdir -p records build/char/mismatch
 	$(call char_into,mismatch/image,image $(CHAR_AT) --samples $(MISMATCH_SAMPLES),2)
 	$(RECORD) records/mismatch_transistor.txt --target mismatch-transistor --runs image=$(MISMATCH_SAMPLES) \
-	  --about "conversion deck with the image measurement on $(MISMATCH_SAMPLES) fixed-seed mismatch samples at typical, -40 dBm at f_lo + 10 MHz and f_lo - 10 MHz, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic. The kit centres every rhigh mismatch sample one sigma off nominal." \
+	  --about "conversion deck with the image measurement on $(MISMATCH_SAMPLES) fixed-seed mismatch samples at typical, -40 dBm at f_lo + 10 MHz and f_lo - 10 MHz, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT). The kit centres every rhigh mismatch sample one sigma off nominal." \
 	  build/char/mismatch/image
 	$(DERIVE) mismatch records/mismatch_transistor.txt
 

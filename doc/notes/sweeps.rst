@@ -269,8 +269,8 @@ from its runs as lines that start with ``derived``
 (``python3 -m measure.characterise``). The benches two_tone, harmonic,
 lo_leakage and image are declared in the macro's configuration without a row,
 so the sign-off never runs them, and CI runs none of the targets. The figures
-below are first figures on the circuits and layout of commit 59c87ed and will
-move with the design.
+below are first figures from commit 86d4f2b, whose circuits and layout are
+those of 59c87ed, and will move with the design.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,7 @@ The runs are set up as follows:
   figures carry that shift in their mean. Their spread comes from the
   differences between devices.
 
-The results at commit 59c87ed (typical, 1.0 GHz, high range, extracted core):
+The results at commit 86d4f2b (typical, 1.0 GHz, high range, extracted core):
 
 .. list-table::
    :header-rows: 1

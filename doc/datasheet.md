@@ -200,7 +200,7 @@ Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so i
 
 ## Linearity and harmonic response
 
-These are first figures on transistors. Every row comes from the make target in its Run column, run at typical, 1.0 GHz in the high range (code 2), on the circuits and layout of commit 59c87ed, with the extracted core and the LO path and bb_bias on the schematic. Each target's record in `records/` holds every run and the derived figures, and the figures will move with the design. The notes Typical sweeps on transistors (section Characterisation at 1.0 GHz) describe the runs. The model's figures come from `make linearity-model` on the typical fit of commit 2a89952, whose compression constant was fitted to the 0.11 dB that the transistors lose to a -5 dBm blocker.
+These are first figures on transistors. Every row comes from the make target in its Run column, run at typical, 1.0 GHz in the high range (code 2), from commit 86d4f2b (the circuits and layout of 59c87ed), with the extracted core and the LO path and bb_bias on the schematic. Each target's record in `records/` holds every run and the derived figures, and the figures will move with the design. The notes Typical sweeps on transistors (section Characterisation at 1.0 GHz) describe the runs. The model's figures come from `make linearity-model` on the typical fit of commit 2a89952, whose compression constant was fitted to the 0.11 dB that the transistors lose to a -5 dBm blocker.
 
 | Parameter | Conditions | Transistors | Model | Unit | Run |
 |---|---|---|---|---|---|
