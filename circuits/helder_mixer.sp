@@ -12,22 +12,24 @@ XCORE RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN TUNE0 TUNE1 TUNE2 TUNE3 VDD V
 XBIAS VDD VSS EN BBIP BBIN BBQP BBQN VCM bb_bias
 
 * WIRE LOADS
-* Estimates for the wiring outside the drawn core, about 0.2 fF/um of metal 2 to 4.
-CPH0 PH0 VSS 8f $ 40 um divider to driver
-CPH90 PH90 VSS 8f
-CPH180 PH180 VSS 8f
-CPH270 PH270 VSS 8f
+* Estimates for the wiring outside the drawn core, about 0.2 fF/um of metal 2 to 4. The LO path
+* sits under the core's lower edge at the mouth of its gate channel, the four drivers in a row
+* with the divider below them.
+CPH0 PH0 VSS 5f $ 25 um divider to driver
+CPH90 PH90 VSS 5f
+CPH180 PH180 VSS 5f
+CPH270 PH270 VSS 5f
 
-* The capacitance-only extraction of the core leaves out its gate-line resistance
-* (two 160 um Metal3 lines of 0.6 um in parallel per phase), so RG carries it.
-RG0 DRIVE0 G0 6 $ 50 um to the core, plus the core line to its average switch
-RG90 DRIVE90 G90 6
-RG180 DRIVE180 G180 6
-RG270 DRIVE270 G270 6
-CG0 G0 VSS 10f $ 50 um driver to core
-CG90 G90 VSS 10f
-CG180 G180 VSS 10f
-CG270 G270 VSS 10f
+* The capacitance-only extraction of the core leaves out its gate-line resistance, from the
+* channel mouth through the TopMetal2 channel line and the two Metal3 lines to the switches.
+RG0 DRIVE0 G0 12 $ 11.4 to 13.0 ohm to the average switch of each line
+RG90 DRIVE90 G90 12
+RG180 DRIVE180 G180 12
+RG270 DRIVE270 G270 12
+CG0 G0 VSS 5f $ 25 um driver to channel mouth
+CG90 G90 VSS 5f
+CG180 G180 VSS 5f
+CG270 G270 VSS 5f
 CBBIP BBIP VSS 10f $ 50 um core to bias
 CBBIN BBIN VSS 10f
 CBBQP BBQP VSS 10f
