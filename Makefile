@@ -31,8 +31,9 @@ s11 desense lo noise: extracted
 divider-speed: extracted
 	mkdir -p records
 	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
-	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 --at temp=85 \
+	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.2e9,1.25e9,1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 --at temp=85 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
+	python3 -m measure.characterise divider_speed records/divider_speed.txt
 
 # TYPICAL SWEEPS ON TRANSISTORS
 # The extracted core is built by make extracted when it is missing, and is taken as

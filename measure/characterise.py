@@ -286,13 +286,39 @@ def derive_mismatch(record):
     return lines
 
 
-DERIVATIONS = {"linearity": derive_linearity, "intermod": derive_intermod, "mismatch": derive_mismatch}
+def derive_divider_speed(record):
+    """Highest LO frequency up to which every run of the sweep kept its phases apart and in order."""
+    runs = sorted(record.select("lo"), key=lambda run: run.conditions.get("f_lo", 0.0))
+    if not runs or any("f_lo" not in run.conditions for run in runs):
+        raise MeasurementError("no lo runs with f_lo in the record")
+    highest, first_miss = None, None
+    for run in runs:
+        good = (not run.failed and run.figures.get("gap_ps", -1.0) > 0.0
+                and run.figures.get("order_errors", 1.0) == 0.0)
+        if not good:
+            first_miss = run
+            break
+        highest = run
+    if highest is None:
+        raise MeasurementError(f"the lowest point, {runs[0].label()}, already has no positive gap")
+    line = (f"highest_f_lo_ghz = {highest.conditions['f_lo'] / 1e9:.3f}, highest LO frequency of the sweep up to which "
+            f"every run kept a positive gap with the phases in order (smallest gap there {highest.figures['gap_ps']:.1f} ps)")
+    if first_miss is None:
+        line += ", and no point of the sweep missed"
+    else:
+        line += f", and the next point, {first_miss.conditions['f_lo'] / 1e9:.3f} GHz, missed"
+    return [line]
+
+
+DERIVATIONS = {"linearity": derive_linearity, "intermod": derive_intermod, "mismatch": derive_mismatch,
+               "divider_speed": derive_divider_speed}
+FAILURES_EXPECTED = {"divider_speed"}  # the sweep runs on past the point where the divider fails
 
 
 def append_derived(path, kind):
     """Add the derived lines to a record that the record writer has just written."""
     record = read_record(path)
-    if record.failures:
+    if record.failures and kind not in FAILURES_EXPECTED:
         raise MeasurementError(f"{path}: the record lists failed runs")
     if record.derived:
         raise MeasurementError(f"{path}: already holds derived lines; rebuild it from its target")

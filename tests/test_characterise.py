@@ -247,3 +247,28 @@ def test_command_fails_on_a_missing_waveform(tmp_path):
     assert result.returncode == 1
     assert "cannot read" in result.stderr
     assert result.stdout == ""
+
+
+# DIVIDER SPEED
+
+def test_divider_speed_stops_at_the_first_negative_gap(tmp_path):
+    path = copy_case(tmp_path, "divider_speed_record.txt")
+    lines = append_derived(path, "divider_speed")
+    assert lines[0].startswith("highest_f_lo_ghz = 1.300,")
+    assert "smallest gap there 3.4 ps" in lines[0]
+    assert "the next point, 1.350 GHz, missed" in lines[0]
+
+
+def test_divider_speed_reads_the_sweep_in_frequency_order(tmp_path):
+    path = copy_case(tmp_path, "divider_speed_order_record.txt")
+    lines = append_derived(path, "divider_speed")
+    assert lines[0].startswith("highest_f_lo_ghz = 1.200,")
+    assert "1.250 GHz, missed" in lines[0]
+
+
+def test_divider_speed_with_no_good_point_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    text = (CASES / "divider_speed_record.txt").read_text().splitlines()
+    path.write_text("\n".join([text[0], text[-1]]) + "\n")
+    with pytest.raises(MeasurementError, match="already has no positive gap"):
+        append_derived(path, "divider_speed")
