@@ -8,7 +8,8 @@ the findings numbered S1 to S4. A review of the first circuit and of the plan fo
 model, before the switch core was drawn, added R1 to R6. A review of the plan for
 the RF tuning bank and for CI on a two-core machine added T1 to T3, whose failing
 case T3 was checked by transistor runs of the macro with an ideal capacitor at the
-RF pins. The failing cases of
+RF pins. A review of the plan for the LO floorplan and the timing at 3 sigma added
+L1. The failing cases of
 R1 to R4 were measured on the schematic. The figures in the other failing cases are the reviewers' hand
 calculations, and the figures in the fix column name their run. The last column names the test or run in this project that covers each
 finding. Rows of the specification are named as in
@@ -268,3 +269,21 @@ its sign-off table, and rows that this project adds are listed in
        1.2 GHz at every corner, the s11 rows at every corner. In the clean-clone run at c1651a0 the
        centring rows read -0.20 to 0.07 dB over the corners, and the worst S11
        is -8.60 dB (s11_1200, slow_cold).
+   * - L1
+     - The core's gate ports sit at its two outer ends, about 330 um apart.
+       One divider and four drivers cannot all be within the 40 um and 50 um
+       that the top level assumed, so each PH or G line grows by about 280 um
+       (33 to 56 fF), which takes power_high to 4.58 mW or more, and on a PH
+       line triples the RC of the phase gate's rising edge.
+     - serious
+     - The four gate lines leave the core together at its centre line through
+       a channel between the I and Q halves, and the LO path sits under the
+       core at the channel mouth. The top level's estimates follow that
+       floorplan (5 fF on each PH and G line, 12 ohm of gate-line resistance),
+       and both LO blocks carry wire estimates of their own. The switches were
+       narrowed by a third and the driver's output stage with them, which pays
+       for the wiring.
+     - power_high and power_low, and every LO row, with the drawn channel
+       extracted and the new estimates (lo bench, final sizing: 3.76 mW at
+       1.2 GHz and 2.20 mW at 0.9 GHz at typical). The README names the
+       clean-clone run that holds them.

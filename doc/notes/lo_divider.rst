@@ -40,7 +40,10 @@ together.
 Results
 -------
 
-Figures come from the macro's lo testbench on the schematic (``signoff sim
+The table below predates the floorplan, the narrower switches and the wire
+estimates, and its sizing is not the present one. The present figures are in
+the section Floorplan, wire estimates and timing at 3 sigma and in the
+datasheet. Figures come from the macro's lo testbench on the schematic (``signoff sim
 signoff/helder_mixer.toml lo`` at each corner, switch gates G0 to G270 at half
 supply, 10 LO periods after 6 ns, clock through 100 ohm with 40 ps edges). These
 runs were made before the drawn core was in place, with the switch core on its
@@ -467,17 +470,150 @@ typical by 0.8 ps and gives their share of the variance back. A wider XPB
 (4.3 um) to recover that 0.8 ps was also run, and it took the high time at
 slow_cold with a 49.5 % clock to 21.89 %, so XPB stays at 4.2 um.
 
+Floorplan, wire estimates and timing at 3 sigma
+-----------------------------------------------
+
+The LO path sits under the switch core's lower edge, at the mouth of the
+channel that brings the four gate lines out at the core's centre line (switch
+core notes, Gate channel). The four drivers stand in a row beside the channel
+mouth with the divider below them. The top level carries 5 fF on each PH line
+and each G line (about 25 um each) and 12 ohm for the core's gate-line
+resistance, which the capacitance-only extraction leaves out (11.4 to 13.0 ohm
+to the average switch). Both LO blocks now carry their own wire estimates, a
+few fF a net and 4 fF on the driver output, which add about 0.2 mW at 1.2 GHz.
+
+The core's switches were narrowed by a third (bottom-plate 26 um, readout
+20 um), which cuts each gate line from 100 um to 66 um of gate. The driver's
+output pairs and its a3 and split-gate stages were cut to two thirds to match.
+That pays for the wire estimates, and power_high fell from 4.37 to 3.76 mW.
+The lighter gate lines, RG at 12 ohm and the smaller output stage moved the gap
+at the slow corners by 20 to 30 ps against typical, so the pair was balanced
+again with three knobs. The latch output pMOS moves the slow corners four to
+six times as much as typical, and the a2 and b2 nMOS of the driver move the
+low and the high range apart. The final sizing has the latch output pMOS at
+3.8 um, a2 at 1.67 um and b2 at 1.76 um.
+
+We then made three attempts at the two high-time rows at 3 sigma, all on the
+schematic LO path with the drawn core extracted as its load (``signoff sim
+signoff/helder_mixer.toml lo``, 10 fixed-seed samples at typical, 1.2 GHz).
+Runs with the kit's mismatch switched off in one block at a time (mm_ok=0 on
+its devices) first split the variance of the high time as follows: clock
+inverters and output buffers about 37 %, latches 26 %, phase gates 15 % and
+the four drivers 22 %. The split, attempt 1 and attempt 2 ran on an interim
+load, the extracted core of the earlier layout with its switches narrowed in
+the netlist and 20 fF added to each gate line for the channel, before the
+channel was drawn. The other rows ran on the drawn core as extracted now. The
+decks of these runs are scratch copies and are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gap, 3 sigma (ps)
+     - Shortest, 3 sigma (%)
+     - Longest, 3 sigma (%)
+     - Power (mW)
+     - Result
+   * - Narrower switches and wire estimates, LO path unchanged
+     - -1.98
+     - 21.87
+     - 25.81
+     - 4.39
+     - starting point
+   * - 1. Divider up-sized: clock inverters 2x, buffers 1.5x, pass gates 1.33x, latch outputs 1.5x
+     - 1.05
+     - 21.72
+     - 25.36
+     - 4.65
+     - spread 12 % lower for 0.17 mW
+   * - 1b. Whole divider and phase gates 1.5x, on the rebalanced driver
+     - 8.37
+     - 21.19
+     - 24.48
+     - 3.96
+     - spread 10 % lower for 0.20 mW, gap 53 ps at slow_cold
+   * - 2. Phases gated by the clock (PH0 = CK and I), latches retimed
+     - 13.96
+     - 20.83
+     - 23.35
+     - 4.43
+     - spread of the high times 35 % lower, pulses lost at the slow corners
+   * - 3. Output buffers removed, phase gates driven by the latches
+     - -2.55
+     - 22.87
+     - 25.60
+     - 4.31
+     - spread 30 % lower, gap 33 to 48 ps at the slow corners
+   * - Final: old topology rebalanced, driver outputs at two thirds
+     - 3.28
+     - 21.56
+     - 25.24
+     - 3.76
+     - gap row and hot wcs crossing met
+
+- Attempt 1 shows that larger gates in the divider buy little, as the earlier
+  sizings did. Taken to the whole divider and phase gates at 1.5 times (1b),
+  it cut the spread of the two high times at 3 sigma by 10 % for 0.20 mW. At
+  that size the gap at slow_cold and slow_hot grew to 53 and 45 ps (typical
+  17 ps), and two further runs that narrowed the latch output pMOS brought it
+  only to 41 and 33 ps, so 1b was not carried further.
+- Attempt 2 takes both edges of every phase from the clock, so the latches
+  carry no timing. The high times of the four phases spread 35 % less, but
+  every edge then goes through the phase gate's slow NAND stack and rhigh with
+  nothing to offset them. The gap read 24 ps at typical, 14 ps at fast_cold,
+  52 to 58 ps at the slow corners at 0.9 GHz, and the phases vanished at the
+  slow corners at 1.2 GHz. The latches also left only 40 ps of the 208 ps
+  window at slow_hot (clock to output 180 ps). Wider NAND stacks and a
+  smaller rhigh moved typical by 60 ps without closing the slow corners.
+- Attempt 3 removes the four output buffers, one stage from every edge. The
+  spread of the shortest and longest high times fell from 0.38 and 0.47 % to
+  0.24 and 0.35 % (sample sigmas) and the power by 0.08 mW. Each phase then
+  starts on a latch's pMOS edge and ends on its nMOS edge, so the gap follows
+  the ratio of the two over the corners. The divider first lost its state
+  sequence at the slow corners, and with 1.5 times the pass gates it toggled
+  but read gaps of 49 and 33 ps at slow_cold and slow_hot against 1.4 ps at
+  typical. A wider latch pMOS or a smaller rhigh pulls the slow corners down
+  five times faster than typical, and no setting of the three knobs held all
+  four corners.
+
+The final sizing keeps the buffers and meets the gap at 3 sigma and the hot
+wcs crossing, with every other LO row met. The shortest and longest high times
+at 3 sigma still span 3.68 % against the 3 % window. Attempts 1b and 3 show
+that the spread falls by 10 to 30 % with more area or fewer stages, and the
+power for it is there (3.76 mW against 4.5 mW), but each such change moved the
+slow corners by 30 ps or more against typical and needs the pair rebalanced.
+
+Divider speed
+-------------
+
+``make divider-speed`` runs the lo bench at slow_hot from 1.2 to 1.45 GHz and
+states the highest f_LO up to which every run keeps a positive gap with the
+phases in order. With the final sizing it gives 1.20 GHz (gap 14.0 ps), and at
+1.25 GHz the divider loses its state sequence. Scratch runs at 1.22 and
+1.24 GHz kept gaps of 14.5 and 14.0 ps. Before the wire estimates the divider
+kept its sequence with a 2.7 GHz clock. Runs that removed the estimates on CK,
+CKB, S and SB brought 1.3 GHz back, so the clock lines and the storage nodes
+carry the loss. Pass gates of 1.2/4 um or clock inverters of 2.5/5 um reached
+1.25 GHz but not 1.3 GHz, and they moved the gap at the slow corners by 10 to
+25 ps against typical, so neither was kept.
+
+A 10-sample mismatch run at slow_hot and 1.2 GHz (not a row of the
+specification, which asks for the mismatch rows at typical) gave gaps of
+-23.3 to 10.5 ps and shortest high times of 18.5 to 21.4 %, although the
+nominal run at that corner reads 14.0 ps. The same run on the LO path of
+commit 59c87ed, before this rework, gave -13.3 to 14.8 ps, so the spread at
+slow_hot is not new. Its cause, the divider running close to its speed limit
+or the kit's mismatch libraries at that corner, was not isolated.
+
 Open items
 -----------
 
 - The complement skew reaches 9.8 ps at slow_hot (5.8 ps at typical) against a
   goal of 3 ps. It was 4.5 ps before the phase-gate pMOS were lengthened.
-- At slow_hot the macro's phases still come in order with a 2.7 GHz clock, and
-  at 2.8 GHz the switch gates lose pulses (``make divider-speed``, recorded in
-  ``records/divider_speed.txt``), short of the 2.8 GHz aim.
-- At 1.2 GHz the gap and both high-time rows at 3 sigma are missed (see
-  Timing under mismatch). The high time needs about 20 % less spread than the
-  schematic has now.
+- ``make divider-speed`` states the highest f_LO at which the gaps stay
+  positive at slow_hot (records/divider_speed.txt).
+- At 1.2 GHz both high-time rows at 3 sigma are missed (Floorplan, wire
+  estimates and timing at 3 sigma).
 
 Short high time at the hot high-resistance crossing
 ---------------------------------------------------
@@ -489,6 +625,7 @@ with the extracted core) met every row except the high time at ss, 1.08 V and
 the transistors are at their slowest, which the four sign-off corners never
 combine. A smaller resistor would shorten the gap at every corner and take
 the 0.9 GHz gap at 3 sigma (0.20 ps) below zero, so no fix is in place. The
-case is kept as the row lo_duty_high_hot_wcs (slow_cold run at 85 C) and is
-listed as pending.
+case is kept as the row lo_duty_high_hot_wcs (slow_cold run at 85 C). With
+the floorplan's loads and the rebalanced pair it reads 22.23 % (gap 21.9 ps)
+in the run of the final sizing above, and the row is met.
 

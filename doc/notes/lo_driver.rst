@@ -132,3 +132,21 @@ Power went from 4.00 to 4.20 mW at 1.2 GHz and from 2.22 to 2.34 mW at
 0.9 GHz (typical, whole macro, the nominal runs beside the 10-sample runs in
 the lo_divider design notes). By their share of the added gate area, the a2
 and b2 pMOS take about 0.09 mW of it at 1.2 GHz.
+
+Output stage for the narrower switches
+--------------------------------------
+
+With the switches narrowed by a third, each gate line carries 66 um of switch
+gate and about 60 fF of extracted wiring. The output pairs are now 6.8 um and
+16 um per segment, the a3 stage 2.3/6.4 um and the split-gate stages of
+segment B two thirds of their former widths, so the fanout onto the output
+pair stays near 2.5. Together with the switch cut this took power_high from
+4.39 to 3.76 mW with the wire estimates in place (lo bench at typical, drawn
+core extracted).
+
+The smaller output stage moved the phases towards overlap at the slow corners
+(gap -20 ps at slow_cold and -16 ps at slow_hot against 5 ps at typical), so
+the pair was rebalanced as described in the lo_divider notes (Floorplan, wire
+estimates and timing at 3 sigma). The a2 nMOS is now 1.67 um and the b2 nMOS
+1.76 um. The worst 10 to 90 % edges at the switch gates are 56/52 ps at
+typical and 78 ps at slow_hot in the high range (records/gate_edges.txt).
