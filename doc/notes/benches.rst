@@ -779,3 +779,38 @@ deck, so the remaining change comes from the edges of the present LO path.
    * - fit high_ratio (fit_stacking_ratio)
      - 1.9312
      - 1.9310
+
+CPU with the floorplan and the rebalanced LO path
+-------------------------------------------------
+
+The LO path is in every macro deck, so its rework changes every deck's CPU.
+We ran each deck once at typical (1.0 GHz, high range, and the lo deck at
+1.2 GHz) on commit 59c87ed and on the reworked design, side by side on the
+same machine while it carried about eight other jobs, and read ngspice's
+analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - 59c87ed (s)
+     - Reworked (s)
+   * - conversion (both sidebands)
+     - 176.5
+     - 150.1
+   * - s11
+     - 118.6
+     - 86.6
+   * - desense, two runs
+     - 224.1 and 228.6
+     - 255.9 and 243.3
+   * - lo
+     - 17.0
+     - 28.2
+
+The lo deck takes the same 4013 time points as before, and a second pair of
+runs with less load beside them read 17.9 and 22.9 s, so part of the rise is
+the load of the machine. The fit bench now runs the lo deck before its fit
+(Gate edges of the fit and core benches), which took it from about 28 s to
+53 to 59 s of user time at typical. The clean-clone run in the README gives
+the CPU of the whole of CI.

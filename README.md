@@ -104,7 +104,7 @@ make conversion    # the main job: the conversion bench at typical, 1.0 GHz, hig
 make test          # the tests of the measurement code
 ```
 
-`make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt).
+`make s11`, `make desense`, `make lo` and `make noise` run one bench of the macro at one corner (`CORNER=slow_hot` picks another), and `make core` runs the drawn core alone. Each of them first draws and extracts the core (`make layout`, `make extracted`). `make signoff` runs the full sign-off of the macro, and `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt). `make divider-speed` sweeps the lo bench at slow_hot from 1.2 to 1.45 GHz and states the highest f_LO at which the gaps stay positive (records/divider_speed.txt), and `make gate-edges` writes the core bench's gate-edge table from the lo bench at the four sign-off corners.
 
 `make sizing-sweep` is the sweep that the tuning bank was sized from. It runs the conversion and s11 benches at typical, slow_cold and slow_hot with all bank bits off and an ideal capacitance added at each RF pin, for R_T drawn 4, 4.5 and 5 um long, and writes `records/bank_sizing_4u.txt`, `records/bank_sizing_4.5u.txt` and `records/bank_sizing_5u.txt`. Its runs add up to about 11 hours of ngspice analysis time, measured while the machine carried about twice as many jobs as cores (the status lines of the three records), and CI does not run it.
 
