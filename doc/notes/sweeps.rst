@@ -270,7 +270,10 @@ from its runs as lines that start with ``derived``
 lo_leakage and image are declared in the macro's configuration without a row,
 so the sign-off never runs them, and CI runs none of the targets. The figures
 below are first figures from commit 86d4f2b, whose circuits and layout are
-those of 59c87ed, and will move with the design.
+those of 59c87ed. Every target was run again at commit 3404f44, after the
+switches were narrowed and the LO path reworked, and the records in
+``records/`` and the datasheet (Linearity and harmonic response) hold those
+figures. The tables of this section stay as the runs at 86d4f2b gave them.
 
 .. list-table::
    :header-rows: 1

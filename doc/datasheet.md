@@ -200,31 +200,33 @@ Under the -5 dBm blocker an off bit's plate stays at least 0.9 V above VSS, so i
 
 ## Linearity and harmonic response
 
-These are first figures on transistors. Every row comes from the make target in its Run column, run at typical, 1.0 GHz in the high range (code 2), from commit 86d4f2b (the circuits and layout of 59c87ed), with the extracted core and the LO path and bb_bias on the schematic. Each target's record in `records/` holds every run and the derived figures, and the figures will move with the design. The notes Typical sweeps on transistors (section Characterisation at 1.0 GHz) describe the runs. The model's figures come from `make linearity-model` on the typical fit of commit 2a89952, whose compression constant was fitted to the 0.11 dB that the transistors lose to a -5 dBm blocker.
+Every row comes from the make target in its Run column, run at typical, 1.0 GHz in the high range (code 2), from commit 3404f44 (the narrower switches, the gate channel and the reworked LO path), with the extracted core and the LO path and bb_bias on the schematic. Each target's record in `records/` holds every run and the derived figures. The notes Typical sweeps on transistors (section Characterisation at 1.0 GHz) describe the runs. The model's figures come from `make linearity-model` on the typical fit of commit 2a89952, before the switches were narrowed, whose compression constant was fitted to the 0.11 dB that the transistors then lost to a -5 dBm blocker.
 
 | Parameter | Conditions | Transistors | Model | Unit | Run |
 |---|---|---|---|---|---|
-| Input 1 dB compression, wanted tone at f_LO + 10 MHz | interpolated between -4 and -2 dBm | -2.46 | 0.71 | dBm | `make linearity-transistor` |
-| Blocker at f_LO + 80 MHz for 1 dB of desensitization | interpolated between 1 and 3 dBm | 1.66 | 4.46 | dBm | `make linearity-transistor` |
-| Out-of-band IIP3, tones at f_LO + 80 and f_LO + 150 MHz | extrapolated from the product's fitted slope of 3.19 at -10, -5 and 0 dBm a tone | 17.7 | | dBm | `make intermod-transistor` |
-| Out-of-band IIP3, same tones, slope of 3 assumed | from each level alone, -10 / -5 / 0 dBm a tone | 20.2 / 19.9 / 19.3 | | dBm | `make intermod-transistor` |
-| Response at 3 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -9.35 | | dB | `make harmonics-transistor` |
-| Response at 5 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -17.02 | | dB | `make harmonics-transistor` |
-| LO leakage into the 50 ohm port at f_LO | no RF, high range | -89.0 | | dBm | `make lo-leakage-transistor` |
-| LO leakage into the 50 ohm port at 2 f_LO | no RF, high range | -103.5 | | dBm | `make lo-leakage-transistor` |
-| Image rejection, worst of 10 mismatch samples | worse of the tones at f_LO + 10 MHz and f_LO - 10 MHz | 36.1 (36.1 to 45.9, sigma 3.6) | | dB | `make mismatch-transistor` |
-| Differential DC offset of I, largest of 10 samples | mean over one IF period | -0.118 (-0.118 to 0.018, sigma 0.046) | | mV | `make mismatch-transistor` |
-| Differential DC offset of Q, largest of 10 samples | mean over one IF period | 0.174 (-0.010 to 0.174, sigma 0.049) | | mV | `make mismatch-transistor` |
+| Input 1 dB compression, wanted tone at f_LO + 10 MHz | interpolated between -4 and -2 dBm | -3.46 | 0.71 | dBm | `make linearity-transistor` |
+| Blocker at f_LO + 80 MHz for 1 dB of desensitization | interpolated between 1 and 3 dBm | 1.03 | 4.46 | dBm | `make linearity-transistor` |
+| Out-of-band IIP3, tones at f_LO + 80 and f_LO + 150 MHz | extrapolated from the product's fitted slope of 2.88 at -10, -5 and 0 dBm a tone | 19.8 | | dBm | `make intermod-transistor` |
+| Out-of-band IIP3, same tones, slope of 3 assumed | from each level alone, -10 / -5 / 0 dBm a tone | 17.9 / 18.2 / 18.5 | | dBm | `make intermod-transistor` |
+| Response at 3 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -9.14 | | dB | `make harmonics-transistor` |
+| Response at 5 f_LO + 10 MHz, against f_LO + 10 MHz | same available power, larger of I and Q | -18.49 | | dB | `make harmonics-transistor` |
+| LO leakage into the 50 ohm port at f_LO | no RF, high range | -84.0 | | dBm | `make lo-leakage-transistor` |
+| LO leakage into the 50 ohm port at 2 f_LO | no RF, high range | -103.2 | | dBm | `make lo-leakage-transistor` |
+| Image rejection, worst of 10 mismatch samples | worse of the tones at f_LO + 10 MHz and f_LO - 10 MHz | 37.9 (37.9 to 49.5, sigma 4.3) | | dB | `make mismatch-transistor` |
+| Differential DC offset of I, largest of 10 samples | mean over one IF period | -0.056 (-0.056 to 0.022, sigma 0.026) | | mV | `make mismatch-transistor` |
+| Differential DC offset of Q, largest of 10 samples | mean over one IF period | 0.138 (0.053 to 0.138, sigma 0.025) | | mV | `make mismatch-transistor` |
 
-The model reads 3.2 dB optimistic for the compression and 2.8 dB for the blocker, because its compression constant was fitted at -5 dBm, where the loss is still small. On transistors the compression is in the stacking. From -40 to -2 dBm the wanted tone's amplitude across the path capacitor rises by 0.5 dB while the stacking ratio falls from 1.927 to 1.604. The transistor desensitization at -5 dBm is the sign-off's 0.13 dB, and it reaches 0.40 dB at -1 dBm, 0.77 dB at 1 dBm and 1.47 dB at 3 dBm.
+The model reads 4.2 dB optimistic for the compression and 3.4 dB for the blocker, because its compression constant was fitted at -5 dBm, where the loss is still small, and on the wider switches of its fit. On transistors the compression is in the stacking. From -40 to -2 dBm the wanted tone's amplitude across the path capacitor rises by 0.6 dB while the stacking ratio falls from 1.893 to 1.499. The transistor desensitization is 0.20 dB at -5 dBm, 0.58 dB at -1 dBm, 0.99 dB at 1 dBm and 1.73 dB at 3 dBm.
 
-The IIP3 is an extrapolation. The product rises 3.19 dB for each dB of the two tones over the three levels, so the fitted line meets the tone level 2 to 2.5 dB below the intercepts that a slope of 3 gives at each level. The two tones reach the baseband 8.0 and 13.0 dB below the wanted tone's gain at -10 dBm.
+The IIP3 is an extrapolation. The product rises 2.88 dB for each dB of the two tones over the three levels, so the fitted line meets the tone level 1.3 to 1.9 dB above the intercepts that a slope of 3 gives at each level. The two tones reach the baseband 8.5 and 13.5 dB below the wanted tone's gain at -10 dBm.
 
-The board transformer of the testbench is a lumped coupled-inductor model whose Q is fitted at f_LO, and the harmonic responses include that model's behaviour at 3 and 5 f_LO. The third harmonic's response lands on the image side (BBQ lags BBI) and the fifth's on the wanted side, as a 4-phase mixer with 25 % phases gives. The third is within 0.2 dB of the ideal 1/3 of such a mixer, while the fifth is 3 dB below its ideal 1/5, as the RF nodes' capacitance and the transformer model filter at 5 GHz.
+The board transformer of the testbench is a lumped coupled-inductor model whose Q is fitted at f_LO, and the harmonic responses include that model's behaviour at 3 and 5 f_LO. The third harmonic's response lands on the image side (BBQ lags BBI) and the fifth's on the wanted side, as a 4-phase mixer with 25 % phases gives. The third is within 0.4 dB of the ideal 1/3 of such a mixer, while the fifth is 4.5 dB below its ideal 1/5, as the RF nodes' capacitance and the transformer model filter at 5 GHz.
 
-The leakage at 2 f_LO is a port voltage of 2.1 uV, near the simulator's voltage tolerance of 1 uV, and is the order of magnitude only. Both leakage figures come from the nominal circuit (no mismatch).
+The leakage at 2 f_LO is a port voltage of 2.2 uV, near the simulator's voltage tolerance of 1 uV, and is the order of magnitude only. Both leakage figures come from the nominal circuit (no mismatch).
 
-The mismatch samples run with the kit's mismatch libraries, whose resistor part centres every rhigh sample one standard deviation off nominal. R_T is rhigh, so the image rejection (through the baseband pole of each path) and the DC offset are taken with R_T shifted in every sample. The DC offset of Q has a mean of 0.09 mV against a sigma of 0.05 mV, and that of I -0.05 mV against 0.05 mV, so part of the offset is systematic. The nominal circuit's offset was not run.
+The mismatch samples run with the kit's mismatch libraries, whose resistor part centres every rhigh sample one standard deviation off nominal. R_T is rhigh, so the image rejection (through the baseband pole of each path) and the DC offset are taken with R_T shifted in every sample. The DC offset of Q has a mean of about 0.09 mV against a sigma of 0.025 mV, so part of it is systematic. The nominal circuit's offset was not run.
+
+The same targets on commit 86d4f2b, before the switches were narrowed and the LO path reworked, gave -2.46 dBm, 1.66 dBm, 17.7 dBm, -9.35 dB, -17.02 dB, -89.0 dBm, -103.5 dBm and 36.1 dB for the rows above in order.
 
 ## Plots
 
