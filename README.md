@@ -32,55 +32,55 @@ The core is checked by `signoff` with the kit's DRC and with LVS against its sch
 
 ## Results
 
-The helder-mixer datasheet in `doc/` gives every characteristic with its minimum, typical and maximum over the corners, the tuning code against f_LO, the real-number model and its agreement with the transistors, and the plots. The figures below come from the clean-clone run of `.ci/run` at commit c1651a0 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the tuning bank at the code of f_LO, the LO path and bb_bias on the schematic and the estimated wire loads outside the core. The macro configuration ended SIGNOFF OPEN, and the core's configuration ended SIGNOFF PASS. Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
+The helder-mixer datasheet in `doc/` gives every characteristic with its minimum, typical and maximum over the corners, the tuning code against f_LO, the real-number model and its agreement with the transistors, and the plots. The figures below come from the clean-clone run of `.ci/run` at commit a5965a0 (`signoff run` on both configurations). Every bench simulates the drawn switch core as extracted (capacitance only, fingers merged), with the tuning bank at the code of f_LO, the LO path and bb_bias on the schematic with their own wire estimates, and the floorplan's wire loads between the blocks. The macro configuration ended SIGNOFF OPEN, and the core's configuration ended SIGNOFF PASS. Limits are the specification's, except for the rows marked as the project's own. The 3-sigma rows read the 10 fixed-seed mismatch samples at typical as a distribution (mean less 3 sigma for a minimum, mean plus 3 sigma for a maximum).
 
 | Row | Limit | typical | Worst corner | Netlist |
 |---|---|---|---|---|
-| gain_low, 0.6 GHz, low range | at least 7 dB | 10.51 dB | 9.19 dB (slow_hot) | extracted core |
-| gain_high, 1.2 GHz, high range | at least 7 dB | 10.55 dB | 8.85 dB (slow_hot) | extracted core |
-| stacking_ratio, 1.2 GHz | at least 1.6 | 1.928 | 1.804 (slow_hot) | extracted core |
-| stacking_ratio_core, core alone, 1.2 GHz | at least 1.6 | 1.932 | 1.827 (slow_hot) | extracted core (core bench) |
-| s11_600 | at most -7 dB | -16.12 dB | -10.86 dB (slow_cold) | extracted core |
-| s11_1000 | at most -7 dB | -14.85 dB | -9.15 dB (slow_cold) | extracted core |
-| s11_1200 | at most -7 dB | -13.59 dB | -8.60 dB (slow_cold) | extracted core |
-| function_typical, smaller of I and Q, 1.0 GHz | at least 7 dB | 10.77 dB | | extracted core |
-| function, every corner | at least 7 dB | 10.77 dB | 9.19 dB (slow_hot) | extracted core |
-| desensitization, -15 dBm blocker | at most 1 dB | 0.009 dB | 0.042 dB (slow_cold) | extracted core |
-| desensitization_strong, -5 dBm (stretch) | at most 1 dB | 0.13 dB | 0.53 dB (slow_cold) | extracted core |
-| lo_duty_high, 1.2 GHz | 22 to 25 % | 23.68 % | 23.04 (slow_cold) to 23.99 % (fast_cold) | LO path schematic, extracted core as load |
-| lo_gap_high, 1.2 GHz | at least 0 ps | 10.8 ps | 8.3 ps (fast_cold) | LO path schematic, extracted core as load |
-| lo_duty_low, 0.9 GHz | 22 to 25 % | 23.75 % | 22.82 (slow_cold) to 24.05 % (fast_cold) | LO path schematic, extracted core as load |
-| lo_gap_low, 0.9 GHz | at least 0 ps | 13.6 ps | 10.3 ps (fast_cold) | LO path schematic, extracted core as load |
-| lo_duty_high_mismatch and lo_duty_low_mismatch, 10 samples | 22 to 25 % | 22.59 to 24.91 % and 22.61 to 24.51 % | | LO path schematic, extracted core as load |
-| lo_gap_high_mismatch and lo_gap_low_mismatch, 10 samples | at least 0 ps | 2.2 to 10.3 ps and 5.6 to 12.3 ps | | LO path schematic, extracted core as load |
-| power_high, 1.2 GHz | at most 4.5 mW | 4.37 mW | | LO path schematic, extracted core as load |
-| power_low, 0.9 GHz | at most 3 mW | 2.47 mW | | LO path schematic, extracted core as load |
-| model_agreement, model against the whole macro, upper sideband | at most 1 dB | 0.18 dB | 0.21 dB (fast_cold) | model against extracted core |
-| centring_600_low, 0.6 GHz, low range (own) | -0.5 to 0.5 dB | -0.03 dB | -0.20 (slow_cold) to 0.07 dB (fast_cold) | extracted core |
-| centring_900_low, 0.9 GHz, low range (own) | -0.5 to 0.5 dB | -0.06 dB | -0.17 (slow_cold) to -0.01 dB (slow_hot) | extracted core |
-| centring_900_high, 0.9 GHz, high range (own) | -0.5 to 0.5 dB | -0.10 dB | -0.18 (slow_cold) to -0.04 dB (slow_hot) | extracted core |
-| centring_1200_high, 1.2 GHz, high range (own) | -0.5 to 0.5 dB | -0.15 dB | -0.18 (slow_cold) to -0.08 dB (slow_hot) | extracted core |
-| lo_gap_high_3sigma, mean less 3 sigma (own) | at least 0 ps | -0.65 ps | missed | LO path schematic, extracted core as load |
-| lo_duty_min_high_3sigma (own) | at least 22 % | 21.97 % | missed | LO path schematic, extracted core as load |
-| lo_duty_max_high_3sigma (own) | at most 25 % | 25.59 % | missed | LO path schematic, extracted core as load |
-| lo_duty_high_hot_wcs, slow_cold at 85 C (own) | 22 to 25 % | | 21.99 % (slow_cold at 85 C), missed | LO path schematic, extracted core as load |
-| noise_figure, estimate (stretch) | at most 7 dB | 5.85 dB | 7.41 dB (slow_hot), missed | extracted core, LTI equivalent |
+| gain_low, 0.6 GHz, low range | at least 7 dB | 10.53 dB | 8.90 dB (slow_hot) | extracted core |
+| gain_high, 1.2 GHz, high range | at least 7 dB | 10.56 dB | 8.41 dB (slow_hot) | extracted core |
+| stacking_ratio, 1.2 GHz | at least 1.6 | 1.886 | 1.706 (slow_hot) | extracted core |
+| stacking_ratio_core, core alone, 1.2 GHz | at least 1.6 | 1.897 | 1.737 (slow_hot) | extracted core (core bench) |
+| s11_600 | at most -7 dB | -14.49 dB | -9.23 dB (slow_cold) | extracted core |
+| s11_1000 | at most -7 dB | -12.60 dB | -7.99 dB (slow_cold) | extracted core |
+| s11_1200 | at most -7 dB | -11.56 dB | -7.70 dB (slow_cold) | extracted core |
+| function_typical, smaller of I and Q, 1.0 GHz | at least 7 dB | 10.76 dB | | extracted core |
+| function, every corner | at least 7 dB | 10.76 dB | 8.81 dB (slow_hot) | extracted core |
+| desensitization, -15 dBm blocker | at most 1 dB | 0.018 dB | 0.061 dB (slow_cold) | extracted core |
+| desensitization_strong, -5 dBm (stretch) | at most 1 dB | 0.20 dB | 0.70 dB (slow_cold) | extracted core |
+| lo_duty_high, 1.2 GHz | 22 to 25 % | 23.32 % | 23.17 (slow_hot) to 23.95 % (slow_cold) | LO path schematic, extracted core as load |
+| lo_gap_high, 1.2 GHz | at least 0 ps | 13.1 ps | 7.7 ps (slow_cold) | LO path schematic, extracted core as load |
+| lo_duty_low, 0.9 GHz | 22 to 25 % | 23.63 % | 22.39 (slow_cold) to 23.99 % (fast_cold) | LO path schematic, extracted core as load |
+| lo_gap_low, 0.9 GHz | at least 0 ps | 13.9 ps | 10.3 ps (fast_cold) | LO path schematic, extracted core as load |
+| lo_duty_high_mismatch and lo_duty_low_mismatch, 10 samples | 22 to 25 % | 22.03 to 24.59 % and 22.49 to 24.44 % | | LO path schematic, extracted core as load |
+| lo_gap_high_mismatch and lo_gap_low_mismatch, 10 samples | at least 0 ps | 6.2 to 12.9 ps and 7.1 to 13.3 ps | | LO path schematic, extracted core as load |
+| power_high, 1.2 GHz | at most 4.5 mW | 3.76 mW | | LO path schematic, extracted core as load |
+| power_low, 0.9 GHz | at most 3 mW | 2.20 mW | | LO path schematic, extracted core as load |
+| model_agreement, model against the whole macro, upper sideband | at most 1 dB | 0.11 dB | 0.21 dB (slow_hot) | model against extracted core |
+| centring_600_low, 0.6 GHz, low range (own) | -0.5 to 0.5 dB | -0.01 dB | -0.22 (slow_cold) to 0.09 dB (fast_cold) | extracted core |
+| centring_900_low, 0.9 GHz, low range (own) | -0.5 to 0.5 dB | -0.01 dB | -0.16 (slow_cold) to 0.03 dB (fast_cold) | extracted core |
+| centring_900_high, 0.9 GHz, high range (own) | -0.5 to 0.5 dB | -0.04 dB | -0.14 (slow_cold) to 0.01 dB (fast_cold) | extracted core |
+| centring_1200_high, 1.2 GHz, high range (own) | -0.5 to 0.5 dB | -0.07 dB | -0.08 (slow_cold) to -0.04 dB (slow_hot) | extracted core |
+| lo_gap_high_3sigma, mean less 3 sigma (own) | at least 0 ps | 3.28 ps | | LO path schematic, extracted core as load |
+| lo_duty_min_high_3sigma (own) | at least 22 % | 21.56 %, missed | | LO path schematic, extracted core as load |
+| lo_duty_max_high_3sigma (own) | at most 25 % | 25.24 %, missed | | LO path schematic, extracted core as load |
+| lo_duty_high_hot_wcs, slow_cold at 85 C (own) | 22 to 25 % | | 22.23 % (slow_cold at 85 C) | LO path schematic, extracted core as load |
+| noise_figure, estimate (stretch) | at most 7 dB | 6.09 dB | 7.90 dB (slow_hot), missed | extracted core, LTI equivalent |
 
-Against the macro with the fixed RF capacitance (clean-clone run at 6eda03b), the bank and the shorter R_T move the margins of the gain and match rows as below. The worst corner of every gain row stays slow_hot and of every S11 row slow_cold.
+The gate lines now leave the core through a channel at its centre line, the switches are a third narrower and the driver's output stage with them, and both LO blocks carry wire estimates of their own. Against the clean-clone run at c1651a0, before that rework, the rows with the least margin move as below. The worst corner of every gain row stays slow_hot and of every S11 row slow_cold.
 
-| Row | Fixed capacitance, typical / worst | Tuning bank, typical / worst | Worst-case margin |
-|---|---|---|---|
-| gain_low, 0.6 GHz | 11.48 / 10.04 dB | 10.51 / 9.19 dB | 0.85 dB less |
-| gain_high, 1.2 GHz | 9.72 / 8.59 dB | 10.55 / 8.85 dB | 0.26 dB more |
-| function, 1.0 GHz | 10.54 / 9.35 dB | 10.77 / 9.19 dB | 0.16 dB less |
-| s11_600 | -12.41 / -8.03 dB | -16.12 / -10.86 dB | 2.83 dB more |
-| s11_1000 | -14.11 / -9.03 dB | -14.85 / -9.15 dB | 0.12 dB more |
-| s11_1200 | -13.00 / -8.83 dB | -13.59 / -8.60 dB | 0.23 dB less |
-| upper minus lower sideband, 0.6 / 1.2 GHz | 0.84 / -0.63 dB at typical, 1.10 / -0.93 dB worst | -0.03 / -0.15 dB at typical | |
+| Row | c1651a0, typical / worst | a5965a0, typical / worst |
+|---|---|---|
+| gain_low, 0.6 GHz | 10.51 / 9.19 dB | 10.53 / 8.90 dB |
+| gain_high, 1.2 GHz | 10.55 / 8.85 dB | 10.56 / 8.41 dB |
+| stacking_ratio | 1.928 / 1.804 | 1.886 / 1.706 |
+| s11_1000 | -14.85 / -9.15 dB | -12.60 / -7.99 dB |
+| s11_1200 | -13.59 / -8.60 dB | -11.56 / -7.70 dB |
+| power_high, 1.2 GHz | 4.37 mW | 3.76 mW |
+| power_low, 0.9 GHz | 2.47 mW | 2.20 mW |
 
-The rows marked missed stand in `signoff/pending` with their analysis. The three 3-sigma LO rows at 1.2 GHz need a faster LO path than three recorded sizings gave inside the power limit. lo_duty_high_hot_wcs is the crossing of slow transistors, 85 C and high-resistance passives. The noise figure is a stretch row and gates nothing. The quadrature, clock-duty, phase-order and 0.9 GHz 3-sigma rows, the fitted stacking ratio and the loss terms of the conversion bench are in the datasheet.
+The rows marked missed stand in `signoff/pending` with their analysis. The two high-time rows at 3 sigma at 1.2 GHz are missed after three recorded attempts on the LO path (notes lo_divider, section Floorplan, wire estimates and timing at 3 sigma), while the gap row at 3 sigma and the hot wcs crossing are now met. The noise figure is a stretch row and gates nothing. The quadrature, clock-duty, phase-order and 0.9 GHz 3-sigma rows, the fitted stacking ratio and the loss terms of the conversion bench are in the datasheet.
 
-The crossings of process, supply, temperature and passives are recorded in `records/crossings.txt` (`make crossings`, with the tuning bank, commit d9636f9). The core bench holds a stacking ratio of 1.89 to 1.95 at all eight crossings, and the lo bench meets every row except the high time at ss, 1.08 V, 85 C with the passives at wcs (21.99 %), which is kept as the row lo_duty_high_hot_wcs.
+The crossings of process, supply, temperature and passives are recorded in `records/crossings.txt` (`make crossings`, commit 3404f44, whose circuits are those of a5965a0). The core bench holds a stacking ratio of 1.83 to 1.92 at all eight crossings, and the lo bench meets every row at all of them, with the shortest high time 22.23 % at ss, 1.08 V, 85 C with the passives at wcs.
 
 ## Pins
 
@@ -138,20 +138,20 @@ Gain is referred to the available voltage of the 50 ohm source, which is half it
 
 ## Simulation time
 
-The CPU times of the design with the tuning bank come from the clean-clone run of `.ci/run` at commit c1651a0, which took 1554 s of wall time on 8 cores and printed a CPU time of 10101 s (168.3 CPU-minutes). The macro's spec check took 1437 s and its two planted faults 48 s, while the core's configuration ran beside it on one core in 347 s. The times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine.
+The CPU times come from the clean-clone run of `.ci/run` at commit a5965a0, which took 1475 s of wall time on 8 cores and printed a CPU time of 9754 s (162.6 CPU-minutes). The macro's spec check took 1333 s and its two planted faults 75 s, while the core's configuration ran beside it on one core (spec 211 s, faults 182 s). The times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine. The clean-clone run at c1651a0, before the LO rework, took 168.3 CPU-minutes, with conversion at 57.1, s11 18.5, desense 38.3, lo 14.5, model 25.2 and fit 1.8 minutes.
 
 | Bench | Runs | CPU in all |
 |---|---|---|
-| conversion | 20 | 57.1 min |
-| s11 | 12 | 18.5 min |
-| desense | 8 | 38.3 min |
+| conversion | 20 | 50.6 min |
+| s11 | 12 | 21.1 min |
+| desense | 8 | 33.7 min |
 | lo | 45 | 14.5 min |
-| model | 4 | 25.2 min |
-| fit | 4 | 1.8 min |
+| model | 4 | 25.9 min |
+| fit | 4 | 2.5 min |
 | noise | 4 | under 1 s each |
-| core (switch_core configuration) | 4 | 2.7 min |
+| core (switch_core configuration) | 4 | 2.9 min |
 
-The spec check takes about 155 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (notes Testbenches and measurement, section Simulation time of the lo bench). The model bench runs the fit, both sidebands of the whole macro in each range and the model in a row at each corner. The transient decks are solved with KLU, the conversion and model decks settle for 25 ns with a 20p step cap, the s11 deck measures ten LO periods, and the fit bench runs only the part of the fit that gives fit_stacking_ratio, which together took the first run with the bank from about 200 CPU-minutes for the macro alone to the figure above (notes Testbenches and measurement, section CPU with the tuning bank).
+The fit and model benches now run the lo deck at their corner for the gate edges, which adds about 0.7 CPU-minutes to the fit bench in all. The spec check takes about 148 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (notes Testbenches and measurement, section Simulation time of the lo bench). The model bench runs the fit, both sidebands of the whole macro in each range and the model in a row at each corner. The transient decks are solved with KLU, the conversion and model decks settle for 25 ns with a 20p step cap, the s11 deck measures ten LO periods, and the fit bench runs only the part of the fit that gives fit_stacking_ratio, which together took the first run with the bank from about 200 CPU-minutes for the macro alone to the figure above (notes Testbenches and measurement, section CPU with the tuning bank).
 
 ## References
 

@@ -90,32 +90,32 @@ Every figure below holds for these conditions unless its row says otherwise.
 
 ## Characteristics
 
-Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core with its tuning bank, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit c1651a0.
+Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the extracted core (the drawn switch core with its tuning bank, extracted for capacitance, with the LO path and bb_bias on the schematic), from the schematic, or from the real-number model, and which run made it. The sign-off run is the clean-clone run of `.ci/run` at commit a5965a0.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, smaller sideband | 0.6 GHz, low range | 9.19 | 10.51 | 11.19 | dB | extracted core, sign-off run |
-| Conversion gain, smaller sideband | 1.2 GHz, high range | 8.85 | 10.55 | 11.30 | dB | extracted core, sign-off run |
-| Conversion gain, smaller of I and Q | 1.0 GHz, high range | 9.19 | 10.77 | 11.56 | dB | extracted core, sign-off run |
-| Stacking ratio | 1.2 GHz, high range | 1.804 | 1.928 | 1.944 | V/V | extracted core, sign-off run |
-| Stacking ratio, core and bb_bias alone | 1.2 GHz, 25 % gate pulses | 1.827 | 1.932 | 1.944 | V/V | extracted core, sign-off run (core bench) |
-| S11 | 0.6 GHz, low range | -19.30 | -16.12 | -10.86 | dB | extracted core, sign-off run |
-| S11 | 1.0 GHz, high range | -18.25 | -14.85 | -9.15 | dB | extracted core, sign-off run |
-| S11 | 1.2 GHz, high range | -16.90 | -13.59 | -8.60 | dB | extracted core, sign-off run |
-| Upper minus lower sideband (centring) | 0.6 GHz, low range | -0.20 | -0.03 | 0.07 | dB | extracted core, sign-off run |
-| Upper minus lower sideband (centring) | 0.9 GHz, low range | -0.17 | -0.06 | -0.01 | dB | extracted core, sign-off run |
-| Upper minus lower sideband (centring) | 0.9 GHz, high range | -0.18 | -0.10 | -0.04 | dB | extracted core, sign-off run |
-| Upper minus lower sideband (centring) | 1.2 GHz, high range | -0.18 | -0.15 | -0.08 | dB | extracted core, sign-off run |
-| I/Q phase error | 0.6 and 1.2 GHz | | 0.08 | 0.19 | deg | extracted core, sign-off run |
-| Desensitization, -15 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.005 | 0.009 | 0.042 | dB | extracted core, sign-off run |
-| Desensitization, -5 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.063 | 0.127 | 0.530 | dB | extracted core, sign-off run |
-| LO phase high time, phase furthest from 23.5 % | 1.2 GHz, high range | 23.04 | 23.68 | 23.99 | % | LO path schematic, sign-off run |
-| Gap between phases | 1.2 GHz, high range | 8.3 | 10.8 | 16.0 | ps | LO path schematic, sign-off run |
-| LO phase high time, phase furthest from 23.5 % | 0.9 GHz, low range | 22.82 | 23.75 | 24.05 | % | LO path schematic, sign-off run |
-| Gap between phases | 0.9 GHz, low range | 10.3 | 13.6 | 23.8 | ps | LO path schematic, sign-off run |
-| Supply power | 1.2 GHz, high range | | 4.37 | | mW | LO path schematic, sign-off run |
-| Supply power | 0.9 GHz, low range | | 2.47 | | mW | LO path schematic, sign-off run |
-| DSB noise figure, estimate from .noise on the LTI equivalent | 1.0 GHz, high range | 5.01 | 5.85 | 7.41 | dB | extracted core, sign-off run |
+| Conversion gain, smaller sideband | 0.6 GHz, low range | 8.90 | 10.53 | 11.07 | dB | extracted core, sign-off run |
+| Conversion gain, smaller sideband | 1.2 GHz, high range | 8.41 | 10.56 | 11.13 | dB | extracted core, sign-off run |
+| Conversion gain, smaller of I and Q | 1.0 GHz, high range | 8.81 | 10.76 | 11.32 | dB | extracted core, sign-off run |
+| Stacking ratio | 1.2 GHz, high range | 1.706 | 1.886 | 1.914 | V/V | extracted core, sign-off run |
+| Stacking ratio, core and bb_bias alone | 1.2 GHz, 25 % gate pulses | 1.737 | 1.897 | 1.918 | V/V | extracted core, sign-off run (core bench) |
+| S11 | 0.6 GHz, low range | -18.40 | -14.49 | -9.23 | dB | extracted core, sign-off run |
+| S11 | 1.0 GHz, high range | -15.69 | -12.60 | -7.99 | dB | extracted core, sign-off run |
+| S11 | 1.2 GHz, high range | -14.62 | -11.56 | -7.70 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.6 GHz, low range | -0.22 | -0.01 | 0.09 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.9 GHz, low range | -0.16 | -0.01 | 0.03 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 0.9 GHz, high range | -0.14 | -0.04 | 0.01 | dB | extracted core, sign-off run |
+| Upper minus lower sideband (centring) | 1.2 GHz, high range | -0.08 | -0.07 | -0.04 | dB | extracted core, sign-off run |
+| I/Q phase error | 0.6 and 1.2 GHz | | 0.15 to 0.20 | 0.42 | deg | extracted core, sign-off run |
+| Desensitization, -15 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.004 | 0.018 | 0.061 | dB | extracted core, sign-off run |
+| Desensitization, -5 dBm blocker at f_LO + 80 MHz | 1.0 GHz, high range | 0.091 | 0.204 | 0.702 | dB | extracted core, sign-off run |
+| LO phase high time, phase furthest from 23.5 % | 1.2 GHz, high range | 23.17 | 23.32 | 23.95 | % | LO path schematic, sign-off run |
+| Gap between phases | 1.2 GHz, high range | 7.7 | 13.1 | 14.0 | ps | LO path schematic, sign-off run |
+| LO phase high time, phase furthest from 23.5 % | 0.9 GHz, low range | 22.39 | 23.63 | 23.99 | % | LO path schematic, sign-off run |
+| Gap between phases | 0.9 GHz, low range | 10.3 | 13.9 | 26.9 | ps | LO path schematic, sign-off run |
+| Supply power | 1.2 GHz, high range | | 3.76 | | mW | LO path schematic, sign-off run |
+| Supply power | 0.9 GHz, low range | | 2.20 | | mW | LO path schematic, sign-off run |
+| DSB noise figure, estimate from .noise on the LTI equivalent | 1.0 GHz, high range | 5.18 | 6.09 | 7.90 | dB | extracted core, sign-off run |
 | Input 1 dB compression, wanted tone | 1.0 GHz, high range, typical | | 0.7 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 (transistors in Linearity and harmonic response) |
 | Blocker at f_LO + 80 MHz for 1 dB of desensitization | 1.0 GHz, high range, typical | | 4.5 | | dBm | model, `make linearity-model` on the typical fit of commit 2a89952 (transistors in Linearity and harmonic response) |
 | RF -3 dB bandwidth | 0.6 GHz, low range, typical | | 74.6 | | MHz | model, `make bandpass-model` on the typical fit of commit 2a89952 |
@@ -127,15 +127,15 @@ The LO path is also held at the edges of the clock duty, in phase order and unde
 | Row | Conditions | Figure | Limit |
 |---|---|---|---|
 | lo_order_high, lo_order_low | 1.2 GHz high range, 0.9 GHz low range, every corner | 0 phases out of order | no phase out of order |
-| lo_duty_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 22.26 (slow_cold) to 24.24 % (fast_cold) | 22 to 25 % |
-| lo_gap_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 8.3 ps (fast_cold) | at least 0 ps |
-| lo_duty_low_clock | clock duty 49.5 and 50.5 %, 0.9 GHz | 22.54 (slow_cold) to 24.30 % (fast_cold) | 22 to 25 % |
+| lo_duty_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 22.60 (slow_hot) to 24.46 % (slow_cold) | 22 to 25 % |
+| lo_gap_high_clock | clock duty 49.5 and 50.5 %, 1.2 GHz | 3.8 ps (slow_cold) | at least 0 ps |
+| lo_duty_low_clock | clock duty 49.5 and 50.5 %, 0.9 GHz | 22.10 (slow_cold) to 24.24 % (fast_cold) | 22 to 25 % |
 | lo_gap_low_clock | clock duty 49.5 and 50.5 %, 0.9 GHz | 10.3 ps (fast_cold) | at least 0 ps |
-| lo_duty_high_hot_wcs | slow_cold at 85 C, 1.2 GHz | 21.99 % | 22 to 25 % |
-| lo_duty_high_mismatch, lo_gap_high_mismatch | 10 samples at typical, 1.2 GHz | 22.59 to 24.91 %, 2.2 to 10.3 ps | 22 to 25 %, at least 0 ps |
-| lo_duty_low_mismatch, lo_gap_low_mismatch | 10 samples at typical, 0.9 GHz | 22.61 to 24.51 %, 5.6 to 12.3 ps | 22 to 25 %, at least 0 ps |
-| lo_gap_high_3sigma, lo_duty_min_high_3sigma, lo_duty_max_high_3sigma | mean less or plus 3 sigma of the 10 samples, 1.2 GHz | -0.65 ps, 21.97 %, 25.59 % | at least 0 ps, at least 22 %, at most 25 % |
-| lo_gap_low_3sigma, lo_duty_min_low_3sigma, lo_duty_max_low_3sigma | mean less or plus 3 sigma of the 10 samples, 0.9 GHz | 0.78 ps, 22.43 %, 24.94 % | at least 0 ps, at least 22 %, at most 25 % |
+| lo_duty_high_hot_wcs | slow_cold at 85 C, 1.2 GHz | 22.23 % | 22 to 25 % |
+| lo_duty_high_mismatch, lo_gap_high_mismatch | 10 samples at typical, 1.2 GHz | 22.03 to 24.59 %, 6.2 to 12.9 ps | 22 to 25 %, at least 0 ps |
+| lo_duty_low_mismatch, lo_gap_low_mismatch | 10 samples at typical, 0.9 GHz | 22.49 to 24.44 %, 7.1 to 13.3 ps | 22 to 25 %, at least 0 ps |
+| lo_gap_high_3sigma, lo_duty_min_high_3sigma, lo_duty_max_high_3sigma | mean less or plus 3 sigma of the 10 samples, 1.2 GHz | 3.28 ps, 21.56 %, 25.24 % | at least 0 ps, at least 22 %, at most 25 % |
+| lo_gap_low_3sigma, lo_duty_min_low_3sigma, lo_duty_max_low_3sigma | mean less or plus 3 sigma of the 10 samples, 0.9 GHz | 2.26 ps, 22.27 %, 24.97 % | at least 0 ps, at least 22 %, at most 25 % |
 
 Every figure of this table comes from the lo bench of the sign-off run (LO path schematic, extracted core as load).
 
@@ -143,12 +143,12 @@ The loss terms that the conversion bench prints at 1.2 GHz in the high range, re
 
 | Term | typical | slow_hot |
 |---|---|---|
-| port voltage (port_db) | 0.82 dB | 1.01 dB |
-| differential RF voltage (rf_db) | 5.37 dB | 5.48 dB |
-| path-capacitor amplitude (cap_db) | 4.84 dB | 3.73 dB |
-| stacking ratio | 1.928 | 1.804 |
-| baseband I, upper sideband | 10.55 dB | 8.85 dB |
-| baseband I, lower sideband | 10.70 dB | 8.94 dB |
+| port voltage (port_db) | 1.26 dB | 1.57 dB |
+| differential RF voltage (rf_db) | 5.97 dB | 6.28 dB |
+| path-capacitor amplitude (cap_db) | 5.05 dB | 3.77 dB |
+| stacking ratio | 1.886 | 1.706 |
+| baseband I, upper sideband | 10.56 dB | 8.41 dB |
+| baseband I, lower sideband | 10.64 dB | 8.45 dB |
 
 ## Model
 
@@ -156,10 +156,10 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes Real-number 
 
 | Corner | Low range, model / transistors (dB) | High range, model / transistors (dB) | gain_error_db | gain_error_lower_db |
 |---|---|---|---|---|
-| typical | 10.37 / 10.51 | 10.37 / 10.55 | 0.18 | 0.81 |
-| slow_cold | 11.06 / 11.19 | 11.23 / 11.30 | 0.14 | 1.15 |
-| slow_hot | 9.18 / 9.22 | 8.88 / 8.85 | 0.04 | 0.69 |
-| fast_cold | 10.20 / 10.33 | 10.04 / 10.25 | 0.21 | 0.70 |
+| typical | 10.42 / 10.53 | 10.47 / 10.56 | 0.11 | 0.79 |
+| slow_cold | 11.00 / 11.07 | 11.15 / 11.13 | 0.07 | 1.10 |
+| slow_hot | 8.93 / 8.93 | 8.61 / 8.41 | 0.21 | 0.75 |
+| fast_cold | 10.28 / 10.38 | 10.18 / 10.36 | 0.18 | 0.70 |
 
 These gains are of the upper sideband, from the model bench of the sign-off run (extracted core). model_agreement holds gain_error_db. gain_error_lower_db is the same error with the tone 10 MHz below the LO, and no row holds it. It is larger than the upper sideband's at every corner, because the model reads high below the LO (next paragraph), and it can pass 1 dB. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves a gap between the phases. In the clean-clone run at 6eda03b, before the tuning bank, the fit's RF pin voltage was 0.11 to 0.37 dB lower than the conversion bench's at the same corner and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancelled.
 
@@ -169,18 +169,18 @@ The fitted parameters at each corner (the fit that the model bench runs in the s
 
 | Parameter | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Pin-referred gain, low / high range (dB) | 5.20 / 5.39 | 5.00 / 5.04 | 3.83 / 3.86 | 5.40 / 5.68 |
-| Baseband pole of that gain, low / high (MHz) | 106.8 / 131.9 | 86.9 / 84.7 | 106.1 / 114.6 | 106.5 / 140.0 |
-| Stacking ratio, low / high | 1.916 / 1.931 | 1.914 / 1.916 | 1.813 / 1.823 | 1.920 / 1.943 |
-| RF-node capacitance, low (code 13) / high (code 1) (pF) | 1.515 / 0.497 | 1.515 / 0.478 | 1.434 / 0.503 | 1.475 / 0.496 |
-| Capacitance of one step (fF) | 84.8 | 86.4 | 77.6 | 81.5 |
-| Input impedance at f_LO + 10 MHz, low range (ohm) | 57.2 - j105.3 | 44.2 - j117.1 | 67.8 - j109.3 | 64.5 - j99.9 |
-| Input impedance at f_LO + 10 MHz, high range (ohm) | 85.2 - j124.6 | 69.4 - j153.2 | 96.9 - j124.4 | 91.6 - j109.6 |
-| Impedance pole, low / high (MHz) | 22.9 / 19.5 | 14.2 / 11.6 | 30.0 / 27.1 | 29.2 / 25.3 |
-| Switch resistance (ohm) | 26.8 | 42.5 | 42.0 | 19.4 |
-| VCM time constant (ns) | 684 | 1076 | 410 | 542 |
+| Pin-referred gain, low / high range (dB) | 4.78 / 4.92 | 4.49 / 4.45 | 2.94 / 2.82 | 5.06 / 5.31 |
+| Baseband pole of that gain, low / high (MHz) | 98.8 / 108.6 | 64.5 / 56.9 | 85.4 / 81.3 | 107.7 / 133.9 |
+| Stacking ratio, low / high | 1.888 / 1.898 | 1.875 / 1.871 | 1.740 / 1.738 | 1.900 / 1.919 |
+| RF-node capacitance, low (code 13) / high (code 1) (pF) | 1.443 / 0.453 | 1.438 / 0.429 | 1.324 / 0.443 | 1.407 / 0.456 |
+| Capacitance of one step (fF) | 82.5 | 84.1 | 73.5 | 79.2 |
+| Input impedance at f_LO + 10 MHz, low range (ohm) | 58.7 - j113.6 | 44.4 - j125.8 | 72.3 - j122.5 | 67.1 - j106.9 |
+| Input impedance at f_LO + 10 MHz, high range (ohm) | 92.6 - j138.1 | 77.3 - j170.3 | 111.1 - j144.3 | 99.1 - j119.7 |
+| Impedance pole, low / high (MHz) | 21.0 / 18.0 | 12.4 / 10.7 | 27.5 / 26.0 | 27.5 / 23.8 |
+| Switch resistance (ohm) | 41.3 | 65.3 | 64.6 | 29.8 |
+| VCM time constant (ns) | 682 | 1073 | 408 | 540 |
 
-The input impedance and the RF-node capacitance are differential, at RFP-RFN. The fitted stacking ratio at 1.2 GHz is also held to the specification's 1.6 (the row fit_stacking_ratio, 1.823 at slow_hot and 1.931 at typical), so a slip of the readout switches, which the model's agreement cannot see, still fails.
+The input impedance and the RF-node capacitance are differential, at RFP-RFN. The input impedance rows are computed from the fitted parameters of that corner, as the admittance j w C_rf + 1 / (R_switch + R_path / (1 + j df / f_z)) at df = 10 MHz. The fitted stacking ratio at 1.2 GHz is also held to the specification's 1.6 (the row fit_stacking_ratio, 1.738 at slow_hot and 1.898 at typical), so a slip of the readout switches, which the model's agreement cannot see, still fails.
 
 ## Tuning bank in operation
 
@@ -256,8 +256,8 @@ The core is checked by the sign-off of the core's configuration, which gave DRC 
 
 These rows of the specification or of the project are missed and stand in `signoff/pending`:
 
-- The 3-sigma LO timing at 1.2 GHz (figures above), after three recorded sizings of the LO path.
-- The high time at ss, 1.08 V, 85 C with the passives at wcs, 21.99 % against 22 %.
-- The noise figure estimate, 7.41 dB at slow_hot against the stretch goal of 7 dB.
+- The shortest and longest LO high times at 3 sigma at 1.2 GHz, 21.56 % and 25.24 % (figures above), after three recorded attempts on the LO path. The gap at 3 sigma and the high time at ss, 1.08 V, 85 C with the passives at wcs are met.
+- The noise figure estimate, 7.90 dB at slow_hot against the stretch goal of 7 dB.
+- The divider's top clock at slow_hot. `make divider-speed` keeps positive gaps up to 1.20 GHz and loses the state sequence at 1.25 GHz (records/divider_speed.txt), short of the project's aim of a 2.8 GHz clock.
 
 The tuning code is a function of f_LO alone. It does not follow the corner, and its steps are 0.1415 pF, so the centring keeps an error of up to about half a step plus the spread between corners (see Tuning code). The earlier core, with a fixed RF-node capacitance, missed the centring at both ends of the octave, and the bank was added for this.
