@@ -87,7 +87,7 @@ XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width cen
 * OUTPUT INVERTER
 * The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
 * spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
-XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 8 fF of wire and one lo_driver input
+XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 5 fF of wire and one lo_driver input
 XP PULLUP YB VDD VDD sg13_lv_pmos w=4.8u l=0.18u
 XR PULLUP Y VSS rhigh w=3.2u l=1.13u b=0 $ about 0.5 kohm against 15 fF on Y, wide for matching
 

@@ -293,8 +293,9 @@ def derive_divider_speed(record):
         raise MeasurementError("no lo runs with f_lo in the record")
     highest, first_miss = None, None
     for run in runs:
-        good = (not run.failed and run.figures.get("gap_ps", -1.0) > 0.0
-                and run.figures.get("order_errors", 1.0) == 0.0)
+        if not run.failed and not {"gap_ps", "order_errors"} <= run.figures.keys():
+            raise MeasurementError(f"{run.label()} prints no gap_ps or no order_errors")
+        good = not run.failed and run.figures["gap_ps"] > 0.0 and run.figures["order_errors"] == 0.0
         if not good:
             first_miss = run
             break

@@ -272,3 +272,11 @@ def test_divider_speed_with_no_good_point_fails(tmp_path):
     path.write_text("\n".join([text[0], text[-1]]) + "\n")
     with pytest.raises(MeasurementError, match="already has no positive gap"):
         append_derived(path, "divider_speed")
+
+
+def test_divider_speed_run_without_its_gap_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    text = (CASES / "divider_speed_record.txt").read_text().splitlines()
+    path.write_text("\n".join([text[0], text[1].replace("gap_ps=14.2, ", "")]) + "\n")
+    with pytest.raises(MeasurementError, match="prints no gap_ps"):
+        append_derived(path, "divider_speed")

@@ -503,7 +503,9 @@ the four drivers 22 %. The split, attempt 1 and attempt 2 ran on an interim
 load, the extracted core of the earlier layout with its switches narrowed in
 the netlist and 20 fF added to each gate line for the channel, before the
 channel was drawn. The other rows ran on the drawn core as extracted now. The
-decks of these runs are scratch copies and are not kept.
+decks of these runs are scratch copies and are not kept. The final sizing is
+the one committed at a5965a0, and its row gives the figures of the lo bench in
+the clean-clone sign-off run at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -605,6 +607,15 @@ commit 59c87ed, before this rework, gave -13.3 to 14.8 ps, so the spread at
 slow_hot is not new. Its cause, the divider running close to its speed limit
 or the kit's mismatch libraries at that corner, was not isolated.
 
+Phase slip patch after the wire estimates
+-----------------------------------------
+
+The planted phase_slip patch carried the ``.ends lo_divider`` line after the
+phase gates as its context. The wire estimates now stand between the two, so
+the patch no longer applied. Its hunk was written again from the present file
+with the same slip (PH0 and PH180 on Q for QB), and the clean-clone run caught
+it on lo_gap_high (-234 ps at slow_cold).
+
 Open items
 -----------
 
@@ -627,5 +638,5 @@ combine. A smaller resistor would shorten the gap at every corner and take
 the 0.9 GHz gap at 3 sigma (0.20 ps) below zero, so no fix is in place. The
 case is kept as the row lo_duty_high_hot_wcs (slow_cold run at 85 C). With
 the floorplan's loads and the rebalanced pair it reads 22.23 % (gap 21.9 ps)
-in the run of the final sizing above, and the row is met.
+in the clean-clone sign-off run at a5965a0, and the row is met.
 

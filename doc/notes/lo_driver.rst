@@ -141,11 +141,13 @@ gate and about 60 fF of extracted wiring. The output pairs are now 6.8 um and
 16 um per segment, the a3 stage 2.3/6.4 um and the split-gate stages of
 segment B two thirds of their former widths, so the fanout onto the output
 pair stays near 2.5. Together with the switch cut this took power_high from
-4.39 to 3.76 mW with the wire estimates in place (lo bench at typical, drawn
-core extracted).
+4.39 to 3.76 mW with the wire estimates in place (lo bench at typical, LO path
+on the schematic, drawn core extracted; 3.76 mW is the figure of the
+clean-clone sign-off run at a5965a0).
 
 The smaller output stage moved the phases towards overlap at the slow corners
-(gap -20 ps at slow_cold and -16 ps at slow_hot against 5 ps at typical), so
+(gap -20 ps at slow_cold and -16 ps at slow_hot against 5 ps at typical, in
+scratch runs of the lo bench that are not kept), so
 the pair was rebalanced as described in the lo_divider notes (Floorplan, wire
 estimates and timing at 3 sigma). The a2 nMOS is now 1.67 um and the b2 nMOS
 1.76 um. The worst 10 to 90 % edges at the switch gates are 56/52 ps at

@@ -335,7 +335,10 @@ The runs are set up as follows:
   number (``.option seed=1`` to ``seed=10`` in the run decks). The targets give
   no ``--seed``, so every rerun draws the same samples. signoff sim prints
   only the spread over the samples, so the record writer reads each sample's
-  figures from the ``post.log`` of its run folder.
+  figures from the ``post.log`` of its run folder. The first mismatch record
+  held no figures, because the writer looked for one run line a sample and
+  signoff sim prints one summary line for all of them. The writer now reads
+  the run folders, and its tests feed it a summary line with sample folders.
 - Image rejection compares the wanted tone with its image in the complex
   baseband BBIP - BBIN + j (BBQP - BBQN). BBQ leads BBI for a tone above the
   LO, so the tone at f_LO + 10 MHz lands at -10 MHz in that sum and its image
