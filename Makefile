@@ -232,24 +232,30 @@ mismatch-transistor: $(EXTRACTED)
 plots:
 	python3 doc/plots.py
 
-# SWITCH CORE LAYOUT
-# Writes build/gds/switch_core.gds and the committed picture doc/switch_core_layout.png.
-# The kit's PCell library writes and then deletes its preprocessed modules under fixed names
-# in the temporary folder, so two builds at once (the planted faults build side by side)
-# delete each other's files. Each build gets a temporary folder of its own.
-layout:
+# LAYOUT
+# Each drawn block has its own script, which writes build/gds/BLOCK.gds and the committed
+# picture doc/BLOCK_layout.png. The kit's PCell library writes and then deletes its
+# preprocessed modules under fixed names in the temporary folder, so two builds at once (the
+# planted faults build side by side) delete each other's files. Each build gets a temporary
+# folder of its own.
+LAYOUT_BLOCKS := switch_core
+layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
+
+layout-%:
 	scratch=$$(mktemp -d) && \
-	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/switch_core.py \
-	  build/gds/switch_core.gds doc/switch_core_layout.png; \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py \
+	  build/gds/$*.gds doc/$*_layout.png; \
 	  status=$$?; rm -rf "$$scratch"; exit $$status
 
-# EXTRACTED CORE
-# Magic's netlist of the drawn core with the fingers of each transistor merged into one
+# EXTRACTED BLOCKS
+# Magic's netlist of each drawn block with the fingers of each transistor merged into one
 # device, which the benches simulate.
 extracted: layout
 	mkdir -p build/extracted
-	signoff extract layout/extract.toml switch_core > build/extracted/extract.log
-	python3 layout/merge_fingers.py build/extracted/switch_core.spice build/extracted/switch_core_merged.spice
+	signoff extract layout/extract.toml $(LAYOUT_BLOCKS) > build/extracted/extract.log
+	for block in $(LAYOUT_BLOCKS); do \
+	  python3 layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
 # CROSSINGS
 # The LO path's lo bench and the core bench (core and bb_bias) at corners that
