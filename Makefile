@@ -2,6 +2,11 @@ CONFIG := signoff/helder_mixer.toml
 CORNER ?= typical
 SIM := signoff sim $(CONFIG)
 
+# RECORD HEADERS
+# Every record names the commit of its circuits and the netlists that its benches simulate.
+COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits layout benches measure model || echo ' with local changes')
+NETLISTS := every drawn block extracted (capacitance only, fingers merged)
+
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit gate-edges bandpass-model sweep-port-model wake-up-model linearity-model \
 	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean \
@@ -30,7 +35,7 @@ s11 desense lo noise: extracted
 # loses its state sequence. The record is rewritten by this target.
 divider-speed: extracted
 	mkdir -p records
-	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo."; \
+	{ echo "Written by make divider-speed: lo bench at slow_hot, high range, clock at 2 f_lo, $(NETLISTS), commit $(COMMIT)."; \
 	  $(SIM) lo --corner slow_hot --samples 0 --at f_lo=1.2e9,1.25e9,1.3e9,1.35e9,1.4e9,1.45e9 --at high_range=1 --at clk_duty=0.5 --at temp=85 \
 	  --out build/divider_speed 2>&1 | grep '^lo ' ; } > records/divider_speed.txt
 	python3 -m measure.characterise divider_speed records/divider_speed.txt
@@ -58,7 +63,7 @@ sweep-gain-s11: $(EXTRACTED)
 	$(call sim_into,sweep_gain_s11/low,conversion s11 --at f_lo=$(SWEEP_LOW) --at high_range=0)
 	$(call sim_into,sweep_gain_s11/high,conversion s11 --at f_lo=$(SWEEP_HIGH) --at high_range=1)
 	$(RECORD) records/sweep_gain_s11.txt --target sweep-gain-s11 --runs conversion=8 --runs s11=8 \
-	  --about "conversion and s11 benches at typical, 0.6 to 0.9 GHz in the low range and 0.9 to 1.2 GHz in the high range, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "conversion and s11 benches at typical, 0.6 to 0.9 GHz in the low range and 0.9 to 1.2 GHz in the high range, $(NETLISTS), commit $(COMMIT)." \
 	  build/sweep_gain_s11/low build/sweep_gain_s11/high
 
 # BANDPASS AROUND F_LO
@@ -71,7 +76,7 @@ bandpass-transistor: $(EXTRACTED)
 	$(call sim_into,bandpass/low,conversion --at f_lo=0.6e9 --at high_range=0 --at f_if=$(BANDPASS_IF))
 	$(call sim_into,bandpass/high,conversion --at f_lo=1.2e9 --at high_range=1 --at f_if=$(BANDPASS_IF))
 	$(RECORD) records/bandpass_transistor.txt --target bandpass-transistor --runs conversion=10 \
-	  --about "conversion bench at typical, 0.6 GHz in the low range and 1.2 GHz in the high range, tone at f_lo + f_if and f_lo - f_if, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "conversion bench at typical, 0.6 GHz in the low range and 1.2 GHz in the high range, tone at f_lo + f_if and f_lo - f_if, $(NETLISTS), commit $(COMMIT)." \
 	  build/bandpass/low build/bandpass/high
 
 # LO PHASES AT THE SWITCH GATES
@@ -82,7 +87,7 @@ lo-phases: $(EXTRACTED)
 	$(call sim_into,lo_phases/high,lo --samples 0 --at f_lo=1.2e9 --at high_range=1 --at clk_duty=0.5 --at temp=27)
 	$(call sim_into,lo_phases/low,lo --samples 0 --at f_lo=0.9e9 --at high_range=0 --at clk_duty=0.5 --at temp=27)
 	$(RECORD) records/lo_phases.txt --target lo-phases --runs lo=2 \
-	  --about "lo bench at typical, 1.2 GHz in the high range and 0.9 GHz in the low range, LO path on the schematic with the extracted switch core as its load." \
+	  --about "lo bench at typical, 1.2 GHz in the high range and 0.9 GHz in the low range, $(NETLISTS), commit $(COMMIT)." \
 	  build/lo_phases/high build/lo_phases/low
 
 # GATE EDGES OF THE CORE BENCH
@@ -99,7 +104,7 @@ gate-edges: $(EXTRACTED)
 	    --out build/gate_edges/$$1 > build/gate_edges/$$1.log 2>&1; echo $$? > build/gate_edges/$$1.status; \
 	done
 	$(RECORD) records/gate_edges.txt --target gate-edges --runs lo=4 \
-	  --about "lo bench at typical, slow_cold, slow_hot and fast_cold, 1.2 GHz, high range, LO path on the schematic with the extracted switch core as its load." \
+	  --about "lo bench at typical, slow_cold, slow_hot and fast_cold, 1.2 GHz, high range, $(NETLISTS), commit $(COMMIT)." \
 	  $(foreach point,$(GATE_EDGE_CORNERS),build/gate_edges/$(firstword $(subst :, ,$(point))))
 	python3 -m measure.gate_edges records/gate_edges.txt benches/gate_edges.sp
 
@@ -133,7 +138,7 @@ sizing-%:
 	done; wait
 	$(RECORD) records/bank_sizing_$*.txt --target sizing-sweep \
 	  --runs conversion=$(SIZING_RUNS_$*) --runs s11=$(SIZING_RUNS_$*) \
-	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, extracted switch core with the LO path and bb_bias on the schematic." \
+	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, $(NETLISTS), commit $(COMMIT)." \
 	  $$(for point in $(SIZING_$*); do set -- $$(echo $$point | tr : ' '); \
 	     awk "BEGIN { printf \"build/sizing/$*/%d_mhz_range_%d\\n\", $$1 / 1e6, $$2 }"; done)
 
@@ -150,7 +155,7 @@ bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
 	mkdir -p records build/bank_cases
 	( $(call bank_case,blocker,bank_blocker) ) & ( $(call bank_case,stepping,bank_stepping) ) & wait
 	$(RECORD) records/bank_cases.txt --target bank-cases --runs bank_blocker=4 --runs bank_stepping=4 \
-	  --about "bank_blocker and bank_stepping benches at typical, slow_cold, slow_hot and fast_cold, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,extracted switch core with the LO path and bb_bias on the schematic)." \
+	  --about "bank_blocker and bank_stepping benches at typical, slow_cold, slow_hot and fast_cold, 1.0 GHz LO, high range, $(if $(BANK_CORE),every block on its schematic,$(NETLISTS)), commit $(COMMIT)." \
 	  build/bank_cases/blocker build/bank_cases/stepping
 
 # TRANSISTOR CHARACTERISATION AT 1.0 GHZ, HIGH RANGE
@@ -159,7 +164,6 @@ bank-cases: $(if $(BANK_CORE),,$(EXTRACTED))
 char_into = $(SIM) $(2) --corner typical -j $(3) --out build/char/$(1) > build/char/$(1).log 2>&1; \
   echo $$? > build/char/$(1).status
 CHAR_AT := --at f_lo=1e9 --at high_range=1
-CHAR_COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits layout benches measure || echo ' with local changes')
 DERIVE := python3 -m measure.characterise
 
 # COMPRESSION AND BLOCKER DESENSITIZATION
@@ -175,7 +179,7 @@ linearity-transistor: $(EXTRACTED)
 	( $(call char_into,linearity/compression,conversion $(CHAR_AT) --at pav_dbm=$(COMPRESSION_DBM),1) ) & \
 	( $(call char_into,linearity/desense,desense $(CHAR_AT) --at blocker_dbm=$(BLOCKER_DBM),1) ) & wait
 	$(RECORD) records/linearity_transistor.txt --target linearity-transistor --runs conversion=5 --runs desense=4 \
-	  --about "conversion bench at wanted levels $(COMPRESSION_DBM) dBm and desense bench with a CW blocker at f_lo + 80 MHz of $(BLOCKER_DBM) dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
+	  --about "conversion bench at wanted levels $(COMPRESSION_DBM) dBm and desense bench with a CW blocker at f_lo + 80 MHz of $(BLOCKER_DBM) dBm, typical, 1.0 GHz, high range, $(NETLISTS), commit $(COMMIT)." \
 	  build/char/linearity/compression build/char/linearity/desense
 	$(DERIVE) linearity records/linearity_transistor.txt
 
@@ -189,7 +193,7 @@ intermod-transistor: $(EXTRACTED)
 	mkdir -p records build/char/intermod
 	$(call char_into,intermod/two_tone,two_tone $(CHAR_AT) --at pav_dbm=$(TWO_TONE_DBM),2)
 	$(RECORD) records/intermod_transistor.txt --target intermod-transistor --runs two_tone=3 \
-	  --about "two_tone bench, tones at f_lo + 80 MHz and f_lo + 150 MHz of $(TWO_TONE_DBM) dBm each, product at f_lo + 10 MHz referred to the input by the gain at -40 dBm, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
+	  --about "two_tone bench, tones at f_lo + 80 MHz and f_lo + 150 MHz of $(TWO_TONE_DBM) dBm each, product at f_lo + 10 MHz referred to the input by the gain at -40 dBm, typical, 1.0 GHz, high range, $(NETLISTS), commit $(COMMIT)." \
 	  build/char/intermod/two_tone
 	$(DERIVE) intermod records/intermod_transistor.txt
 
@@ -201,7 +205,7 @@ harmonics-transistor: $(EXTRACTED)
 	mkdir -p records build/char/harmonics
 	$(call char_into,harmonics/harmonic,harmonic $(CHAR_AT),1)
 	$(RECORD) records/harmonics_transistor.txt --target harmonics-transistor --runs harmonic=1 \
-	  --about "harmonic bench, -40 dBm at f_lo + 10 MHz, 3 f_lo + 10 MHz and 5 f_lo + 10 MHz, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT). The board transformer of the bench parts is lumped with its Q fitted at f_lo, and the responses at 3 and 5 f_lo include that model's behaviour there." \
+	  --about "harmonic bench, -40 dBm at f_lo + 10 MHz, 3 f_lo + 10 MHz and 5 f_lo + 10 MHz, typical, 1.0 GHz, high range, $(NETLISTS), commit $(COMMIT). The board transformer of the bench parts is lumped with its Q fitted at f_lo, and the responses at 3 and 5 f_lo include that model's behaviour there." \
 	  build/char/harmonics/harmonic
 
 # LO LEAKAGE AT THE PORT
@@ -211,7 +215,7 @@ lo-leakage-transistor: $(EXTRACTED)
 	mkdir -p records build/char/leakage
 	$(call char_into,leakage/lo_leakage,lo_leakage $(CHAR_AT),1)
 	$(RECORD) records/lo_leakage_transistor.txt --target lo-leakage-transistor --runs lo_leakage=1 \
-	  --about "lo_leakage bench, no RF, power into the 50 ohm source at f_lo and 2 f_lo over 50 LO periods, typical, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT)." \
+	  --about "lo_leakage bench, no RF, power into the 50 ohm source at f_lo and 2 f_lo over 50 LO periods, typical, 1.0 GHz, high range, $(NETLISTS), commit $(COMMIT)." \
 	  build/char/leakage/lo_leakage
 
 # IMAGE REJECTION AND DC OFFSET UNDER MISMATCH
@@ -223,7 +227,7 @@ mismatch-transistor: $(EXTRACTED)
 	mkdir -p records build/char/mismatch
 	$(call char_into,mismatch/image,image $(CHAR_AT) --samples $(MISMATCH_SAMPLES),2)
 	$(RECORD) records/mismatch_transistor.txt --target mismatch-transistor --runs image=$(MISMATCH_SAMPLES) \
-	  --about "conversion deck with the image measurement on $(MISMATCH_SAMPLES) fixed-seed mismatch samples at typical, -40 dBm at f_lo + 10 MHz and f_lo - 10 MHz, 1.0 GHz, high range, extracted switch core with the LO path and bb_bias on the schematic, commit $(CHAR_COMMIT). The kit centres every rhigh mismatch sample one sigma off nominal." \
+	  --about "conversion deck with the image measurement on $(MISMATCH_SAMPLES) fixed-seed mismatch samples at typical, -40 dBm at f_lo + 10 MHz and f_lo - 10 MHz, 1.0 GHz, high range, $(NETLISTS), commit $(COMMIT). The kit centres every rhigh mismatch sample one sigma off nominal." \
 	  build/char/mismatch/image
 	$(DERIVE) mismatch records/mismatch_transistor.txt
 
@@ -266,7 +270,7 @@ crossings: extracted
 	mkdir -p records build/crossings
 	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
-	{ echo "Written by make crossings: lo bench (LO path on the schematic) and core bench, both with the extracted core, at $(CROSSINGS)."; \
+	{ echo "Written by make crossings: lo bench and core bench at $(CROSSINGS), $(NETLISTS), commit $(COMMIT)."; \
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # MODEL FIT AT TYPICAL
@@ -282,7 +286,7 @@ fit: extracted
 # at typical, or with the hand-entered test values until that file exists. A record is
 # written even when a point fails, and the target then fails.
 MODEL_PARAMS ?= $(firstword $(wildcard build/fit/typical/helder_params.txt) tests/cases/hand_entered_params.txt)
-MODEL := python3 -m measure.model_command
+MODEL := RECORD_COMMIT="$(COMMIT)" python3 -m measure.model_command
 
 # BANDPASS ON THE MODEL
 # Gain against tone frequency, f_lo +-150 MHz, at 0.6 GHz (low range) and 1.2 GHz (high range).

@@ -1,4 +1,5 @@
 import math
+import os
 import time
 from pathlib import Path
 
@@ -25,8 +26,10 @@ def describe(params_path):
 
 
 def header(target, command, params_path):
-    return (f"Written by make {target} (python3 -m measure.model_command {command}) from the real-number model "
+    text = (f"Written by make {target} (python3 -m measure.model_command {command}) from the real-number model "
             f"with the parameter file {describe(params_path)}.")
+    commit = os.environ.get("RECORD_COMMIT")
+    return f"{text} Commit {commit}." if commit else text
 
 
 class Record:
