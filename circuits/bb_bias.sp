@@ -8,7 +8,9 @@ XMHEAD TOP ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 4u: 12 mV drop at typica
 * DIVIDER
 XRUP TOP VCM VSS rhigh w=1u l=25.6u b=0 $ 38 kohm
 XRDN VCM VSS VSS rhigh w=1u l=6.4u b=0 $ 9.6 kohm: VCM at 0.2 VDD, and the discharge path with EN low
-XCVCM VCM VSS cap_cmim w=81.6u l=81.6u $ 10 pF
+* 10 pF in two equal MIMs, because one MIM may be at most 5625 um2 (MIM.g)
+XCVCMA VCM VSS cap_cmim w=57.7u l=57.7u
+XCVCMB VCM VSS cap_cmim w=57.7u l=57.7u
 
 * TERMINATIONS
 XRTIP BBIP VCM VSS rhigh w=4u l=4.5u b=0 $ 1.6 kohm: S11 at slow_cold and 1.2 GHz against gain at slow_hot
