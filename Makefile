@@ -7,6 +7,9 @@ SIM := signoff sim $(CONFIG)
 COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- circuits layout benches measure model || echo ' with local changes')
 NETLISTS := every drawn block extracted (capacitance only, fingers merged)
 
+# DRAWN BLOCKS
+LAYOUT_BLOCKS := switch_core bb_bias
+
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit gate-edges bandpass-model sweep-port-model wake-up-model linearity-model \
 	sweep-gain-s11 bandpass-transistor lo-phases sizing-sweep bank-cases plots clean \
@@ -41,10 +44,10 @@ divider-speed: extracted
 	python3 -m measure.characterise divider_speed records/divider_speed.txt
 
 # TYPICAL SWEEPS ON TRANSISTORS
-# The extracted core is built by make extracted when it is missing, and is taken as
-# it stands otherwise, so rerun make extracted after a layout change.
-EXTRACTED := build/extracted/switch_core_merged.spice
-$(EXTRACTED):
+# The extracted blocks are built by make extracted when one is missing, and are taken as
+# they stand otherwise, so rerun make extracted after a layout change.
+EXTRACTED := $(foreach block,$(LAYOUT_BLOCKS),build/extracted/$(block)_merged.spice)
+$(EXTRACTED) &:
 	$(MAKE) extracted
 
 # Each signoff sim leaves its log and exit status beside its run folders. The record
@@ -242,7 +245,6 @@ plots:
 # preprocessed modules under fixed names in the temporary folder, so two builds at once (the
 # planted faults build side by side) delete each other's files. Each build gets a temporary
 # folder of its own.
-LAYOUT_BLOCKS := switch_core bb_bias
 layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
 
 layout-%:
