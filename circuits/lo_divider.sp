@@ -24,19 +24,6 @@ XAND_PH90 Q I PH90 VDD VSS lo_divider_and2
 XAND_PH180 IB Q PH180 VDD VSS lo_divider_and2
 XAND_PH270 QB IB PH270 VDD VSS lo_divider_and2
 
-* WIRE LOADS
-* Estimates until the block is drawn, about 0.2 fF/um of Metal1 and Metal2 with contacts.
-CCK CK VSS 5f $ 25 um along the eight pass gates
-CCKB CKB VSS 5f
-CIL IL VSS 3f $ to the next latch and one buffer
-CILB ILB VSS 3f
-CQL QL VSS 3f
-CQLB QLB VSS 3f
-CI I VSS 4f $ to two phase gates
-CIB IB VSS 4f
-CQ Q VSS 4f
-CQB QB VSS 4f
-
 .ends lo_divider
 
 .subckt lo_divider_latch D DB CK CKB Q QB VDD VSS
@@ -59,10 +46,6 @@ XON Q SB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the next latch and one buf
 XOP Q SB VDD VDD sg13_lv_pmos w=3.8u l=0.13u $ sets the gap at the slow corners against typical
 XONB QB S VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XOPB QB S VDD VDD sg13_lv_pmos w=3.8u l=0.13u
-
-* WIRE LOADS
-CS S VSS 1f $ local, inside the cell
-CSB SB VSS 1f
 
 .ends lo_divider_latch
 
@@ -90,9 +73,5 @@ XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width cen
 XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 5 fF of wire and one lo_driver input
 XP PULLUP YB VDD VDD sg13_lv_pmos w=4.8u l=0.18u
 XR PULLUP Y VSS rhigh w=3.2u l=1.13u b=0 $ about 0.5 kohm against 15 fF on Y, wide for matching
-
-* WIRE LOADS
-CYB YB VSS 1f $ local, inside the cell
-CPULLUP PULLUP VSS 0.5f
 
 .ends lo_divider_and2
