@@ -24,13 +24,13 @@ NWELL = (31, 0)
 # enough for the phase gate's rhigh, which stands upright beside its inverter.
 N_TOP = 4.5
 TRACK_PITCH = 0.6
-TRACKS = [N_TOP + 0.5 + TRACK_PITCH * k for k in range(8)]
+TRACKS = [N_TOP + 0.5 + TRACK_PITCH * k for k in range(5)]
 P_BOTTOM = TRACKS[-1] + 0.5
-ROW = 15.5
+ROW = P_BOTTOM + 5.8
 LINE = 0.2               # Metal2 to Metal4 lines, minimum width to keep the coupling down
-# Metal4 lines between the cells, far apart because the toggling nets run side by side:
-# the latch outputs over the nMOS, the clocks and the buffer outputs over the pMOS.
-GLOBAL = [1.0, 2.1, 3.2, 4.3, 10.2, 11.6, 13.0, 14.4]
+# Metal4 lines between the cells, the latch outputs over the nMOS and the clocks and
+# buffer outputs over the pMOS. They are spread apart, and no net runs beside its complement.
+GLOBAL = [1.0, 2.1, 3.2, 4.3, P_BOTTOM + 0.7, P_BOTTOM + 2.1, P_BOTTOM + 3.5, P_BOTTOM + 4.9]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -140,11 +140,11 @@ class Block:
         self.x = x + 2.8
 
     def finish(self, stubs):
-        # Port stubs in Metal3, spread over the cell, each from its track to its Metal4
-        # line (or to the cell edge for a port of the block).
+        # Port stubs in Metal3, each from a tap of its net (first or last) to its Metal4
+        # line, or to the cell edge for a port of the block. Nets with one tap need no track.
         width = self.x + 0.1
-        for index, (net, end) in enumerate(stubs):
-            x = round(width * (index + 0.5) / len(stubs) / 0.005) * 0.005
+        for net, end, which in stubs:
+            x = self.taps[net][which]
             y = self.y(net)
             line(self.cell, METAL3, x, y, x, end)
             cut(self.cell, VIA2, x, y)
@@ -172,34 +172,36 @@ LOWER, UPPER = GLOBAL[0], GLOBAL[-1]
 # INVERTER
 # Clock inverter and output buffer
 def inverter(name, wn, wp, input_down=False):
-    block = Block(name, {"A": 0, "Y": 1})
+    block = Block(name, {"A": 1, "Y": 3})
     block.column(nmos=(wn, 0.13, "VSS", "A", "Y"), pmos=(wp, 0.13, "VDD", "A", "Y"))
-    return block.finish([("A", -0.35 if input_down else LOWER), ("Y", UPPER)])
+    return block.finish([("A", -0.35 if input_down else LOWER, 0), ("Y", UPPER, 0)])
 
 
 # LATCH
-# Pass gates, keeper and output drivers. CK sits on the lowest track and CKB on the
-# highest, so each pass gate's nMOS and pMOS poly reach their own track without crossing.
+# Output driver, pass gate and keeper of SB, then their mirror image for S, so that S
+# and SB each span four columns. CK sits on the lowest track and CKB on the highest, so
+# each pass gate's nMOS and pMOS poly reach their own track without crossing.
 def latch():
-    block = Block("lo_divider_latch", {"CK": 0, "S": 1, "D": 2, "DB": 3, "SB": 4, "Q": 5, "QB": 6, "CKB": 7})
-    block.column(nmos=(0.9, 0.13, "D", "CK", "S"), pmos=(3.0, 0.13, "D", "CKB", "S"))
-    block.column(nmos=(0.9, 0.13, "DB", "CK", "SB"), pmos=(3.0, 0.13, "DB", "CKB", "SB"))
-    block.column(nmos=(0.3, 0.4, "S", "SB", "VSS"), pmos=(0.9, 0.4, "S", "SB", "VDD"))
-    block.column(nmos=(0.3, 0.4, "SB", "S", "VSS"), pmos=(0.9, 0.4, "SB", "S", "VDD"))
+    block = Block("lo_divider_latch", {"CK": 0, "S": 1, "D": 2, "DB": 2, "Q": 2, "QB": 2, "SB": 3, "CKB": 4})
     block.column(nmos=(1.5, 0.13, "Q", "SB", "VSS"), pmos=(3.8, 0.13, "Q", "SB", "VDD"))
+    block.column(nmos=(0.9, 0.13, "DB", "CK", "SB"), pmos=(3.0, 0.13, "DB", "CKB", "SB"))
+    block.column(nmos=(0.3, 0.4, "SB", "S", "VSS"), pmos=(0.9, 0.4, "SB", "S", "VDD"))
+    block.column(nmos=(0.3, 0.4, "S", "SB", "VSS"), pmos=(0.9, 0.4, "S", "SB", "VDD"))
+    block.column(nmos=(0.9, 0.13, "D", "CK", "S"), pmos=(3.0, 0.13, "D", "CKB", "S"))
     block.column(nmos=(1.5, 0.13, "QB", "S", "VSS"), pmos=(3.8, 0.13, "QB", "S", "VDD"))
-    return block.finish([("D", LOWER), ("CK", UPPER), ("DB", LOWER), ("Q", LOWER), ("CKB", UPPER), ("QB", LOWER)])
+    return block.finish([("Q", LOWER, 0), ("DB", LOWER, 0), ("CK", UPPER, 0), ("D", LOWER, 0),
+                         ("CKB", UPPER, -1), ("QB", LOWER, 0)])
 
 
 # PHASE GATE
 # NAND, then the inverter with the rhigh in its pull-up. Y leaves upwards to the drivers.
 def and2():
-    block = Block("lo_divider_and2", {"MID": 0, "A": 1, "B": 2, "Y": 3, "YB": 4, "PULLUP": 5})
+    block = Block("lo_divider_and2", {"MID": 0, "A": 1, "B": 1, "Y": 2, "YB": 3, "PULLUP": 4})
     block.column(nmos=(2.2, 0.13, "VSS", "A", "MID"), pmos=(2.2, 0.13, "VDD", "A", "YB"))
     block.column(nmos=(2.2, 0.13, "MID", "B", "YB"), pmos=(4.2, 0.18, "VDD", "B", "YB"))
     block.column(nmos=(1.6, 0.13, "VSS", "YB", "Y"), pmos=(4.8, 0.18, "VDD", "YB", "PULLUP"))
     block.resistor("PULLUP", "Y")
-    return block.finish([("A", UPPER), ("B", UPPER), ("Y", ROW + 0.35)])
+    return block.finish([("A", UPPER, 0), ("B", UPPER, 0), ("Y", ROW + 0.35, -1)])
 
 
 CLOCK = inverter("lo_divider_clock_inv", 1.5, 3.0, input_down=True)
@@ -208,13 +210,13 @@ LATCH = latch()
 GATE = and2()
 
 # TOP
-# One row: clock inverters at both ends of the latches, then the buffers and the phase gates.
+# One row: clock inverters, latches, buffers and phase gates.
 top = layout.create_cell("lo_divider")
 row = [
     ("XCLKP", CLOCK, {"A": "CLKP", "Y": "CKB"}),
+    ("XCLKN", CLOCK, {"A": "CLKN", "Y": "CK"}),
     ("XLATCH_I", LATCH, {"D": "QLB", "DB": "QL", "CK": "CK", "CKB": "CKB", "Q": "IL", "QB": "ILB"}),
     ("XLATCH_Q", LATCH, {"D": "IL", "DB": "ILB", "CK": "CKB", "CKB": "CK", "Q": "QL", "QB": "QLB"}),
-    ("XCLKN", CLOCK, {"A": "CLKN", "Y": "CK"}),
     ("XBUF_I", BUFFER, {"A": "ILB", "Y": "I"}),
     ("XBUF_IB", BUFFER, {"A": "IL", "Y": "IB"}),
     ("XBUF_Q", BUFFER, {"A": "QLB", "Y": "Q"}),
@@ -224,7 +226,7 @@ row = [
     ("XAND_PH180", GATE, {"A": "IB", "B": "Q", "Y": "PH180"}),
     ("XAND_PH270", GATE, {"A": "QB", "B": "IB", "Y": "PH270"}),
 ]
-GLOBAL_TRACKS = {"IL": 0, "ILB": 1, "QL": 2, "QLB": 3, "CK": 4, "CKB": 5, "I": 4, "IB": 5, "Q": 6, "QB": 7}
+GLOBAL_TRACKS = {"QL": 0, "IL": 1, "QLB": 2, "ILB": 3, "CK": 4, "CKB": 6, "I": 4, "Q": 5, "IB": 6, "QB": 7}
 
 x = 0.0
 taps = {net: [] for net in GLOBAL_TRACKS}
