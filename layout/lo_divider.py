@@ -15,22 +15,26 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_divider_layout.png"
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
-METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
+METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 NWELL = (31, 0)
 
 # ROW (um)
 # Every cell is one row: VSS rail at y = 0, nMOS tops at N_TOP, a channel of Metal2
-# tracks, pMOS bottoms at P_BOTTOM and the VDD rail at ROW. The nMOS side is deep
-# enough for the phase gate's rhigh, which stands upright beside its inverter.
+# tracks, the pMOS above it and the VDD rail at ROW. P_BOTTOM is the pMOS edge of the
+# phase gate, whose channel is the deepest. The nMOS side is deep enough for the phase
+# gate's rhigh, which stands upright beside its inverter.
 N_TOP = 4.5
-TRACK_PITCH = 0.6
-TRACKS = [N_TOP + 0.5 + TRACK_PITCH * k for k in range(5)]
-P_BOTTOM = TRACKS[-1] + 0.5
+TRACK_PITCH = 0.5
+TRACKS = [N_TOP + 0.45 + TRACK_PITCH * k for k in range(5)]
+P_BOTTOM = TRACKS[-1] + 0.45
 ROW = P_BOTTOM + 5.8
-LINE = 0.2               # Metal2 to Metal4 lines, minimum width to keep the coupling down
-# Metal4 lines between the cells, the latch outputs over the nMOS and the clocks and
-# buffer outputs over the pMOS. They are spread apart, and no net runs beside its complement.
-GLOBAL = [1.0, 2.1, 3.2, 4.3, P_BOTTOM + 0.7, P_BOTTOM + 2.1, P_BOTTOM + 3.5, P_BOTTOM + 4.9]
+LINE = 0.2               # Metal2 to Metal5 lines, minimum width to keep the coupling down
+# Lines between the cells: the latch outputs in Metal5, the clocks and buffer outputs in
+# Metal4, the two layers interleaved 1.2 um apart and no net beside its complement.
+# Neighbours on one layer 0.9 um apart gave 1.7 fF of coupling on 27 um.
+GLOBAL = {"QL": (METAL5, 2.5), "IL": (METAL5, 4.9), "QLB": (METAL5, 7.3), "ILB": (METAL5, 9.7),
+          "I": (METAL4, 3.7), "Q": (METAL4, 6.1), "IB": (METAL4, 8.5), "QB": (METAL4, 10.9),
+          "CK": (METAL4, 3.7), "CKB": (METAL4, 8.5)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -51,12 +55,17 @@ def label(cell, layer, text, x, y):
 
 
 def line(cell, layer, x1, y1, x2, y2):
-    # a minimum-width line through cuts at both ends
+    # A minimum-width line through cuts at both ends, at least 0.72 um long for the area
+    # rules. Metal3 runs vertically and the other layers horizontally.
     half = LINE / 2
-    if x1 == x2:
-        box(cell, layer, x1 - half, min(y1, y2) - 0.145, x1 + half, max(y1, y2) + 0.145)
+    if layer == METAL3:
+        low, high = sorted((y1, y2))
+        grow = max(0.0, 0.43 - (high - low)) / 2
+        box(cell, layer, x1 - half, low - 0.145 - grow, x1 + half, high + 0.145 + grow)
     else:
-        box(cell, layer, min(x1, x2) - 0.145, y1 - half, max(x1, x2) + 0.145, y1 + half)
+        low, high = sorted((x1, x2))
+        grow = max(0.0, 0.43 - (high - low)) / 2
+        box(cell, layer, low - 0.145 - grow, y1 - half, high + 0.145 + grow, y1 + half)
 
 
 def cut(cell, layer, x, y):
@@ -68,23 +77,39 @@ def pad(cell, layer, x, y, half=0.145):
 
 
 class Block:
-    # One row cell: its devices, the x of every tap on each channel track, and its port stubs.
-    def __init__(self, name, tracks):
+    # One row cell: its devices, the x of every tap on each channel track, and its port
+    # stubs. The channel has as many tracks as the cell uses. A riser net has no track: its
+    # nMOS and pMOS strips are joined in Metal3, away from the strips beside them.
+    def __init__(self, name, tracks, risers=()):
         self.cell = layout.create_cell(name)
         self.tracks = tracks
-        self.taps = {net: [] for net in tracks}
+        self.risers = risers
+        self.taps = {net: [] for net in (*tracks, *risers)}
+        self.ends = {net: [] for net in risers}
         self.stubs = {}
         self.x = 0.3
+        self.p_bottom = TRACKS[max(tracks.values())] + 0.45
 
     def y(self, net):
+        if net in self.risers:
+            return (N_TOP + self.p_bottom) / 2
         return TRACKS[self.tracks[net]]
 
     def strip(self, x, net, end):
-        # source/drain strip from the device edge to its rail or channel track
+        # source/drain strip from the device's channel-side end to its rail or track
         if net == "VSS":
             box(self.cell, METAL1, x - 0.08, 0.4, x + 0.08, end)
         elif net == "VDD":
             box(self.cell, METAL1, x - 0.08, end, x + 0.08, ROW - 0.4)
+        elif net in self.risers:
+            y = end - 0.25 if end == N_TOP else end + 0.25
+            pad(self.cell, METAL1, x, y)
+            cut(self.cell, VIA1, x, y)
+            box(self.cell, METAL2, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+            cut(self.cell, VIA2, x, y)
+            self.ends[net].append(y)
+            if x not in self.taps[net]:
+                self.taps[net].append(x)
         else:
             y = self.y(net)
             box(self.cell, METAL1, x - 0.08, min(end, y), x + 0.08, max(end, y))
@@ -111,24 +136,25 @@ class Block:
         if nmos:
             w, l, left, gate, right = nmos
             pcell(self.cell, "nmos", x, N_TOP - w, model="sg13_lv_nmos", w=f"{w}u", l=f"{l}u", ng="1")
-            self.strip(x + 0.15, left, N_TOP - w)
+            self.strip(x + 0.15, left, N_TOP - w if left == "VSS" else N_TOP)
             self.strip(x + 0.66 + (l - 0.13), right, N_TOP - w if right == "VSS" else N_TOP)
         if pmos:
             w, l, left, gate, right = pmos
-            pcell(self.cell, "pmos", x, P_BOTTOM, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng="1")
-            self.strip(x + 0.15, left, P_BOTTOM + w if left == "VDD" else P_BOTTOM)
-            self.strip(x + 0.66 + (l - 0.13), right, P_BOTTOM + w if right == "VDD" else P_BOTTOM)
+            bottom = self.p_bottom
+            pcell(self.cell, "pmos", x, bottom, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng="1")
+            self.strip(x + 0.15, left, bottom + w if left == "VDD" else bottom)
+            self.strip(x + 0.66 + (l - 0.13), right, bottom + w if right == "VDD" else bottom)
         if nmos and pmos and nmos[3] == pmos[3]:
-            self.gate(x + 0.34, min(nmos[1], pmos[1]), nmos[3], N_TOP, P_BOTTOM, contact_x)
+            self.gate(x + 0.34, min(nmos[1], pmos[1]), nmos[3], N_TOP, self.p_bottom, contact_x)
             if nmos[1] != pmos[1]:
                 wide = nmos if nmos[1] > pmos[1] else pmos
-                edge = N_TOP if wide is nmos else P_BOTTOM
+                edge = N_TOP if wide is nmos else self.p_bottom
                 self.gate(x + 0.34, wide[1], wide[3], edge, edge, contact_x)
         else:
             if nmos:
                 self.gate(x + 0.34, nmos[1], nmos[3], N_TOP, N_TOP, contact_x)
             if pmos:
-                self.gate(x + 0.34, pmos[1], pmos[3], P_BOTTOM, P_BOTTOM, contact_x)
+                self.gate(x + 0.34, pmos[1], pmos[3], self.p_bottom, self.p_bottom, contact_x)
         self.x = contact_x + 0.4
 
     def resistor(self, left, right):
@@ -140,41 +166,40 @@ class Block:
         self.x = x + 2.8
 
     def finish(self, stubs):
-        # Port stubs in Metal3, each from a tap of its net (first or last) to its Metal4
-        # line, or to the cell edge for a port of the block. Nets with one tap need no track.
+        # Each port's Via2 on a tap of its net (first or last), and a Metal3 stub to the
+        # cell edge for a port of the block. Nets with one tap need no track.
         width = self.x + 0.1
         for net, end, which in stubs:
             x = self.taps[net][which]
             y = self.y(net)
-            line(self.cell, METAL3, x, y, x, end)
-            cut(self.cell, VIA2, x, y)
-            self.taps[net].append(x)
+            if end is not None:
+                line(self.cell, METAL3, x, y, x, end)
+            if net not in self.risers:
+                cut(self.cell, VIA2, x, y)
+                self.taps[net].append(x)
             self.stubs[net] = x
         for net, xs in self.taps.items():
-            if xs:
-                # at least 0.72 um long for the Metal2 area rule
-                y, middle = self.y(net), (min(xs) + max(xs)) / 2
-                line(self.cell, METAL2, min(min(xs), middle - 0.215), y, max(max(xs), middle + 0.215), y)
+            if net in self.risers:
+                line(self.cell, METAL3, xs[0], min(self.ends[net]), xs[0], max(self.ends[net]))
+            elif xs:
+                line(self.cell, METAL2, min(xs), self.y(net), max(xs), self.y(net))
 
         # rails, substrate and well taps
         box(self.cell, METAL1, 0, -0.45, width, 0.45)
         box(self.cell, METAL1, 0, ROW - 0.45, width, ROW + 0.45)
         pcell(self.cell, "ptap1", 0.2, -0.5, w=f"{width - 0.4:.2f}u", l="1.0u")
         pcell(self.cell, "ntap1", 0.2, ROW - 0.5, w=f"{width - 0.4:.2f}u", l="1.0u")
-        box(self.cell, NWELL, 0, P_BOTTOM - 0.31, width, ROW + 0.74)
+        box(self.cell, NWELL, 0, self.p_bottom - 0.31, width, ROW + 0.74)
         self.width = width
         return self
-
-
-LOWER, UPPER = GLOBAL[0], GLOBAL[-1]
 
 
 # INVERTER
 # Clock inverter and output buffer
 def inverter(name, wn, wp, input_down=False):
-    block = Block(name, {"A": 1, "Y": 3})
+    block = Block(name, {"A": 0}, risers=("Y",))
     block.column(nmos=(wn, 0.13, "VSS", "A", "Y"), pmos=(wp, 0.13, "VDD", "A", "Y"))
-    return block.finish([("A", -0.35 if input_down else LOWER, 0), ("Y", UPPER, 0)])
+    return block.finish([("A", -0.35 if input_down else None, 0), ("Y", None, 0)])
 
 
 # LATCH
@@ -182,15 +207,15 @@ def inverter(name, wn, wp, input_down=False):
 # and SB each span four columns. CK sits on the lowest track and CKB on the highest, so
 # each pass gate's nMOS and pMOS poly reach their own track without crossing.
 def latch():
-    block = Block("lo_divider_latch", {"CK": 0, "S": 1, "D": 2, "DB": 2, "Q": 2, "QB": 2, "SB": 3, "CKB": 4})
+    block = Block("lo_divider_latch", {"CK": 0, "S": 1, "SB": 2, "CKB": 3}, risers=("D", "DB", "Q", "QB"))
     block.column(nmos=(1.5, 0.13, "Q", "SB", "VSS"), pmos=(3.8, 0.13, "Q", "SB", "VDD"))
     block.column(nmos=(0.9, 0.13, "DB", "CK", "SB"), pmos=(3.0, 0.13, "DB", "CKB", "SB"))
     block.column(nmos=(0.3, 0.4, "SB", "S", "VSS"), pmos=(0.9, 0.4, "SB", "S", "VDD"))
     block.column(nmos=(0.3, 0.4, "S", "SB", "VSS"), pmos=(0.9, 0.4, "S", "SB", "VDD"))
     block.column(nmos=(0.9, 0.13, "D", "CK", "S"), pmos=(3.0, 0.13, "D", "CKB", "S"))
     block.column(nmos=(1.5, 0.13, "QB", "S", "VSS"), pmos=(3.8, 0.13, "QB", "S", "VDD"))
-    return block.finish([("Q", LOWER, 0), ("DB", LOWER, 0), ("CK", UPPER, 0), ("D", LOWER, 0),
-                         ("CKB", UPPER, -1), ("QB", LOWER, 0)])
+    return block.finish([("Q", None, 0), ("DB", None, 0), ("CK", None, 0), ("D", None, 0),
+                         ("CKB", None, -1), ("QB", None, 0)])
 
 
 # PHASE GATE
@@ -201,7 +226,7 @@ def and2():
     block.column(nmos=(2.2, 0.13, "MID", "B", "YB"), pmos=(4.2, 0.18, "VDD", "B", "YB"))
     block.column(nmos=(1.6, 0.13, "VSS", "YB", "Y"), pmos=(4.8, 0.18, "VDD", "YB", "PULLUP"))
     block.resistor("PULLUP", "Y")
-    return block.finish([("A", UPPER, 0), ("B", UPPER, 0), ("Y", ROW + 0.35, -1)])
+    return block.finish([("A", None, 0), ("B", None, 0), ("Y", ROW + 0.35, -1)])
 
 
 CLOCK = inverter("lo_divider_clock_inv", 1.5, 3.0, input_down=True)
@@ -226,23 +251,23 @@ row = [
     ("XAND_PH180", GATE, {"A": "IB", "B": "Q", "Y": "PH180"}),
     ("XAND_PH270", GATE, {"A": "QB", "B": "IB", "Y": "PH270"}),
 ]
-GLOBAL_TRACKS = {"QL": 0, "IL": 1, "QLB": 2, "ILB": 3, "CK": 4, "CKB": 6, "I": 4, "Q": 5, "IB": 6, "QB": 7}
 
 x = 0.0
-taps = {net: [] for net in GLOBAL_TRACKS}
+taps = {net: [] for net in GLOBAL}
 places = {}
 for name, block, nets in row:
     top.insert(db.DCellInstArray(block.cell.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
     places[name] = x
     for port, net in nets.items():
-        if net in GLOBAL_TRACKS:
-            taps[net].append(x + block.stubs[port])
+        if net in GLOBAL:
+            stub_x = x + block.stubs[port]
+            taps[net].append(stub_x)
+            line(top, METAL3, stub_x, block.y(port), stub_x, GLOBAL[net][1])
         elif net.startswith("PH"):
             label(top, METAL3, net, x + block.stubs[port], ROW + 0.3)
         else:
             label(top, METAL3, net, x + block.stubs[port], -0.3)
     x += block.width
-WIDTH = x
 
 # GLOBAL WIRING
 # CK and CKB span the same length, and so do I, IB, Q and QB, so that every pass gate
@@ -254,13 +279,16 @@ for group in (("CK", "CKB"), ("I", "IB", "Q", "QB"), ("IL", "ILB", "QL", "QLB"))
     for net in group:
         spans[net] = (left, right)
 for net, xs in taps.items():
-    y = GLOBAL[GLOBAL_TRACKS[net]]
+    layer, y = GLOBAL[net]
     left, right = spans[net]
-    line(top, METAL4, left, y, right, y)
+    line(top, layer, left, y, right, y)
     for stub_x in xs:
         cut(top, VIA3, stub_x, y)
+        if layer == METAL5:
+            line(top, METAL4, stub_x, y, stub_x, y)
+            cut(top, VIA4, stub_x, y)
 for net in ("I", "IB", "Q", "QB"):
-    label(top, METAL4, net, spans[net][0] + 0.2, GLOBAL[GLOBAL_TRACKS[net]])
+    label(top, METAL4, net, spans[net][0] + 0.2, GLOBAL[net][1])
 
 # LABELS
 label(top, METAL1, "VSS", 0.5, 0.0)
@@ -278,5 +306,6 @@ view = lay.LayoutView()
 view.load_layout(GDS)
 view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
 view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1000, int(1000 * (ROW + 1.5) / WIDTH) + 40)
+frame = top.dbbox().enlarged(2.0, 1.0)
+view.zoom_box(frame)
+view.save_image(PNG, 1000, int(1000 * frame.height() / frame.width()))
