@@ -8,7 +8,7 @@ COMMIT ?= $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- ci
 NETLISTS := every drawn block extracted (capacitance only, fingers merged)
 
 # DRAWN BLOCKS
-LAYOUT_BLOCKS := switch_core bb_bias
+LAYOUT_BLOCKS := switch_core lo_divider lo_driver bb_bias
 
 .PHONY: all test layout extracted conversion core s11 desense lo noise signoff divider-speed crossings \
 	fit gate-edges bandpass-model sweep-port-model wake-up-model linearity-model \
