@@ -238,7 +238,7 @@ plots:
 # preprocessed modules under fixed names in the temporary folder, so two builds at once (the
 # planted faults build side by side) delete each other's files. Each build gets a temporary
 # folder of its own.
-LAYOUT_BLOCKS := switch_core
+LAYOUT_BLOCKS := switch_core lo_driver
 layout: $(addprefix layout-,$(LAYOUT_BLOCKS))
 
 layout-%:

@@ -38,15 +38,4 @@ XMB4PB b4_stack range_bar VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 $ stacked
 XMB5N OUT gate_n VSS VSS sg13_lv_nmos w=6.8u l=0.13u ng=4 $ as the segment A output
 XMB5P OUT gate_p VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 $ as the segment A output
 
-* WIRE LOADS
-* Estimates until the block is drawn. OUT joins the four wide output devices of the two segments.
-CA1 a1 VSS 1f
-CA2 a2 VSS 1.5f
-CA3 a3 VSS 2f $ across the segment A output pair
-CB1 b1 VSS 1f
-CB2 b2 VSS 1.5f
-CGATEP gate_p VSS 2f $ across the segment B output pMOS
-CGATEN gate_n VSS 2f
-COUT OUT VSS 4f
-
 .ends lo_driver
