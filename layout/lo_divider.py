@@ -16,25 +16,37 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_divider_layout.png"
 POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
 METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-NWELL = (31, 0)
+NWELL, PSD = (31, 0), (14, 0)
+
+# DEVICES (w, l in um), as in circuits/lo_divider.sp
+CLOCK_N, CLOCK_P = (1.5, 0.13), (3.0, 0.13)
+BUFFER_N, BUFFER_P = (1.6, 0.13), (3.2, 0.13)
+PASS_N, PASS_P = (0.9, 0.13), (3.0, 0.13)
+KEEPER_N, KEEPER_P = (0.3, 0.4), (0.9, 0.4)
+DRIVER_N, DRIVER_P = (1.5, 0.13), (3.8, 0.13)
+NAND_N = (2.2, 0.13)
+NAND_A_P, NAND_B_P = (2.2, 0.13), (4.2, 0.18)
+INVERTER_N, INVERTER_P = (1.6, 0.13), (4.8, 0.18)
+PULLUP = (3.2, 1.13)
+ALL_N = (CLOCK_N, BUFFER_N, PASS_N, KEEPER_N, DRIVER_N, NAND_N, INVERTER_N)
+ALL_P = (CLOCK_P, BUFFER_P, PASS_P, KEEPER_P, DRIVER_P, NAND_A_P, NAND_B_P, INVERTER_P)
 
 # ROW (um)
-# Every cell is one row: VSS rail at y = 0, nMOS tops at N_TOP, a channel of Metal2
-# tracks, the pMOS above it and the VDD rail at ROW. P_BOTTOM is the pMOS edge of the
-# phase gate, whose channel is the deepest. The nMOS side is deep enough for the phase
-# gate's rhigh, which stands upright beside its inverter.
-N_TOP = 4.5
-TRACK_PITCH = 0.5
-TRACKS = [N_TOP + 0.45 + TRACK_PITCH * k for k in range(5)]
-P_BOTTOM = TRACKS[-1] + 0.45
-ROW = P_BOTTOM + 5.8
-LINE = 0.2               # Metal2 to Metal5 lines, minimum width to keep the coupling down
-# Lines between the cells: the latch outputs in Metal5, the clocks and buffer outputs in
-# Metal4, the two layers interleaved 1.2 um apart and no net beside its complement.
-# Neighbours on one layer 0.9 um apart gave 1.7 fF of coupling on 27 um.
-GLOBAL = {"QL": (METAL5, 2.5), "IL": (METAL5, 4.9), "QLB": (METAL5, 7.3), "ILB": (METAL5, 9.7),
-          "I": (METAL4, 3.7), "Q": (METAL4, 6.1), "IB": (METAL4, 8.5), "QB": (METAL4, 10.9),
-          "CK": (METAL4, 3.7), "CKB": (METAL4, 8.5)}
+# Every cell has the VSS rail at y = 0, its nMOS tops at N_TOP and its pMOS bottoms at
+# P_BOTTOM. The gap between them holds the shared gates, the drain joins and two lanes of
+# Metal1, LOW and HIGH. A gate driven by a clock or by a phase gate's B input is contacted
+# beyond its device, away from the gap.
+N_TOP = 0.5 + 0.35 + max(w for w, _ in ALL_N)
+P_BOTTOM = N_TOP + 0.92
+LOW, HIGH, MIDDLE = N_TOP + 0.26, P_BOTTOM - 0.26, (N_TOP + P_BOTTOM) / 2
+ROW = P_BOTTOM + max(w for w, _ in ALL_P) + 1.0
+LINE = 0.2               # Metal2 to Metal5 lines
+
+# Lines between the cells. Lines of one layer are at least 1.2 um apart, and no net runs
+# beside its complement. CK and CKB share their heights with Q and QB but not their spans.
+GLOBAL = {"IL": (METAL5, 3.0), "QL": (METAL5, 4.8), "ILB": (METAL5, 6.0), "QLB": (METAL5, 7.2),
+          "CK": (METAL4, 5.4), "CKB": (METAL4, 7.8),
+          "I": (METAL4, 4.2), "Q": (METAL5, 5.4), "IB": (METAL4, 6.6), "QB": (METAL5, 7.8)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -42,7 +54,7 @@ layout.technology_name = "sg13g2"
 
 
 def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def pcell(cell, name, x, y, rotation=0, **params):
@@ -52,6 +64,14 @@ def pcell(cell, name, x, y, rotation=0, **params):
 
 def label(cell, layer, text, x, y):
     cell.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, x, y))
+
+
+def cut(cell, layer, x, y):
+    box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def pad(cell, layer, x, y, half=0.145):
+    box(cell, layer, x - half, y - half, x + half, y + half)
 
 
 def line(cell, layer, x1, y1, x2, y2):
@@ -68,174 +88,240 @@ def line(cell, layer, x1, y1, x2, y2):
         box(cell, layer, low - 0.145 - grow, y1 - half, high + 0.145 + grow, y1 + half)
 
 
-def cut(cell, layer, x, y):
-    box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+def stack(cell, x, y, top=METAL2):
+    # Metal1 pad up to a Via2 (or only a Via1) at one point
+    pad(cell, METAL1, x, y, 0.155)
+    cut(cell, VIA1, x, y)
+    box(cell, METAL2, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    if top == METAL3:
+        cut(cell, VIA2, x, y)
 
 
-def pad(cell, layer, x, y, half=0.145):
-    box(cell, layer, x - half, y - half, x + half, y + half)
-
-
-class Block:
-    # One row cell: its devices, the x of every tap on each channel track, and its port
-    # stubs. The channel has as many tracks as the cell uses. A riser net has no track: its
-    # nMOS and pMOS strips are joined in Metal3, away from the strips beside them.
-    def __init__(self, name, tracks, risers=()):
+class Cell:
+    def __init__(self, name):
         self.cell = layout.create_cell(name)
-        self.tracks = tracks
-        self.risers = risers
-        self.taps = {net: [] for net in (*tracks, *risers)}
-        self.ends = {net: [] for net in risers}
-        self.stubs = {}
-        self.x = 0.3
-        self.p_bottom = TRACKS[max(tracks.values())] + 0.45
+        self.ports = {}
+        self.p_edges = []
 
-    def y(self, net):
-        if net in self.risers:
-            return (N_TOP + self.p_bottom) / 2
-        return TRACKS[self.tracks[net]]
+    # devices
+    def nmos(self, x, size):
+        w, l = size
+        pcell(self.cell, "nmos", x, N_TOP - w, model="sg13_lv_nmos", w=f"{w}u", l=f"{l}u", ng="1")
 
-    def strip(self, x, net, end):
-        # source/drain strip from the device's channel-side end to its rail or track
-        if net == "VSS":
-            box(self.cell, METAL1, x - 0.08, 0.4, x + 0.08, end)
-        elif net == "VDD":
-            box(self.cell, METAL1, x - 0.08, end, x + 0.08, ROW - 0.4)
-        elif net in self.risers:
-            y = end - 0.25 if end == N_TOP else end + 0.25
-            pad(self.cell, METAL1, x, y)
-            cut(self.cell, VIA1, x, y)
-            box(self.cell, METAL2, x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-            cut(self.cell, VIA2, x, y)
-            self.ends[net].append(y)
-            if x not in self.taps[net]:
-                self.taps[net].append(x)
-        else:
-            y = self.y(net)
-            box(self.cell, METAL1, x - 0.08, min(end, y), x + 0.08, max(end, y))
-            pad(self.cell, METAL1, x, y)
-            # A 0.18 um pMOS puts its strip 50 nm off its nMOS twin's, which has the cut.
-            if not any(abs(x - other) < 0.3 for other in self.taps[net]):
-                cut(self.cell, VIA1, x, y)
-                self.taps[net].append(x)
+    def pmos(self, x, size):
+        w, l = size
+        pcell(self.cell, "pmos", x, P_BOTTOM, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng="1")
+        self.p_edges.append((x, x + 0.68 + l, w))
 
-    def gate(self, x, length, net, y1, y2, contact_x):
-        y = self.y(net)
-        box(self.cell, POLY, x, min(y1, y2, y - 0.18), x + length, max(y1, y2, y + 0.18))
-        box(self.cell, POLY, x, y - 0.18, contact_x + 0.18, y + 0.18)
-        pad(self.cell, CONT, contact_x, y, 0.08)
-        box(self.cell, METAL1, contact_x - 0.145, y - 0.175, contact_x + 0.145, y + 0.175)
-        cut(self.cell, VIA1, contact_x, y)
-        self.taps[net].append(contact_x)
+    # source and drain strips: left at x + 0.15, right at x + 0.53 + l
+    def to_vss(self, x, size):
+        box(self.cell, METAL1, x - 0.08, 0.0, x + 0.08, N_TOP - size[0])
 
-    def column(self, nmos=None, pmos=None):
-        # nmos and pmos are (w, l, left, gate, right); a shared gate is one poly line.
-        x = self.x
-        length = max(device[1] for device in (nmos, pmos) if device)
-        contact_x = x + 0.74 + (length - 0.13) + 0.36
-        if nmos:
-            w, l, left, gate, right = nmos
-            pcell(self.cell, "nmos", x, N_TOP - w, model="sg13_lv_nmos", w=f"{w}u", l=f"{l}u", ng="1")
-            self.strip(x + 0.15, left, N_TOP - w if left == "VSS" else N_TOP)
-            self.strip(x + 0.66 + (l - 0.13), right, N_TOP - w if right == "VSS" else N_TOP)
-        if pmos:
-            w, l, left, gate, right = pmos
-            bottom = self.p_bottom
-            pcell(self.cell, "pmos", x, bottom, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng="1")
-            self.strip(x + 0.15, left, bottom + w if left == "VDD" else bottom)
-            self.strip(x + 0.66 + (l - 0.13), right, bottom + w if right == "VDD" else bottom)
-        if nmos and pmos and nmos[3] == pmos[3]:
-            self.gate(x + 0.34, min(nmos[1], pmos[1]), nmos[3], N_TOP, self.p_bottom, contact_x)
-            if nmos[1] != pmos[1]:
-                wide = nmos if nmos[1] > pmos[1] else pmos
-                edge = N_TOP if wide is nmos else self.p_bottom
-                self.gate(x + 0.34, wide[1], wide[3], edge, edge, contact_x)
-        else:
-            if nmos:
-                self.gate(x + 0.34, nmos[1], nmos[3], N_TOP, N_TOP, contact_x)
-            if pmos:
-                self.gate(x + 0.34, pmos[1], pmos[3], self.p_bottom, self.p_bottom, contact_x)
-        self.x = contact_x + 0.4
+    def to_vdd(self, x, size):
+        box(self.cell, METAL1, x - 0.08, P_BOTTOM + size[0], x + 0.08, ROW)
 
-    def resistor(self, left, right):
-        # rhigh turned upright, its heads as two strips
-        x = self.x
-        pcell(self.cell, "rhigh", x + 1.8, N_TOP - 3.2, rotation=90, w="3.2u", l="1.13u", b="0")
-        self.strip(x + 0.39, left, N_TOP - 0.1)
-        self.strip(x + 2.08, right, N_TOP - 0.1)
-        self.x = x + 2.8
+    def join(self, x):
+        box(self.cell, METAL1, x - 0.08, N_TOP, x + 0.08, P_BOTTOM)
 
-    def finish(self, stubs):
-        # Each port's Via2 on a tap of its net (first or last), and a Metal3 stub to the
-        # cell edge for a port of the block. Nets with one tap need no track.
-        width = self.x + 0.1
-        for net, end, which in stubs:
-            x = self.taps[net][which]
-            y = self.y(net)
-            if end is not None:
-                line(self.cell, METAL3, x, y, x, end)
-            if net not in self.risers:
-                cut(self.cell, VIA2, x, y)
-                self.taps[net].append(x)
-            self.stubs[net] = x
-        for net, xs in self.taps.items():
-            if net in self.risers:
-                line(self.cell, METAL3, xs[0], min(self.ends[net]), xs[0], max(self.ends[net]))
-            elif xs:
-                line(self.cell, METAL2, min(xs), self.y(net), max(xs), self.y(net))
+    # gates
+    def shared_gate(self, x, length):
+        box(self.cell, POLY, x + 0.34, N_TOP, x + 0.34 + length, P_BOTTOM)
+
+    def contact(self, x, y, poly_left, poly_right, metal=(0.13, 0.08)):
+        # poly contact at (x, y), its poly reaching the gate between poly_left and poly_right
+        box(self.cell, POLY, min(x - 0.15, poly_left), y - 0.15, max(x + 0.15, poly_right), y + 0.15)
+        pad(self.cell, CONT, x, y, 0.08)
+        box(self.cell, METAL1, x - metal[0], y - metal[1], x + metal[0], y + metal[1])
+
+    def lane(self, y, x1, x2):
+        box(self.cell, METAL1, x1, y - 0.08, x2, y + 0.08)
+
+    def finish(self, width, nwell_right=None):
+        # One pSD from pMOS to pMOS and out to the cell edges, because neighbouring implants
+        # are closer than pSD.b allows. The phase gate keeps its rhigh side clear.
+        self.width = width
+        self.p_edges.sort()
+        edges = [(None, -0.18, self.p_edges[0][2]), *self.p_edges]
+        if nwell_right is None:
+            edges.append((width + 0.18, None, self.p_edges[-1][2]))
+        for (_, right, w1), (left, _, w2) in zip(edges, edges[1:]):
+            box(self.cell, PSD, right + 0.18, P_BOTTOM - 0.3, left - 0.18, P_BOTTOM + min(w1, w2) + 0.3)
 
         # rails, substrate and well taps
         box(self.cell, METAL1, 0, -0.45, width, 0.45)
         box(self.cell, METAL1, 0, ROW - 0.45, width, ROW + 0.45)
         pcell(self.cell, "ptap1", 0.2, -0.5, w=f"{width - 0.4:.2f}u", l="1.0u")
         pcell(self.cell, "ntap1", 0.2, ROW - 0.5, w=f"{width - 0.4:.2f}u", l="1.0u")
-        box(self.cell, NWELL, 0, self.p_bottom - 0.31, width, ROW + 0.74)
-        self.width = width
+        box(self.cell, NWELL, 0, P_BOTTOM - 0.31, width if nwell_right is None else nwell_right, ROW + 0.74)
         return self
 
 
 # INVERTER
-# Clock inverter and output buffer
-def inverter(name, wn, wp, input_down=False):
-    block = Block(name, {"A": 0}, risers=("Y",))
-    block.column(nmos=(wn, 0.13, "VSS", "A", "Y"), pmos=(wp, 0.13, "VDD", "A", "Y"))
-    return block.finish([("A", -0.35 if input_down else None, 0), ("Y", None, 0)])
+# Clock inverter and output buffer. The input is contacted in the gap above the source,
+# the output is the drain join.
+def inverter(name, nmos, pmos):
+    block = Cell(name)
+    x = 0.3
+    block.nmos(x, nmos)
+    block.pmos(x, pmos)
+    block.to_vss(x + 0.15, nmos)
+    block.to_vdd(x + 0.15, pmos)
+    block.shared_gate(x, 0.13)
+    block.join(x + 0.66)
+    block.contact(x + 0.15, MIDDLE, x + 0.34, x + 0.47)
+    stack(block.cell, x + 0.15, MIDDLE, METAL3)
+    stack(block.cell, x + 0.66, MIDDLE, METAL3)
+    block.ports = {"A": (x + 0.15, MIDDLE), "Y": (x + 0.66, MIDDLE)}
+    return block.finish(x + 0.81 + 0.3)
 
 
 # LATCH
-# Output driver, pass gate and keeper of SB, then their mirror image for S, so that S
-# and SB each span four columns. CK sits on the lowest track and CKB on the highest, so
-# each pass gate's nMOS and pMOS poly reach their own track without crossing.
+# Six columns, the SB half mirroring the S half: output driver, pass gate and keeper. The
+# two keepers share their source diffusion in the middle. S runs in the LOW lane from the
+# keeper gate of SB to its output driver's gate, and SB in the HIGH lane, so that the
+# cross-coupled pair needs no second metal. The pass gates' D inputs join in Metal2 across
+# the gap. CK and CKB feed the pass gates from Metal2 lanes below the nMOS and above the pMOS.
 def latch():
-    block = Block("lo_divider_latch", {"CK": 0, "S": 1, "SB": 2, "CKB": 3}, risers=("D", "DB", "Q", "QB"))
-    block.column(nmos=(1.5, 0.13, "Q", "SB", "VSS"), pmos=(3.8, 0.13, "Q", "SB", "VDD"))
-    block.column(nmos=(0.9, 0.13, "DB", "CK", "SB"), pmos=(3.0, 0.13, "DB", "CKB", "SB"))
-    block.column(nmos=(0.3, 0.4, "SB", "S", "VSS"), pmos=(0.9, 0.4, "SB", "S", "VDD"))
-    block.column(nmos=(0.3, 0.4, "S", "SB", "VSS"), pmos=(0.9, 0.4, "S", "SB", "VDD"))
-    block.column(nmos=(0.9, 0.13, "D", "CK", "S"), pmos=(3.0, 0.13, "D", "CKB", "S"))
-    block.column(nmos=(1.5, 0.13, "QB", "S", "VSS"), pmos=(3.8, 0.13, "QB", "S", "VDD"))
-    return block.finish([("Q", None, 0), ("DB", None, 0), ("CK", None, 0), ("D", None, 0),
-                         ("CKB", None, -1), ("QB", None, 0)])
+    block = Cell("lo_divider_latch")
+    pitch = 0.81 + 0.21
+    x1 = 0.3
+    x2 = x1 + pitch
+    x3 = x2 + pitch
+    x4 = x3 + 0.38 + KEEPER_N[1]
+    x5 = x4 + 0.68 + KEEPER_N[1] + 0.21
+    x6 = x5 + pitch
+    keeper = KEEPER_N[1]
+
+    # output drivers
+    for x in (x1, x6):
+        block.nmos(x, DRIVER_N)
+        block.pmos(x, DRIVER_P)
+        block.shared_gate(x, 0.13)
+    for x, source, drain in ((x1, x1 + 0.66, x1 + 0.15), (x6, x6 + 0.15, x6 + 0.66)):
+        block.to_vss(source, DRIVER_N)
+        block.to_vdd(source, DRIVER_P)
+        block.join(drain)
+        stack(block.cell, drain, MIDDLE, METAL3)
+    block.contact(x1 + 0.66, HIGH, x1 + 0.34, x1 + 0.47)
+    block.contact(x6 + 0.15, LOW, x6 + 0.34, x6 + 0.47)
+
+    # pass gates
+    ck_y = N_TOP - PASS_N[0] - 0.35
+    ckb_y = P_BOTTOM + PASS_P[0] + 0.35
+    for x, data, node in ((x2, x2 + 0.15, x2 + 0.66), (x5, x5 + 0.66, x5 + 0.15)):
+        block.nmos(x, PASS_N)
+        block.pmos(x, PASS_P)
+        block.join(node)
+        stack(block.cell, data, N_TOP - 0.2)
+        stack(block.cell, data, P_BOTTOM + 0.2)
+        box(block.cell, METAL2, data - 0.1, N_TOP - 0.345, data + 0.1, P_BOTTOM + 0.345)
+        cut(block.cell, VIA2, data, MIDDLE)
+        for y, edge in ((ck_y, N_TOP - PASS_N[0]), (ckb_y, P_BOTTOM + PASS_P[0])):
+            box(block.cell, POLY, x + 0.34, edge, x + 0.47, y)
+            block.contact(x + 0.405, y, x + 0.34, x + 0.47, metal=(0.155, 0.155))
+            cut(block.cell, VIA1, x + 0.405, y)
+    centre = x4 + 0.15
+    line(block.cell, METAL2, x2 + 0.405, ck_y, x5 + 0.405, ck_y)
+    line(block.cell, METAL2, x2 + 0.405, ckb_y, x5 + 0.405, ckb_y)
+    for x, y in ((centre - 0.25, ck_y), (centre + 0.25, ckb_y)):
+        cut(block.cell, VIA2, x, y)
+
+    # keepers on one source diffusion
+    for x in (x3, x4):
+        block.nmos(x, KEEPER_N)
+        block.pmos(x, KEEPER_P)
+        block.shared_gate(x, keeper)
+    block.to_vss(centre, KEEPER_N)
+    block.to_vdd(centre, KEEPER_P)
+    block.join(x3 + 0.15)
+    block.join(x4 + 0.53 + keeper)
+    block.contact(x3 + 0.34 + keeper / 2, LOW, x3 + 0.34, x3 + 0.34 + keeper)
+    block.contact(x4 + 0.34 + keeper / 2, HIGH, x4 + 0.34, x4 + 0.34 + keeper)
+
+    # storage nodes
+    block.lane(LOW, x3 + 0.34 + keeper / 2 - 0.13, x6 + 0.28)
+    block.lane(HIGH, x1 + 0.53, x4 + 0.34 + keeper / 2 + 0.13)
+
+    block.ports = {"Q": (x1 + 0.15, MIDDLE), "QB": (x6 + 0.66, MIDDLE),
+                   "DB": (x2 + 0.15, MIDDLE), "D": (x5 + 0.66, MIDDLE),
+                   "CK": (centre - 0.25, ck_y), "CKB": (centre + 0.25, ckb_y),
+                   "S": (x5 + 0.15, LOW), "SB": (x2 + 0.66, HIGH)}
+    return block.finish(x6 + 0.81 + 0.3)
 
 
 # PHASE GATE
-# NAND, then the inverter with the rhigh in its pull-up. Y leaves upwards to the drivers.
+# The NAND's two nMOS share MID, and its pMOS drains meet the nMOS drain on one line. The
+# B gate turns across that line in poly and is contacted above its pMOS. YB reaches the
+# inverter's gate in the HIGH lane, and the rhigh lies beside the inverter with its heads
+# level with the pMOS and nMOS drains.
 def and2():
-    block = Block("lo_divider_and2", {"MID": 0, "A": 1, "B": 1, "Y": 2, "YB": 3, "PULLUP": 4})
-    block.column(nmos=(2.2, 0.13, "VSS", "A", "MID"), pmos=(2.2, 0.13, "VDD", "A", "YB"))
-    block.column(nmos=(2.2, 0.13, "MID", "B", "YB"), pmos=(4.2, 0.18, "VDD", "B", "YB"))
-    block.column(nmos=(1.6, 0.13, "VSS", "YB", "Y"), pmos=(4.8, 0.18, "VDD", "YB", "PULLUP"))
-    block.resistor("PULLUP", "Y")
-    return block.finish([("A", None, 0), ("B", None, 0), ("Y", ROW + 0.35, -1)])
+    block = Cell("lo_divider_and2")
+    xa = 0.3
+    xb = xa + 0.51
+    xp = xa + 1.02
+    b_poly = xp + 0.34
+
+    # NAND
+    block.nmos(xa, NAND_N)
+    block.nmos(xb, NAND_N)
+    block.pmos(xa, NAND_A_P)
+    block.pmos(xp, NAND_B_P)
+    block.to_vss(xa + 0.15, NAND_N)
+    block.to_vdd(xa + 0.15, NAND_A_P)
+    block.to_vdd(xp + 0.53 + NAND_B_P[1], NAND_B_P)
+    block.shared_gate(xa, 0.13)
+    yb = xb + 0.66
+    block.join(yb)
+    box(block.cell, METAL1, xa + 0.58, P_BOTTOM + 0.05, yb + 0.08, P_BOTTOM + 0.35)
+    box(block.cell, POLY, xb + 0.34, N_TOP, xb + 0.47, LOW + 0.065)
+    box(block.cell, POLY, xb + 0.34, LOW - 0.065, b_poly + NAND_B_P[1], LOW + 0.065)
+    box(block.cell, POLY, b_poly, LOW - 0.065, b_poly + NAND_B_P[1], P_BOTTOM)
+    block.contact(xa + 0.15, MIDDLE, xa + 0.34, xa + 0.47)
+    stack(block.cell, xa + 0.15, MIDDLE, METAL3)
+    b_y = P_BOTTOM + NAND_B_P[0] + 0.35
+    b_x = xp + 0.15
+    box(block.cell, POLY, b_poly, P_BOTTOM + NAND_B_P[0], b_poly + NAND_B_P[1], b_y)
+    block.contact(b_x, b_y, b_poly, b_poly + NAND_B_P[1], metal=(0.155, 0.155))
+    cut(block.cell, VIA1, b_x, b_y)
+    box(block.cell, METAL2, b_x - 0.145, b_y - 0.25, b_x + 0.145, b_y + 0.25)
+    cut(block.cell, VIA2, b_x, b_y)
+
+    # output inverter
+    xi = xp + 0.68 + NAND_B_P[1] + 0.21
+    block.nmos(xi, INVERTER_N)
+    block.pmos(xi, INVERTER_P)
+    block.to_vss(xi + 0.15, INVERTER_N)
+    block.to_vdd(xi + 0.15, INVERTER_P)
+    block.shared_gate(xi, 0.13)
+    block.contact(xi + 0.15, HIGH, xi + 0.34, xi + 0.47)
+    block.lane(HIGH, yb - 0.08, xi + 0.28)
+
+    # pull-up resistor
+    w, l = PULLUP
+    nwell_right = xi + 0.68 + INVERTER_P[1] + 0.31
+    xr = nwell_right + 0.5
+    yr = P_BOTTOM - 1.28
+    pcell(block.cell, "rhigh", xr, yr, w=f"{w}u", l=f"{l}u", b="0")
+    pullup_x = xi + 0.53 + INVERTER_P[1]
+    y_x = xi + 0.53 + INVERTER_N[1]
+    box(block.cell, METAL1, pullup_x - 0.08, P_BOTTOM, pullup_x + 0.08, yr + 1.54)
+    box(block.cell, METAL1, pullup_x - 0.08, yr + 1.28, xr + 0.1, yr + 1.54)
+    box(block.cell, METAL1, y_x - 0.08, yr - 0.41, xr + 0.1, yr - 0.15)
+    stack(block.cell, y_x, yr - 0.28 - 0.6, METAL3)
+    box(block.cell, METAL1, y_x - 0.08, yr - 0.28 - 0.6, y_x + 0.08, yr - 0.28)
+
+    block.ports = {"A": (xa + 0.15, MIDDLE), "B": (b_x, b_y), "Y": (y_x, yr - 0.88)}
+    return block.finish(xr + w + 0.6, nwell_right)
 
 
-CLOCK = inverter("lo_divider_clock_inv", 1.5, 3.0, input_down=True)
-BUFFER = inverter("lo_divider_inv", 1.6, 3.2)
+CLOCK = inverter("lo_divider_clock_inv", CLOCK_N, CLOCK_P)
+BUFFER = inverter("lo_divider_inv", BUFFER_N, BUFFER_P)
 LATCH = latch()
 GATE = and2()
 
 # TOP
-# One row: clock inverters, latches, buffers and phase gates.
+# One row: clock inverters, latches, buffers and phase gates. The clocks enter at the
+# bottom edge and the phases leave at the top edge.
 top = layout.create_cell("lo_divider")
 row = [
     ("XCLKP", CLOCK, {"A": "CLKP", "Y": "CKB"}),
@@ -259,14 +345,14 @@ for name, block, nets in row:
     top.insert(db.DCellInstArray(block.cell.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
     places[name] = x
     for port, net in nets.items():
+        port_x, port_y = block.ports[port]
         if net in GLOBAL:
-            stub_x = x + block.stubs[port]
-            taps[net].append(stub_x)
-            line(top, METAL3, stub_x, block.y(port), stub_x, GLOBAL[net][1])
-        elif net.startswith("PH"):
-            label(top, METAL3, net, x + block.stubs[port], ROW + 0.3)
+            taps[net].append(x + port_x)
+            line(top, METAL3, x + port_x, port_y, x + port_x, GLOBAL[net][1])
         else:
-            label(top, METAL3, net, x + block.stubs[port], -0.3)
+            edge = ROW + 0.3 if net.startswith("PH") else -0.3
+            line(top, METAL3, x + port_x, port_y, x + port_x, edge)
+            label(top, METAL3, net, x + port_x, edge)
     x += block.width
 
 # GLOBAL WIRING
@@ -288,15 +374,15 @@ for net, xs in taps.items():
             line(top, METAL4, stub_x, y, stub_x, y)
             cut(top, VIA4, stub_x, y)
 for net in ("I", "IB", "Q", "QB"):
-    label(top, METAL4, net, spans[net][0] + 0.2, GLOBAL[net][1])
+    label(top, GLOBAL[net][0], net, spans[net][0] + 0.2, GLOBAL[net][1])
 
 # LABELS
 label(top, METAL1, "VSS", 0.5, 0.0)
 label(top, METAL1, "VDD", 0.5, ROW)
 for name in ("XLATCH_I", "XLATCH_Q"):
     for net in ("S", "SB"):
-        y = LATCH.y(net)
-        label(top, METAL2, f"{name}.{net}".lower(), places[name] + min(LATCH.taps[net]), y)
+        node_x, node_y = LATCH.ports[net]
+        label(top, METAL1, f"{name}.{net}".lower(), places[name] + node_x, node_y)
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
