@@ -42,11 +42,12 @@ LOW, HIGH, MIDDLE = N_TOP + 0.26, P_BOTTOM - 0.26, (N_TOP + P_BOTTOM) / 2
 ROW = P_BOTTOM + max(w for w, _ in ALL_P) + 1.0
 LINE = 0.2               # Metal2 to Metal5 lines
 
-# Lines between the cells. Lines of one layer are at least 1.2 um apart, and no net runs
-# beside its complement. CK and CKB share their heights with Q and QB but not their spans.
-GLOBAL = {"IL": (METAL5, 3.0), "QL": (METAL5, 4.8), "ILB": (METAL5, 6.0), "QLB": (METAL5, 7.2),
-          "CK": (METAL4, 5.4), "CKB": (METAL4, 7.8),
-          "I": (METAL4, 4.2), "Q": (METAL5, 5.4), "IB": (METAL4, 6.6), "QB": (METAL5, 7.8)}
+# Lines between the cells, 0.85 um apart in Metal5 and Metal4 by turns, so that lines of
+# one layer are 1.7 um apart. The latch outputs lie nearest the ports' height. No net runs
+# beside its complement.
+GLOBAL = {"CK": (METAL5, 1.4), "IL": (METAL4, 2.25), "QL": (METAL5, 3.1), "ILB": (METAL4, 3.95),
+          "QLB": (METAL5, 4.8), "CKB": (METAL4, 5.65), "I": (METAL5, 6.5), "Q": (METAL4, 7.35),
+          "IB": (METAL5, 8.2), "QB": (METAL4, 9.05)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -320,22 +321,23 @@ LATCH = latch()
 GATE = and2()
 
 # TOP
-# One row: clock inverters, latches, buffers and phase gates. The clocks enter at the
+# One row, ordered for the shortest longest line of each group: clock inverters, the QB
+# buffer, the two latches, the other buffers and the phase gates. The clocks enter at the
 # bottom edge and the phases leave at the top edge.
 top = layout.create_cell("lo_divider")
 row = [
-    ("XCLKP", CLOCK, {"A": "CLKP", "Y": "CKB"}),
     ("XCLKN", CLOCK, {"A": "CLKN", "Y": "CK"}),
-    ("XLATCH_I", LATCH, {"D": "QLB", "DB": "QL", "CK": "CK", "CKB": "CKB", "Q": "IL", "QB": "ILB"}),
+    ("XCLKP", CLOCK, {"A": "CLKP", "Y": "CKB"}),
+    ("XBUF_QB", BUFFER, {"A": "QL", "Y": "QB"}),
     ("XLATCH_Q", LATCH, {"D": "IL", "DB": "ILB", "CK": "CKB", "CKB": "CK", "Q": "QL", "QB": "QLB"}),
+    ("XLATCH_I", LATCH, {"D": "QLB", "DB": "QL", "CK": "CK", "CKB": "CKB", "Q": "IL", "QB": "ILB"}),
     ("XBUF_I", BUFFER, {"A": "ILB", "Y": "I"}),
     ("XBUF_IB", BUFFER, {"A": "IL", "Y": "IB"}),
     ("XBUF_Q", BUFFER, {"A": "QLB", "Y": "Q"}),
-    ("XBUF_QB", BUFFER, {"A": "QL", "Y": "QB"}),
     ("XAND_PH0", GATE, {"A": "I", "B": "QB", "Y": "PH0"}),
+    ("XAND_PH270", GATE, {"A": "QB", "B": "IB", "Y": "PH270"}),
     ("XAND_PH90", GATE, {"A": "Q", "B": "I", "Y": "PH90"}),
     ("XAND_PH180", GATE, {"A": "IB", "B": "Q", "Y": "PH180"}),
-    ("XAND_PH270", GATE, {"A": "QB", "B": "IB", "Y": "PH270"}),
 ]
 
 x = 0.0
@@ -356,25 +358,27 @@ for name, block, nets in row:
     x += block.width
 
 # GLOBAL WIRING
-# CK and CKB span the same length, and so do I, IB, Q and QB, so that every pass gate
-# and every phase gate input sees the same wire.
-spans = {}
+# The lines of each group (CK and CKB, the latch outputs, the buffer outputs) are drawn
+# equally long, as long as the group's longest, so that every pass gate and every phase
+# gate input sees the same wire. A short line is lengthened inside its group's span.
+lines = {}
 for group in (("CK", "CKB"), ("I", "IB", "Q", "QB"), ("IL", "ILB", "QL", "QLB")):
-    left = min(min(taps[net]) for net in group)
-    right = max(max(taps[net]) for net in group)
+    length = max(max(taps[net]) - min(taps[net]) for net in group)
+    right_end = max(max(taps[net]) for net in group)
     for net in group:
-        spans[net] = (left, right)
+        left = min(min(taps[net]), right_end - length)
+        lines[net] = (left, left + length)
 for net, xs in taps.items():
     layer, y = GLOBAL[net]
-    left, right = spans[net]
+    left, right = lines[net]
     line(top, layer, left, y, right, y)
     for stub_x in xs:
         cut(top, VIA3, stub_x, y)
         if layer == METAL5:
-            line(top, METAL4, stub_x, y, stub_x, y)
+            pad(top, METAL4, stub_x, y, 0.19)
             cut(top, VIA4, stub_x, y)
 for net in ("I", "IB", "Q", "QB"):
-    label(top, GLOBAL[net][0], net, spans[net][0] + 0.2, GLOBAL[net][1])
+    label(top, GLOBAL[net][0], net, lines[net][0] + 0.2, GLOBAL[net][1])
 
 # LABELS
 label(top, METAL1, "VSS", 0.5, 0.0)

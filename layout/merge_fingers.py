@@ -2,11 +2,11 @@ import re
 import sys
 from collections import OrderedDict
 
-SCALE = {"": 1.0, "p": 1e-12, "u": 1e-6, "n": 1e-9}
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "u": 1e-6, "n": 1e-9}
 
 
 def value(text):
-    number, unit = re.fullmatch(r"([0-9.eE+-]+)([pun]?)", text).groups()
+    number, unit = re.fullmatch(r"([0-9.eE+-]+)([fpun]?)", text).groups()
     return float(number) * SCALE[unit]
 
 
