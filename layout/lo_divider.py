@@ -179,8 +179,8 @@ def inverter(name, nmos, pmos):
 # LATCH
 # Six columns, the SB half mirroring the S half: output driver, pass gate and keeper. The
 # two keepers share their source diffusion in the middle. S runs in the LOW lane from the
-# keeper gate of SB to its output driver's gate, and SB in the HIGH lane, so that the
-# cross-coupled pair needs no second metal. The pass gates' D inputs join in Metal2 across
+# SB keeper's gate to the QB driver's gate and SB in the HIGH lane, so the cross-coupled
+# pair needs no second metal. The pass gates' D inputs join in Metal2 across
 # the gap. CK and CKB feed the pass gates from Metal2 lanes below the nMOS and above the pMOS.
 def latch():
     block = Cell("lo_divider_latch")
@@ -321,9 +321,9 @@ LATCH = latch()
 GATE = and2()
 
 # TOP
-# One row, ordered for the shortest longest line of each group: clock inverters, the QB
-# buffer, the two latches, the other buffers and the phase gates. The clocks enter at the
-# bottom edge and the phases leave at the top edge.
+# One row. The QB buffer sits left of the latches and the other buffers right of them,
+# which keeps the longest latch output line short. The clocks enter at the bottom edge and
+# the phases leave at the top edge.
 top = layout.create_cell("lo_divider")
 row = [
     ("XCLKN", CLOCK, {"A": "CLKN", "Y": "CK"}),
