@@ -31,6 +31,7 @@ B4_P = (4.0, 4, 0.13)                              # both stacked devices
 POLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
 METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
+VIA4, METAL5 = (66, 0), (67, 0)
 NWELL = (31, 0)
 
 # FLOORPLAN (um)
@@ -42,10 +43,10 @@ WIRE = 0.2               # Metal2 risers and Metal3 tracks
 PITCH = {0.13: 0.51, 0.18: 0.56}   # source/drain pitch of the kit's MOS by gate length
 ACTIVE_GAP = 0.29        # between the actives of two columns in one group
 COLUMN_GAP = 0.5         # from a riser to the next column
-IN_X = 0.5               # IN riser, left of both input stages
-FIRST_X = 0.9            # left active edge of both input stages
+FIRST_X = 0.4            # left active edge of both input stages
+IN_X = FIRST_X + 0.42    # IN riser, over both input gates
 OUT_OFFSET = 2.19        # OUT riser from the left active edge of an output pair
-OUT_WIDTH = 1.2
+OUT_WIDTH = 1.0
 NWELL_EDGE = 1.24        # nwell beyond the lower edge of the ntap
 
 layout = db.Layout()
@@ -163,8 +164,9 @@ class Mos:
         return NMOS_TOP + 0.36 if self.kind == "nmos" else self.row.pmos_bottom - 0.36
 
     def gate_bar(self):
-        # Poly only. Each tap brings its own contact, because a Metal1 bar along every
-        # finger doubled the fringe of the gate lines.
+        # Poly only, contacted at each tap, because a Metal1 strap along the bar added
+        # about 80 aF/um to every gate line. The extraction is capacitance only, so the
+        # poly resistance of the long output gates is not simulated.
         x2 = self.x + 0.34 + self.pitch * (self.ng - 1) + self.l + 0.1
         y = self.gate_level()
         self.row.box(POLY, self.x + 0.24, y - 0.18, x2, y + 0.18)
@@ -228,8 +230,11 @@ RANGE_Y = LOWER.pmos_bottom + 1.8      # range_bar over the lower pMOS row
 
 def high_range_tap(x):
     # Metal3 from the HIGH_RANGE line over the VSS rail to a gate riser at the nMOS gate level
-    LOWER.box(METAL3, x - WIRE / 2, 0.5, x + WIRE / 2, NMOS_TOP + 0.36 + 0.15)
+    LOWER.box(METAL3, x - WIRE / 2, 0.35, x + WIRE / 2, NMOS_TOP + 0.36 + 0.15)
     LOWER.via(VIA2, x, NMOS_TOP + 0.36)
+    LOWER.via(VIA3, x, 0.5)
+    LOWER.box(METAL4, x - 0.2, 0.3, x + 0.2, 0.7)
+    LOWER.via(VIA4, x, 0.5)
 
 
 def stub(row, y, x1, x2):
@@ -238,12 +243,10 @@ def stub(row, y, x1, x2):
 
 
 # SEGMENT B ENABLE GATE
-# The IN column comes first, next to the IN riser. Its nMOS sits at the b1 end of the stack.
+# The IN column comes first, under the IN riser. Its nMOS sits at the b1 end of the stack.
 row = LOWER
-x = FIRST_X
-enable_n, enable_p, b1_in = row.column(x, B1_N, B1_P)
-x += pitch_after(B1_N, B1_P)
-stack_n, hold_p, b1_range = row.column(x, B1_N, B1_HOLD_P)
+enable_n, enable_p, b1_in = row.column(FIRST_X, B1_N, B1_P)
+stack_n, hold_p, b1_range = row.column(FIRST_X + pitch_after(B1_N, B1_P), B1_N, B1_HOLD_P)
 b1 = max(stack_n.right(), hold_p.right()) + 0.45
 stack_n.to_rail([1])
 bar([(enable_n, [1]), (stack_n, [0])], enable_n.level(0.76))
@@ -304,7 +307,6 @@ range_gate, range_bar = row.inverter(max(hold_n.right(), stack_p.right()) + ACTI
 WIDTH = range_bar + 1.6
 
 # SEGMENT B CHANNEL
-row.track(0, IN_X, b1_in, (b1_in,))
 row.track(0, b1, b2_gate, (b1, b2_gate))
 row.track(0, b2, gn_signal, (b2, gp_signal, gn_signal))
 
@@ -320,13 +322,14 @@ row.box(METAL3, gn_range - WIRE / 2, row.pmos_bottom - 0.36 - 0.15, gn_range + W
 row.via(VIA2, gn_range, row.pmos_bottom - 0.36)
 
 # SEGMENT A
+# The last gap takes up the difference, so that A4 stands over B5 on one OUT riser.
+# At slow_cold a3 costs about 0.7 ps of gap per fF, against 3 ps for a1.
 row = UPPER
 a1_gate, a1 = row.inverter(FIRST_X, A1_N, A1_P)
 a2_gate, a2 = row.inverter(a1 + COLUMN_GAP, A2_N, A2_P)
 a3_gate, a3 = row.inverter(a2 + COLUMN_GAP, A3_N, A3_P)
-a4_n, a4_p, a4_gate = row.column(a3 + COLUMN_GAP, OUT_N, OUT_P)
+a4_n, a4_p, a4_gate = row.column(max(a3 + COLUMN_GAP, b5_x), OUT_N, OUT_P)
 a4_out = row.output_drains(a4_n, a4_p, 0.0, row.vdd_rail + NWELL_EDGE)
-row.track(0, IN_X, a1_gate, (a1_gate,))
 row.track(0, a1, a2_gate, (a1, a2_gate))
 row.track(0, a2, a3_gate, (a2, a3_gate))
 row.track(0, a3, a4_gate, (a3, a4_gate))
@@ -336,8 +339,9 @@ LOWER.rails(WIDTH)
 UPPER.rails(WIDTH, ptap=False)
 LOWER.label(METAL1, "VSS", 1.0, 0.5)
 UPPER.label(METAL1, "VDD", 1.0, UPPER.vdd_rail + 0.5)
-LOWER.box(METAL3, 0.15, 0.5 - WIRE / 2, WIDTH - 0.15, 0.5 + WIRE / 2)
-LOWER.label(METAL3, "HIGH_RANGE", 0.3, 0.5)
+# HIGH_RANGE in Metal5 over the VSS rail
+LOWER.box(METAL5, 0.0, 0.35, WIDTH, 0.65)
+LOWER.label(METAL5, "HIGH_RANGE", 0.3, 0.5)
 
 # The two VDD rails are joined in metal at the right edge, because their wells are apart.
 strap = WIDTH - 0.45
@@ -347,16 +351,16 @@ for row in (LOWER, UPPER):
 top.shapes(layout.layer(*METAL4)).insert(db.DBox(strap - 0.35, 0.15, strap + 0.35, HEIGHT - 0.15))
 
 # IN AND OUT
-# IN rises on Metal4 from the lower edge to both channels. OUT joins the two output
-# pairs over the VSS rail and leaves at the upper edge above A4.
+# IN rises on Metal4 from the lower edge over the gate risers of both input stages.
+# OUT joins the two output pairs across the VSS rail and leaves at the upper edge.
 in_lower = LOWER.world_y(LOWER.tracks[0])
 in_upper = UPPER.world_y(UPPER.tracks[0])
 top.shapes(layout.layer(*METAL4)).insert(db.DBox(IN_X - 0.1, 0.0, IN_X + 0.1, in_upper + 0.15))
 for y in (in_lower, in_upper):
+    top.shapes(layout.layer(*METAL3)).insert(db.DBox(IN_X - 0.2, y - 0.2, IN_X + 0.2, y + 0.2))
     top.shapes(layout.layer(*VIA3)).insert(db.DBox(IN_X - 0.095, y - 0.095, IN_X + 0.095, y + 0.095))
+    top.shapes(layout.layer(*VIA2)).insert(db.DBox(IN_X - 0.095, y - 0.095, IN_X + 0.095, y + 0.095))
 top.shapes(layout.layer(METAL4[0], 25)).insert(db.DText("IN", IN_X, 0.3))
-top.shapes(layout.layer(*METAL4)).insert(
-    db.DBox(a4_out - OUT_WIDTH / 2, MIDDLE - 1.0, b5_out + OUT_WIDTH / 2, MIDDLE))
 top.shapes(layout.layer(METAL4[0], 25)).insert(db.DText("OUT", a4_out, HEIGHT - 0.5))
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
