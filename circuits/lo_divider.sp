@@ -1,8 +1,8 @@
 .subckt lo_divider VDD VSS CLKP CLKN PH0 PH90 PH180 PH270
 
 * CLOCK INPUT
-XCLKP CLKP CKB VDD VSS lo_divider_inv wn=1.5u wp=3u $ 1/2 um let mismatch shift CK against CKB by a few ps
-XCLKN CLKN CK VDD VSS lo_divider_inv wn=1.5u wp=3u $ same as XCLKP so CK and CKB cross together
+XCLKP CLKP CKB VDD VSS lo_divider_inv wn=2.25u wp=4.5u $ drives two pass nMOS and two pass pMOS
+XCLKN CLKN CK VDD VSS lo_divider_inv wn=2.25u wp=4.5u $ same as XCLKP so CK and CKB cross together
 
 * DIVIDE-BY-TWO LOOP
 * Latch I is open while CK is high and takes Q-bar, latch Q is open while CK is low and takes I,
@@ -29,10 +29,10 @@ XAND_PH270 QB IB PH270 VDD VSS lo_divider_and2
 .subckt lo_divider_latch D DB CK CKB Q QB VDD VSS
 
 * PASS GATES
-XTN S CK D VSS sg13_lv_nmos w=0.9u l=0.13u $ writes S and SB in about 80 ps at slow_hot
-XTP S CKB D VDD sg13_lv_pmos w=3u l=0.13u $ 3.3 times the nMOS so a rising write keeps pace with a falling one
-XTNB SB CK DB VSS sg13_lv_nmos w=0.9u l=0.13u
-XTPB SB CKB DB VDD sg13_lv_pmos w=3u l=0.13u
+XTN S CK D VSS sg13_lv_nmos w=1.35u l=0.13u $ sets the write time of S and SB
+XTP S CKB D VDD sg13_lv_pmos w=4.5u l=0.13u $ 3.3 times the nMOS so a rising write keeps pace with a falling one
+XTNB SB CK DB VSS sg13_lv_nmos w=1.35u l=0.13u
+XTPB SB CKB DB VDD sg13_lv_pmos w=4.5u l=0.13u
 
 * KEEPER
 XKN S SB VSS VSS sg13_lv_nmos w=0.3u l=0.4u $ long and narrow, overdriven by the pass gates
@@ -42,10 +42,10 @@ XKPB SB S VDD VDD sg13_lv_pmos w=0.9u l=0.4u
 
 * OUTPUT DRIVERS
 * Keep the pMOS at 0.13 um. At 0.18 um they cut the slow_cold gap from 16 ps to -1.5 ps.
-XON Q SB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ drives the next latch and one buffer
-XOP Q SB VDD VDD sg13_lv_pmos w=3.8u l=0.13u $ sets the gap at the slow corners against typical
-XONB QB S VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XOPB QB S VDD VDD sg13_lv_pmos w=3.8u l=0.13u
+XON Q SB VSS VSS sg13_lv_nmos w=2.25u l=0.13u $ drives the next latch and one buffer
+XOP Q SB VDD VDD sg13_lv_pmos w=5.7u l=0.13u $ sets the gap at the slow corners against typical
+XONB QB S VSS VSS sg13_lv_nmos w=2.25u l=0.13u
+XOPB QB S VDD VDD sg13_lv_pmos w=5.7u l=0.13u
 
 .ends lo_divider_latch
 
@@ -71,7 +71,7 @@ XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width cen
 * The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
 * spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
 XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 5 fF of wire and one lo_driver input
-XP PULLUP YB VDD VDD sg13_lv_pmos w=4.8u l=0.18u
-XR PULLUP Y VSS rhigh w=3.2u l=1.13u b=0 $ about 0.5 kohm against 15 fF on Y, wide for matching
+XP PULLUP YB VDD VDD sg13_lv_pmos w=6u l=0.18u
+XR PULLUP Y VSS rhigh w=3.2u l=0.9u b=0 $ about 0.38 kohm against 15 fF on Y, wide for matching
 
 .ends lo_divider_and2

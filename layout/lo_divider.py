@@ -19,17 +19,27 @@ METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 NWELL, PSD = (31, 0), (14, 0)
 
 # DEVICES (w, l in um), as in circuits/lo_divider.sp
-CLOCK_N, CLOCK_P = (1.5, 0.13), (3.0, 0.13)
+CLOCK_N, CLOCK_P = (2.25, 0.13), (4.5, 0.13)
 BUFFER_N, BUFFER_P = (1.6, 0.13), (3.2, 0.13)
-PASS_N, PASS_P = (0.9, 0.13), (3.0, 0.13)
+PASS_N, PASS_P = (1.35, 0.13), (4.5, 0.13)
 KEEPER_N, KEEPER_P = (0.3, 0.4), (0.9, 0.4)
-DRIVER_N, DRIVER_P = (1.5, 0.13), (3.8, 0.13)
+DRIVER_N, DRIVER_P = (2.25, 0.13), (5.7, 0.13)
 NAND_N = (2.2, 0.13)
 NAND_A_P, NAND_B_P = (2.2, 0.13), (4.2, 0.18)
-INVERTER_N, INVERTER_P = (1.6, 0.13), (4.8, 0.18)
-PULLUP = (3.2, 1.13)
-ALL_N = (CLOCK_N, BUFFER_N, PASS_N, KEEPER_N, DRIVER_N, NAND_N, INVERTER_N)
-ALL_P = (CLOCK_P, BUFFER_P, PASS_P, KEEPER_P, DRIVER_P, NAND_A_P, NAND_B_P, INVERTER_P)
+INVERTER_N, INVERTER_P = (1.6, 0.13), (6.0, 0.18)
+PULLUP = (3.2, 0.9)
+
+
+def finger(size, fingers=2):
+    return size[0] / fingers, size[1]
+
+
+# The clock inverters, the latch output drivers and the phase gates' output pMOS are drawn
+# in two fingers with the drain between them. That halves the drain on CK, CKB and the
+# latch outputs, and the row height no longer follows the output pMOS.
+ALL_N = (finger(CLOCK_N), BUFFER_N, PASS_N, KEEPER_N, finger(DRIVER_N), NAND_N, INVERTER_N)
+ALL_P = (finger(CLOCK_P), BUFFER_P, PASS_P, KEEPER_P, finger(DRIVER_P), NAND_A_P, NAND_B_P,
+         finger(INVERTER_P))
 
 # ROW (um)
 # Every cell has the VSS rail at y = 0, its nMOS tops at N_TOP and its pMOS bottoms at
@@ -39,7 +49,9 @@ ALL_P = (CLOCK_P, BUFFER_P, PASS_P, KEEPER_P, DRIVER_P, NAND_A_P, NAND_B_P, INVE
 N_TOP = 0.5 + 0.35 + max(w for w, _ in ALL_N)
 P_BOTTOM = N_TOP + 0.92
 LOW, HIGH, MIDDLE = N_TOP + 0.26, P_BOTTOM - 0.26, (N_TOP + P_BOTTOM) / 2
-ROW = P_BOTTOM + max(w for w, _ in ALL_P) + 1.0
+# The CKB contacts 0.35 um above the pass gates' pMOS set the row's height when those
+# pMOS are the tallest.
+ROW = P_BOTTOM + max(max(w for w, _ in ALL_P), PASS_P[0] + 0.35) + 1.0
 LINE = 0.2               # Metal2 to Metal5 lines
 
 # Lines between the cells, 0.85 um apart in Metal5 and Metal4 by turns, so that lines of
@@ -105,16 +117,17 @@ class Cell:
         self.p_edges = []
 
     # devices
-    def nmos(self, x, size):
+    def nmos(self, x, size, fingers=1):
         w, l = size
-        pcell(self.cell, "nmos", x, N_TOP - w, model="sg13_lv_nmos", w=f"{w}u", l=f"{l}u", ng="1")
+        pcell(self.cell, "nmos", x, N_TOP - w / fingers, model="sg13_lv_nmos", w=f"{w}u", l=f"{l}u",
+              ng=str(fingers))
 
-    def pmos(self, x, size):
+    def pmos(self, x, size, fingers=1):
         w, l = size
-        pcell(self.cell, "pmos", x, P_BOTTOM, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng="1")
-        self.p_edges.append((x, x + 0.68 + l, w))
+        pcell(self.cell, "pmos", x, P_BOTTOM, model="sg13_lv_pmos", w=f"{w}u", l=f"{l}u", ng=str(fingers))
+        self.p_edges.append((x, x + 0.68 + l + (fingers - 1) * (0.38 + l), w / fingers))
 
-    # source and drain strips: left at x + 0.15, right at x + 0.53 + l
+    # source and drain strips: left at x + 0.15, then every 0.38 + l
     def to_vss(self, x, size):
         box(self.cell, METAL1, x - 0.08, 0.0, x + 0.08, N_TOP - size[0])
 
@@ -158,22 +171,25 @@ class Cell:
 
 
 # INVERTER
-# Clock inverter and output buffer. The input is contacted in the gap above the source,
-# the output is the drain join.
-def inverter(name, nmos, pmos):
+# Clock inverter and output buffer. The input is contacted in the gap above the left
+# source, the output is the drain join. A second finger adds a source on the right.
+def inverter(name, nmos, pmos, fingers=1):
     block = Cell(name)
     x = 0.3
-    block.nmos(x, nmos)
-    block.pmos(x, pmos)
-    block.to_vss(x + 0.15, nmos)
-    block.to_vdd(x + 0.15, pmos)
-    block.shared_gate(x, 0.13)
+    step = 0.51
+    block.nmos(x, nmos, fingers)
+    block.pmos(x, pmos, fingers)
+    for source in range(0, fingers + 1, 2):
+        block.to_vss(x + 0.15 + source * step, finger(nmos, fingers))
+        block.to_vdd(x + 0.15 + source * step, finger(pmos, fingers))
+    for gate in range(fingers):
+        block.shared_gate(x + gate * step, 0.13)
     block.join(x + 0.66)
-    block.contact(x + 0.15, MIDDLE, x + 0.34, x + 0.47)
+    block.contact(x + 0.15, MIDDLE, x + 0.34, x + 0.47 + (fingers - 1) * step)
     stack(block.cell, x + 0.15, MIDDLE, METAL3)
     stack(block.cell, x + 0.66, MIDDLE, METAL3)
     block.ports = {"A": (x + 0.15, MIDDLE), "Y": (x + 0.66, MIDDLE)}
-    return block.finish(x + 0.81 + 0.3)
+    return block.finish(x + 0.81 + (fingers - 1) * step + 0.3)
 
 
 # LATCH
@@ -185,8 +201,9 @@ def inverter(name, nmos, pmos):
 def latch():
     block = Cell("lo_divider_latch")
     pitch = 0.81 + 0.21
+    driver = 0.81 + 0.51
     x1 = 0.3
-    x2 = x1 + pitch
+    x2 = x1 + driver + 0.21
     x3 = x2 + pitch
     x4 = x3 + 0.38 + KEEPER_N[1]
     x5 = x4 + 0.68 + KEEPER_N[1] + 0.21
@@ -195,16 +212,17 @@ def latch():
 
     # output drivers
     for x in (x1, x6):
-        block.nmos(x, DRIVER_N)
-        block.pmos(x, DRIVER_P)
-        block.shared_gate(x, 0.13)
-    for x, source, drain in ((x1, x1 + 0.66, x1 + 0.15), (x6, x6 + 0.15, x6 + 0.66)):
-        block.to_vss(source, DRIVER_N)
-        block.to_vdd(source, DRIVER_P)
-        block.join(drain)
-        stack(block.cell, drain, MIDDLE, METAL3)
-    block.contact(x1 + 0.66, HIGH, x1 + 0.34, x1 + 0.47)
-    block.contact(x6 + 0.15, LOW, x6 + 0.34, x6 + 0.47)
+        block.nmos(x, DRIVER_N, 2)
+        block.pmos(x, DRIVER_P, 2)
+        for source in (x + 0.15, x + 1.17):
+            block.to_vss(source, finger(DRIVER_N))
+            block.to_vdd(source, finger(DRIVER_P))
+        for gate in (x, x + 0.51):
+            block.shared_gate(gate, 0.13)
+        block.join(x + 0.66)
+        stack(block.cell, x + 0.66, MIDDLE, METAL3)
+    block.contact(x1 + 1.17, HIGH, x1 + 0.34, x1 + 0.98)
+    block.contact(x6 + 0.15, LOW, x6 + 0.34, x6 + 0.98)
 
     # pass gates
     ck_y = N_TOP - PASS_N[0] - 0.35
@@ -241,20 +259,20 @@ def latch():
 
     # storage nodes
     block.lane(LOW, x3 + 0.34 + keeper / 2 - 0.13, x6 + 0.28)
-    block.lane(HIGH, x1 + 0.53, x4 + 0.34 + keeper / 2 + 0.13)
+    block.lane(HIGH, x1 + 1.04, x4 + 0.34 + keeper / 2 + 0.13)
 
-    block.ports = {"Q": (x1 + 0.15, MIDDLE), "QB": (x6 + 0.66, MIDDLE),
+    block.ports = {"Q": (x1 + 0.66, MIDDLE), "QB": (x6 + 0.66, MIDDLE),
                    "DB": (x2 + 0.15, MIDDLE), "D": (x5 + 0.66, MIDDLE),
                    "CK": (centre - 0.25, ck_y), "CKB": (centre + 0.25, ckb_y),
                    "S": (x5 + 0.15, LOW), "SB": (x2 + 0.66, HIGH)}
-    return block.finish(x6 + 0.81 + 0.3)
+    return block.finish(x6 + driver + 0.3)
 
 
 # PHASE GATE
 # The NAND's two nMOS share MID, and its pMOS drains meet the nMOS drain on one line. The
 # B gate turns across that line in poly and is contacted above its pMOS. YB reaches the
-# inverter's gate in the HIGH lane, and the rhigh lies beside the inverter with its heads
-# level with the pMOS and nMOS drains.
+# inverter's gate in the HIGH lane. The rhigh lies beside the inverter, PULLUP reaching its
+# upper head through the gap and Y its lower head from the nMOS drain.
 def and2():
     block = Cell("lo_divider_and2")
     xa = 0.3
@@ -289,24 +307,26 @@ def and2():
 
     # output inverter
     xi = xp + 0.68 + NAND_B_P[1] + 0.21
+    step = 0.38 + INVERTER_P[1]
     block.nmos(xi, INVERTER_N)
-    block.pmos(xi, INVERTER_P)
+    block.pmos(xi, INVERTER_P, 2)
     block.to_vss(xi + 0.15, INVERTER_N)
-    block.to_vdd(xi + 0.15, INVERTER_P)
+    for source in (xi + 0.15, xi + 0.15 + 2 * step):
+        block.to_vdd(source, finger(INVERTER_P))
     block.shared_gate(xi, 0.13)
-    block.contact(xi + 0.15, HIGH, xi + 0.34, xi + 0.47)
+    block.contact(xi + 0.15, HIGH, xi + 0.34, xi + 0.34 + step + INVERTER_P[1])
     block.lane(HIGH, yb - 0.08, xi + 0.28)
 
     # pull-up resistor
     w, l = PULLUP
-    nwell_right = xi + 0.68 + INVERTER_P[1] + 0.31
+    nwell_right = xi + 0.68 + INVERTER_P[1] + step + 0.31
     xr = nwell_right + 0.5
-    yr = P_BOTTOM - 1.28
+    yr = MIDDLE - 0.28 - l
     pcell(block.cell, "rhigh", xr, yr, w=f"{w}u", l=f"{l}u", b="0")
-    pullup_x = xi + 0.53 + INVERTER_P[1]
+    pullup_x = xi + 0.15 + step
     y_x = xi + 0.53 + INVERTER_N[1]
-    box(block.cell, METAL1, pullup_x - 0.08, P_BOTTOM, pullup_x + 0.08, yr + 1.54)
-    box(block.cell, METAL1, pullup_x - 0.08, yr + 1.28, xr + 0.1, yr + 1.54)
+    box(block.cell, METAL1, pullup_x - 0.08, MIDDLE - 0.13, pullup_x + 0.08, P_BOTTOM)
+    box(block.cell, METAL1, pullup_x - 0.08, MIDDLE - 0.13, xr + 0.1, MIDDLE + 0.13)
     box(block.cell, METAL1, y_x - 0.08, yr - 0.41, xr + 0.1, yr - 0.15)
     stack(block.cell, y_x, yr - 0.28 - 0.6, METAL3)
     box(block.cell, METAL1, y_x - 0.08, yr - 0.28 - 0.6, y_x + 0.08, yr - 0.28)
@@ -315,7 +335,7 @@ def and2():
     return block.finish(xr + w + 0.6, nwell_right)
 
 
-CLOCK = inverter("lo_divider_clock_inv", CLOCK_N, CLOCK_P)
+CLOCK = inverter("lo_divider_clock_inv", CLOCK_N, CLOCK_P, 2)
 BUFFER = inverter("lo_divider_inv", BUFFER_N, BUFFER_P)
 LATCH = latch()
 GATE = and2()
