@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -15,17 +16,17 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_driver_layout.png"
 # DEVICE SIZES
 # (w um, ng, l um) as in circuits/lo_driver.sp
 RANGE_N, RANGE_P = (0.5, 1, 0.13), (0.5, 1, 0.13)
-A1_N, A1_P = (0.9, 1, 0.13), (1.8, 1, 0.13)
+A1_N, A1_P = (1.1, 1, 0.13), (1.8, 1, 0.13)
 A2_N, A2_P = (1.67, 1, 0.13), (5.0, 2, 0.18)
 A3_N, A3_P = (2.3, 2, 0.13), (6.4, 4, 0.13)
 OUT_N, OUT_P = (6.8, 4, 0.13), (16.0, 8, 0.13)     # A4 and B5
-B1_N = (1.8, 1, 0.13)                              # both stacked devices
+B1_N = (3.0, 1, 0.13)                              # both stacked devices
 B1_P, B1_HOLD_P = (1.8, 1, 0.13), (0.5, 1, 0.13)
 B2_N, B2_P = (1.76, 1, 0.13), (5.0, 2, 0.18)
-B3_N = (3.2, 2, 0.13)                              # both stacked devices
+B3_N = (6.4, 2, 0.13)                              # both stacked devices
 B3_P, B3_HOLD_P = (4.4, 4, 0.13), (1.0, 1, 0.13)
-B4_N, B4_HOLD_N = (0.75, 1, 0.13), (0.5, 1, 0.13)
-B4_P = (4.0, 4, 0.13)                              # both stacked devices
+B4_N, B4_HOLD_N = (1.5, 1, 0.13), (0.5, 1, 0.13)
+B4_P = (7.0, 4, 0.13)                              # both stacked devices
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
@@ -38,14 +39,14 @@ NWELL = (31, 0)
 # Segment A is drawn in the upper row and segment B in the lower row, mirrored about
 # the shared VSS rail, so that both channels lie close to IN. Each row's frame runs
 # from the VSS rail towards its own VDD rail.
-NMOS_TOP = 3.2           # channel-side edge of every nMOS
+NMOS_FLOOR = 1.4         # rail-side edge of the tallest nMOS
+NTAP_GAP = 0.35          # from the tallest pMOS to the ntap
 WIRE = 0.2               # Metal2 risers and Metal3 tracks
 PITCH = {0.13: 0.51, 0.18: 0.56}   # source/drain pitch of the kit's MOS by gate length
 ACTIVE_GAP = 0.29        # between the actives of two columns in one group
 COLUMN_GAP = 0.5         # from a riser to the next column
 FIRST_X = 0.4            # left active edge of both input stages
 IN_X = FIRST_X + 0.42    # IN riser, over both input gates
-OUT_OFFSET = 2.19        # OUT riser from the left active edge of an output pair
 OUT_WIDTH = 1.0
 NWELL_EDGE = 1.24        # nwell beyond the lower edge of the ntap
 
@@ -61,12 +62,20 @@ def span(size):
     return 0.3 + PITCH[l] * ng
 
 
+def finger(size):
+    # rounded down to the 5 nm grid as in the PCell, so that edges drawn from it stay on grid
+    w, ng, l = size
+    return math.floor(round(w / ng / 0.005, 6)) * 0.005
+
+
 class Row:
-    # One nMOS row and one pMOS row with the channel between them
-    def __init__(self, tracks, pmos_bottom):
-        self.tracks = tracks
-        self.pmos_bottom = pmos_bottom
-        self.vdd_rail = pmos_bottom + 3.1   # lower edge of the ntap
+    # One nMOS row and one pMOS row with the channel between them. The tallest finger
+    # on each side sets the height of that side.
+    def __init__(self, nmos, pmos, track, channel):
+        self.nmos_top = NMOS_FLOOR + max(finger(size) for size in nmos)   # channel-side edge of every nMOS
+        self.tracks = (self.nmos_top + track,)
+        self.pmos_bottom = self.nmos_top + channel
+        self.vdd_rail = self.pmos_bottom + max(finger(size) for size in pmos) + NTAP_GAP   # lower edge of the ntap
         self.frame = db.DCplxTrans()
 
     def world_y(self, y):
@@ -132,7 +141,7 @@ class Row:
         # drains of an output pair on the Metal4 OUT riser; returns its x
         n.to_rail(n.sources())
         p.to_rail(p.sources())
-        out_x = n.x + OUT_OFFSET
+        out_x = n.strip(n.ng)
         bar([(n, n.drains())], n.level(0.85), out_x)
         bar([(p, p.drains())], p.level(1.0))
         for y in (n.level(0.85), p.level(1.0)):
@@ -149,8 +158,8 @@ class Mos:
         w, ng, l = size
         self.row, self.kind, self.x, self.ng, self.l = row, kind, x, ng, l
         self.pitch = PITCH[l]
-        self.finger = round(w / ng, 3)
-        self.y = NMOS_TOP - self.finger if kind == "nmos" else row.pmos_bottom
+        self.finger = finger(size)
+        self.y = row.nmos_top - self.finger if kind == "nmos" else row.pmos_bottom
         row.pcell(kind, x, self.y, model=f"sg13_lv_{kind}", w=f"{w}u", l=f"{l}u", ng=str(ng))
         self.gate_bar()
 
@@ -161,7 +170,7 @@ class Mos:
         return self.x + 0.3 + self.pitch * self.ng
 
     def gate_level(self):
-        return NMOS_TOP + 0.36 if self.kind == "nmos" else self.row.pmos_bottom - 0.36
+        return self.row.nmos_top + 0.36 if self.kind == "nmos" else self.row.pmos_bottom - 0.36
 
     def gate_bar(self):
         # Poly only, contacted at each tap, because a Metal1 strap along the bar added
@@ -189,7 +198,7 @@ class Mos:
 
     def level(self, depth):
         # depth measured into the active from the channel side
-        return NMOS_TOP - depth if self.kind == "nmos" else self.row.pmos_bottom + depth
+        return self.row.nmos_top - depth if self.kind == "nmos" else self.row.pmos_bottom + depth
 
     def sources(self):
         return range(0, self.ng + 1, 2)
@@ -218,20 +227,22 @@ def pitch_after(*sizes):
 # Each channel holds one Metal3 level. The split gates of B5 are reached in Metal2 at
 # the gate levels, and HIGH_RANGE and range_bar come in from outside the channel,
 # because a quiet line beside a switching one at the minimum space loads it with
-# about 0.2 fF/um.
-LOWER = Row((4.03,), 4.87)
-UPPER = Row((3.83,), 4.5)
+# about 0.2 fF/um. The lower channel is the wider one, because its Metal3 track must
+# clear the Metal3 ends of those two lines.
+LOWER = Row((B1_N, B2_N, B3_N, B4_N, B4_HOLD_N, OUT_N, RANGE_N),
+            (B1_P, B1_HOLD_P, B2_P, B3_P, B3_HOLD_P, B4_P, OUT_P, RANGE_P), 0.83, 1.67)
+UPPER = Row((A1_N, A2_N, A3_N, OUT_N), (A1_P, A2_P, A3_P, OUT_P), 0.63, 1.3)
 MIDDLE = LOWER.vdd_rail + NWELL_EDGE   # upper edge of the shared VSS rail
 LOWER.frame = db.DCplxTrans(1, 0, True, 0, MIDDLE)
 UPPER.frame = db.DCplxTrans(1, 0, False, 0, MIDDLE - 1.0)
 HEIGHT = UPPER.world_y(UPPER.vdd_rail + NWELL_EDGE)
-RANGE_Y = LOWER.pmos_bottom + 1.8      # range_bar over the lower pMOS row
+RANGE_Y = LOWER.pmos_bottom + finger(B4_P) + 0.3   # range_bar just beyond the B4 pMOS
 
 
 def high_range_tap(x):
     # Metal3 from the HIGH_RANGE line over the VSS rail to a gate riser at the nMOS gate level
-    LOWER.box(METAL3, x - WIRE / 2, 0.35, x + WIRE / 2, NMOS_TOP + 0.36 + 0.15)
-    LOWER.via(VIA2, x, NMOS_TOP + 0.36)
+    LOWER.box(METAL3, x - WIRE / 2, 0.35, x + WIRE / 2, LOWER.nmos_top + 0.36 + 0.15)
+    LOWER.via(VIA2, x, LOWER.nmos_top + 0.36)
     LOWER.via(VIA3, x, 0.5)
     LOWER.box(METAL4, x - 0.2, 0.3, x + 0.2, 0.7)
     LOWER.via(VIA4, x, 0.5)
