@@ -61,6 +61,11 @@ GLOBAL = {"CK": (METAL5, 1.4), "IL": (METAL4, 2.25), "QL": (METAL5, 3.1), "ILB":
           "QLB": (METAL5, 4.8), "CKB": (METAL4, 5.65), "I": (METAL5, 6.5), "Q": (METAL4, 7.35),
           "IB": (METAL5, 8.2), "QB": (METAL4, 9.05)}
 
+# Extra length (um) on the lines that extract light. Stubs, crossings and neighbours still
+# differ from net to net after the group lengths are equalized, and these bring Magic's
+# totals within 0.1 fF inside each group. Retune them after any change to the row or the lines.
+TRIM = {"CKB": 7.49, "IL": 0.99, "ILB": 2.93, "QLB": 3.93, "I": 3.01, "IB": 0.68, "QB": 2.79}
+
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -341,19 +346,19 @@ LATCH = latch()
 GATE = and2()
 
 # TOP
-# One row. The QB buffer sits left of the latches and the other buffers right of them,
-# which keeps the longest latch output line short. The clocks enter at the bottom edge and
-# the phases leave at the top edge.
+# One row. The four buffers sit together right of the latches, so that their inputs and
+# outputs have alike stubs and neighbours. The clocks enter at the bottom edge and the
+# phases leave at the top edge.
 top = layout.create_cell("lo_divider")
 row = [
     ("XCLKN", CLOCK, {"A": "CLKN", "Y": "CK"}),
     ("XCLKP", CLOCK, {"A": "CLKP", "Y": "CKB"}),
-    ("XBUF_QB", BUFFER, {"A": "QL", "Y": "QB"}),
     ("XLATCH_Q", LATCH, {"D": "IL", "DB": "ILB", "CK": "CKB", "CKB": "CK", "Q": "QL", "QB": "QLB"}),
     ("XLATCH_I", LATCH, {"D": "QLB", "DB": "QL", "CK": "CK", "CKB": "CKB", "Q": "IL", "QB": "ILB"}),
     ("XBUF_I", BUFFER, {"A": "ILB", "Y": "I"}),
     ("XBUF_IB", BUFFER, {"A": "IL", "Y": "IB"}),
     ("XBUF_Q", BUFFER, {"A": "QLB", "Y": "Q"}),
+    ("XBUF_QB", BUFFER, {"A": "QL", "Y": "QB"}),
     ("XAND_PH0", GATE, {"A": "I", "B": "QB", "Y": "PH0"}),
     ("XAND_PH270", GATE, {"A": "QB", "B": "IB", "Y": "PH270"}),
     ("XAND_PH90", GATE, {"A": "Q", "B": "I", "Y": "PH90"}),
@@ -388,6 +393,12 @@ for group in (("CK", "CKB"), ("I", "IB", "Q", "QB"), ("IL", "ILB", "QL", "QLB"))
     for net in group:
         left = min(min(taps[net]), right_end - length)
         lines[net] = (left, left + length)
+
+for net, extra in TRIM.items():
+    left, right = lines[net]
+    end = min(right + extra, top.dbbox().right - 0.4)
+    lines[net] = (min(left, end - (right - left) - extra), end)
+
 for net, xs in taps.items():
     layer, y = GLOBAL[net]
     left, right = lines[net]
