@@ -17,16 +17,16 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_driver_layout.png"
 # (w um, ng, l um) as in circuits/lo_driver.sp
 RANGE_N, RANGE_P = (0.5, 1, 0.13), (0.5, 1, 0.13)
 A1_N, A1_P = (1.1, 1, 0.13), (1.8, 1, 0.13)
-A2_N, A2_P = (1.67, 1, 0.13), (5.0, 2, 0.18)
-A3_N, A3_P = (2.3, 2, 0.13), (6.4, 4, 0.13)
+A2_N, A2_P = (3.6, 1, 0.13), (5.0, 2, 0.18)
+A3_N, A3_P = (3.0, 2, 0.13), (6.4, 4, 0.13)
 OUT_N, OUT_P = (6.8, 4, 0.13), (16.0, 8, 0.13)     # A4 and B5
 B1_N = (3.0, 1, 0.13)                              # both stacked devices
 B1_P, B1_HOLD_P = (1.8, 1, 0.13), (0.5, 1, 0.13)
-B2_N, B2_P = (1.76, 1, 0.13), (5.0, 2, 0.18)
-B3_N = (6.4, 2, 0.13)                              # both stacked devices
-B3_P, B3_HOLD_P = (4.4, 4, 0.13), (1.0, 1, 0.13)
+B2_N, B2_P = (2.4, 1, 0.13), (5.0, 2, 0.18)
+B3_N = (4.8, 2, 0.13)                              # both stacked devices
+B3_P, B3_HOLD_P = (8.8, 4, 0.13), (1.0, 1, 0.13)
 B4_N, B4_HOLD_N = (1.5, 1, 0.13), (0.5, 1, 0.13)
-B4_P = (7.0, 4, 0.13)                              # both stacked devices
+B4_P = (9.0, 4, 0.13)                              # both stacked devices
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
@@ -334,7 +334,6 @@ row.via(VIA2, gn_range, row.pmos_bottom - 0.36)
 
 # SEGMENT A
 # The last gap takes up the difference, so that A4 stands over B5 on one OUT riser.
-# At slow_cold a3 costs about 0.7 ps of gap per fF, against 3 ps for a1.
 row = UPPER
 a1_gate, a1 = row.inverter(FIRST_X, A1_N, A1_P)
 a2_gate, a2 = row.inverter(a1 + COLUMN_GAP, A2_N, A2_P)
