@@ -12,10 +12,10 @@ XLATCH_Q IL ILB CKB CK QL QLB VDD VSS lo_divider_latch
 
 * OUTPUT BUFFERS
 * Inverting, so each phase sees two inverters after the storage node on both rails.
-XBUF_I ILB I VDD VSS lo_divider_inv wn=2.4u wp=4.8u $ drives one A input (5.5 um of gate) and one B input (7.5 um)
-XBUF_IB IL IB VDD VSS lo_divider_inv wn=2.4u wp=4.8u
-XBUF_Q QLB Q VDD VSS lo_divider_inv wn=2.4u wp=4.8u
-XBUF_QB QL QB VDD VSS lo_divider_inv wn=2.4u wp=4.8u
+XBUF_I ILB I VDD VSS lo_divider_inv wn=1.8u wp=4.1u $ drives one A input (5.5 um of gate) and one B input (7.5 um)
+XBUF_IB IL IB VDD VSS lo_divider_inv wn=1.8u wp=4.1u
+XBUF_Q QLB Q VDD VSS lo_divider_inv wn=1.8u wp=4.1u
+XBUF_QB QL QB VDD VSS lo_divider_inv wn=1.8u wp=4.1u
 
 * PHASE GATES
 * Pin A takes the input that rises to start the phase and pin B the one that falls to end it.
@@ -71,7 +71,7 @@ XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width cen
 * The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
 * spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
 XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 5 fF of wire and one lo_driver input
-XP PULLUP YB VDD VDD sg13_lv_pmos w=4u l=0.18u
+XP PULLUP YB VDD VDD sg13_lv_pmos w=3.4u l=0.18u
 XR PULLUP Y VSS rhigh w=3.2u l=0.7u b=0 $ about 300 ohm at typical, wide for matching
 
 .ends lo_divider_and2

@@ -20,7 +20,7 @@ XMB1NA b1 IN b1_stack VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, 2.7 times a1
 XMB1NB b1_stack HIGH_RANGE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ stacked, 2.7 times a1
 XMB1PA b1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ as a1
 XMB1PB b1 HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static hold
-XMB2N b2 b1 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 $ high-range trim
+XMB2N b2 b1 VSS VSS sg13_lv_nmos w=3.1u l=0.13u ng=1 $ high-range trim
 XMB2P b2 b1 VDD VDD sg13_lv_pmos w=5u l=0.18u ng=2 $ as a2
 
 * SEGMENT B SPLIT GATE DRIVE
@@ -28,12 +28,12 @@ XMB2P b2 b1 VDD VDD sg13_lv_pmos w=5u l=0.18u ng=2 $ as a2
 * Both drives are sized against the extracted wiring, so that segment B switches in step with segment A at every corner.
 XMB3NA gate_p b2 b3_stack VSS sg13_lv_nmos w=4.8u l=0.13u ng=2 $ stacked
 XMB3NB b3_stack HIGH_RANGE VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=2 $ stacked
-XMB3PA gate_p b2 VDD VDD sg13_lv_pmos w=8.8u l=0.13u ng=4
+XMB3PA gate_p b2 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4
 XMB3PB gate_p HIGH_RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ holds gate_p high when disabled
 XMB4NA gate_n b2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMB4NB gate_n range_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds gate_n low when disabled
-XMB4PA gate_n b2 b4_stack VDD sg13_lv_pmos w=9u l=0.13u ng=4 $ stacked
-XMB4PB b4_stack range_bar VDD VDD sg13_lv_pmos w=9u l=0.13u ng=4 $ stacked
+XMB4PA gate_n b2 b4_stack VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ stacked
+XMB4PB b4_stack range_bar VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 $ stacked
 
 * SEGMENT B OUTPUT
 XMB5N OUT gate_n VSS VSS sg13_lv_nmos w=6.8u l=0.13u ng=4 $ as the segment A output

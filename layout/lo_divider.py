@@ -20,13 +20,13 @@ NWELL, PSD = (31, 0), (14, 0)
 
 # DEVICES (w, l in um), as in circuits/lo_divider.sp
 CLOCK_N, CLOCK_P = (2.25, 0.13), (4.5, 0.13)
-BUFFER_N, BUFFER_P = (2.4, 0.13), (4.8, 0.13)
+BUFFER_N, BUFFER_P = (1.8, 0.13), (4.1, 0.13)
 PASS_N, PASS_P = (1.35, 0.13), (4.5, 0.13)
 KEEPER_N, KEEPER_P = (0.3, 0.4), (0.9, 0.4)
 DRIVER_N, DRIVER_P = (2.25, 0.13), (5.7, 0.13)
 NAND_N = (3.3, 0.13)
 NAND_A_P, NAND_B_P = (2.2, 0.13), (4.2, 0.18)
-INVERTER_N, INVERTER_P = (1.6, 0.13), (4.0, 0.18)
+INVERTER_N, INVERTER_P = (1.6, 0.13), (3.4, 0.18)
 PULLUP = (3.2, 0.7)
 
 
