@@ -37,7 +37,7 @@ CADDEDP rfp 0 {c_added}
 CADDEDN rfn 0 {c_added}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
 * 25 ns of settling and a 20p step cap read every figure within 0.01 dB of 30 ns and 10p

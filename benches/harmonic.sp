@@ -32,7 +32,7 @@ VRF source 0 sin(0 {2*va} {harmonic*f_lo+f_if})
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
 * The step cap is half the conversion deck's, so the 5 f_lo tone gets 20 steps a period.

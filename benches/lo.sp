@@ -28,7 +28,9 @@ VRF source 0 0
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+* The latch outputs are set rather than the storage nodes, because the extracted divider is
+* flat and keeps only the names of its own top-level nets.
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 * The 2p step cap, not reltol, sets the time points. A 3p cap moves the edges by 0.16 ps.
 .options method=gear reltol=1e-4 klu

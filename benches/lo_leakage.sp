@@ -27,7 +27,7 @@ VRF source 0 0
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
 .options method=gear reltol=1e-3 klu

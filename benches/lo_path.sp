@@ -44,7 +44,7 @@ VCM vcm 0 {0.2*vdd}
 XTUNE tune0 tune1 tune2 tune3 0 bench_tune vhigh={vdd} code={bank_code(f_lo)}
 
 * DIVIDER STATE
-.ic v(xdivider.xlatch_i.s)=0 v(xdivider.xlatch_q.s)=0
+.ic v(xdivider.il)=0 v(xdivider.ql)=0
 
 .options method=gear reltol=1e-4 klu
 .tran 2p {t_stop} {t_start-0.25/f_lo}

@@ -35,7 +35,7 @@ VRF source 0 sin(0 {2*va} {f_lo+side*f_if})
 XPORT source port rfp rfn 0 bench_port f_q={f_lo}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 .options method=gear reltol=1e-3 klu
 .tran 20p {t_stop} {t_start-2/f_lo}

@@ -37,7 +37,7 @@ CADDEDP rfp 0 {c_added}
 CADDEDN rfn 0 {c_added}
 
 * DIVIDER STATE
-.ic v(xdut.xdivider.xlatch_i.s)=0 v(xdut.xdivider.xlatch_q.s)=0
+.ic v(xdut.xdivider.il)=0 v(xdut.xdivider.ql)=0
 
 * This reltol replaces the 1e-4 of the sign-off header, which comes earlier in the deck.
 * S11 moved by 0.08 dB at 1e-3, so the deck stops at 3e-4.

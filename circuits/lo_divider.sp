@@ -12,7 +12,7 @@ XLATCH_Q IL ILB CKB CK QL QLB VDD VSS lo_divider_latch
 
 * OUTPUT BUFFERS
 * Inverting, so each phase sees two inverters after the storage node on both rails.
-XBUF_I ILB I VDD VSS lo_divider_inv wn=1.8u wp=4.1u $ drives one A input (5.5 um of gate) and one B input (7.5 um)
+XBUF_I ILB I VDD VSS lo_divider_inv wn=1.8u wp=4.1u $ one A input (5.5 um of gate) and one B input (7.5 um), its pMOS starts each phase
 XBUF_IB IL IB VDD VSS lo_divider_inv wn=1.8u wp=4.1u
 XBUF_Q QLB Q VDD VSS lo_divider_inv wn=1.8u wp=4.1u
 XBUF_QB QL QB VDD VSS lo_divider_inv wn=1.8u wp=4.1u
@@ -36,14 +36,13 @@ XTPB SB CKB DB VDD sg13_lv_pmos w=4.5u l=0.13u
 
 * KEEPER
 XKN S SB VSS VSS sg13_lv_nmos w=0.3u l=0.4u $ long and narrow, overdriven by the pass gates
-XKP S SB VDD VDD sg13_lv_pmos w=0.9u l=0.4u $ 1.5u or more stalls the write at slow_cold
+XKP S SB VDD VDD sg13_lv_pmos w=0.9u l=0.4u
 XKNB SB S VSS VSS sg13_lv_nmos w=0.3u l=0.4u
 XKPB SB S VDD VDD sg13_lv_pmos w=0.9u l=0.4u
 
 * OUTPUT DRIVERS
-* Keep the pMOS at 0.13 um. At 0.18 um they cut the slow_cold gap from 16 ps to -1.5 ps.
 XON Q SB VSS VSS sg13_lv_nmos w=2.25u l=0.13u $ drives the next latch and one buffer
-XOP Q SB VDD VDD sg13_lv_pmos w=5.7u l=0.13u $ sets the gap at the slow corners against typical
+XOP Q SB VDD VDD sg13_lv_pmos w=5.7u l=0.13u
 XONB QB S VSS VSS sg13_lv_nmos w=2.25u l=0.13u
 XOPB QB S VDD VDD sg13_lv_pmos w=5.7u l=0.13u
 
@@ -58,8 +57,7 @@ XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 
 * NAND
 * XPB and the output XP are 0.18 um long, because at 0.13 um their length mismatch moved the gap
-* more than any threshold mismatch did. Each 0.1 um of XPB adds about 1 ps of gap at typical and
-* 2.4 ps at slow_cold.
+* more than any threshold mismatch did.
 * B sits at the top of the stack. When B falls it cuts off MID, so YB rises without
 * charging it, and when A rises MID has to discharge first. Both widen the gap a little.
 XNB YB B MID VSS sg13_lv_nmos w=3.3u l=0.13u $ wide so that YB falls quickly at the slow corners
@@ -70,8 +68,8 @@ XPB YB B VDD VDD sg13_lv_pmos w=4.2u l=0.18u $ ends the phase, and its width cen
 * OUTPUT INVERTER
 * The rhigh in the pull-up slows the rising edge only, which sets the gap. Its wcs and bcs
 * spread follows the slow_cold and slow_hot delays of the rest of the path, so keep it rhigh.
-XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ 5 fF of wire and one lo_driver input
-XP PULLUP YB VDD VDD sg13_lv_pmos w=3.4u l=0.18u
+XN Y YB VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ one lo_driver input and the line to it
+XP PULLUP YB VDD VDD sg13_lv_pmos w=3.4u l=0.18u $ with the buffer pMOS, sets the high time at the slow corners against typical
 XR PULLUP Y VSS rhigh w=3.2u l=0.7u b=0 $ about 300 ohm at typical, wide for matching
 
 .ends lo_divider_and2
