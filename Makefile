@@ -141,7 +141,7 @@ sizing-%:
 	done; wait
 	$(RECORD) records/bank_sizing_$*.txt --target sizing-sweep \
 	  --runs conversion=$(SIZING_RUNS_$*) --runs s11=$(SIZING_RUNS_$*) \
-	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, $(NETLISTS), commit $(COMMIT)." \
+	  --about "conversion and s11 benches at typical, slow_cold and slow_hot, R_T drawn $* long, every bank bit off, c_added ideal at each RF pin, every drawn block extracted (capacitance only, fingers merged) but bb_bias, which is simulated from its copy at that length, commit $(COMMIT)." \
 	  $$(for point in $(SIZING_$*); do set -- $$(echo $$point | tr : ' '); \
 	     awk "BEGIN { printf \"build/sizing/$*/%d_mhz_range_%d\\n\", $$1 / 1e6, $$2 }"; done)
 
@@ -272,7 +272,7 @@ crossings: extracted
 	mkdir -p records build/crossings
 	-signoff sim crossings/helder_mixer.toml lo --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/lo > build/crossings/lo.log 2>&1
 	-signoff sim crossings/switch_core.toml core --corner $(CROSSINGS) -j 2 --out build/crossings/core > build/crossings/core.log 2>&1
-	{ echo "Written by make crossings: lo bench and core bench at $(CROSSINGS), $(NETLISTS), commit $(COMMIT)."; \
+	{ echo "Written by make crossings: lo bench and core bench at $(CROSSINGS), $(NETLISTS) (the core bench takes bb_bias from its schematic), commit $(COMMIT)."; \
 	  grep -v '^row power_' build/crossings/lo.log; cat build/crossings/core.log; } > records/crossings.txt
 
 # MODEL FIT AT TYPICAL

@@ -5,11 +5,9 @@ include = "signoff/helder_mixer.limits.toml"
 cells = ["lo_divider", "lo_driver", "switch_core", "bb_bias"]
 schematic = "circuits/{cell}.sp"
 
-# The drawn core is simulated as extracted (capacitance only) in both benches.
-[[cell]]
-name = "switch_core"
-layout = "build/gds/switch_core.gds"
-extracted = "build/extracted/switch_core_merged.spice"
+# Every block is simulated as extracted (capacitance only, fingers merged).
+layout = "build/gds/{cell}.gds"
+extracted = "build/extracted/{cell}_merged.spice"
 
 [spice]
 options = "reltol=1e-4"

@@ -640,3 +640,98 @@ case is kept as the row lo_duty_high_hot_wcs (slow_cold run at 85 C). With
 the floorplan's loads and the rebalanced pair it reads 22.23 % (gap 21.9 ps)
 in the clean-clone sign-off run at a5965a0, and the row is met.
 
+
+Drawn divider
+-------------
+
+``layout/lo_divider.py`` draws the divider as one row, 58.4 x 12.2 um
+(711 um^2), from the kit's PCells. Each inverter-like pair is a pMOS over an
+nMOS with one poly gate. The two latches are one cell placed twice, and the
+four buffers, the four phase gates and the two clock inverters are one cell
+each, placed in the same orientation. The clock inputs enter at the lower edge
+and PH0 to PH270 leave at the upper edge. The lines between the cells run in
+Metal4 and Metal5, no net beside its complement. Each line of a group (CK and
+CKB, the latch outputs, the buffer outputs) is lengthened where it extracts
+light, so that the four nets of a group agree within 0.03 fF. The latch
+storage nodes are labelled in the top cell as ``xlatch_i.s`` and so on. The
+extracted netlist is flat, so the testbenches set the divider's state on the
+latch outputs IL and QL, which keep their names in both netlists.
+
+The extracted wiring is one and a half to three times the estimates that the
+schematic carried before it was drawn:
+
+=====================================  ==============  ==============
+Net (each of the group)                Extracted (fF)  Estimate (fF)
+=====================================  ==============  ==============
+I, IB, Q, QB                           6.21 to 6.23    4
+IL, ILB, QL, QLB                       5.99 to 6.00    3
+CK, CKB                                5.80            5
+latch S, SB                            2.69 to 2.71    1
+phase-gate YB                          2.22 to 2.25    1
+PH0 to PH270 inside the block          1.73 to 1.77    none
+phase-gate PULLUP                      1.22 to 1.26    0.5
+=====================================  ==============  ==============
+
+Sizing for the drawn wiring
+---------------------------
+
+With the LO path drawn at the sizes of its wire estimates, the divider lost
+its state sequence at slow_cold and slow_hot at 1.2 GHz, and the drivers cut
+the high time to 19.5 to 20 % there (lo_path bench, first drawings). Compact
+redrawings took the latch nodes from 4 to 2.2 fF but not to the estimates,
+since the kit's transistor cells put full-width Metal1 on every source and
+drain. The LO path was therefore sized again against its extraction. We ran
+the lo_path bench at the four corners in both ranges, with device widths
+edited in the extracted netlists of the compact drawings, and drew the result
+again to confirm it (the run at the final sizes is the sign-off run of
+``signoff/lo_path.toml``).
+
+- Latches and clock inverters were widened by half (pass gates 1.35/4.5 um,
+  output drivers 2.25/5.7 um, clock inverters 2.25/4.5 um). The divider then
+  keeps its sequence at slow_hot up to 1.35 GHz (``make divider-speed``).
+- The phase gate's NAND nMOS went to 3.3 um, its output pMOS to 3.4 um and the
+  rhigh to 0.7 um long (about 300 ohm). A faster PH rise left the high time
+  less dependent on the corner.
+- The buffer pMOS (4.1 um) proved the strongest lever of the high time at the
+  slow corners against typical: 0.9 um more raised it by 1.4 % at typical and
+  4.6 % at slow_cold. It is set so that the slow corners sit within about
+  half a percent of typical.
+- In lo_driver, segment B's split-gate drive was resized so that it switches
+  with segment A at the slow corners (lo_driver notes).
+
+Every knob that shortens the high time scales with the transistor delay, so it
+shortens the slow corners 1.5 to 2.5 times as much as typical. Only the pairs
+of a slow-corner lever (buffer pMOS, NAND stack) with a trim (segment B's
+b2 nMOS, the phase-gate pMOS) moved the corners against each other.
+
+Lost sequence with the drawn latches
+------------------------------------
+
+The first drawing put 3.9 to 4.0 fF on each latch storage node and 5.4 to
+6.2 fF on each latch output, against 1 and 3 fF of estimate. At slow_hot the
+path from a clock edge through the pass gate, S and the output driver to IL
+then took 170 to 230 ps against the 208 ps half period of a 2.4 GHz clock,
+and the divider skipped edges. Schematic runs with lumped loads showed the
+cliff at 3 fF on S. The latch and the clock inverters were widened by half,
+which brought that path to about 146 ps.
+
+Phases ordered by the drawing
+-----------------------------
+
+At slow_cold the four phases came out ordered, 20.9, 21.9, 22.4 and 22.9 % for
+PH0 to PH270, although they were a quarter percent apart at typical. The
+phase gates' outputs already differed by 8 ps there, because the QB buffer
+stood apart from the others and the four buffer outputs differed by 0.5 fF.
+The slow, resistor-limited PH rise turned those small differences into
+timing, and the drivers doubled them. The QB buffer now stands with the
+others, the lines are matched in length, and the PH rise is faster, which
+left about 0.6 % between the phases at the slow corners.
+
+State set on a node the extracted divider lacks
+-----------------------------------------------
+
+The decks set the divider's state with ``.ic`` on the latch storage nodes.
+In the macro's configuration the extracted divider is flat, and
+``xdut.xdivider.xlatch_i.s`` no longer exists, so every run failed with
+"IC on non-existent node". The decks now set the latch outputs IL and QL,
+which are nets of lo_divider itself in both netlists.

@@ -152,3 +152,47 @@ the pair was rebalanced as described in the lo_divider notes (Floorplan, wire
 estimates and timing at 3 sigma). The a2 nMOS is now 1.67 um and the b2 nMOS
 1.76 um. The worst 10 to 90 % edges at the switch gates are 56/52 ps at
 typical and 78 ps at slow_hot in the high range (records/gate_edges.txt).
+
+Drawn driver
+------------
+
+``layout/lo_driver.py`` draws one driver, 24.0 x 19.6 um (471 um^2), which
+the floorplan places four times in a row under the core's gate channel. The
+two segments are rows mirrored about a shared VSS rail, segment B below and
+segment A above. Each stage is a column with its pMOS over its nMOS, and the
+stages of a segment are chained side by side. IN enters at the lower edge in
+Metal4 over both input gates, and OUT leaves at the upper edge on a 1 um
+Metal4 riser shared by both output pairs. HIGH_RANGE runs edge to edge in
+Metal5 over the VSS rail, so a row of four drivers shares it.
+
+=====================================  ==============  ==============
+Net                                    Extracted (fF)  Estimate (fF)
+=====================================  ==============  ==============
+OUT                                    8.45            4
+b2                                     4.65            1.5
+gate_p                                 3.84            2
+a3                                     3.63            2
+gate_n                                 3.15            2
+b1                                     2.45            1
+a2                                     2.44            1.5
+IN                                     2.18            none
+a1                                     1.61            1
+=====================================  ==============  ==============
+
+The estimates came to 15 fF a driver and the extraction gives 32 fF on these
+nets, plus 5.6 fF on the stack nodes.
+
+Segment B late at the slow corners
+----------------------------------
+
+With the drawn wiring, segment B's gate_n no longer fell below half supply at
+slow_hot. Its 0.75 um pull-down had been sized as segment A's
+share for the same output gate, which left nothing for 3 fF of wire, so the
+segment B nMOS stayed partly on while the pMOS turned on, and the high time
+fell to 14 to 20 % at the slow corners. The stacks of segment B lose more at
+1.08 V than the single devices of segment A, so segment B lagged segment A
+at the slow corners while the two were in step at typical. The gate_n
+pull-down is now 1.5 um, the enable stack of b1 3 um, the gate_p stack 4.8 um
+with a 7 um pull-up, and the gate_n pull-up stack 7 um. The trims are the
+a2 nMOS at 3.6 um for the low range and the b2 nMOS at 3.1 um for segment B,
+and the a3 nMOS went to 3 um so that a3 falls in step at the slow corners.

@@ -366,6 +366,26 @@ leaves s11_1200 at slow_cold with 0.6 dB of margin, and 4 um costs about 0.9 dB 
 slow_hot against 5 um, so 4.5 um was taken. In the clean-clone run at c1651a0, with the bank,
 s11_1200 at slow_cold reads -8.60 dB and gain_high at slow_hot 8.85 dB.
 
+Drawn bias
+----------
+
+``layout/bb_bias.py`` draws the bias, 154.0 x 59.3 um (9132 um^2). The
+10 pF VCM capacitor is two MIMs of 57.7 um square (3329 um^2 each, within the
+5625 um^2 of MIM.g) on one Metal5 bottom plate at VSS, and the schematic
+carries the same two devices. The four terminations R_T stand in one row of
+six equal rhigh at a 5 um pitch, in the same orientation, with a dummy at each
+end whose two contacts sit on the VCM bar, so LVS drops it. The four baseband
+pins leave the row through equal Metal4 stubs at the lower edge. The enable
+inverter, the header and the divider resistors fill a 33 um column beside the
+capacitors. VCM over VDD reads 0.198 to 0.201 at the four corners on the
+extraction, the same as on the schematic to four digits (sign-off run of
+``signoff/bb_bias.toml``).
+
+Magic gives each rhigh body its own net, tied to VSS only through a very
+large resistor, so the body's 1.8 fF to the substrate does not load the
+baseband pin in simulation. The top level's 10 fF estimate on each baseband
+line is ten times that.
+
 Ports
 -----
 
