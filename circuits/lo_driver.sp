@@ -8,7 +8,7 @@ XMRP range_bar HIGH_RANGE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ static pin
 XMA1N a1 IN VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1
 XMA1P a1 IN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 $ p/n 1.6
 * The a2 and b2 nMOS widths trim rise minus fall of each segment. A wider one ends the output pulse sooner.
-XMA2N a2 a1 VSS VSS sg13_lv_nmos w=3.6u l=0.13u ng=1 $ low-range trim
+XMA2N a2 a1 VSS VSS sg13_lv_nmos w=3.8u l=0.13u ng=1 $ low-range trim
 XMA2P a2 a1 VDD VDD sg13_lv_pmos w=5u l=0.18u ng=2 $ long against length mismatch
 XMA3N a3 a2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 $ widened so that a3 falls in step at the slow corners
 XMA3P a3 a2 VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=4 $ p/n 2.1, speeds the OUT fall

@@ -17,7 +17,7 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_driver_layout.png"
 # (w um, ng, l um) as in circuits/lo_driver.sp
 RANGE_N, RANGE_P = (0.5, 1, 0.13), (0.5, 1, 0.13)
 A1_N, A1_P = (1.1, 1, 0.13), (1.8, 1, 0.13)
-A2_N, A2_P = (3.6, 1, 0.13), (5.0, 2, 0.18)
+A2_N, A2_P = (3.8, 1, 0.13), (5.0, 2, 0.18)
 A3_N, A3_P = (3.0, 2, 0.13), (6.4, 4, 0.13)
 OUT_N, OUT_P = (6.8, 4, 0.13), (16.0, 8, 0.13)     # A4 and B5
 B1_N = (3.0, 1, 0.13)                              # both stacked devices
