@@ -9,7 +9,7 @@ model, before the switch core was drawn, added R1 to R6. A review of the plan fo
 the RF tuning bank and for CI on a two-core machine added T1 to T3, whose failing
 case T3 was checked by transistor runs of the macro with an ideal capacitor at the
 RF pins. A review of the plan for the LO floorplan and the timing at 3 sigma added
-L1. The failing cases of
+L1, and a review of the plan for the drawn LO path and bias added D1 to D5. The failing cases of
 R1 to R4 were measured on the schematic. The figures in the other failing cases are the reviewers' hand
 calculations, and the figures in the fix column name their run. The last column names the test or run in this project that covers each
 finding. Rows of the specification are named as in
@@ -287,3 +287,61 @@ its sign-off table, and rows that this project adds are listed in
        extracted and the new estimates (lo bench, final sizing: 3.76 mW at
        1.2 GHz and 2.20 mW at 0.9 GHz at typical). The README names the
        clean-clone run that holds them.
+   * - D1
+     - The phase slip patches only the divider's schematic. Once lo_divider is
+       drawn, the clean layout no longer matches the slipped schematic and the
+       run breaks, and the decks' ``.ic`` and probes reach inner nets that a
+       rebuilt layout keeps only if they are labelled.
+     - moderate
+     - The patch changes the schematic and ``layout/lo_divider.py`` alike. The
+       latch storage nodes and I, IB, Q and QB are labelled in the divider's
+       top cell. The decks set the divider's state on the latch outputs IL and
+       QL, since the macro's configuration does not reach the storage nodes of
+       the flat extracted divider (notes lo_divider, State set on a node the
+       extracted divider lacks).
+     - The phase_slip fault of the macro's configuration, caught on
+       lo_gap_high with the divider drawn and extracted again.
+   * - D2
+     - lo_gap_path on a lumped capacitor needs the same charge on both edges,
+       where the real gate needs less on the rise and more on the fall, and
+       reads about 3 ps more gap at typical and 5 ps at slow_hot.
+     - moderate
+     - The bench of the LO path alone (``benches/lo_path.sp``) loads each driver
+       with the extracted core, its switches and bank, RF and baseband held at
+       VCM, through the top level's 12 ohm channel resistance.
+     - lo_gap_path in ``signoff/lo_path.toml``, 8.1 to 19.0 ps over the four
+       corners in its sign-off run at 7afe2a0.
+   * - D3
+     - The LO blocks carried no wire loads of their own, and power_high had
+       0.13 mW left. Drawn wiring of 1.5 to 3 fF a net would take power_high
+       over 4.5 mW and add about 0.5 ps of gap for each fF on a phase gate's
+       rising edge.
+     - serious
+     - The estimates went in first (L1), then the blocks were drawn. Their
+       extraction came out one and a half to three times the estimates, the
+       divider lost its sequence at the slow corners and segment B of the
+       driver fell behind segment A there. The latches, the phase gates, the
+       buffers and segment B were sized again against the extraction (notes
+       lo_divider, Sizing for the drawn wiring, and lo_driver, Segment B late
+       at the slow corners).
+     - power_high, power_low and every LO row with all four blocks extracted,
+       in the macro's sign-off run named in the README.
+   * - D4
+     - The extracted LO path in every macro deck, the low band's rows and the
+       2 f_LO and 3 f_LO responses in CI would take it from 158.7 to 215 to
+       260 CPU-minutes, over the 200 that a two-core machine allows.
+     - serious
+     - Each addition is measured before it lands. The merged fingers keep the
+       extracted LO path's device count that of the schematic, so its
+       capacitors add little CPU, and the configurations of the LO path and the
+       bias each take about a minute. The low band and the harmonic responses
+       are not in CI yet.
+     - The CPU time that ``.ci/run`` prints. The CPU table of the notes
+       Testbenches and measurement.
+   * - D5
+     - A phase slip built with make layout redraws the GDS, but the benches
+       simulate the merged extraction, which only make extracted writes, so the
+       slipped schematic meets a clean netlist and the run breaks.
+     - moderate
+     - The phase slip's build is make extracted, as the readout slip's is.
+     - The phase_slip fault, whose re-extraction counts in the CI time.

@@ -6,6 +6,97 @@ the conditions, and ``python3 -m measure BENCH`` turns them into figures. The
 failures below were met while the benches were brought up on the first cut of
 the macro.
 
+Make targets
+------------
+
+``make s11``, ``make desense``, ``make lo`` and ``make noise`` run one bench of the macro at one corner (``CORNER=slow_hot`` picks another), and ``make core`` runs the drawn core alone. Each of them first draws and extracts every block (``make layout``, ``make extracted``). ``make signoff`` runs the full sign-off of the macro, and ``make crossings`` runs the shortest bench of each block at the crossings of process, supply, temperature and passives (records/crossings.txt). ``make divider-speed`` sweeps the lo bench at slow_hot from 1.2 to 1.45 GHz and states the highest f_LO at which the gaps stay positive (records/divider_speed.txt), and ``make gate-edges`` writes the core bench's gate-edge table from the lo bench at the four sign-off corners.
+
+``make sizing-sweep`` is the sweep that the tuning bank was sized from. It runs the conversion and s11 benches at typical, slow_cold and slow_hot with all bank bits off and an ideal capacitance added at each RF pin, for R_T drawn 4, 4.5 and 5 um long, and writes ``records/bank_sizing_4u.txt``, ``records/bank_sizing_4.5u.txt`` and ``records/bank_sizing_5u.txt``. Its runs add up to about 11 hours of ngspice analysis time, measured while the machine carried about twice as many jobs as cores (the status lines of the three records), and CI does not run it.
+
+``make bank-cases`` runs the bank at its 1.0 GHz code under a -5 dBm blocker at f_LO + 80 MHz, and with the code stepped while the LO runs, at the four sign-off corners (``cases/helder_mixer.toml``), and writes ``records/bank_cases.txt``. The datasheet's section Tuning bank in operation gives its figures.
+
+The real-number model of the macro (``model/helder_mixer.sv``, described in the notes Real-number model) takes its parameters from the fit bench, and ``make fit`` writes them for the typical corner. ``make bandpass-model``, ``make sweep-port-model``, ``make wake-up-model`` and ``make linearity-model`` run the model with that file and write their records in ``records/``. ``make sweep-gain-s11``, ``make bandpass-transistor`` and ``make lo-phases`` run the typical sweeps of gain, S11 and sideband balance against f_LO, of the bandpass around f_LO and of the LO phases at the switch gates on transistors, and write their records in ``records/`` (described in the notes Typical sweeps on transistors). ``make linearity-transistor``, ``make intermod-transistor``, ``make harmonics-transistor``, ``make lo-leakage-transistor`` and ``make mismatch-transistor`` characterise the macro on transistors at typical, 1.0 GHz in the high range: compression and blocker desensitization, out-of-band IIP3, the response at 3 and 5 f_LO, LO leakage at the port, and image rejection and baseband DC offset over the 10 mismatch samples. Each writes its record in ``records/`` with the figures derived from its runs, CI runs none of them, and the datasheet's section Linearity and harmonic response gives their figures. ``make plots`` draws the datasheet's plots from those records. It needs matplotlib, which CI does not install, from ``requirements-doc.txt``.
+
+``.ci/run`` installs the Python packages, make, Icarus Verilog and Verilator, runs the tests, draws and extracts every block, and then runs ``signoff run`` on the four configurations in ``signoff/``: ``helder_mixer.toml`` (kind models, the whole macro with every block extracted), ``switch_core.toml`` (kind analog, the drawn core alone with DRC, LVS, its own bench and the readout slip aimed at stacking_ratio_core), ``lo_path.toml`` (kind analog, the divider and the drivers with DRC, LVS, lo_gap_path and a layout slip of each) and ``bb_bias.toml`` (kind analog, the bias with DRC, LVS, vcm_ratio and a layout slip). Its last lines give the wall time and the CPU time of the whole job (``ci cpu time``, user and system time of the script and every child process).
+
+Benches
+-------
+
+Every bench is a plain ngspice deck in ``benches/`` that simulates the whole macro on transistors, starting from the DC operating point with an ``.ic`` on the output of each latch. The clock comes through 100 ohm with 40 ps edges, and the static pins through 1 kohm. TUNE0 to TUNE3 carry the code that the function bank_code of the bench parts (``benches/common.sp``) gives for f_LO, unless a run sets tune_code. Each baseband node carries 0.3 pF. The 50 ohm port feeds a coupled-inductor transformer (L1 = 20 nH, k = 0.98, Q = 20 at f_LO, centre tap at VSS), also in the bench parts. The figures are computed by the Python package ``measure``, which reads the waveforms that each deck writes and prints ``name = number`` lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Main figures
+   * - conversion
+     - tone at f_LO + 10 MHz and then at f_LO - 10 MHz, -40 dBm available
+     - gain_db (the smaller sideband, differential I), gain_iq_db, ratio, sideband_db (upper less lower), iq_error_deg, and the loss terms port_db, rf_db and cap_db
+   * - s11
+     - tone exactly at f_LO, at two tone phases, over ten LO periods
+     - s11_db (the worse phase)
+   * - desense
+     - wanted tone with and without a CW blocker at f_LO + 80 MHz
+     - desense_db
+   * - core
+     - the drawn core alone at 1.2 GHz with bb_bias, its gates driven by 25 % pulses through the drivers' output resistance, with the gate edges that the lo bench measures at the same corner (``benches/gate_edges.sp``, written by ``make gate-edges``)
+     - ratio, gain_db, and the edges it used (edge_rise_ps, edge_fall_ps, r_drive_ohm)
+   * - lo
+     - no RF, clock only
+     - duty_pct (the phase furthest from 23.5 %), gap_ps, order_errors, edge times, skews, power_mw
+   * - noise
+     - LTI equivalent with harmonic shunt resistance, element values probed from the blocks at the same corner
+     - nf_db, an estimate from .noise
+   * - lo_path
+     - the divider and the four drivers alone, each driver loaded by the extracted core's gate line through 12 ohm, RF and baseband at VCM
+     - the lo bench's figures at the driver outputs
+   * - bias
+     - bb_bias alone from a supply and EN ramp, 1 us
+     - vcm_ratio (VCM over VDD at 1 us)
+
+
+Gain is referred to the available voltage of the 50 ohm source, which is half its open-circuit voltage. A measurement window covers whole IF periods (one 100 ns period, after 30 ns of settling in the conversion bench and 50 ns in the desense bench) or whole LO periods, and a window whose baseline moves by more than 5 % of the tone is rejected.
+
+Simulation time at a5965a0
+--------------------------
+
+The CPU times come from the clean-clone run of ``.ci/run`` at commit a5965a0, which took 1475 s of wall time on 8 cores and printed a CPU time of 9754 s (162.6 CPU-minutes). The macro's spec check took 1333 s and its two planted faults 75 s, while the core's configuration ran beside it on one core (spec 211 s, faults 182 s). The times below are ngspice's analysis times in that run, with every core busy, which inflates them against a quiet machine. The clean-clone run at c1651a0, before the LO rework, took 168.3 CPU-minutes, with conversion at 57.1, s11 18.5, desense 38.3, lo 14.5, model 25.2 and fit 1.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU in all
+   * - conversion
+     - 20
+     - 50.6 min
+   * - s11
+     - 12
+     - 21.1 min
+   * - desense
+     - 8
+     - 33.7 min
+   * - lo
+     - 45
+     - 14.5 min
+   * - model
+     - 4
+     - 25.9 min
+   * - fit
+     - 4
+     - 2.5 min
+   * - noise
+     - 4
+     - under 1 s each
+   * - core (switch_core configuration)
+     - 4
+     - 2.9 min
+
+
+The fit and model benches now run the lo deck at their corner for the gate edges, which adds about 0.7 CPU-minutes to the fit bench in all. The spec check takes about 148 CPU-minutes. The conversion, s11 and desense decks run at a looser reltol than the sign-off default, and the extracted core is simulated with the fingers of each switch merged. The lo deck settles for 3 ns and measures 5 LO periods, which halved its cost against the former 6 ns and 10.5 periods and moves no duty by more than 0.001 percentage points, no time by more than 0.01 ps and the power by no more than 0.07 % (notes Testbenches and measurement, section Simulation time of the lo bench). The model bench runs the fit, both sidebands of the whole macro in each range and the model in a row at each corner. The transient decks are solved with KLU, the conversion and model decks settle for 25 ns with a 20p step cap, the s11 deck measures ten LO periods, and the fit bench runs only the part of the fit that gives fit_stacking_ratio, which together took the first run with the bank from about 200 CPU-minutes for the macro alone to the figure above (notes Testbenches and measurement, section CPU with the tuning bank).
+
 Drift estimate fooled by RF content
 -----------------------------------
 
@@ -814,3 +905,34 @@ the load of the machine. The fit bench now runs the lo deck before its fit
 (Gate edges of the fit and core benches), which took it from about 28 s to
 53 to 59 s of user time at typical. The clean-clone run in the README gives
 the CPU of the whole of CI.
+
+CPU with the drawn blocks
+-------------------------
+
+The merged extraction keeps each LO block's device count that of its
+schematic and adds only capacitors, so the extracted LO path costs the macro
+decks little. We ran the conversion deck (typical, 1.0 GHz, high range) and the
+lo deck (typical, 1.2 GHz) at 6f7435f side by side on the same machine, once
+with every block extracted and once with lo_divider and lo_driver on their
+schematics:
+
+=====================  ==================  ===================
+Deck                   Every block drawn   LO path schematic
+=====================  ==================  ===================
+conversion             112.5 s             122.3 s
+lo                     14.7 s              14.2 s
+=====================  ==================  ===================
+
+These are user times of ``signoff sim``, and the two differ by less than the
+spread between repeated runs on a loaded machine. The other additions:
+
+- ``signoff run signoff/lo_path.toml`` takes about 1.1 CPU-minutes, its
+  bench 4 runs of about 15 s and its two layout slips a layout build and an
+  LVS each.
+- ``signoff run signoff/bb_bias.toml`` takes about 0.25 CPU-minutes.
+- The phase slip now extracts the drawn blocks again (``make extracted``),
+  which takes a few seconds of the fault's 70 s.
+- The macro's sign-off run at 6f7435f took 102.9 CPU-minutes with 4 jobs,
+  while other jobs ran beside it.
+
+``.ci/run`` prints the CPU time of the whole clean-clone run.

@@ -735,3 +735,91 @@ In the macro's configuration the extracted divider is flat, and
 ``xdut.xdivider.xlatch_i.s`` no longer exists, so every run failed with
 "IC on non-existent node". The decks now set the latch outputs IL and QL,
 which are nets of lo_divider itself in both netlists.
+
+Schematic against extraction
+----------------------------
+
+The LO rows and the power from the LO path on its schematic with the wire
+estimates (clean-clone sign-off run at a5965a0) and from the drawn, resized
+LO path with every block extracted (sign-off run at 6f7435f):
+
+=================================  ======================  ======================
+Row                                Schematic, a5965a0      Extracted, 6f7435f
+=================================  ======================  ======================
+lo_duty_high, four corners (%)     23.17 to 23.95          22.36 to 23.99
+lo_gap_high, smallest (ps)         7.7 (slow_cold)         8.0 (fast_cold)
+lo_duty_low, four corners (%)      22.39 to 23.99          22.70 to 24.09
+lo_gap_low, smallest (ps)          10.3 (fast_cold)        9.3 (fast_cold)
+lo_duty_high_mismatch (%)          22.03 to 24.59          22.17 to 24.52
+lo_gap_high_mismatch (ps)          6.2 to 12.9             6.3 to 13.0
+lo_duty_low_mismatch (%)           22.49 to 24.44          22.65 to 24.84
+lo_gap_low_mismatch (ps)           7.1 to 13.3             7.0 to 12.1
+power_high (mW)                    3.76                    4.37
+power_low (mW)                     2.20                    2.48
+=================================  ======================  ======================
+
+The ten largest extracted net capacitances of the LO path, each against the
+estimate that its schematic carried, and the four drivers are alike:
+
+=================================  ==============  ==============
+Net, block                         Extracted (fF)  Estimate (fF)
+=================================  ==============  ==============
+OUT, lo_driver                     8.45            4
+I, IB, Q, QB, lo_divider           6.21 to 6.23    4
+IL, ILB, QL, QLB, lo_divider       5.99 to 6.00    3
+CK, CKB, lo_divider                5.80            5
+b2, lo_driver                      4.65            1.5
+gate_p, lo_driver                  3.84            2
+a3, lo_driver                      3.63            2
+gate_n, lo_driver                  3.15            2
+S, SB, lo_divider latches          2.69 to 2.71    1
+b1, lo_driver                      2.45            1
+=================================  ==============  ==============
+
+The estimates summed to 48 fF in the divider and 15 fF a driver. The
+extraction gives 95 fF and 38 fF, and with the devices widened for that
+wiring the LO path draws 0.61 mW more at 1.2 GHz.
+
+Timing at 3 sigma on the drawn LO path
+--------------------------------------
+
+With every block extracted, the sign-off run at 6f7435f meets every LO row of
+the specification at every corner, the mismatch rows included (10 samples at
+1.2 GHz: 22.17 to 24.52 %, gaps 6.3 to 13.0 ps). Four rows of the project's
+own miss by 0.1 to 0.5 %:
+
+=================================  ==============  =============
+Row                                Figure          Limit
+=================================  ==============  =============
+lo_duty_min_high_3sigma            21.88 %         at least 22 %
+lo_duty_max_low_3sigma             25.08 %         at most 25 %
+lo_duty_high_clock (slow_hot)      21.65 %         22 to 25 %
+lo_duty_high_hot_wcs               21.54 %         22 to 25 %
+=================================  ==============  =============
+
+The 1.2 GHz window holds typical at 23.35 %, slow_hot at 22.36 % and fast_cold
+at 23.99 %, and the phases differ by about 0.6 % among themselves at the slow
+corners. A lower typical high time frees the 3-sigma maximum but takes the
+slow corners under 22 % at the clock-duty ends, and a higher one does the
+opposite. We recorded three attempts on the spread under mismatch, each on the
+lo_path bench with 10 samples at typical and 1.2 GHz, with the widths edited in
+the extracted netlists:
+
+1. The driver's first stage a1 widened by half (1.65/2.7 um). The spread of the
+   longest high time stayed at 1.35 %.
+2. The driver's first two stages of both segments widened by half. The
+   standard deviation of the high time furthest from 23.5 % went from 1.03 to
+   0.98 %.
+3. The phase gates widened by half. The longest high time's range fell from
+   1.44 to 1.19 % but its mean rose by 1 %, which the slow corners cannot give
+   back within the power limit.
+
+The samples show both kinds of error: one phase alone long or short (its
+phase gate or driver), and a complementary pair moving apart (the I and IB
+buffers, with complement skews of up to 11 ps). Cutting the spread by a third
+needs about twice the area in the buffers, the latch outputs, the phase gates
+and the drivers' first stages. Those nets toggle at f_LO or 2 f_LO and add up
+to about 450 fF of gate and junction by hand estimate, so doubling them costs about 0.8 mW
+against the 0.14 mW that power_high (4.37 mW) leaves. Last, the a2 nMOS went
+from 3.6 to 3.8 um, which moved the low range 0.15 % lower and brought its
+mismatch samples under 25 %.

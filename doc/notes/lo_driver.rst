@@ -156,7 +156,7 @@ typical and 78 ps at slow_hot in the high range (records/gate_edges.txt).
 Drawn driver
 ------------
 
-``layout/lo_driver.py`` draws one driver, 24.0 x 19.6 um (471 um^2), which
+``layout/lo_driver.py`` draws one driver, 24.0 x 19.9 um (476 um^2), which
 the floorplan places four times in a row under the core's gate channel. The
 two segments are rows mirrored about a shared VSS rail, segment B below and
 segment A above. Each stage is a column with its pMOS over its nMOS, and the
@@ -194,5 +194,5 @@ fell to 14 to 20 % at the slow corners. The stacks of segment B lose more at
 at the slow corners while the two were in step at typical. The gate_n
 pull-down is now 1.5 um, the enable stack of b1 3 um, the gate_p stack 4.8 um
 with a 7 um pull-up, and the gate_n pull-up stack 7 um. The trims are the
-a2 nMOS at 3.6 um for the low range and the b2 nMOS at 3.1 um for segment B,
+a2 nMOS at 3.8 um for the low range and the b2 nMOS at 3.1 um for segment B,
 and the a3 nMOS went to 3 um so that a3 falls in step at the slow corners.

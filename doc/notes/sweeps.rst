@@ -533,3 +533,24 @@ characterisation targets use two cores at most, and their conversion,
 desense, two_tone and harmonic runs took 150 to 290 s each. The load moves
 these times by about half: an earlier lo-phases run with the same figures took
 79 s of analysis time.
+
+Rerun on the drawn LO path
+--------------------------
+
+Every record in ``records/`` was written again at commit 6f7435f, with every
+block extracted, except the bank sizing records, which stay as the sizing
+history of commit 3e87628. The sections above keep the figures of the commits
+they name. At 6f7435f:
+
+- ``make sweep-gain-s11``: gain of 10.54 to 10.67 dB from 0.6 to 0.9 GHz in
+  the low range and 10.55 to 10.78 dB from 0.9 to 1.2 GHz in the high range,
+  S11 of -11.68 dB or lower, and the sideband within -0.09 to 0.06 dB.
+- ``make lo-phases``: high times of 23.35 to 23.41 % with a 12.8 ps gap and
+  53.5/51.6 ps edges at 1.2 GHz, and 23.64 to 23.68 % with 13.6 ps at
+  0.9 GHz, at 4.37 and 2.48 mW.
+- ``make crossings``: the core's stacking ratio is 1.83 to 1.92, and every LO
+  row is met at the eight crossings except the high time at 1.2 GHz at
+  ss_low_hot_wcs, 21.54 %, which is the row lo_duty_high_hot_wcs (pending).
+- ``make divider-speed``: 1.30 GHz at slow_hot.
+- The characterisation targets: the datasheet, section Linearity and harmonic
+  response.
