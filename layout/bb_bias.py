@@ -1,16 +1,8 @@
-import os
-import sys
-
 import klayout.db as db
-import klayout.lay as lay
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bb_bias.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/bb_bias_layout.png"
+GDS, PNG = kit.paths("bb_bias")
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
@@ -185,13 +177,5 @@ box(METAL5, CAP_X - 2.5, TIE_Y - 0.2, CAP_X, TIE_Y + 1.2)
 stack("Metal1", "Metal5", CAP_X - 1.6, TIE_Y + 0.5)
 box(METAL1, RAIL[0], TIE_Y + 0.17, CAP_X - 1.2, TIE_Y + 0.83)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# PICTURE
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1000, 400)
+# GDS AND PICTURE
+kit.write(layout, GDS, PNG, 1000, 400)

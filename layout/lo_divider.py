@@ -1,16 +1,8 @@
-import os
-import sys
-
 import klayout.db as db
-import klayout.lay as lay
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lo_divider.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_divider_layout.png"
+GDS, PNG = kit.paths("lo_divider")
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
@@ -419,14 +411,6 @@ for name in ("XLATCH_I", "XLATCH_Q"):
         node_x, node_y = LATCH.ports[net]
         label(top, METAL1, f"{name}.{net}".lower(), places[name] + node_x, node_y)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# PICTURE
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
-view.max_hier()
+# GDS AND PICTURE
 frame = top.dbbox().enlarged(2.0, 1.0)
-view.zoom_box(frame)
-view.save_image(PNG, 1000, int(1000 * frame.height() / frame.width()))
+kit.write(layout, GDS, PNG, 1000, int(1000 * frame.height() / frame.width()), frame)

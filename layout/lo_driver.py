@@ -1,17 +1,10 @@
 import math
-import os
-import sys
 
 import klayout.db as db
-import klayout.lay as lay
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lo_driver.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/lo_driver_layout.png"
+GDS, PNG = kit.paths("lo_driver")
 
 # DEVICE SIZES
 # (w um, ng, l um) as in circuits/lo_driver.sp
@@ -373,13 +366,5 @@ for y in (in_lower, in_upper):
 top.shapes(layout.layer(METAL4[0], 25)).insert(db.DText("IN", IN_X, 0.3))
 top.shapes(layout.layer(METAL4[0], 25)).insert(db.DText("OUT", a4_out, HEIGHT - 0.5))
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# PICTURE
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 900, round(900 * HEIGHT / WIDTH))
+# GDS AND PICTURE
+kit.write(layout, GDS, PNG, 900, round(900 * HEIGHT / WIDTH))

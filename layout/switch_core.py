@@ -1,16 +1,8 @@
-import os
-import sys
-
 import klayout.db as db
-import klayout.lay as lay
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path.append(os.path.join(KIT, "python"))
-sys.path.append(os.path.join(KIT, "python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+import kit
 
-GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/switch_core.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/switch_core_layout.png"
+GDS, PNG = kit.paths("switch_core")
 
 # LAYERS
 POLY, CONT = (5, 0), (6, 0)
@@ -448,13 +440,5 @@ for mirror in (db.DCplxTrans(), db.DCplxTrans(db.DTrans.M0)):
     # path-capacitor top plates joined across the channel
     box(mirror, TOPMETAL1, -CHANNEL - 4.0, CAP_Y + 33.4, CHANNEL + 4.0, CAP_Y + 39.4)
 
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-
-# PICTURE
-view = lay.LayoutView()
-view.load_layout(GDS)
-view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 1000, 460)
+# GDS AND PICTURE
+kit.write(layout, GDS, PNG, 1000, 460)
