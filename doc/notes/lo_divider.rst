@@ -823,3 +823,12 @@ to about 450 fF of gate and junction by hand estimate, so doubling them costs ab
 against the 0.14 mW that power_high (4.37 mW) leaves. Last, the a2 nMOS went
 from 3.6 to 3.8 um, which moved the low range 0.15 % lower and brought its
 mismatch samples under 25 %.
+
+The 10 mismatch samples also moved between extractions of nearly the same
+circuit. With the a2 nMOS at 3.6 um (sign-off run at 13524d4) the 1.2 GHz
+samples gave 21.94 to 25.11 % and missed lo_duty_high_mismatch,
+and with 3.8 um they give 22.17 to 24.52 %, a larger move than the 0.15 %
+that the trim gives the mean. The likely cause is that the sample draws
+follow the device order of each extracted netlist, which was not confirmed.
+The specification's mismatch rows are met, with little margin at 1.2 GHz.
+
