@@ -1,4 +1,5 @@
 helder-mixer LO path alone, phases at the lo_driver outputs
+.include circuits/helder_mixer.sp
 .include benches/common.sp
 .include build/extracted/switch_core_merged.spice
 
@@ -22,19 +23,7 @@ XCLOCK clkp clkn 0 bench_clock vhigh={vdd} f_clock={2*f_lo} duty={clk_duty}
 XRANGE hr 0 bench_pin level={high_range*vdd}
 
 * LINES BETWEEN THE BLOCKS
-* The top level's estimates and channel resistance, as in circuits/helder_mixer.sp
-CPH0 ph0 0 5f
-CPH90 ph90 0 5f
-CPH180 ph180 0 5f
-CPH270 ph270 0 5f
-RG0 drive0 g0 12
-RG90 drive90 g90 12
-RG180 drive180 g180 12
-RG270 drive270 g270 12
-CG0 g0 0 5f
-CG90 g90 0 5f
-CG180 g180 0 5f
-CG270 g270 0 5f
+XLINES ph0 ph90 ph180 ph270 drive0 drive90 drive180 drive270 g0 g90 g180 g270 0 helder_mixer_lo_lines
 
 * GATE LOAD
 * The extracted core with its switches, RF and baseband held at VCM, so that each gate

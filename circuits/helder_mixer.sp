@@ -12,9 +12,20 @@ XCORE RFP RFN G0 G90 G180 G270 BBIP BBIN BBQP BBQN TUNE0 TUNE1 TUNE2 TUNE3 VDD V
 XBIAS VDD VSS EN BBIP BBIN BBQP BBQN VCM bb_bias
 
 * WIRE LOADS
-* Estimates for the wiring outside the drawn core, about 0.2 fF/um of metal 2 to 4. The LO path
-* sits under the core's lower edge at the mouth of its gate channel, the four drivers in a row
-* with the divider below them.
+* Estimates for the wiring between the drawn blocks, about 0.2 fF/um of metal 2 to 4. The LO
+* path sits under the core's lower edge at the mouth of its gate channel, the four drivers in a
+* row with the divider below them.
+XLINES PH0 PH90 PH180 PH270 DRIVE0 DRIVE90 DRIVE180 DRIVE270 G0 G90 G180 G270 VSS helder_mixer_lo_lines
+CBBIP BBIP VSS 10f $ 50 um core to bias
+CBBIN BBIN VSS 10f
+CBBQP BBQP VSS 10f
+CBBQN BBQN VSS 10f
+
+.ends helder_mixer
+
+* LO LINES
+* Kept apart so that the testbench of the LO path alone uses the same lines.
+.subckt helder_mixer_lo_lines PH0 PH90 PH180 PH270 DRIVE0 DRIVE90 DRIVE180 DRIVE270 G0 G90 G180 G270 VSS
 CPH0 PH0 VSS 5f $ 25 um divider to driver
 CPH90 PH90 VSS 5f
 CPH180 PH180 VSS 5f
@@ -30,9 +41,4 @@ CG0 G0 VSS 5f $ 25 um driver to channel mouth
 CG90 G90 VSS 5f
 CG180 G180 VSS 5f
 CG270 G270 VSS 5f
-CBBIP BBIP VSS 10f $ 50 um core to bias
-CBBIN BBIN VSS 10f
-CBBQP BBQP VSS 10f
-CBBQN BBQN VSS 10f
-
-.ends helder_mixer
+.ends helder_mixer_lo_lines

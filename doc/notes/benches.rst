@@ -936,3 +936,22 @@ spread between repeated runs on a loaded machine. The other additions:
   while other jobs ran beside it.
 
 ``.ci/run`` prints the CPU time of the whole clean-clone run.
+
+Side configurations left on the LO schematic
+--------------------------------------------
+
+When the macro's configuration took the layouts of all four blocks, the
+configurations of the crossings and of the bank cases still named only the
+switch core as drawn, so their benches would have simulated lo_divider and
+lo_driver from their schematics, which no longer carry wire estimates. The
+first crossings run of the drawn LO path was stopped for this before it wrote
+its record. Both configurations now take every block's layout and extraction
+from ``[library]``, as the macro's does. The sizing configuration takes the
+drawn LO blocks too and keeps bb_bias from its copy at each length.
+
+Junction areas in femto units
+-----------------------------
+
+Magic wrote the shared source of the divider's keepers as ``as=57f``, and
+``layout/merge_fingers.py`` only read the p, u and n prefixes, so the merge
+stopped. It now reads f as well.

@@ -163,7 +163,7 @@ The real-number SystemVerilog model (`model/helder_mixer.sv`, notes Real-number 
 
 These gains are of the upper sideband, from the model bench of the sign-off run (every block extracted). model_agreement holds gain_error_db. gain_error_lower_db is the same error with the tone 10 MHz below the LO, and no row holds it. It is larger than the upper sideband's at every corner, because the model reads high below the LO (next paragraph), and it can pass 1 dB. The fit drives the switches with 25 % pulses that meet with no gap, while the LO path leaves a gap between the phases. In the clean-clone run at 6eda03b, before the tuning bank, the fit's RF pin voltage was 0.11 to 0.37 dB lower than the conversion bench's at the same corner and its gain from the pins to the baseband 0.06 to 0.35 dB higher, and the two nearly cancelled.
 
-With the bank, the transistor points of `make bandpass-transistor` lie within 0.3 dB of each other on the two sides of the LO out to 100 MHz, while the model's curve peaks 8 to 9 MHz below the LO (doc/bandpass.png). Before the bank the model read up to 1.9 dB high below the LO. Its sideband balance is not that of the macro (notes Real-number model).
+With the bank, the transistor points of `make bandpass-transistor` lie within 0.3 dB of each other on the two sides of the LO out to 100 MHz (every block extracted, commit 6f7435f), while the model's curve peaks 6 to 8 MHz below the LO (typical fit of the same commit, doc/bandpass.png). Before the bank the model read up to 1.9 dB high below the LO. Its sideband balance is not that of the macro (notes Real-number model).
 
 The fitted parameters at each corner (the fit that the model bench runs in the sign-off run, extracted core and bb_bias):
 
@@ -230,15 +230,15 @@ The same targets on commit 3404f44, with the LO path on its schematic, gave -3.4
 
 ## Plots
 
-The bandpass response of the model around the LO in both ranges, with transistor points:
+The plots are drawn by `make plots` from the records of commit 6f7435f. The bandpass response of the model (typical fit, records/bandpass_model.txt) around the LO in both ranges, with transistor points (every block extracted, records/bandpass_transistor.txt):
 
 ![bandpass response](bandpass.png)
 
-Conversion gain, S11 and the upper less the lower sideband against the LO in both ranges, with the tuning code of each point:
+Conversion gain, S11 and the upper less the lower sideband against the LO in both ranges, with the tuning code of each point (every block extracted, typical, records/sweep_gain_s11.txt):
 
 ![gain, S11 and sideband against the LO](gain_s11_vs_lo.png)
 
-The LO phases at the switch gates, 1.2 GHz, high range, typical:
+The LO phases at the switch gates, 1.2 GHz, high range, typical (every block extracted, records/lo_phases.txt):
 
 ![LO phases at the switch gates](lo_phases.png)
 
