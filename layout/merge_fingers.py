@@ -34,7 +34,8 @@ def merge(lines):
         device["ps"] += value(params["pd" if flip else "ps"])
 
     # Each finger is one device in Magic's netlist. The merged device keeps the drawn
-    # junctions and takes the kit's own gate overlap and fringe for ng fingers.
+    # junctions for ng fingers. It drops Magic's pre_layout=0, so the model's default
+    # pre_layout=1 turns the kit's pre-layout gate overlap and fringe estimate on.
     result = []
     for number, item in enumerate(kept):
         if not isinstance(item, tuple):

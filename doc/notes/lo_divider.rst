@@ -734,7 +734,10 @@ The decks set the divider's state with ``.ic`` on the latch storage nodes.
 In the macro's configuration the extracted divider is flat, and
 ``xdut.xdivider.xlatch_i.s`` no longer exists, so every run failed with
 "IC on non-existent node". The decks now set the latch outputs IL and QL,
-which are nets of lo_divider itself in both netlists.
+which are nets of lo_divider itself in both netlists. The symmetric
+netlist's operating point has every phase low, so a transistor deck sets the
+divider's state (``.ic`` on IL and QL, as every bench here does) or ramps the
+supply with the clock running.
 
 Schematic against extraction
 ----------------------------
@@ -757,6 +760,12 @@ lo_gap_low_mismatch (ps)           7.1 to 13.3             7.0 to 12.1
 power_high (mW)                    3.76                    4.37
 power_low (mW)                     2.20                    2.48
 =================================  ======================  ======================
+
+The extracted figures are simulated with the kit's pre-layout gate estimate
+turned on (pre_layout=1) in the merged devices, which the kit's extraction
+turns off. With pre_layout=0 the LO gaps are smaller and the supply power is
+lower. At 1.2 GHz in the high range, two phases overlapped in some mismatch
+samples at typical.
 
 The ten largest extracted net capacitances of the LO path, each against the
 estimate that its schematic carried, and the four drivers are alike:

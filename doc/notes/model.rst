@@ -23,7 +23,8 @@ A 2-bit divider state advances on every rising edge of CLKP and of CLKN, so each
 phases lasts a quarter of the LO period T_LO, in the order PH0, PH90, PH180, PH270. T_LO is measured
 over the last four counted edges. Every phase is off when no edge has come for 2 ns, or when CLKP
 and CLKN have been equal for more than 50 ps in the last 2 ns. A clock whose CLKN is stuck or
-follows CLKP therefore gives no conversion.
+follows CLKP therefore gives no conversion. The model converts again when the clock resumes, and
+the circuit may not (datasheet, Pins).
 
 Sampling
 ~~~~~~~~

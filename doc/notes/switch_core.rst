@@ -212,7 +212,8 @@ time in the core. On the core bench at typical (``make core``), with the earlier
 switches, one run took 260 s of CPU with that netlist and 34 s with the fingers
 of each switch merged into one device (``make extracted``, which runs ``layout/merge_fingers.py``
 on Magic's netlist and keeps every wiring capacitance). The merged device keeps the drawn
-junction areas and takes the kit's gate overlap and fringe for its number of fingers, as in the
+junction areas and, with no pre_layout flag, takes the kit's pre-layout estimate of gate overlap
+and fringe (pre_layout=1) for its number of fingers, as in the
 schematic. A conversion sideband at slow_hot and 1.2 GHz took 602 s of CPU with the unmerged
 netlist, about three times the schematic's.
 

@@ -8,7 +8,7 @@ helder-mixer is the receive front end of a sub-GHz wireless microcontroller on I
  CLKP/CLKN (2 f_LO) ── lo_divider ── PH0..PH270 (25 %) ── 4 x lo_driver (HIGH_RANGE)
 ```
 
-Every block is drawn by a short KLayout script from the kit's PCells (`layout/`), checked with the kit's DRC and with LVS against its schematic (`circuits/`), and simulated extracted for capacitance with the fingers of each transistor merged. Only the wiring between the blocks is still an estimate, in the top level `circuits/helder_mixer.sp`.
+Every block is drawn by a short KLayout script from the kit's PCells (`layout/`), checked with the kit's DRC and with LVS against its schematic (`circuits/`), and simulated extracted for capacitance with the fingers of each transistor merged. The merged devices are simulated with the kit's pre-layout gate estimate turned on (pre_layout=1), which the kit's extraction turns off. Only the wiring between the blocks is still an estimate, in the top level `circuits/helder_mixer.sp`.
 
 | Block | Contents | Drawn size |
 |---|---|---|
@@ -42,6 +42,8 @@ The rows below come from the sign-off run of `signoff/helder_mixer.toml` at comm
 | Power, 1.2 GHz | at most 4.5 mW | 4.37 mW | |
 | Power, 0.9 GHz | at most 3 mW | 2.48 mW | |
 | Model against transistors, upper sideband | at most 1 dB | 0.11 dB | 0.33 dB (slow_hot) |
+
+With pre_layout=0 the LO gaps are smaller and the supply power is lower. At 1.2 GHz in the high range, two phases overlapped in some mismatch samples at typical.
 
 The macro's configuration ends SIGNOFF OPEN. Every row that fails stands in `signoff/pending` with its analysis: four LO rows of the project's own at the slow corners and at 3 sigma, which miss by 0.1 to 0.5 % (lo_divider notes, Timing at 3 sigma on the drawn LO path), the divider's top clock at slow_hot and the stretch goal of the noise figure. The configurations of the drawn blocks (`switch_core.toml`, `lo_path.toml`, `bb_bias.toml`) end SIGNOFF PASS.
 

@@ -24,7 +24,7 @@ The top level's ports are in the order VDD VSS CLKP CLKN RFP RFN HIGH_RANGE EN T
 | Pin | Direction | Level and use |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| CLKP, CLKN | input | rail-to-rail complementary clock at 2 f_LO, CLKP high for 49.5 to 50.5 % of the period at half supply |
+| CLKP, CLKN | input | rail-to-rail complementary clock at 2 f_LO, CLKP high for 49.5 to 50.5 % of the period at half supply. CLKP and CLKN stay complementary also while the clock is stopped or starting. With both pins at one level the divider can keep every phase low after the clock resumes |
 | HIGH_RANGE | input, static | 1 for an LO of 0.9 to 1.2 GHz, 0 for 0.6 to 0.9 GHz |
 | EN | input, static | 1 for operation. With EN low, VCM and the baseband nodes rest at VSS |
 | TUNE0 to TUNE3 | input, static | tuning code of the RF bank at CMOS levels, TUNE0 the LSB, from the table in Tuning code |
@@ -90,7 +90,7 @@ Every figure below holds for these conditions unless its row says otherwise.
 
 ## Characteristics
 
-Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the transistors with every block extracted (each drawn block extracted for capacitance with its fingers merged, and the wiring between the blocks estimated in the top level) or from the real-number model, and which run made it. The sign-off run is the run of `signoff run signoff/helder_mixer.toml` at commit 6f7435f, and the core bench's row comes from `signoff run signoff/switch_core.toml` at the same commit.
+Minimum and maximum are taken over the four corners. The Source column says whether a figure comes from the transistors with every block extracted (each drawn block extracted for capacitance with its fingers merged, and the wiring between the blocks estimated in the top level, with the merged devices simulated with the kit's pre-layout gate estimate turned on, pre_layout=1, which the kit's extraction turns off) or from the real-number model, and which run made it. The sign-off run is the run of `signoff run signoff/helder_mixer.toml` at commit 6f7435f, and the core bench's row comes from `signoff run signoff/switch_core.toml` at the same commit.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The LO path is also held at the edges of the clock duty, in phase order and unde
 | lo_gap_high_3sigma, lo_duty_min_high_3sigma, lo_duty_max_high_3sigma | mean less or plus 3 sigma of the 10 samples, 1.2 GHz | 2.40 ps, 21.88 % (missed), 24.87 % | at least 0 ps, at least 22 %, at most 25 % |
 | lo_gap_low_3sigma, lo_duty_min_low_3sigma, lo_duty_max_low_3sigma | mean less or plus 3 sigma of the 10 samples, 0.9 GHz | 5.61 ps, 22.18 %, 25.08 % (missed) | at least 0 ps, at least 22 %, at most 25 % |
 
-Every figure of this table comes from the lo bench of the sign-off run, with every block extracted. The lo_divider notes (Timing at 3 sigma on the drawn LO path) give the trade between the four missed rows, which are the project's own.
+Every figure of this table comes from the lo bench of the sign-off run, with every block extracted. With pre_layout=0 the LO gaps are smaller and the supply power is lower. At 1.2 GHz in the high range, two phases overlapped in some mismatch samples at typical. The lo_divider notes (Timing at 3 sigma on the drawn LO path) give the trade between the four missed rows, which are the project's own.
 
 The loss terms that the conversion bench prints at 1.2 GHz in the high range, referred to the available voltage of the source (sign-off run, every block extracted):
 
@@ -244,7 +244,7 @@ The LO phases at the switch gates, 1.2 GHz, high range, typical (every block ext
 
 ## Layout
 
-Every block is drawn by a KLayout script of its own in `layout/` from the kit's PCells (the kit's import and the picture are shared in `layout/kit.py`), checked by `signoff` with the kit's DRC and with LVS against its schematic, and extracted for capacitance with the fingers of each transistor merged. Every bench simulates the four extractions. The wiring between the blocks is still an estimate in the top level.
+Every block is drawn by a KLayout script of its own in `layout/` from the kit's PCells (the kit's import and the picture are shared in `layout/kit.py`), checked by `signoff` with the kit's DRC and with LVS against its schematic, and extracted for capacitance with the fingers of each transistor merged. The merged devices are simulated with the kit's pre-layout gate estimate turned on (pre_layout=1), which the kit's extraction turns off. Every bench simulates the four extractions. The wiring between the blocks is still an estimate in the top level.
 
 | Block | Size (um) | Area (um^2) | Configuration | Matching in the drawing |
 |---|---|---|---|---|
