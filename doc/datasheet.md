@@ -244,7 +244,7 @@ The LO phases at the switch gates, 1.2 GHz, high range, typical (every block ext
 
 ## Layout
 
-Every block is drawn by a KLayout script of its own in `layout/` from the kit's PCells (the kit's import and the picture are shared in `layout/kit.py`), checked by `signoff` with the kit's DRC and with LVS against its schematic, and extracted for capacitance with the fingers of each transistor merged. The merged devices are simulated with the kit's pre-layout gate estimate turned on (pre_layout=1), which the kit's extraction turns off. Every bench simulates the four extractions. The wiring between the blocks is still an estimate in the top level.
+Every block is drawn by a KLayout script of its own in `layout/` from the kit's PCells (the kit's import and the picture are shared in `layout/kit.py`), checked by `signoff` with the kit's DRC and with LVS against its schematic, and extracted for capacitance with the fingers of each transistor merged. Every bench simulates the four extractions, with the model setting given in Characteristics. The wiring between the blocks is still an estimate in the top level.
 
 | Block | Size (um) | Area (um^2) | Configuration | Matching in the drawing |
 |---|---|---|---|---|
